@@ -5,7 +5,7 @@ import pytest
 
 from drawing import new_layout
 from towline import layoutcheck
-from towline.layout import layers, mos, tap, via
+from towline.layout import layers, mim, mos, tap, via
 
 DBU = 0.001
 
@@ -256,6 +256,37 @@ def test_ring_with_missing_cut_fails(tmp_path, cut):
     stacked(top, sides)
     top.shapes(layout.layer(*cut)).clear()
     only(run(layout, tmp_path), "not VSS")
+
+
+# MIM on the ring: via3 over capm reaches the top plate, not met3
+
+def mim_on_ring(top, sides, layout):
+    """A MIM whose bottom plate is wired down to the ring and whose top plate carries VDD."""
+    side = sides[1].box
+    capacitor = mim.capacitor(layout, 5.0, 5.0)
+    bottom = capacitor.terminals["bottom"][0].box
+    shift = db.Vector(side.center().x - bottom.center().x, side.top + 3000 - bottom.bottom)
+    top.insert(db.CellInstArray(capacitor.cell.cell_index(), db.Trans(shift)))
+    joint = via.stack(top, db.Box(side.center().x - 500, side.bottom, side.center().x + 500, side.top), "met1", "met3")
+    via.draw(top, "met3", db.Box(joint["met3"].left, joint["met3"].bottom, joint["met3"].right, bottom.top + shift.y))
+    mos.label(top, "VDD", mos.Terminal("met4", capacitor.terminals["top"][0].box.moved(shift)))
+
+
+def test_ring_on_mim_bottom_plate_passes(tmp_path):
+    layout, top = fresh()
+    _, sides = ringed(layout, top)
+    mim_on_ring(top, sides, layout)
+    assert run(layout, tmp_path) == []
+
+
+def test_via3_beside_mim_shorts_ring(tmp_path):
+    layout, top = fresh()
+    _, sides = ringed(layout, top)
+    mim_on_ring(top, sides, layout)
+    side = sides[1].box
+    via.stack(top, db.Box(side.center().x - 500, side.top + 1000, side.center().x + 500, side.top + 1600), "met3", "met4")
+    via.draw(top, "met4", db.Box(side.center().x - 500, side.top + 1000, side.center().x + 500, side.top + 9000))
+    only(run(layout, tmp_path), "shorted to VDD")
 
 
 # unreadable input

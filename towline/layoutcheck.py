@@ -129,6 +129,8 @@ def check(path, name):
         findings.append(f"{name}: no {SUPPLY} label on li to met4")
     conductors = [flat(layout, cell, layer) for layer in CONDUCTORS]
     cuts = [flat(layout, cell, layer) for layer in CUTS]
+    # via3 over capm lands on a MIM's top plate, which the dielectric keeps off the met3 below
+    cuts[-1] = cuts[-1] - flat(layout, cell, layers.CAPM)
     for ring in rings:
         net = net_of(db.Region(ring), conductors, cuts)
         names = {text.string for metal, shapes in zip(METALS, net[1:])
