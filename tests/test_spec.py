@@ -21,6 +21,7 @@ def test_default_reads():
     ("spec_budget_low.toml", "'current_budget_ma' = 0.09 mA is outside"),
     ("spec_unknown_key.toml", "unknown key 'noise_figure_db'"),
     ("spec_garbled.toml", "not valid TOML"),
+    ("spec_source_100.toml", "key 'source_ohm' = 100 ohm must equal key 'load_ohm' = 50 ohm"),
     ("spec_absent.toml", "no such specification file"),
 ])
 def test_bad_input_names_the_key(case, words):
@@ -47,3 +48,12 @@ def test_boolean_is_no_number():
     table["inductor_q"] = True
     with pytest.raises(spec.SpecError, match="inductor_q"):
         spec.parse(table)
+
+
+@pytest.mark.parametrize("ohm", [50, 75])
+def test_equal_source_and_load_pass(ohm):
+    table = dict(spec.read("specs/lna900.toml").__dict__)
+    table.pop("path")
+    table["source_ohm"] = table["load_ohm"] = ohm
+    read = spec.parse(table)
+    assert read.source_ohm == read.load_ohm == ohm

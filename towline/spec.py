@@ -75,6 +75,11 @@ def parse(table, where="specification"):
             unit = f" {field.unit}" if field.unit else ""
             raise SpecError(f"{where}: key {field.name!r} = {value:g}{unit} is outside {field.low:g} to {field.high:g}{unit}")
         values[field.name] = float(value)
+
+    # The sp bench's Touchstone file names one reference resistance for both ports.
+    if values["source_ohm"] != values["load_ohm"]:
+        raise SpecError(f"{where}: key 'source_ohm' = {values['source_ohm']:g} ohm must equal key 'load_ohm' = "
+                        f"{values['load_ohm']:g} ohm, as the benches take one reference resistance for both ports")
     return Spec(kit=kit, **values)
 
 
