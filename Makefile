@@ -12,7 +12,7 @@ NETLISTS := $(VIEWS)/cells/lna_core.spice $(VIEWS)/cells/lna.spice $(VIEWS)/benc
 LAYOUTS := build/gds/lna_core.gds build/gds/lna.gds
 SOURCES := $(wildcard towline/*.py towline/layout/*.py)
 
-.PHONY: all venv netlists views layout check-layout test signoff lock clean
+.PHONY: all venv netlists views layout check-layout wiring test signoff lock clean
 
 all: netlists layout
 
@@ -42,6 +42,11 @@ $(LAYOUTS) &: $(DESIGN) $(SPEC) $(SOURCES) $(VENV)/.installed
 check-layout: $(LAYOUTS)
 	$(PYTHON) -m towline.layoutcheck build/gds/lna_core.gds lna_core
 	$(PYTHON) -m towline.layoutcheck build/gds/lna.gds lna
+
+# pin wiring that the bias replicas copy, read off the last sign-off's extracted lna
+wiring: $(VENV)/.installed
+	$(PYTHON) -m towline.wiring build/signoff/lna/netlists/lna.spice --pin SA --gate RFIN
+	$(PYTHON) -m towline.wiring build/signoff/lna/netlists/lna.spice --pin SB --gate xcore_gb
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q

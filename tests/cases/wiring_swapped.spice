@@ -1,0 +1,8 @@
+* the hand network with X1 written drain first: mean 2.5, largest 3
+.subckt swapped RFIN SA VSS
+X0 xcore_x__d0 RFIN__g0 SA__t1 VSS__b0 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X1 SA__t2 RFIN__g1 xcore_x__d1 VSS__b1 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+Rw0 SA SA__a 1
+Rw1 SA__a SA__t1 2
+Rw2 SA__a SA__t2 4
+.ends swapped
