@@ -1,35 +1,23 @@
 lna sp: S-parameters with 50 ohm ports and the off-tile parts
 .include design.spice
+.include board.spice
 .param vdd=1.8
 
-Vsup vdd 0 {vdd}
-
-* bias stand-in until lna_bias exists
-Imain vdd vbm {irep_main}
-Xrepmain vbm vbm 0 0 sky130_fd_pr__nfet_01v8 W={wrep_main} L={lrep_main}
-Iaux vdd vba {irep_aux}
-Xrepaux vba vba 0 0 sky130_fd_pr__nfet_01v8 W={wrep_aux} L={lrep_aux}
-
-* input port, DC block and L_G
 Vport1 p1 0 dc 0 ac 1 portnum 1 z0 {rsource}
-Cblock p1 ng {cblock}
-Lg ng lgr {lg}
-Rlg lgr rfin {rlg}
-
-Xdut rfin sa sb out vdd 0 vbm vba lna
-
-* off-tile degeneration and load
-La sa lar {la}
-Rla lar 0 {rla}
-Lb sb lbr {lb}
-Rlb lbr 0 {rlb}
-Ld vdd ldr {ld}
-Rld ldr out {rld}
-Cout out p2 {cout}
 Vport2 p2 0 dc 0 ac 0 portnum 2 z0 {rload}
+
+* Terminations of the .ac runs. They sit at 1e9 ohm during sp and take rsource
+* and rload by alter for the .ac runs, where the ports in turn go to 1e9 ohm, so
+* each port sees the same 1e9 ohm shunt in both analyses.
+Rterm1 p1 drive1 1e9
+Vdrive1 drive1 0 dc 0 ac 0
+Rterm2 p2 drive2 1e9
+Vdrive2 drive2 0 dc 0 ac 0
 
 * wrs2p takes the reference impedance of the file from a vector named rbase
 .csparam rbase={rload}
+.csparam rsource={rsource}
+.csparam rload={rload}
 
 .control
 * 10 MHz steps, so that 900 MHz is a grid point
@@ -39,5 +27,35 @@ let s21db = db(s_2_1)
 meas sp s11_db find s11db at=900e6
 meas sp s21_db find s21db at=900e6
 wrs2p lna.s2p
+
+* ports open, own terminations in
+alter vport1 acmag=0
+alter vport1 z0=1e9
+alter vport2 z0=1e9
+alter rterm1 = rsource
+alter rterm2 = rload
+
+* A 2 V drive behind the termination puts 1 V incident on the port.
+* forward drive
+alter vdrive1 acmag=2
+ac lin 591 100e6 6e9
+let s11 = v(p1) - 1
+let s21 = v(p2) * sqrt(rsource / rload)
+set forward = $curplot
+
+* reverse drive
+alter vdrive1 acmag=0
+alter vdrive2 acmag=2
+ac lin 591 100e6 6e9
+let s22 = v(p2) - 1
+let s12 = v(p1) * sqrt(rload / rsource)
+let s11 = {$forward}.s11
+let s21 = {$forward}.s21
+
+* .ac data and the resistances behind them
+set wr_singlescale
+set wr_vecnames
+wrdata lna_ac.txt s11 s21 s12 s22
+print rsource rload
 .endc
 .end

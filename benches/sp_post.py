@@ -1,15 +1,17 @@
-"""After each sp run: least mu over the band, and S11 and S21 checked against ngspice's own figures."""
+"""After each sp run: least mu over the band, and the Touchstone data checked against the bench's .ac runs."""
 
 import os
 import sys
 from pathlib import Path
 
-from towline import twoport
+from towline import runlog, twoport
 
 TOUCHSTONE = "lna.s2p"
+AC_DATA = "lna_ac.txt"
 CENTRE_HZ = 900e6
 LOW_HZ = 0.1e9
 HIGH_HZ = 6e9
+ABOVE_HZ = 0.5e9
 
 
 def main():
@@ -20,18 +22,30 @@ def main():
     folder = Path(folder)
 
     try:
-        network = twoport.read(folder / TOUCHSTONE)
-        frequencies, s = twoport.band(network, LOW_HZ, HIGH_HZ)
-        where, mu_min = twoport.least(frequencies, twoport.mu(s))
+        # both data sets on the resistances the deck used
+        resistances = runlog.logged(folder / "run.log", ("rsource", "rload"))
+        source_ohm, load_ohm = resistances["rsource"], resistances["rload"]
+        network = twoport.renormalised(twoport.read(folder / TOUCHSTONE), source_ohm, load_ohm)
+        ac = twoport.read_ac(folder / AC_DATA, source_ohm, load_ohm)
+        twoport.same_grid(network, ac)
 
-        printed = twoport.logged(folder / "run.log", ("s11_db", "s21_db"))
-        twoport.compare(twoport.decibels_at(network, CENTRE_HZ), printed)
-    except twoport.TwoPortError as error:
+        # stability
+        frequencies, s = twoport.band(network, LOW_HZ, HIGH_HZ)
+        values = twoport.mu(s)
+        where, mu_min = twoport.least(frequencies, values)
+        where_above, mu_min_above = twoport.least(frequencies, values, above_hz=ABOVE_HZ)
+
+        # agreement of sp and .ac
+        for frequency in (CENTRE_HZ, where, where_above):
+            twoport.compare(twoport.decibels_at(network, frequency), twoport.decibels_at(ac, frequency), frequency)
+    except (runlog.LogError, twoport.TwoPortError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
 
     print(f"mu_min = {mu_min:.6g}")
-    print(f"least mu at {where / 1e9:.3f} GHz")
+    print(f"mu_min_ghz = {where / 1e9:.6g}")
+    print(f"mu_min_above_500mhz = {mu_min_above:.6g}")
+    print(f"mu_min_above_500mhz_ghz = {where_above / 1e9:.6g}")
     return 0
 
 

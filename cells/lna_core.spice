@@ -106,6 +106,10 @@ XCEX3 RFIN SA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 XCEX4 RFIN SA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 XCC1 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCC2 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCD1 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27
+XCD2 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27
+XCD3 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27
+XCD4 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27
 XRGA VBM RFIN VSS sky130_fd_pr__res_xhigh_po W=0.69 L=6.4
 XRGB VBA GB VSS sky130_fd_pr__res_xhigh_po W=0.69 L=12.8
 .ends lna_core

@@ -62,7 +62,7 @@ def test_guard_ring_encloses_every_gate(built):
     _, core, _ = built
     ring = [polygon for polygon in own(core.cell, layers.TAP).each() if polygon.holes()]
     assert len(ring) == 1
-    inside = db.Region(db.Polygon(list(ring[0].each_point_hole(0))))
+    inside = db.Region([db.Polygon(list(ring[0].each_point_hole(index))) for index in range(ring[0].holes())])
     gates = flat(core.cell, layers.POLY) & flat(core.cell, layers.DIFF)
     assert not gates.is_empty()
     assert (gates - inside).is_empty()
@@ -83,3 +83,12 @@ def test_write(tmp_path):
         layout.read(str(path))
         names = {cell.name for cell in layout.each_cell()}
         assert path.stem in names and "lna_core" in names
+
+
+def test_decoupling_keeps_clear_of_out(built):
+    # OUT's trunk beside C_DEC's plates coupled 11 fF into the bonded supplies and took mu below 1
+    _, core, _ = built
+    decap = [instance.bbox() for instance in core.cell.each_inst() if instance.cell.name == "lna_core_cdec"]
+    assert len(decap) == 1
+    out = core.pins["OUT"].box
+    assert decap[0].left - out.right > 40000

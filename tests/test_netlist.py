@@ -68,13 +68,51 @@ def test_aux_finger_limit(fingers, good):
     (lambda case: case.pop("bias"), r"missing section \[bias\]"),
     (lambda case: case["r_ga"].update(width_um=0.5), "r_ga.width_um must be one of"),
     (lambda case: case["cascode"].update(fingers=19), "same fingers"),
-    (lambda case: case["bias"].update(aux_ma=1.51), "exceed the budget"),
+    (lambda case: case["bias"].update(main_wiring_ohm=-0.1), "must not be negative"),
+    (lambda case: case.pop("c_dec"), r"missing section \[c_dec\]"),
 ])
 def test_bad_design(edit, words):
     case = table()
     edit(case)
     with pytest.raises(design.DesignError, match=words):
         design.parse(case)
+
+
+# 4.2 mA main in 20 fingers and aux in 60, with the 0.1 mA bias allowance: the budget of
+# 6 mA is met exactly at aux = (6 - 4.2 - 0.21 - 0.1) * 60 / 61 = 1.465574 mA
+@pytest.mark.parametrize("aux, good", [(1.4655, True), (1.4656, False)])
+def test_budget_counts_replicas_and_allowance(aux, good):
+    case = table()
+    case["bias"].update(main_ma=4.2, aux_ma=aux)
+    if good:
+        assert design.parse(case).supply_ma() == pytest.approx(4.2 + aux + 0.21 + aux / 60 + 0.1)
+    else:
+        with pytest.raises(design.DesignError, match="exceed the budget of 6 mA"):
+            design.parse(case)
+
+
+def test_whole_budget_in_core_fails():
+    # the first point's 4.5 + 1.5 mA leaves nothing for the replicas
+    case = table()
+    case["bias"].update(main_ma=4.5, aux_ma=1.5)
+    with pytest.raises(design.DesignError, match="6.35 mA of core, replicas"):
+        design.parse(case)
+
+
+def test_decoupling_between_supplies():
+    chosen = design.read(DEFAULT)
+    lines = re.findall(r"(?m)^XCD\d+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 ", netlist.lna_core(chosen))
+    assert len(lines) == chosen.c_dec.units
+    assert set(lines) == {("VDD", "VSS")}
+
+
+def test_replica_parameters_against_hand_values():
+    text = netlist.board(design.read(DEFAULT))
+    # 4.2 mA over 20 fingers, 1.4 mA over 60, and M_C's density of 5.6 mA over 20 fingers of 5 um
+    assert ".param imain=4.2m iaux=1.4m" in text
+    assert "irep_main=0.21m nrep_main=20 rwire_main=2.5" in text
+    assert "irep_aux=0.0233333m nrep_aux=60 rwire_aux=0.88" in text
+    assert ".param wrep_cas=3.75 " in text
 
 
 def test_capacitor_against_hand_value():

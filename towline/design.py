@@ -13,6 +13,10 @@ NFET_MIN_WIDTH_UM = 0.42
 NFET_MIN_LENGTH_UM = 0.15
 XHIGH_PO_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 
+# Reference, start-up and mirror branches of lna_bias, held back from the budget
+# until the block is built and its own current is known.
+BIAS_BLOCK_ALLOWANCE_MA = 0.1
+
 
 class DesignError(ValueError):
     pass
@@ -68,8 +72,8 @@ class Board:
 class Bias:
     main_ma: float
     aux_ma: float
-    vbm_v: float
-    vba_v: float
+    main_wiring_ohm: float
+    aux_wiring_ohm: float
 
 
 @dataclasses.dataclass(frozen=True)
@@ -80,11 +84,20 @@ class Design:
     aux: Transistor
     c_ex: Capacitor
     c_c: Capacitor
+    c_dec: Capacitor
     r_ga: Resistor
     r_gb: Resistor
     board: Board
     bias: Bias
     path: str = ""
+
+    def replica_ma(self):
+        """Current of the two unit-finger replicas, one finger's share of each device."""
+        return self.bias.main_ma / self.main.fingers + self.bias.aux_ma / self.aux.fingers
+
+    def supply_ma(self):
+        """Whole supply current: core, replicas and the lna_bias allowance."""
+        return self.bias.main_ma + self.bias.aux_ma + self.replica_ma() + BIAS_BLOCK_ALLOWANCE_MA
 
 
 def _section(table, name, kind, where):
@@ -125,7 +138,7 @@ def check(design):
     if 1 / design.aux.fingers < LVS_FINGER_SHARE:
         most = math.floor(1 / LVS_FINGER_SHARE)
         raise DesignError(f"{where}: aux has {design.aux.fingers} fingers; at most {most} keep one finger visible to LVS")
-    for name in ("c_ex", "c_c"):
+    for name in ("c_ex", "c_c", "c_dec"):
         part = getattr(design, name)
         if part.units < 1 or min(part.width_um, part.length_um) <= 0:
             raise DesignError(f"{where}: {name} needs units and positive sizes")
@@ -147,8 +160,12 @@ def check(design):
     bias = design.bias
     if min(bias.main_ma, bias.aux_ma) <= 0:
         raise DesignError(f"{where}: bias currents must be positive")
-    if bias.main_ma + bias.aux_ma > design.spec.current_budget_ma:
-        raise DesignError(f"{where}: main and aux currents exceed the budget of {design.spec.current_budget_ma:g} mA")
+    if min(bias.main_wiring_ohm, bias.aux_wiring_ohm) < 0:
+        raise DesignError(f"{where}: wiring resistances must not be negative")
+    if design.supply_ma() > design.spec.current_budget_ma:
+        raise DesignError(f"{where}: {design.supply_ma():.4g} mA of core, replicas and the "
+                          f"{BIAS_BLOCK_ALLOWANCE_MA:g} mA bias allowance exceed the budget of "
+                          f"{design.spec.current_budget_ma:g} mA")
     return design
 
 
@@ -156,7 +173,7 @@ def parse(table, where="design", root="."):
     if "spec" not in table or not isinstance(table["spec"], str):
         raise DesignError(f"{where}: missing key 'spec', the path of the input specification")
     sections = {"main": Transistor, "cascode": Transistor, "aux": Transistor, "c_ex": Capacitor, "c_c": Capacitor,
-                "r_ga": Resistor, "r_gb": Resistor, "board": Board, "bias": Bias}
+                "c_dec": Capacitor, "r_ga": Resistor, "r_gb": Resistor, "board": Board, "bias": Bias}
     if unknown := sorted(set(table) - set(sections) - {"spec"}):
         raise DesignError(f"{where}: unknown section [{unknown[0]}]")
     parts = {name: _section(table, name, kind, where) for name, kind in sections.items()}

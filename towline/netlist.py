@@ -33,6 +33,7 @@ def lna_core(design):
     # C_EX gate to source, C_C source to aux gate; bottom plates on SA
     lines += _mims("CEX", design.c_ex, "RFIN", "SA")
     lines += _mims("CC", design.c_c, "GB", "SA")
+    lines += _mims("CD", design.c_dec, "VDD", "VSS")
 
     # gate bias resistors
     lines.append(f"XRGA VBM RFIN VSS {XHIGH_PO} W={design.r_ga.width_um:g} L={design.r_ga.length_um:g}")
@@ -50,18 +51,28 @@ def board(design):
     spec, part = design.spec, design.board
     lines = [_head(design, "the bench parameters")]
 
+    def series(nanohenry):
+        return spec.omega * nanohenry * 1e-9 / spec.inductor_q
+
     def inductor(name, nanohenry):
-        series = spec.omega * nanohenry * 1e-9 / spec.inductor_q
-        return f".param {name}={nanohenry:g}n r{name}={series:.6g}"
+        return f".param {name}={nanohenry:g}n r{name}={series(nanohenry):.6g}"
 
     lines += [inductor("lg", part.l_g_nh), inductor("la", part.l_a_nh), inductor("lb", part.l_b_nh), inductor("ld", part.l_d_nh)]
     lines.append(f".param cout={part.c_out_pf:g}p cblock={part.c_block_pf:g}p rsource={spec.source_ohm:g} rload={spec.load_ohm:g}")
     lines.append(f".param fcentre={spec.band_centre_mhz:g}e6")
 
-    # replica stand-ins for lna_bias: one finger of each device at its share of the current
-    main, aux = design.main, design.aux
-    lines.append(f".param wrep_main={main.finger_width_um:g} lrep_main={main.length_um:g} irep_main={design.bias.main_ma / main.fingers:.6g}m")
-    lines.append(f".param wrep_aux={aux.finger_width_um:g} lrep_aux={aux.length_um:g} irep_aux={design.bias.aux_ma / aux.fingers:.6g}m")
+    # Replica stand-ins for lna_bias: one finger of each device at its share of the current.
+    # Each replica's source resistor is its device's finger count times the inductor R and
+    # the pin wiring that the extracted block adds. The cascode replica is narrowed to the
+    # current density of M_C, which also carries the aux current.
+    main, aux, bias = design.main, design.aux, design.bias
+    cascode_width = main.finger_width_um * bias.main_ma / (bias.main_ma + bias.aux_ma)
+    lines.append(f".param imain={bias.main_ma:g}m iaux={bias.aux_ma:g}m")
+    lines.append(f".param wrep_main={main.finger_width_um:g} lrep_main={main.length_um:g} irep_main={bias.main_ma / main.fingers:.6g}m "
+                 f"nrep_main={main.fingers} rwire_main={bias.main_wiring_ohm:g}")
+    lines.append(f".param wrep_cas={cascode_width:.4g} lrep_cas={design.cascode.length_um:g}")
+    lines.append(f".param wrep_aux={aux.finger_width_um:g} lrep_aux={aux.length_um:g} irep_aux={bias.aux_ma / aux.fingers:.6g}m "
+                 f"nrep_aux={aux.fingers} rwire_aux={bias.aux_wiring_ohm:g}")
     return "\n".join(lines) + "\n"
 
 

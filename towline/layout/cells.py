@@ -9,7 +9,7 @@ import klayout.db as db
 from ..netlist import PORTS
 from . import layers, mim, mos, resistor, tap
 from .mos import IMPLANT, Terminal, label
-from .via import array, cut, draw, fill, snap_down, stack
+from .via import array, cut, draw, fill, snap_down, snap_up, stack
 
 # clearances in nm (met2 needs 280 beside a wire over 3 um wide, met3 400)
 CLEAR = 300
@@ -33,6 +33,7 @@ RFIN_WIDTH = 700
 RFIN_PIN = 1000
 BIAS_PIN = 600
 VDD_WIDTH = 400
+SB_WIDTH = 4000
 OUT_WIDTH = 5000
 SA_PIN = 3200
 GB_DROP = 2000
@@ -215,19 +216,45 @@ def lna_core(design):
     draw(cell, "met1", db.Box(join_left, gb_bottom.bottom, join_right, gb_head.top))
     vba_x = snap_down(vba_head.center().x)
 
+    # VDD: cascode gate join up to a met4 run over the devices, out to C_DEC's top strap
+    parts_top = (cell.bbox() + r_gb_keepout).top
+    run = db.Box(vdd_left, parts_top + CLEAR, vdd_right, parts_top + CLEAR + mim.STRAP)
+    vdd_drop = stack(cell, run, "met2", "met4")
+    draw(cell, "met2", db.Box(vdd_left, gc_top.bottom, vdd_right, vdd_drop["met2"].top))
+
+    # SB: the source strap turns up to the top edge, clear of the GB join
+    sb_left = snap_up(join_right + CLEAR)
+    sb_riser = db.Box(sb_left, aux_source.bottom, sb_left + SB_WIDTH, run.top)
+    draw(cell, "met2", db.Box(aux_source.right, aux_source.bottom, sb_riser.right, aux_source.top))
+
+    # C_DEC right of everything, its top strap level with the VDD run. The supply pins sit on
+    # its two straps, so that it bridges the bond wires right at the pins.
+    c_dec = _capacitor(layout, "lna_core_cdec", design.c_dec)
+    dec_left = (cell.bbox() + sb_riser).right + mim.UNIT_SPACE
+    dec_trans = db.Trans(db.Vector(dec_left - c_dec.cell.bbox().left, run.bottom - c_dec.terminals["top"][0].box.bottom))
+    dec = _place(cell, c_dec, dec_trans)
+    vdd_strap, vss_strap = dec["top"][0].box, dec["bottom"][0].box
+    draw(cell, "met4", db.Box(vdd_drop["met4"].left, run.bottom, vdd_strap.left, run.top))
+
     # guard ring round everything drawn so far
     around = cell.bbox() + r_ga_keepout + r_gb_keepout
     ring = tap.guard_ring(cell, around, RING_CLEARANCE, RING_WIDTH)
     edge = around.enlarged(RING_CLEARANCE + RING_WIDTH + IMPLANT, RING_CLEARANCE + RING_WIDTH + IMPLANT)
+
+    # C_DEC's bottom plate down onto the ring's bottom side
+    ring_bottom = min((side.box for side in ring["VSS"] if side.box.width() > side.box.height()), key=lambda box: box.bottom)
+    joint = stack(cell, db.Box(vss_strap.left, ring_bottom.bottom, vss_strap.right, ring_bottom.top), "met1", "met3")
+    draw(cell, "met3", db.Box(vss_strap.left, joint["met3"].bottom, vss_strap.right, vss_strap.top))
 
     # wires out to the pins at the cell's edge
     wires = {
         "RFIN": ("met2", db.Box(edge.left, rfin_wire.bottom, connector_right, rfin_wire.top)),
         "VBM": ("met2", db.Box(edge.left, vbm_wire.bottom, vbm_wire.right, vbm_wire.top)),
         "SA": ("met3", db.Box(edge.left, sa_wire.bottom, sa_wire.right, sa_wire.top)),
-        "SB": ("met2", db.Box(aux_source.right, aux_source.bottom, edge.right, aux_source.top)),
+        "SB": ("met2", db.Box(sb_riser.left, sb_riser.bottom, sb_riser.right, edge.top)),
         "OUT": ("met3", db.Box(middle - OUT_WIDTH // 2, out_sheet.bottom, middle + OUT_WIDTH // 2, edge.top)),
-        "VDD": ("met2", db.Box(vdd_left, gc_top.bottom, vdd_right, edge.top)),
+        "VDD": ("met4", db.Box(vdd_strap.right - PIN_LENGTH, vdd_strap.bottom, edge.right, vdd_strap.top)),
+        "VSS": ("met3", db.Box(vss_strap.right - PIN_LENGTH, vss_strap.bottom, edge.right, vss_strap.top)),
         "VBA": ("met2", db.Box(vba_x - BIAS_PIN // 2, vba_head.bottom, vba_x + BIAS_PIN // 2, edge.top)),
     }
     for metal, box in wires.values():
@@ -236,7 +263,7 @@ def lna_core(design):
     _vias(cell, vbm_head & wires["VBM"][1], "met1", "met2")
     _vias(cell, vba_head & wires["VBA"][1], "met1", "met2")
 
-    # pins on the outer end of each wire, and VSS on the ring's left side
+    # pins on the outer end of each wire
     pins = {}
     for net, (metal, box) in wires.items():
         if box.left == edge.left:
@@ -246,10 +273,6 @@ def lna_core(design):
         else:
             piece = db.Box(box.left, box.top - PIN_LENGTH, box.right, box.top)
         pins[net] = Terminal(metal, piece)
-    ring_left = min((side.box for side in ring["VSS"] if side.box.height() > side.box.width()), key=lambda box: box.left)
-    middle_y = snap_down(ring_left.center().y)
-    pins["VSS"] = Terminal("met1", db.Box(ring_left.left, middle_y - PIN_LENGTH // 2, ring_left.right,
-                                          middle_y + PIN_LENGTH // 2))
     for net in PORTS:
         label(cell, net, pins[net])
     draw(cell, layers.BOUNDARY, cell.bbox())
