@@ -1,0 +1,301 @@
+Design review table
+===================
+
+The architecture of the cancelled LNA was reviewed before any design work, and a second set of cases
+was found later by reading the architecture and the specification. Every finding keeps its failing case,
+its fix and the test or run that covers it. Where the part is not built yet, the row names the open
+item of ``signoff/pending`` that carries it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - D1
+     - A 100 µm M_A presents about 0.13 pF and needs over 200 nH, while a 600 µm M_A that resonates
+       with 40 nH sits where g3 is positive.
+     - critical
+     - An on-tile C_EX from the gate of M_A to SA.
+     - C_EX is in the design file and the netlist (``tests/test_netlist.py::test_ports_and_plates``).
+       L_G + L_A is held to the largest off-tile inductance (``test_gate_inductors_within_largest``),
+       and S11 at every corner comes from the sp bench in sign-off. The current-density constraint
+       waits for the optimiser.
+   * - D2
+     - A plain beta-multiplier on res_xhigh_po spreads the main current from 0.6 to 1.9 times typical
+       over the corners.
+     - critical
+     - A reference held within about ±15 %, and corner currents taken from an operating point of
+       ``lna_bias``.
+     - Open as ``towline:cell:lna_bias`` in ``signoff/pending``. Until then the benches hold the
+       design currents with ideal sources into unit-finger replicas (E2).
+   * - D3
+     - The planned floor bound prints +15 dBm for a true +11 dBm.
+     - high
+     - The bound adds the IM3 line and the floor as amplitudes, and is flagged.
+     - Open as ``lna:spec:iip3``, the two-tone bench.
+   * - D4
+     - A −130 dBc floor cannot decide the cancelled design.
+     - high
+     - A floor study that reaches −150 dBc, a rule for one decided level, and an extended sweep.
+     - Open as ``lna:spec:iip3``.
+   * - D5
+     - Maximising the worst-corner IIP3 settles at 8.9 dB of cancellation at tt.
+     - high
+     - Every binding row is a constraint with a margin.
+     - Open until the optimiser (a later part).
+   * - D6
+     - Uncontacted X islands leave the drain of M_B floating, and LVS fails.
+     - high
+     - X is contacted in every finger pair and strapped to the M_B drains.
+     - ``tests/test_layout_mos.py::test_x_is_contacted_in_every_finger_pair``, and LVS of
+       ``lna_core`` and ``lna`` in ``signoff run signoff/lna.toml``.
+   * - D7
+     - About 140 two-tone runs take 2 hours on 2 cores.
+     - high
+     - 25 s a run from the floor study, and the halved-width fault at tt only.
+     - Open as ``lna:spec:iip3``.
+   * - D8
+     - Every bench at every corner in ``make`` takes 14 minutes and doubles the corners in CI.
+     - medium
+     - ``make`` runs benches at tt only, and the corners run in sign-off.
+     - ``make`` runs no bench yet, and the corners run only in sign-off.
+   * - D9
+     - One missing finger of a 100-finger M_B changes its width by under 1 %, and LVS passes.
+     - medium
+     - M_B has at most 66 fingers.
+     - ``tests/test_netlist.py::test_aux_finger_limit``, and the planted fault
+       ``aux_finger_dropped`` (60 to 59 fingers), which LVS catches in
+       ``signoff run signoff/lna.toml``.
+
+First layout
+------------
+
+The first extraction of ``lna_core`` showed two more faults. They are described in the layout note
+(Layout of lna_core and lna, sections The stack and node X and Extracted figures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - L1
+     - With the drain and X stripes of the stack on met1 over the whole finger, OUT couples 25 fF to X
+       across the cascode. The extracted block reads μ of 0.980 at 6 GHz at ss_hot, with an S22
+       magnitude of 1.012.
+     - high
+     - X and D are contacted only under their own straps, with a VDD shield strap between them, and
+       the M_B drain is drawn the same way. OUT to X is now 2.9 fF.
+     - The stability row at every corner in sign-off, and ``tests/test_layout_mos.py`` (X and D
+       stripes never side by side, the shield between them).
+   * - L2
+     - Wire resistance costs 1.4 dB of S21 at tt, 0.60 dB of it on RFIN (the poly gates of M_A) and
+       0.72 dB on SA. A schematic-only sizing would overstate the gain by that much.
+     - medium
+     - Sign-off extracts with rc. The optimiser must count the gate and source resistance, and
+       narrower M_A fingers and more SA vias can win it back.
+     - Open until the optimiser (a later part). S21 holds with 1.61 dB of margin at ss_hot
+       (``signoff run signoff/lna.toml -v``, 2026-12-23).
+
+Second review
+-------------
+
+These cases were found by reading the architecture and the specification. Each was reproduced by the
+shortest calculation or run that shows it, and that run is named with the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - R1
+     - A free-slope fit over decided levels turns a small solver floor into false IIP3. A true
+       +4 dBm with a −150 dBc floor in phase reads +5.65 dBm (slope 2.94) and passes the +5 dBm row,
+       and a true 0 dBm on a −130 dBc floor reads +5.86 dBm. With the slope held at 3 the same lines
+       give +3.84 and −0.58 dBm.
+     - high
+     - Fit the decided levels with the IM3 slope held at 3, print the free slope only as a
+       diagnostic, and fail the bench when its measured floor is above −150 dBc.
+     - Not built. The rule stands in the ``lna:spec:iip3`` row of ``signoff/pending`` and goes into
+       the two-tone bench. The figures come from a numpy fit of the lines of the case
+       (``python3``, 2026-12-23).
+   * - R2
+     - ngspice holds the 50 Ω source resistor at the corner temperature, so an attenuator check of
+       the noise bench passes at 125 °C with a 398 K source. A 6 dB pad at 125 °C reads 6.00 dB that
+       way, while its noise figure for a 290 K source is 7.07 dB. For the LNA a printed 4.0 dB is
+       4.9 dB.
+     - high
+     - Hold the source resistor at 290 K in every corner with an instance temperature of
+       −10.15 °C (``temp=-10.15``), and check the attenuator at 125 °C against
+       F = 1 + (L − 1)·T/290. Note that in ngspice 45 the noise temperature comes out as TNOM plus
+       the instance value, so ``temp=16.85`` gives 317 K, and ``temp=-10.15`` gives 290 K only while
+       TNOM stays at its default of 27 °C.
+     - Not built. The rule stands in the ``lna:spec:nf`` row. The pad figures come from an ngspice
+       ``.noise`` run of a 50 Ω pi pad at 125 °C with a noiseless source and the source noise added
+       at 290 K and at 398 K. The instance temperature comes from ``.noise`` runs at 900 MHz of a
+       lone 50 Ω resistor with ``temp=16.85``, ``temp=-10.15`` and no instance temperature, each at
+       circuit temperatures (``.temp``) of −40, 27 and 125 °C (``ngspice -b``, ngspice 45,
+       2026-12-23). Converted with v² = 4kTR, they give 317.00 K and 290.00 K at all three
+       temperatures, and 233.15, 300.15 and 398.15 K without the setting. With TNOM set to 30 °C,
+       ``temp=-10.15`` gives 293.00 K.
+   * - R3
+     - The start-up ratio divides by the final value of the same transient, so a reference stuck at
+       zero current reads 1.0 and passes at ss_cold.
+     - high
+     - Divide by the reference current of the op bench at the same corner, and fail when that
+       current lies outside ±15 % of its design value.
+     - Not built. The rule stands in the ``lna:spec:startup`` row, with the bias block.
+
+Review of the landed block
+--------------------------
+
+A review of the landed core block ran its own decks on the extracted netlists of that sign-off (tt
+unless named). E1 to E5, E7 and E9 were repaired together. E6 and E8 go to the optimiser and the
+two-tone bench. The figures in the last column come from ``signoff run signoff/lna.toml -v`` on
+2026-12-23 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - E1
+     - M_C's gate is the VDD pin, and the extracted block had 5.6 fF from VDD to VSS. With a bond wire
+       of 1 nH and 0.1 Ω on VDD alone, least μ is 0.986 (below 1 from 5.33 to 6 GHz), and 0.901 at
+       2 nH. The sp bench passed only because it drove the pin ideally.
+     - high
+     - C_DEC, four cap_mim_m3_1 of 23 × 27 µm (5.0 pF) from VDD to VSS, drawn right of the core with
+       the VDD and VSS pins on its two straps. Every bench bonds VDD and VSS through 1 nH and 0.1 Ω
+       (``benches/board.spice``).
+     - The stability row at every corner in sign-off, with least μ 1.0003 at 0.1 GHz and least μ
+       above 0.5 GHz 1.0071 (ss_hot, 2.95 GHz). LVS of C_DEC, and
+       ``tests/test_netlist.py::test_decoupling_between_supplies``. The 2 nH run is L4.
+   * - E2
+     - The bias stand-in gave 3.81 mA in M_A against 4.5 mA and 1.61 mA in M_B against 1.5 mA, an aux
+       to main ratio of 0.42 against 0.333. The diode-connected replicas lacked the source wiring and
+       sat at their own V_GS instead of V_X.
+     - high
+     - Each replica takes its current from an ideal source and a servo moves its gate until it
+       carries all of it. The main replica sits under a cascode replica at M_C's current density, so
+       its drain is a copy of V_X, and the aux replica's drain is held there. Each replica's source
+       resistor copies its device's inductor R and pin wiring (2.50 Ω on SA and 0.88 Ω on SB, from
+       ``make wiring``). The op post prints both currents and their ratio at every corner and fails
+       at tt outside 3 %. ``vbm_v`` and ``vba_v`` are dropped from the design file.
+     - At tt the currents are 0.16 % and −0.36 % off the design (ratio 0.332), and within 1.8 % at
+       every other corner but ff_cold (main +3.2 %). ``tests/test_operating.py`` holds cases just past
+       3 % on each side for each current and missing or garbled logs.
+   * - E3
+     - The budget check added only the main and aux currents, so 4.5 + 1.5 mA passed while the op
+       bench drew 6.25 mA by construction.
+     - high
+     - The check counts the replica currents and 0.1 mA for the branches of ``lna_bias``. The design
+       currents were cut to 4.2 and 1.4 mA, which gives 5.93 mA.
+     - ``tests/test_netlist.py::test_budget_counts_replicas_and_allowance`` (1.4655 mA of aux passes,
+       1.4656 mA fails) and ``test_whole_budget_in_core_fails``. The idd row is met at every corner,
+       5.98 mA at ff_cold, so its pending row is gone.
+   * - E4
+     - S11 and S21 of the Touchstone file were compared with ``meas`` results of the same vectors,
+       and S12 and S22 never, so a wrong port reference passed.
+     - high
+     - The sp deck runs ``.ac`` twice (forward and reverse) on terminations of its own from the
+       specification's resistances, and the post compares the magnitudes of S21, S11 and S22 with the
+       renormalised Touchstone data at 900 MHz and at both least-μ frequencies, within 0.05 dB. Least
+       μ above 0.5 GHz is printed beside the row's figure.
+     - ``tests/test_sp_bench.py``, which runs the real deck on a stub two-port: a wrong port 2
+       impedance and a wrong ``rbase`` both fail, and an L-pad and a 6 dB pi pad match their hand
+       values. ``tests/test_twoport.py`` holds cases at ±0.049 and ±0.051 dB.
+   * - E5
+     - A 100 Ω source with a 50 Ω load writes a Touchstone file that names 50 Ω for both ports.
+     - medium
+     - The spec reader refuses a source resistance unlike the load's and names both keys.
+     - ``tests/test_spec.py`` with ``tests/cases/spec_source_100.toml``.
+   * - E6
+     - NF reads 8.4 dB on the extracted first point against 6.0 dB on the schematic. RFIN wiring
+       carries 17 % of the output noise.
+     - high
+     - The optimiser's NF model holds the gate and SA wiring resistance, and the noise bench joins
+       sign-off.
+     - Open as ``lna:spec:nf`` and with the optimiser.
+   * - E7
+     - R2's fix named an instance temperature of 16.85 °C, which gives 317 K on this ngspice.
+     - medium
+     - R2 is corrected to ``temp=-10.15``.
+     - The ngspice run named in R2.
+   * - E8
+     - One two-tone run of 400 ns at 2.5 ps took 21 minutes on the extracted netlist, against 20 s on
+       the schematic.
+     - high
+     - The floor study is made on the extracted netlist, and the run count and length keep CI within
+       60 minutes.
+     - Open as ``lna:spec:iip3``.
+   * - E9
+     - Random edits of the built ``lna.gds`` in that review. 8 single cuts deleted from mcon, licon,
+       via1 and via2 arrays, and 2 met1 or met2 bridges within one net, passed DRC, LVS and
+       ``make check-layout``.
+     - low
+     - None. A missing cut in an array only adds resistance, which the rc extraction carries, and a
+       bridge within one net leaves the connectivity as it was.
+     - Listed as known misses in the layout note (Layout of lna_core and lna, section Edits that the
+       layout checks pass).
+
+Supply decoupling
+-----------------
+
+These came up while C_DEC was placed and are described in the layout note (section Supply
+decoupling).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - L3
+     - With C_DEC drawn above the devices, OUT's trunk ran 58 µm beside its VSS plate. OUT coupled
+       11.2 fF to VSS and 9.6 fF to VDD, both bonded, and least μ fell to 0.985 at ss_cold (4.46 GHz)
+       and below 1 at five corners.
+     - high
+     - C_DEC moved right of the core, so that OUT keeps its short trunk.
+     - The stability row in sign-off, and
+       ``tests/test_layout_cells.py::test_decoupling_keeps_clear_of_out``.
+   * - L4
+     - With 2 nH on VDD and VSS, least μ is 0.985 to 0.997 near 3.3 to 4.0 GHz at six corners. Only
+       ff_hot holds. An ideal capacitor of 2 to 20 pF between the pins of the extracted first point,
+       with a series damping resistor of up to 40 Ω, did not lift it above 0.996 (scratch ngspice
+       runs of its sign-off decks at tt and ss_hot, 2026-12-23, not kept).
+     - medium
+     - None in this block. The specification's benches bond through 1 nH. A second bond wire on each
+       supply halves the inductance.
+     - Run once outside CI and listed with the crossings in the layout note.
+   * - L5
+     - The schematic with the 1 nH package misses μ at six corners (0.961 at 6 GHz at ss_cold), while
+       the extracted block holds. With an ideal package the schematic gives 1.010 at ss_hot, and a
+       gate resistance of 3 to 15 Ω on M_C did not lift it (scratch edits of the ss_hot schematic
+       deck, not kept), so the damping that the extracted block has lies elsewhere and has not been
+       found.
+     - medium
+     - Open. The stability margin rests on the extracted wiring, so the optimiser must size against
+       the extracted block's μ, not the schematic's.
+     - ``signoff sim signoff/lna.toml op sp --schematic --at wiring=0``, 2026-12-23, in the first
+       point note.

@@ -35,19 +35,26 @@ in `signoff/pending`, and a run with open rows ends `SIGNOFF OPEN`.
 ## Results
 
 The first design point is taken from the cancelled point of the architecture's first exploration,
-with the board parts set on the schematic (doc/first-point.md). After layout and rc extraction it
-gives, at tt:
+with the board parts set on the schematic and the currents cut to 4.2 and 1.4 mA so that the bias
+replicas fit the budget (doc/first-point.md). Every bench bonds VDD and VSS through 1 nH and 0.1 Ω,
+and a 5 pF MIM on the tile bridges the two. After layout and rc extraction it gives, at tt:
 
 | figure | value | specification |
 |---|---|---|
-| S11 at 900 MHz | −20.3 dB | below −10 dB |
-| S21 at 900 MHz into 50 Ω | 10.96 dB | at least 8 dB |
-| least μ, 0.1 to 6 GHz | 1.0003 | at least 1 |
+| S11 at 900 MHz | −20.8 dB | below −10 dB |
+| S21 at 900 MHz into 50 Ω | 11.11 dB | at least 8 dB |
+| least μ, 0.1 to 6 GHz | 1.0003 (1.0156 above 0.5 GHz) | at least 1 |
+| supply current | 5.83 mA | at most 6 mA |
 
 These come from `signoff run signoff/lna.toml -v` on 2026-12-23 (build/signoff/lna/spec/values.csv).
-The worst corner is ss_hot, with −13.7 dB and 9.34 dB. The bias block, the noise and two-tone benches
-and the optimiser are not built yet, and the supply current misses its 6 mA at ff_cold and ff_hot. The
-open rows are in `signoff/pending`.
+The worst corner is ss_hot, with −14.1 dB, 9.61 dB and μ of 1.0071 above 0.5 GHz, and the current peaks
+at 5.98 mA at ff_cold. The benches hold the currents with a stand-in for the bias block, which is not
+built yet, and neither are the noise and two-tone benches and the optimiser. The open rows are in
+`signoff/pending`.
+
+Runs on the schematic (`signoff sim ... --schematic`) take `--at wiring=0`, because the bias replicas
+copy pin wiring that only the extracted block has. `make wiring` reads that wiring off the last
+sign-off's extracted netlist.
 
 ## Files
 
@@ -55,11 +62,11 @@ open rows are in `signoff/pending`.
 |---|---|
 | `specs/` | input specifications |
 | `design/lna900/design.toml` | the design point (sizes, bias, off-tile parts) |
-| `towline/` | the Python package: spec and design readers, netlist writer, layout generators |
+| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, pin wiring |
 | `cells/` | schematic netlists, written by `towline netlist` |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks, the board they share (`board.spice`) and their post scripts |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes and the design review table (`design_review.rst`) |
 | `tests/` | pytest tests, own inputs in `cases/`, fault patches in `faults/` |
 
 `make lock` copies the locked specification into `signoff/`; CI never reads it from elsewhere.
