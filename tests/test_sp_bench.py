@@ -14,18 +14,21 @@ from towline import runlog, twoport
 ROOT = Path(__file__).parents[1]
 BENCHES = ROOT / "benches"
 
+# the pins that a stand-in two-port leaves unused
+TIES = """Rsa sa vss 1k
+Rsb sb vss 1k
+Rvdd vdd vss 10k
+Rvbm vbm vss 1meg
+Rvba vba vss 1meg
+"""
+
 # L-pad of 30 ohm in series and 100 ohm to ground at the output. On 50 ohm ports
 # Zin = 30 + 100 || 50 = 190/3 and Zout = 100 || 80 = 400/9 ohm.
 LPAD = """
 .subckt lna rfin sa sb out vdd vss vbm vba
 Rseries rfin out 30
 Rshunt out 0 100
-Rsa sa vss 1k
-Rsb sb vss 1k
-Rvdd vdd vss 10k
-Rvbm vbm vss 1meg
-Rvba vba vss 1meg
-.ends
+""" + TIES + """.ends
 """
 LPAD_S = np.array([[2 / 17, 10 / 17], [10 / 17, -1 / 17]])
 
@@ -35,12 +38,7 @@ PI = """
 Rin rfin 0 150
 Rseries rfin out 37.5
 Rout out 0 150
-Rsa sa vss 1k
-Rsb sb vss 1k
-Rvdd vdd vss 10k
-Rvbm vbm vss 1meg
-Rvba vba vss 1meg
-.ends
+""" + TIES + """.ends
 """
 PI_S = np.array([[0, 0.5], [0.5, 0]])
 

@@ -66,7 +66,7 @@ def board(design):
     # the pin wiring that the extracted block adds. The cascode replica is narrowed to the
     # current density of M_C, which also carries the aux current.
     main, aux, bias = design.main, design.aux, design.bias
-    cascode_width = main.finger_width_um * bias.main_ma / (bias.main_ma + bias.aux_ma)
+    cascode_width = design.cascode.finger_width_um * bias.main_ma / (bias.main_ma + bias.aux_ma)
     lines.append(f".param imain={bias.main_ma:g}m iaux={bias.aux_ma:g}m")
     lines.append(f".param wrep_main={main.finger_width_um:g} lrep_main={main.length_um:g} irep_main={bias.main_ma / main.fingers:.6g}m "
                  f"nrep_main={main.fingers} rwire_main={bias.main_wiring_ohm:g}")
