@@ -1,6 +1,7 @@
 lna op: supply and bias currents, bias voltages and node X
 .include design.spice
 .include board.spice
+.include standin.spice
 .param vdd=1.8
 
 Rport1 p1 0 {rsource}

@@ -1,6 +1,7 @@
 lna sp: S-parameters with 50 ohm ports and the off-tile parts
 .include design.spice
 .include board.spice
+.include standin.spice
 .param vdd=1.8
 
 Vport1 p1 0 dc 0 ac 1 portnum 1 z0 {rsource}

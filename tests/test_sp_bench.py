@@ -63,7 +63,7 @@ def bench(folder, stub, edits=(), params=""):
     rest = rest.replace("\n.control\n", f"\n{params}\n.control\n", 1)
     models = f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"
     (folder / "sp.sp").write_text("\n".join([title, models, stub, rest]))
-    for name in ("design.spice", "board.spice"):
+    for name in ("design.spice", "board.spice", "standin.spice"):
         shutil.copy(BENCHES / name, folder / name)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
