@@ -1,0 +1,3 @@
+# Not valid TOML.
+[[corner]
+name = "tt"

@@ -1,0 +1,12 @@
+# The same corner name twice.
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 125

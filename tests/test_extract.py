@@ -1,0 +1,370 @@
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from towline import design, extract, kit
+
+CASES = Path(__file__).parent / "cases/extract"
+FIXTURES = Path(__file__).parent / "fixtures/extract"
+MAIN = extract.Device(5.0, 0.15)
+
+
+@pytest.fixture
+def cache(tmp_path):
+    return tmp_path / "extract"
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    return design.read("design/lna900/design.toml")
+
+
+@pytest.fixture(scope="module")
+def shared(tmp_path_factory):
+    return tmp_path_factory.mktemp("extract")
+
+
+# corners
+
+def test_corners_of_the_specification():
+    found = extract.corners()
+    assert list(found) == ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    assert found["ss_cold"] == extract.Corner("ss_cold", "ss", 1.71, -40.0, "high", "high")
+    assert found["tt_hot"] == extract.Corner("tt_hot", "tt", 1.8, 125.0)
+
+
+@pytest.mark.parametrize("name", ["ss_cold", "tt"])
+def test_includes_are_sign_off_s(name):
+    wanted = [line.replace("$PDK", str(kit.root())) for line in (FIXTURES / f"{name}.spice").read_text().splitlines()
+              if not line.startswith("*")]
+    assert extract.corner(name).includes(kit.root()) == wanted
+
+
+def test_unknown_corner_raises():
+    with pytest.raises(extract.ExtractError, match="no corner named 'fs_hot'"):
+        extract.corner("fs_hot")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("corner_process.toml", "process 'sf_hot'"),
+    ("corner_key.toml", "unknown key corner.supply"),
+    ("corner_twice.toml", "corner tt is given twice"),
+    ("corner_garbled.toml", "not valid TOML"),
+    ("corner_absent.toml", "no such specification"),
+])
+def test_bad_corner_tables_raise(case, words):
+    with pytest.raises(extract.ExtractError, match=words):
+        extract.corners(CASES / case)
+
+
+def test_pairing_without_a_kit_file_raises():
+    mixed = extract.corner("tt_rhigh", CASES / "corner_mixed.toml")
+    with pytest.raises(extract.ExtractError, match="res_high__cap_typical.spice"):
+        mixed.includes(kit.root())
+
+
+# raw files and logs
+
+def test_raw_file_reads():
+    table = extract.read_raw(CASES / "sweep.bin")
+    assert list(table) == ["v(v-sweep)", "v(g)", "i(drain)"]
+    assert table["v(g)"] == pytest.approx(np.linspace(0.5, 0.51, 11), abs=1e-12)
+    assert (np.diff(table["i(drain)"]) > 0).all()
+
+
+@pytest.mark.parametrize("case, words", [
+    ("absent.bin", "ngspice wrote no output"),
+    ("truncated.bin", "truncated, 164 of 264 bytes"),
+    ("long.bin", "garbled, 8 bytes past the data"),
+    ("nan.bin", "NaN"),
+    ("garbled_count.bin", "counts are not whole numbers"),
+    ("garbled.bin", "garbled, not a binary raw file"),
+])
+def test_broken_raw_files_raise(case, words):
+    with pytest.raises(extract.ExtractError, match=words):
+        extract.read_raw(CASES / case)
+
+
+def test_error_in_the_log_raises():
+    with pytest.raises(extract.ExtractError, match="unknown subckt"):
+        extract.check_log(CASES / "error.log")
+    with pytest.raises(extract.ExtractError, match="wrote no log"):
+        extract.check_log(CASES / "absent.log")
+
+
+def test_grid_reads_and_a_grid_of_the_wrong_size_raises():
+    table = extract.read_raw(CASES / "grid_3x4.bin")
+    found = extract.grid_from_table(table, extract.Span(0.8, 0.82, 0.01), extract.Span(0.7, 0.73, 0.01))
+    assert found.current.shape == (4, 3)
+    assert found.vds == pytest.approx([0.7, 0.71, 0.72, 0.73])
+    with pytest.raises(extract.ExtractError, match="12 points where the grid has 3 by 5"):
+        extract.grid_from_table(table, extract.Span(0.8, 0.82, 0.01), extract.Span(0.7, 0.74, 0.01))
+    with pytest.raises(extract.ExtractError, match="not a V_GS by V_DS grid"):
+        extract.grid_from_table(table, extract.Span(0.8, 0.83, 0.01), extract.Span(0.7, 0.72, 0.01))
+
+
+def test_sweep_of_the_wrong_length_raises():
+    table = extract.read_raw(CASES / "sweep.bin")
+    with pytest.raises(extract.ExtractError, match="11 points where the sweep has 12"):
+        extract._sweep_vector(table, "drain", extract.Span(0.5, 0.511, 0.001), "case")
+
+
+def test_span_off_the_step_raises():
+    with pytest.raises(extract.ExtractError, match="whole number of steps"):
+        extract.Span(0.0, 1.0, 0.3).count()
+
+
+# fits without ngspice
+
+def polynomial(voltage, terms):
+    return sum(value * voltage ** power for power, value in enumerate(terms))
+
+
+def test_local_fit_gives_taylor_coefficients():
+    voltage = np.arange(0.0, 1.0 + 1e-12, 5e-4)
+    terms = (1e-4, 2e-3, 3e-3, -5e-3, 0.0, 0.05)
+    found = extract.local_fit(voltage, polynomial(voltage - 0.4, terms), 0.4, 0.02, 6)
+    assert found[:6] == pytest.approx(terms, rel=1e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("centre, window, order, words", [
+    (0.99, 0.02, 5, "leaves the sweep"),
+    (0.5, 0.001, 5, "too few for order 5"),
+])
+def test_local_fit_refuses(centre, window, order, words):
+    voltage = np.arange(0.0, 1.0 + 1e-12, 5e-4)
+    with pytest.raises(extract.ExtractError, match=words):
+        extract.local_fit(voltage, voltage, centre, window, order)
+
+
+def test_local_fit_2d_gives_taylor_coefficients():
+    vgs, vds = np.linspace(0.88, 0.92, 21), np.linspace(0.74, 0.82, 21)
+    gate, drain = np.meshgrid(vgs - 0.9, vds - 0.78)
+    wanted = {(1, 0): 1.6e-3, (0, 1): 1e-4, (2, 0): 2.6e-3, (1, 1): 5e-4, (0, 2): -8e-6,
+              (3, 0): -6.3e-3, (2, 1): -1e-4, (1, 2): -8e-5, (0, 3): 8e-6}
+    current = 2e-4 + sum(value * gate ** m * drain ** n for (m, n), value in wanted.items())
+    found = extract.local_fit_2d(extract.Grid(vgs, vds, current), (0.9, 0.78), (0.02, 0.04), 6)
+    for term, value in wanted.items():
+        assert found[term] == pytest.approx(value, rel=1e-6)
+
+
+def test_solve_finds_the_crossing():
+    voltage = np.arange(0.0, 1.0 + 1e-12, 5e-4)
+    current = 1e-6 * np.exp(voltage / 0.05)
+    assert extract.solve(voltage, current, 1e-3) == pytest.approx(0.05 * np.log(1e3), abs=1e-9)
+    assert extract.solve(voltage, current[::-1], 1e-3) == pytest.approx(1 - 0.05 * np.log(1e3), abs=1e-9)
+
+
+@pytest.mark.parametrize("target, words", [(1.0, "outside the sweep"), (0.0, "not positive")])
+def test_solve_outside_the_sweep_raises(target, words):
+    voltage = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(extract.ExtractError, match=words):
+        extract.solve(voltage, 1e-3 * voltage, target)
+
+
+def test_solve_with_two_crossings_raises():
+    voltage = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(extract.ExtractError, match="crosses"):
+        extract.solve(voltage, 1e-3 * (1 - (voltage - 0.5) ** 2), 0.9e-3)
+
+
+# limits of the checks
+
+@pytest.mark.parametrize("share, good", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gm_check_limit(share, good, sign):
+    g1 = 1e-3 * (1 + sign * share * extract.GM_LIMIT)
+    if good:
+        extract.check_gm(g1, 1e-3)
+    else:
+        with pytest.raises(extract.ExtractError, match="outside 0.1 %"):
+            extract.check_gm(g1, 1e-3)
+
+
+@pytest.mark.parametrize("error, good", [(0.0099, True), (0.0101, False), (-0.0099, True), (-0.0101, False)])
+@pytest.mark.parametrize("term", ["g1", "g2", "g3"])
+def test_polynomial_check_limit(error, good, term):
+    expected = {"g1": 1.65e-3, "g2": 2.6e-3, "g3": -6.3e-3}
+    values = dict(expected, **{term: expected[term] * (1 + error)})
+    found = extract.Fit(id=2.1e-4, **values)
+    if good:
+        assert extract.check_polynomial(found, expected)[term] == pytest.approx(error)
+    else:
+        with pytest.raises(extract.ExtractError, match=f"{term} comes back"):
+            extract.check_polynomial(found, expected)
+
+
+def test_polynomial_check_without_a_known_term_fails():
+    with pytest.raises(extract.ExtractError, match="known g2 is zero"):
+        extract.check_polynomial(extract.Fit(2e-4, 1e-3, 0.0, 1e-3), {"g1": 1e-3, "g2": 0.0, "g3": 1e-3})
+
+
+def test_polynomial_case_reads_and_refuses():
+    case = extract.read_polynomial(CASES / "polynomial.toml")
+    assert case.expected() == {"g1": 1.65e-3, "g2": 2.6e-3, "g3": -6.3e-3}
+    assert case.line() == ("B1 d s I = 0.00021 + 0.00165*(v(g)-0.9) + 0.0026*(v(g)-0.9)*(v(g)-0.9)"
+                           " - 0.0063*(v(g)-0.9)*(v(g)-0.9)*(v(g)-0.9)" + " + 0.05" + "*(v(g)-0.9)" * 5)
+    with pytest.raises(extract.ExtractError, match="unknown key b2"):
+        extract.read_polynomial(CASES / "polynomial_key.toml")
+    with pytest.raises(extract.ExtractError, match="no such polynomial case"):
+        extract.read_polynomial(CASES / "polynomial_absent.toml")
+
+
+@pytest.mark.parametrize("fitted", [(0.0, 1.1, 1.5, 1.2), (0.0, 1.5, 1.1, 1.2), (0.0, 1.2, 1.1, 1.5)])
+def test_worst_polynomial_error_is_the_largest(fitted):
+    assert extract.worst_error(fitted, {"g1": 1.0, "g2": 1.0, "g3": 1.0}) == pytest.approx(0.5)
+
+
+# choice of window and order
+
+def table(g3, polynomial=0.0):
+    """A study table over three windows and three orders from a dict of g3 values."""
+    return {(window, order): {"main": (1.0, 1.0, g3[window, order]), "polynomial": polynomial}
+            for window in (1, 2, 3) for order in (3, 4, 5)}
+
+
+def flat_at(*cells):
+    g3 = {(window, order): 1.0 + 0.01 * (window + 3 * order) for window in (1, 2, 3) for order in (3, 4, 5)}
+    for window, order in cells:
+        for near in ((window, order), (window - 1, order), (window + 1, order), (window, order - 1), (window, order + 1)):
+            g3[near] = 1.0
+    return g3
+
+
+def test_pick_takes_the_flat_cell():
+    assert extract.pick(table(flat_at((2, 4))), ["main"]) == (2, 4)
+
+
+def test_pick_refuses_when_nothing_is_flat():
+    with pytest.raises(extract.ExtractError, match="no window and order"):
+        extract.pick(table(flat_at()), ["main"])
+
+
+def test_pick_refuses_a_flat_cell_that_misses_the_polynomial():
+    with pytest.raises(extract.ExtractError, match="no window and order"):
+        extract.pick(table(flat_at((2, 4)), polynomial=0.0101), ["main"])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pick_prefers_the_wider_window_then_the_lower_order(reverse):
+    windows = (1, 2, 3, 4)
+    orders = (3, 4, 5, 6)
+    g3 = {(window, order): 1.0 for window in windows for order in orders}
+    cells = {(window, order): {"main": (1.0, 1.0, g3[window, order]), "polynomial": 0.0} for window in windows for order in orders}
+    if reverse:
+        cells = dict(reversed(list(cells.items())))
+    assert extract.pick(cells, ["main"]) == (3, 4)
+
+
+# ngspice runs
+
+def test_known_polynomial_through_ngspice(shared):
+    case = extract.read_polynomial(CASES / "polynomial.toml")
+    found = extract.polynomial_check(extract.corner("tt"), case, cache=shared)
+    errors = extract.check_polynomial(found, case.expected())
+    assert max(abs(error) for error in errors.values()) < 1e-6
+
+
+def test_gm_check_through_ngspice(chosen, shared):
+    rows = extract.gm_check(extract.corner("tt"), extract.gm_points(chosen), cache=shared)
+    extract.check_gm_rows(rows, "tt")
+    assert len(rows) == 6
+    assert {row["device"].finger_width_um for row in rows} == {5.0, 10.0}
+    # weak to strong inversion
+    assert min(row["gm_over_id"] for row in rows) < 10 < 20 < max(row["gm_over_id"] for row in rows)
+
+
+@pytest.mark.parametrize("vgs, vds, limit", [(0.6, 0.78, 2e-3), (1.2, 0.05, 1e-2)])
+def test_capacitances_agree_with_an_ac_run(vgs, vds, limit, shared):
+    point = extract.small_signal(extract.corner("tt"), MAIN, vgs, vds, shared)
+    for name in ("cgg", "cgs", "cgd"):
+        assert getattr(point, name) > 0
+        assert getattr(point, name) == pytest.approx(getattr(point, f"{name}_ac"), rel=limit)
+
+
+def test_operating_point_and_cascode(chosen, shared):
+    tt = extract.corner("tt")
+    vgs = extract.operating_point(tt, MAIN, 0.21e-3, 0.78, shared)
+    assert extract.small_signal(tt, MAIN, vgs, 0.78, shared).id == pytest.approx(0.21e-3, rel=1e-3)
+    vx = extract.cascode_vx(tt, MAIN, 0.28e-3, tt.vdd, cache=shared)
+    sweep = extract.source_sweep(tt, MAIN, tt.vdd, tt.vdd, cache=shared)
+    assert 0 < vx < tt.vdd
+    assert np.interp(vx, sweep.voltage, sweep.current) == pytest.approx(0.28e-3, rel=1e-3)
+
+
+def test_cascode_with_a_drain_off_the_sweep_grid(shared):
+    # 1.7788 V is not a whole number of 0.5 mV steps, so the sweep must stop short of it
+    tt = extract.corner("tt")
+    sweep = extract.source_sweep(tt, MAIN, tt.vdd, 1.7788, cache=shared)
+    assert sweep.voltage[-1] == pytest.approx(1.7785)
+    assert 0 < extract.cascode_vx(tt, MAIN, 0.28e-3, tt.vdd, 1.7788, cache=shared) < 1.7788
+
+
+def test_coefficients_agree_between_the_two_fits(shared):
+    tt = extract.corner("tt")
+    vgs = extract.operating_point(tt, MAIN, 0.21e-3, 0.78, shared)
+    found = extract.coefficients(tt, MAIN, vgs, 0.78, cache=shared)
+    assert found.id == pytest.approx(0.21e-3, rel=1e-3)
+    assert found.K2gm == pytest.approx(found.g2, rel=1e-3)
+    assert found.K3gm == pytest.approx(found.g3, rel=1e-3)
+    assert found.g3 < 0 < found.gds
+
+
+def test_ngspice_error_raises(cache):
+    with pytest.raises(extract.ExtractError, match="unknown subckt"):
+        extract.gate_sweep_line(extract.corner("tt"), "X1 d g s b no_such_fet W=5 L=0.15", 0.78, extract.Span(0.5, 0.51, 0.001), cache)
+
+
+def test_wrong_instance_path_raises(cache, monkeypatch):
+    monkeypatch.setattr(extract, "INSTANCE", "@m.x1.mno_such_fet")
+    with pytest.raises(extract.ExtractError, match="no such device or model name"):
+        extract.small_signal(extract.corner("tt"), MAIN, 0.9, 0.78, cache)
+
+
+def test_second_call_reads_the_cache(cache, monkeypatch):
+    tt, span = extract.corner("tt"), extract.Span(0.8, 0.9, 0.001)
+    first = extract.gate_sweep(tt, MAIN, 0.78, span, cache)
+    assert len(list(cache.glob("gate-*.npz"))) == 1
+
+    def refuse(folder):
+        raise AssertionError(f"ngspice ran in {folder}")
+
+    monkeypatch.setattr(extract, "_ngspice", refuse)
+    second = extract.gate_sweep(tt, MAIN, 0.78, span, cache)
+    assert np.array_equal(first.current, second.current)
+    with pytest.raises(AssertionError, match="ngspice ran"):
+        extract.gate_sweep(tt, MAIN, 0.79, span, cache)
+
+
+def test_corners_run_at_most_three_at_a_time():
+    lock, running, most = threading.Lock(), [0], [0]
+
+    def task(name):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.02)
+        with lock:
+            running[0] -= 1
+        return name
+
+    names = [f"corner{index}" for index in range(7)]
+    assert extract.across(names, task) == names
+    assert most[0] <= extract.PROCESSES
+
+
+def test_command_line_at_one_corner(capsys, cache):
+    assert extract.main(["--limits", str(CASES / "limits_tt.toml"), "--cache", str(cache)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[:2] for line in lines[:2]] == [["tt", "main"], ["tt", "aux"]]
+    assert (cache / "coefficients.json").is_file()
+
+
+def test_study_picks_the_product_settings(chosen, shared):
+    cases, found, choice = extract.study(chosen, cache=shared)
+    assert choice == (extract.WINDOW_V, extract.ORDER)
+    assert len(found) == len(extract.STUDY_WINDOWS_V) * len(extract.STUDY_ORDERS)
+    assert found[extract.WINDOW_V, extract.ORDER]["main"][2] < 0 < found[extract.WINDOW_V, extract.ORDER]["aux"][2]
