@@ -12,9 +12,9 @@ NETLISTS := $(VIEWS)/cells/lna_core.spice $(VIEWS)/cells/lna.spice $(VIEWS)/benc
 LAYOUTS := build/gds/lna_core.gds build/gds/lna.gds
 SOURCES := $(wildcard towline/*.py towline/layout/*.py)
 
-.PHONY: all venv netlists views layout check-layout wiring test signoff lock clean
+.PHONY: all venv netlists views layout check-layout wiring extract predict compare check-predictor test signoff lock clean
 
-all: netlists layout
+all: netlists layout predict
 
 venv: $(VENV)/.installed
 
@@ -47,6 +47,22 @@ check-layout: $(LAYOUTS)
 wiring: $(VENV)/.installed
 	$(PYTHON) -m towline.wiring build/signoff/lna/netlists/lna.spice --pin SA --gate RFIN
 	$(PYTHON) -m towline.wiring build/signoff/lna/netlists/lna.spice --pin SB --gate xcore_gb
+
+# fitted coefficients of the main and aux fingers at every corner, cached under build/extract
+extract: $(VENV)/.installed
+	$(PYTHON) -m towline.extract $(DESIGN)
+
+# Volterra IIP3 of the design at every corner, from the extracted coefficients
+predict: extract
+	$(PYTHON) -m towline.predict $(DESIGN)
+
+# the prediction against a two-tone transient of the schematic at tt, at three aux biases
+compare: $(VENV)/.installed
+	$(PYTHON) -m towline.compare $(DESIGN)
+
+# the same, failing on a miss that benches/twotone_pre_misses.toml does not list
+check-predictor: $(VENV)/.installed
+	$(PYTHON) -m towline.compare --check $(DESIGN)
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q

@@ -299,3 +299,76 @@ decoupling).
        the extracted block's μ, not the schematic's.
      - ``signoff sim signoff/lna.toml op sp --schematic --at wiring=0``, 2026-12-23, in the first
        point note.
+
+Extraction and predictor
+------------------------
+
+These came up while the coefficient extraction, the Volterra predictor and its first comparison with
+ngspice were built. They are described in the extraction and predictor notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - P1
+     - BSIM4's instance gm of the kit's nfet_01v8 sits behind the subcircuit's source and drain
+       resistance (about 12.9 Ω on a 5 µm finger), so it reads 2.6 to 2.7 % above the fitted g1 in
+       strong inversion, and a 1 % check against it would fail.
+     - low
+     - g1 is checked against the terminal gm of an ``.ac`` run of the same subcircuit, within 0.1 %.
+       The instance gm is printed beside it.
+     - ``tests/test_extract.py`` gm check, and ``python -m towline.extract check`` (worst difference
+       1.9e-8).
+   * - P2
+     - The source sweep of the cascode finger stopped at the drain voltage, so a drain of 1.7788 V gave a
+       sweep that was not a whole number of 0.5 mV steps and raised.
+     - low
+     - The sweep stops at the last grid point at or below the lower of gate and drain.
+     - ``tests/test_extract.py::test_cascode_with_a_drain_off_the_sweep_grid``.
+   * - P3
+     - Tones switched on at once kick the slow gate-bias network (R_GA with C_BLOCK, about 2 µs), and
+       its leakage reads a floor near −110 dBc in the window, at −50 and at −60 dBm alike.
+     - high
+     - Each tone is raised over the first 50 ns (raised cosine). The floor at −50 dBm reads −127.8 to
+       −146.1 dBc.
+     - ``make compare`` and ``make check-predictor``, which print the floor of every level.
+   * - P4
+     - With abstol at 1e-14 the behavioural tone sources stop the transient at 0.13 ns (timestep too
+       small on the VBA branch).
+     - medium
+     - abstol is 1e-12 in the deck, with reltol 1e-6 and vntol 1e-9.
+     - Every run of ``benches/twotone_pre.sp``.
+   * - P5
+     - The transimpedance to the load taken from OUT leaves out the current that node X's capacitance
+       and the drain conductances take from the cascode, and reads 1.0 dB high where M_B carries 3.4 mA.
+     - medium
+     - The deck drives an AC current out of node X itself.
+     - The fundamentals of ``make check-predictor`` agree with the prediction within 0.36 dB.
+   * - P6
+     - The predictor is 4.7 to 5.4 dB under the transient 50 mV above its null (M_B at 3.4 mA). Node X
+       is AC ground in the Volterra model, and a scratch run with X held at AC ground moved that point
+       to −2.5 dB and the lower point from +1.9 to +4.5 dB, so X is part of the cause and not all.
+     - high
+     - None in the Volterra model, which has no node X and no V_DS terms. The point is a listed miss.
+     - ``benches/twotone_pre_misses.toml``, read by ``make check-predictor``. The general
+       weak-nonlinearity model is to carry node X and the V_DS terms.
+   * - P7
+     - The floor of free bins does not bound the error at the product bins. At −60 dBm the removed
+       point reads a floor of −192 dBc, while its IM3 slope is 2.77 from −60 to −55 dBm and 3.05 from
+       −55 to −50 dBm.
+     - medium
+     - Open for the floor study of the two-tone bench.
+     - Open as ``lna:spec:iip3``.
+   * - P8
+     - The design point is not at a null. At tt the aux IM3 is 1.5 times the main path's and 169° from
+       it, and at a fixed aux current the ratio runs from 1.0 hot to 3.0 cold, so one current cannot hold
+       the null over temperature.
+     - high
+     - Open. The optimiser must place the null, and ``lna_bias`` must raise the aux current with
+       temperature.
+     - ``make predict``, whose table is in the predictor note. Open as ``towline:cell:lna_bias``.

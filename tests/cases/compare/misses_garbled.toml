@@ -1,0 +1,2 @@
+[[miss]
+point = "above"

@@ -1,0 +1,6 @@
+[[miss]]
+point = "above"
+reason = "node X"
+
+[extra]
+value = 1

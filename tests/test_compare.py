@@ -1,0 +1,74 @@
+import dataclasses
+
+import pytest
+
+from towline import compare, twotone
+
+CASES = "tests/cases/compare"
+
+
+# comparison verdicts
+
+def reading(difference, decided=True):
+    level = twotone.Level(-50, -30.0, -110.0, -111.0, -140.0 if decided else -85.0, 1, 1e-4, 0.0)
+    return compare.Reading("below", -50, level, -30.0, -110.0 + difference, 4e-3, 1e-3, 4e-3, 1e-3)
+
+
+@pytest.mark.parametrize("difference, miss", [(2.99, False), (3.01, True), (-2.99, False), (-3.01, True)])
+def test_miss_just_either_side_of_three_db(difference, miss):
+    assert reading(difference).miss is miss
+
+
+def test_undecided_reading_is_a_miss():
+    assert reading(0.0, decided=False).miss
+
+
+def test_missing_transimpedance_fails(tmp_path):
+    (tmp_path / "run.log").write_text("main_a = 4e-3\naux_a = 1e-3\nvx = 0.78\nzt885 = 100\nzt905 = 100\n")
+    with pytest.raises(Exception, match="zt915"):
+        compare.read(tmp_path, -50.0, 50.0)
+
+
+def test_missing_raw_fails(tmp_path):
+    (tmp_path / "run.log").write_text("main_a = 4e-3\naux_a = 1e-3\nvx = 0.78\nzt885 = 100\nzt905 = 100\nzt915 = 100\n")
+    with pytest.raises(twotone.TwoToneError, match="wrote no output"):
+        compare.read(tmp_path, -50.0, 50.0)
+
+
+def point_readings(name, differences, decided=True):
+    return [dataclasses.replace(reading(difference, decided), point=name) for difference in differences]
+
+
+def test_unlisted_miss_fails():
+    problems = compare.verdict(point_readings("below", [0.5, 3.5, 1.0]), {})
+    assert len(problems) == 1 and "the prediction fails: below" in problems[0]
+
+
+def test_listed_miss_that_still_misses_passes():
+    readings = point_readings("above", [-5.0, -4.7, 1.0]) + point_readings("below", [0.5, 1.0, 2.0])
+    assert compare.verdict(readings, {"above": "node X"}) == []
+
+
+def test_listed_miss_that_agrees_now_fails():
+    problems = compare.verdict(point_readings("above", [0.5, 1.0, 2.0]), {"above": "node X"})
+    assert problems == ["listed miss above is within 3 dB at every level now"]
+
+
+def test_listed_miss_of_an_unknown_point_fails():
+    problems = compare.verdict(point_readings("below", [0.5]), {"sideways": "no such point"})
+    assert problems == ["listed miss sideways is not a point of the comparison"]
+
+
+def test_undecided_reading_fails_the_check():
+    problems = compare.verdict(point_readings("removed", [0.0], decided=False), {})
+    assert problems and "not decided" in problems[0]
+
+
+@pytest.mark.parametrize("case", ["misses_garbled.toml", "misses_no_reason.toml", "misses_unknown_key.toml", "no_such_file.toml"])
+def test_broken_list_of_misses_fails(case):
+    with pytest.raises(compare.CompareError):
+        compare.listed_misses(f"{CASES}/{case}")
+
+
+def test_committed_list_reads():
+    assert "above" in compare.listed_misses()

@@ -1,0 +1,239 @@
+"""Volterra prediction against a two-tone transient of the schematic, at three aux biases at tt."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import design as designs
+from . import balance, extract, kit, predict, runlog, spec, twotone, volterra
+
+DECK = Path("benches/twotone_pre.sp")
+BOARD = ("benches/design.spice", "benches/board.spice")
+CELLS = ("cells/lna_core.spice", "cells/lna.spice")
+FOLDER = Path("build/predict/compare")
+MISSES = Path("benches/twotone_pre_misses.toml")
+OFFSET_V = 0.05
+MISS_DB = 3.0
+PROCESSES = 4
+
+# window of the deck: settle, then 200 ns at 2.5 ps
+START_S = 100e-9
+WINDOW_S = 200e-9
+STEP_S = 2.5e-12
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    name: str
+    vbm: float
+    vba: float
+    sb_open: bool
+
+
+@dataclasses.dataclass(frozen=True)
+class Reading:
+    """One level of one point: the transient's figures and the prediction beside them."""
+    point: str
+    pin_dbm: float
+    level: twotone.Level
+    predicted_fund_dbm: float
+    predicted_im3_dbm: float
+    main_a: float
+    aux_a: float
+    predicted_main_a: float
+    predicted_aux_a: float
+    predicted_iip3_dbm: float = math.nan
+    balance_iip3_dbm: float = math.nan
+
+    @property
+    def difference_db(self):
+        return self.predicted_im3_dbm - self.level.im3_dbm
+
+    @property
+    def miss(self):
+        return not self.level.decided or abs(self.difference_db) > MISS_DB
+
+
+def points(predictor):
+    """Aux path removed, and the aux bias 50 mV either side of the predicted null."""
+    bias = predictor.design_bias()
+    null = predictor.null(bias.vbm)
+    return [Point("removed", bias.vbm, null, True),
+            Point("below", bias.vbm, null - OFFSET_V, False),
+            Point("above", bias.vbm, null + OFFSET_V, False)], null
+
+
+def write_run(folder, corner, point, pin_dbm):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {corner.name} models, written by towline.compare"] + corner.includes(kit.root())
+    (folder / "models.spice").write_text("\n".join(lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]))
+    (folder / "cells.spice").write_text("".join(Path(name).read_text() for name in CELLS))
+    for name in BOARD:
+        shutil.copy(name, folder / Path(name).name)
+    (folder / "point.spice").write_text(f"* {point.name} at {pin_dbm:g} dBm, written by towline.compare\n"
+                                        f".param vbm_v={point.vbm:.9g} vba_v={point.vba:.9g} sbopen={int(point.sb_open)} pin={pin_dbm:g}\n")
+    shutil.copy(DECK, folder / "run.sp")
+    (folder / ".spiceinit").write_text(extract.SPICEINIT)
+
+
+def run(folder):
+    for stale in ("run.log", "tran.raw"):
+        (folder / stale).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    problems = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "doanalyses"))]
+    if done.returncode != 0 or problems:
+        raise CompareError(f"{folder}: ngspice failed: {(problems or [f'exit {done.returncode}'])[0]}")
+
+
+def read(folder, pin_dbm, load_ohm):
+    figures = runlog.logged(folder / "run.log", ["main_a", "aux_a", "vx", "zt885", "zt905", "zt915"])
+    raw = twotone.read_raw(folder / "tran.raw")
+    if "time" not in raw or "v(p2)" not in raw:
+        raise CompareError(f"{folder}: tran.raw holds no time or v(p2)")
+    # the first saved point falls just after tstart, so the window opens one step late
+    level = twotone.level(pin_dbm, raw["time"], raw["v(p2)"], predict.F1, predict.F2, START_S + STEP_S, WINDOW_S, STEP_S, load_ohm)
+    return figures, level
+
+
+def predicted(predictor, point, pin_dbm, figures):
+    """Fundamental at f2 and IM3 at 2 f2 - f1 at the load, from the model's X current and the deck's transimpedance."""
+    bias = predictor.bias(point.vbm, point.vba, point.sb_open)
+    circuit = predictor.circuit(bias)
+    amplitude = math.sqrt(8 * predictor.values["rs"] * 1e-3 * 10 ** (pin_dbm / 10))
+    load = predictor.design.spec.load_ohm
+    fund = amplitude * abs(volterra.h1(circuit, predict.F2)) * figures["zt905"]
+    im3 = 0.75 * amplitude ** 3 * abs(volterra.h3(circuit, predict.F1, predict.F2)) * figures["zt915"]
+    intercepts = volterra.iip3_dbm(circuit, predict.F1, predict.F2), balance.iip3_dbm(circuit, predict.F1, predict.F2)
+    return twotone.dbm(fund, load), twotone.dbm(im3, load), bias, intercepts
+
+
+def compare(chosen, corner, folder=FOLDER, processes=PROCESSES):
+    predictor = predict.Predictor(chosen, corner, wiring=False)
+    chosen_points, null = points(predictor)
+    jobs = [(point, pin) for point in chosen_points for pin in predict.LEVELS_DBM]
+    folders = {}
+    for point, pin in jobs:
+        folders[point.name, pin] = folder / f"{point.name}_{-pin:g}"
+        write_run(folders[point.name, pin], corner, point, pin)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
+        list(pool.map(run, folders.values()))
+
+    readings = []
+    for point, pin in jobs:
+        figures, level = read(folders[point.name, pin], pin, chosen.spec.load_ohm)
+        fund_dbm, im3_dbm, bias, intercepts = predicted(predictor, point, pin, figures)
+        readings.append(Reading(point.name, pin, level, fund_dbm, im3_dbm, figures["main_a"], figures["aux_a"],
+                                bias.main_a, bias.aux_a, *intercepts))
+    return chosen_points, null, readings
+
+
+def report(chosen_points, null, readings):
+    lines = [f"predicted null at vba = {null:.4f} V; points at vbm = {chosen_points[0].vbm:.4f} V",
+             "",
+             f"{'point':8} {'vba V':>7} {'pin':>5} {'fund sim':>9} {'fund pred':>9} {'IM3 sim':>8} {'IM3 pred':>8} "
+             f"{'diff':>6} {'floor dBc':>9} {'decided':>7} {'verdict':>7}"]
+    by_name = {point.name: point for point in chosen_points}
+    for reading in readings:
+        level = reading.level
+        lines.append(f"{reading.point:8} {by_name[reading.point].vba:7.4f} {reading.pin_dbm:5.0f} {level.fund_dbm:9.2f} "
+                     f"{reading.predicted_fund_dbm:9.2f} {level.im3_dbm:8.2f} {reading.predicted_im3_dbm:8.2f} "
+                     f"{reading.difference_db:+6.2f} {level.floor_dbc:9.1f} {'yes' if level.decided else 'no':>7} "
+                     f"{'miss' if reading.miss else 'within':>7}")
+    lines.append("")
+    lines.append(f"{'point':8} {'main mA sim':>11} {'pred':>7} {'aux mA sim':>10} {'pred':>7} {'IIP3 sim':>8} {'slope':>6} {'IIP3 pred':>9} {'by HB':>7}")
+    for point in chosen_points:
+        mine = [reading for reading in readings if reading.point == point.name]
+        found = twotone.intercept([reading.level for reading in mine])
+        first = mine[0]
+        lines.append(f"{point.name:8} {first.main_a * 1e3:11.3f} {first.predicted_main_a * 1e3:7.3f} {first.aux_a * 1e3:10.3f} "
+                     f"{first.predicted_aux_a * 1e3:7.3f} {found.iip3_dbm:8.2f} {found.slope:6.2f} {first.predicted_iip3_dbm:9.2f} {first.balance_iip3_dbm:7.2f}")
+    misses = sum(reading.miss for reading in readings)
+    lines.append("")
+    lines.append(f"{misses} of {len(readings)} readings miss {MISS_DB:g} dB or are not decided")
+    return "\n".join(lines)
+
+
+def listed_misses(path=MISSES):
+    """Points whose readings are known to miss, each with its reason."""
+    table = spec.load(path, "list of misses", CompareError)
+    if set(table) - {"miss"}:
+        raise CompareError(f"{path}: unknown key {sorted(set(table) - {'miss'})[0]}")
+    found = {}
+    for entry in table.get("miss", []):
+        if not isinstance(entry, dict) or set(entry) != {"point", "reason"} or not all(isinstance(v, str) and v for v in entry.values()):
+            raise CompareError(f"{path}: each [[miss]] needs a point and a reason, and nothing else")
+        found[entry["point"]] = entry["reason"]
+    return found
+
+
+def verdict(readings, misses):
+    """Problems of a comparison: an unlisted miss, or a listed point whose readings all agree now."""
+    problems = []
+    names = {reading.point for reading in readings}
+    for name in sorted(set(misses) - names):
+        problems.append(f"listed miss {name} is not a point of the comparison")
+    for name in sorted(names):
+        mine = [reading for reading in readings if reading.point == name]
+        missed = [reading for reading in mine if reading.miss]
+        if name in misses:
+            if not missed:
+                problems.append(f"listed miss {name} is within {MISS_DB:g} dB at every level now")
+            continue
+        for reading in missed:
+            state = "is not decided" if not reading.level.decided else f"misses by {reading.difference_db:+.2f} dB"
+            problems.append(f"the prediction fails: {name} at {reading.pin_dbm:g} dBm {state}")
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m towline.compare")
+    parser.add_argument("design", nargs="?", default=extract.DESIGN)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--check", action="store_true", help="fail on a miss that is not in the list of misses")
+    parser.add_argument("-j", type=int, default=PROCESSES)
+    args = parser.parse_args(argv)
+    try:
+        chosen = designs.read(args.design)
+        corner = extract.corner(args.corner)
+        misses = listed_misses()
+        chosen_points, null, readings = compare(chosen, corner, processes=args.j)
+    except predict.PredictError as error:
+        # a predictor that places no point fails the check, and is an error otherwise
+        if args.check:
+            print(f"check-predictor: the prediction fails: {error}", file=sys.stderr)
+            return 1
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except (designs.DesignError, extract.ExtractError, CompareError, twotone.TwoToneError, runlog.LogError,
+            balance.BalanceError, volterra.VolterraError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    text = report(chosen_points, null, readings)
+    for name, reason in misses.items():
+        text += f"\nlisted miss {name}: {reason}"
+    print(text)
+    (FOLDER / "report.txt").write_text(text + "\n")
+    if args.check:
+        problems = verdict(readings, misses)
+        for problem in problems:
+            print(f"check-predictor: {problem}", file=sys.stderr)
+        if problems:
+            return 1
+        print("check-predictor: every reading outside the listed misses is decided and within 3 dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,7 +17,16 @@ make test   # the tests of our own code
 ```
 
 `make` reads `design/lna900/design.toml` and writes `cells/lna_core.spice`, `cells/lna.spice`,
-`benches/design.spice`, `build/gds/lna_core.gds` and `build/gds/lna.gds`.
+`benches/design.spice`, `build/gds/lna_core.gds` and `build/gds/lna.gds`. It then extracts the
+coefficients of one finger of M_A and of M_B at every corner (`make extract`, doc/extraction.md) and
+prints the Volterra prediction of the design at every corner (`make predict`, doc/predictor.md).
+
+| target | does |
+|---|---|
+| `make extract` | ngspice sweeps and fits of the unit fingers, cached under `build/extract` |
+| `make predict` | IIP3, the aux-to-main IM3 ratio and the null of VBA at every corner, into `build/predict/predict.txt` |
+| `make compare` | the prediction against two-tone transients of the schematic at tt, at three aux biases (about 3 minutes on 4 cores) |
+| `make check-predictor` | the same, failing on a miss that `benches/twotone_pre_misses.toml` does not list |
 
 ## Sign-off
 
@@ -52,6 +61,10 @@ at 5.98 mA at ff_cold. The benches hold the currents with a stand-in for the bia
 built yet, and neither are the noise and two-tone benches and the optimiser. The open rows are in
 `signoff/pending`.
 
+The Volterra predictor agrees with two-tone transients of the schematic within 2.2 dB of IM3 with the aux
+path removed and 50 mV under its null, and it is 4.7 to 5.4 dB low 50 mV over the null, a listed miss
+(`make check-predictor`, 2026-12-23, in doc/predictor.md).
+
 Runs on the schematic (`signoff sim ... --schematic`) take `--at wiring=0`, because the bias replicas
 copy pin wiring that only the extracted block has. `make wiring` reads that wiring off the last
 sign-off's extracted netlist.
@@ -62,9 +75,9 @@ sign-off's extracted netlist.
 |---|---|
 | `specs/` | input specifications |
 | `design/lna900/design.toml` | the design point (sizes, bias, off-tile parts) |
-| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, pin wiring |
+| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, two-tone spectrum |
 | `cells/` | schematic netlists, written by `towline netlist` |
-| `benches/` | ngspice decks, the board they share (`board.spice`) and their post scripts |
+| `benches/` | ngspice decks, the board they share (`board.spice`), the bias stand-in (`standin.spice`), their post scripts and the predictor's speed script |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list |
 | `doc/` | design notes and the design review table (`design_review.rst`) |
 | `tests/` | pytest tests, own inputs in `cases/`, fault patches in `faults/` |
