@@ -372,3 +372,11 @@ ngspice were built. They are described in the extraction and predictor notes.
      - Open. The optimiser must place the null, and ``lna_bias`` must raise the aux current with
        temperature.
      - ``make predict``, whose table is in the predictor note. Open as ``towline:cell:lna_bias``.
+   * - P9
+     - Over a sweep of VBA at −50 dBm the transients put the least IM3 at 0.6268 V (M_B at 0.93 mA), 32 mV
+       under the Volterra prediction's least at 0.6590 V, and the difference runs from +2.5 dB 40 mV under
+       the null to −6.9 dB 20 mV over it.
+     - high
+     - Open. The Volterra model cannot place the null for the optimiser on this design. The general
+       weak-nonlinearity model is to be held to the same sweep.
+     - ``python -m towline.compare --sweep``, 2026-12-23, in the predictor note.

@@ -72,3 +72,14 @@ def test_broken_list_of_misses_fails(case):
 
 def test_committed_list_reads():
     assert "above" in compare.listed_misses()
+
+
+def test_least_of_a_sweep_reads_both_columns():
+    points = [compare.Point(name, 0.9, vba, False) for name, vba in (("a", 0.60), ("b", 0.61), ("c", 0.62))]
+    readings = []
+    for name, simulated, predicted in (("a", -140.0, -150.0), ("b", -150.0, -145.0), ("c", -140.0, -140.0)):
+        level = twotone.Level(-50, -30.0, simulated, simulated, -200.0, 1, 1e-6, 0.0)
+        readings.append(compare.Reading(name, -50, level, -30.0, predicted, 4e-3, 1e-3, 4e-3, 1e-3))
+    lines = compare.least_lines(points, readings).splitlines()
+    assert lines[0] == "least IM3, simulated: 0.6100 V"
+    assert lines[1].startswith("least IM3, predicted: the least |H3| lies at the edge")

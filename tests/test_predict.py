@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from towline import compare, design, extract, predict, twotone
+from towline import compare, design, extract, predict, volterra
 
 DESIGN = "design/lna900/design.toml"
 
@@ -96,3 +96,14 @@ def test_open_sb_carries_no_aux_current(predictor):
     assert bias.aux_a == 0
     circuit = predictor.circuit(bias)
     assert circuit.sb_open and circuit.aux.g3 == 0
+
+
+def test_sweep_holds_close_to_the_exact_circuit(predictor):
+    # the sweep holds the aux V_DS and the main bias, and interpolates the aux capacitances
+    bias = predictor.design_bias()
+    vbas = [bias.vba - 0.05, bias.vba, bias.vba + 0.05]
+    for vba, swept in zip(vbas, predictor.sweep(bias.vbm, vbas)):
+        exact = predictor.circuit(predictor.bias(bias.vbm, vba))
+        ratio = volterra.h3(swept, predict.F1, predict.F2) / volterra.h3(exact, predict.F1, predict.F2)
+        assert abs(20 * math.log10(abs(ratio))) < 0.5
+        assert abs(math.degrees(np.angle(ratio))) < 3

@@ -20,6 +20,7 @@ CELLS = ("cells/lna_core.spice", "cells/lna.spice")
 FOLDER = Path("build/predict/compare")
 MISSES = Path("benches/twotone_pre_misses.toml")
 OFFSET_V = 0.05
+SWEEP_OFFSETS_V = (-0.04, -0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03, 0.04)
 MISS_DB = 3.0
 PROCESSES = 4
 
@@ -119,10 +120,16 @@ def predicted(predictor, point, pin_dbm, figures):
     return twotone.dbm(fund, load), twotone.dbm(im3, load), bias, intercepts
 
 
-def compare(chosen, corner, folder=FOLDER, processes=PROCESSES):
+def compare(chosen, corner, folder=FOLDER, processes=PROCESSES, offsets=None):
+    """The three points at every level, or with offsets, the aux bias at each offset from the null at -50 dBm."""
     predictor = predict.Predictor(chosen, corner, wiring=False)
     chosen_points, null = points(predictor)
-    jobs = [(point, pin) for point in chosen_points for pin in predict.LEVELS_DBM]
+    levels = predict.LEVELS_DBM
+    if offsets is not None:
+        vbm = chosen_points[0].vbm
+        chosen_points = [Point(f"{offset * 1e3:+.0f}mV", vbm, null + offset, False) for offset in offsets]
+        levels = predict.LEVELS_DBM[-1:]
+    jobs = [(point, pin) for point in chosen_points for pin in levels]
     folders = {}
     for point, pin in jobs:
         folders[point.name, pin] = folder / f"{point.name}_{-pin:g}"
@@ -165,6 +172,20 @@ def report(chosen_points, null, readings):
     return "\n".join(lines)
 
 
+def least_lines(chosen_points, readings):
+    """Aux bias of the least IM3 in the transients and in the prediction, over a sweep."""
+    vbas = [point.vba for point in chosen_points]
+    lines = []
+    for name, sizes in (("simulated", [reading.level.im3_dbm for reading in readings]),
+                        ("predicted", [reading.predicted_im3_dbm for reading in readings])):
+        try:
+            found = f"{predict.least(vbas, 10 ** (np.array(sizes) / 20)):.4f} V"
+        except predict.PredictError as error:
+            found = str(error)
+        lines.append(f"least IM3, {name}: {found}")
+    return "\n".join(lines)
+
+
 def listed_misses(path=MISSES):
     """Points whose readings are known to miss, each with its reason."""
     table = spec.load(path, "list of misses", CompareError)
@@ -202,13 +223,15 @@ def main(argv=None):
     parser.add_argument("design", nargs="?", default=extract.DESIGN)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--check", action="store_true", help="fail on a miss that is not in the list of misses")
+    parser.add_argument("--sweep", action="store_true", help="aux bias from 40 mV under to 40 mV over the null, at -50 dBm")
     parser.add_argument("-j", type=int, default=PROCESSES)
     args = parser.parse_args(argv)
     try:
         chosen = designs.read(args.design)
         corner = extract.corner(args.corner)
         misses = listed_misses()
-        chosen_points, null, readings = compare(chosen, corner, processes=args.j)
+        offsets = SWEEP_OFFSETS_V if args.sweep else None
+        chosen_points, null, readings = compare(chosen, corner, processes=args.j, offsets=offsets)
     except predict.PredictError as error:
         # a predictor that places no point fails the check, and is an error otherwise
         if args.check:
@@ -221,6 +244,11 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     text = report(chosen_points, null, readings)
+    if args.sweep:
+        text += "\n" + least_lines(chosen_points, readings)
+        print(text)
+        (FOLDER / "sweep.txt").write_text(text + "\n")
+        return 0
     for name, reason in misses.items():
         text += f"\nlisted miss {name}: {reason}"
     print(text)

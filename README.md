@@ -63,7 +63,8 @@ built yet, and neither are the noise and two-tone benches and the optimiser. The
 
 The Volterra predictor agrees with two-tone transients of the schematic within 2.2 dB of IM3 with the aux
 path removed and 50 mV under its null, and it is 4.7 to 5.4 dB low 50 mV over the null, a listed miss
-(`make check-predictor`, 2026-12-23, in doc/predictor.md).
+(`make check-predictor`, 2026-12-23, in doc/predictor.md). Over a sweep of the aux bias the transients
+put the least IM3 32 mV under the predicted null (`python -m towline.compare --sweep`).
 
 Runs on the schematic (`signoff sim ... --schematic`) take `--at wiring=0`, because the bias replicas
 copy pin wiring that only the extracted block has. `make wiring` reads that wiring off the last

@@ -109,6 +109,24 @@ to +4.5 dB, so node X explains part of the miss and not all of it. The model als
 terms of both devices, whose source SA swings. The general weak-nonlinearity model, not built yet, is to
 carry both.
 
+A sweep of VBA in 10 mV steps around the predicted null, at −50 dBm only, shows where the two disagree
+(`python -m towline.compare --sweep`, 2026-12-23). The transients put the least IM3 at VBA = 0.6268 V
+(M_B near 0.93 mA), 32 mV under the prediction's least at 0.6590 V (1.6 mA), and the best simulated IIP3
+is +7.06 dBm against a predicted +6.79 dBm at the predicted null.
+
+| VBA offset from the null | −40 mV | −30 mV | −20 mV | −10 mV | 0 | +10 mV | +20 mV | +30 mV | +40 mV |
+|---|---|---|---|---|---|---|---|---|---|
+| aux mA | 0.773 | 0.932 | 1.117 | 1.330 | 1.575 | 1.855 | 2.173 | 2.532 | 2.934 |
+| IM3 sim dBm | −151.38 | −152.00 | −151.29 | −149.39 | −147.11 | −145.06 | −143.37 | −141.96 | −140.81 |
+| IM3 predicted dBm | −148.88 | −149.53 | −150.30 | −151.07 | −151.56 | −151.34 | −150.23 | −148.58 | −146.83 |
+| difference dB | +2.51 | +2.47 | +0.99 | −1.68 | −4.45 | −6.28 | −6.86 | −6.62 | −6.02 |
+| IIP3 sim dBm | 6.76 | 7.06 | 6.72 | 5.80 | 4.73 | 3.80 | 3.07 | 2.51 | 2.09 |
+| IIP3 predicted dBm | 5.36 | 5.67 | 6.06 | 6.48 | 6.79 | 6.78 | 6.35 | 5.68 | 4.99 |
+
+The Volterra model therefore places the aux bias of least IM3 about 30 mV too high on this design, which
+the optimiser cannot take as it is. The difference grows with the aux current, as in the three-point
+comparison.
+
 Two things in these runs matter for the two-tone bench. The design point is not at a null: at the
 predicted null the aux IM3 is 1.6 times the main path's and 172° from it, so the predicted IIP3 there is
 only +6.8 dBm against +5.8 dBm with the aux path removed. And the floor of free bins does not bound the
