@@ -81,6 +81,6 @@ sign-off's extracted netlist.
 | `benches/` | ngspice decks, the board they share (`board.spice`), the bias stand-in (`standin.spice`), their post scripts and the predictor's speed script |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list |
 | `doc/` | design notes and the design review table (`design_review.rst`) |
-| `tests/` | pytest tests, own inputs in `cases/`, fault patches in `faults/` |
+| `tests/` | pytest tests, own inputs in `cases/`, files copied from elsewhere in `fixtures/`, fault patches in `faults/` |
 
 `make lock` copies the locked specification into `signoff/`; CI never reads it from elsewhere.
