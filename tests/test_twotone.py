@@ -93,6 +93,12 @@ def test_tone_off_the_window_grid_fails():
         twotone.level(-50, time, value, 896e6, F2, START, WINDOW, STEP, LOAD)
 
 
+def test_silent_run_fails():
+    time, value = signal({})
+    with pytest.raises(twotone.TwoToneError, match="no tone"):
+        twotone.level(-50, time, value + np.zeros_like(time), F1, F2, START, WINDOW, STEP, LOAD)
+
+
 def test_time_that_does_not_rise_fails():
     time, value = signal(tones(-80.0))
     time[100] = time[99]

@@ -114,6 +114,8 @@ def level(pin_dbm, time, value, f1, f2, start, window, step, load_ohm):
         return spectrum[round(frequency / resolution)]
 
     fund, im3, im3_low = at(f2), at(2 * f2 - f1), at(2 * f1 - f2)
+    if not abs(fund) > 0:
+        raise TwoToneError(f"no tone at {f2:g} Hz in the window")
     floor = np.max(np.abs(spectrum[floor_bins(frequencies, f1, f2)]))
     floor_dbc = 20 * math.log10(floor / abs(fund)) if floor > 0 else -math.inf
     return Level(pin_dbm, dbm(fund, load_ohm), dbm(im3, load_ohm), dbm(im3_low, load_ohm), floor_dbc,
