@@ -1,9 +1,9 @@
-lna two-tone before layout: the schematic with ideal bias voltages, tones at 895 and 905 MHz
+lna two-tone before layout: the schematic with ideal bias voltages, tones at f1 and f2
 .include models.spice
 .include cells.spice
 .include design.spice
 .include board.spice
-* vbm_v, vba_v, sbopen and pin of this run
+* vbm_v, vba_v, sbopen, pin, f1 and f2 of this run
 .include point.spice
 
 Vbm vbm 0 {vbm_v}
@@ -13,8 +13,8 @@ Vba vba 0 {vba_v}
 * first 50 ns, since a tone switched on at once kicks the slow bias network (R_GA with
 * C_BLOCK, about 2 us) and its leakage reads near -110 dBc in the window.
 .param amp={sqrt(8*rsource*1e-3*pwr(10,pin/10))}
-Btone1 tone1 0 V={amp}*(0.5-0.5*cos(pi*min(time,50n)/50n))*sin(2*pi*895e6*time)
-Btone2 tone2 tone1 V={amp}*(0.5-0.5*cos(pi*min(time,50n)/50n))*sin(2*pi*905e6*time)
+Btone1 tone1 0 V={amp}*(0.5-0.5*cos(pi*min(time,50n)/50n))*sin(2*pi*{f1}*time)
+Btone2 tone2 tone1 V={amp}*(0.5-0.5*cos(pi*min(time,50n)/50n))*sin(2*pi*{f2}*time)
 Rsource tone2 p1 {rsource}
 Rload p2 0 {rload}
 

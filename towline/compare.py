@@ -83,7 +83,8 @@ def write_run(folder, corner, point, pin_dbm):
     for name in BOARD:
         shutil.copy(name, folder / Path(name).name)
     (folder / "point.spice").write_text(f"* {point.name} at {pin_dbm:g} dBm, written by towline.compare\n"
-                                        f".param vbm_v={point.vbm:.9g} vba_v={point.vba:.9g} sbopen={int(point.sb_open)} pin={pin_dbm:g}\n")
+                                        f".param vbm_v={point.vbm:.9g} vba_v={point.vba:.9g} sbopen={int(point.sb_open)} pin={pin_dbm:g}\n"
+                                        f".param f1={predict.F1:.12g} f2={predict.F2:.12g}\n")
     shutil.copy(DECK, folder / "run.sp")
     (folder / ".spiceinit").write_text(extract.SPICEINIT)
 
@@ -93,9 +94,12 @@ def run(folder):
         (folder / stale).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "run.log").write_text(done.stdout)
-    problems = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "doanalyses"))]
-    if done.returncode != 0 or problems:
-        raise CompareError(f"{folder}: ngspice failed: {(problems or [f'exit {done.returncode}'])[0]}")
+    try:
+        extract.check_log(folder / "run.log")
+    except extract.ExtractError as error:
+        raise CompareError(str(error)) from None
+    if done.returncode != 0:
+        raise CompareError(f"{folder}: ngspice exited with {done.returncode}")
 
 
 def read(folder, pin_dbm, load_ohm):
