@@ -368,3 +368,266 @@ def test_study_picks_the_product_settings(chosen, shared):
     assert choice == (extract.WINDOW_V, extract.ORDER)
     assert len(found) == len(extract.STUDY_WINDOWS_V) * len(extract.STUDY_ORDERS)
     assert found[extract.WINDOW_V, extract.ORDER]["main"][2] < 0 < found[extract.WINDOW_V, extract.ORDER]["aux"][2]
+
+
+# three-terminal model without ngspice
+
+def test_terminal_terms_are_every_term_up_to_the_order():
+    terms = extract.terminal_terms(3)
+    assert len(terms) == len(set(terms)) == 20
+    assert terms[:4] == [(0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1)]
+    assert max(sum(term) for term in terms) == 3
+
+
+def cube(centre=(0.9, 0.78, -0.01), counts=(21, 21, 21), steps=(0.002, 0.004, 0.001)):
+    axes = [middle + step * (np.arange(count) - (count - 1) / 2) for middle, count, step in zip(centre, counts, steps)]
+    return axes
+
+
+def test_local_fit_3d_gives_taylor_coefficients():
+    case = extract.read_terminal_polynomial(CASES / "terminal_polynomial.toml")
+    vgs, vds, vbs = cube(case.centre)
+    bulk, drain, gate = np.meshgrid(vbs - case.centre[2], vds - case.centre[1], vgs - case.centre[0], indexing="ij")
+    current = sum(value * gate ** m * drain ** n * bulk ** l for (m, n, l), value in case.terms.items())
+    found = extract.local_fit_3d(extract.Grid3(vgs, vds, vbs, current), case.centre, (0.02, 0.04, 0.01), 6)
+    for term, value in case.expected().items():
+        assert found[term] == pytest.approx(value, rel=1e-6)
+
+
+@pytest.mark.parametrize("axis", [0, 1, 2])
+@pytest.mark.parametrize("order, good", [(3, True), (4, False)])
+def test_local_fit_3d_point_count_limit(axis, order, good):
+    # five values on the short axis carry order 3 and are one short for order 4
+    counts = [7, 7, 7]
+    counts[axis] = 5
+    steps = (0.01, 0.01, 0.01)
+    vgs, vds, vbs = cube((0.9, 0.78, -0.01), counts, steps)
+    bulk, drain, gate = np.meshgrid(vbs, vds, vgs, indexing="ij")
+    surface = extract.Grid3(vgs, vds, vbs, 1e-3 * gate + 1e-4 * drain + 2e-4 * bulk)
+    windows = [0.03, 0.03, 0.03]
+    windows[axis] = 0.02
+    if good:
+        found = extract.local_fit_3d(surface, (0.9, 0.78, -0.01), windows, order)
+        assert found[1, 0, 0] == pytest.approx(1e-3) and found[0, 0, 1] == pytest.approx(2e-4)
+    else:
+        name = ("V_GS", "V_DS", "V_BS")[axis]
+        with pytest.raises(extract.ExtractError, match=f"5 {name} values within 20 mV are too few for order 4"):
+            extract.local_fit_3d(surface, (0.9, 0.78, -0.01), windows, order)
+
+
+@pytest.mark.parametrize("axis, name", [(0, "V_GS"), (1, "V_DS"), (2, "V_BS")])
+def test_local_fit_3d_window_off_the_grid_raises(axis, name):
+    vgs, vds, vbs = cube()
+    surface = extract.Grid3(vgs, vds, vbs, np.zeros((21, 21, 21)))
+    windows = [0.02, 0.04, 0.01]
+    windows[axis] *= 1.2
+    with pytest.raises(extract.ExtractError, match=f"the {name} window .* leaves the grid"):
+        extract.local_fit_3d(surface, (0.9, 0.78, -0.01), windows, 6)
+
+
+def test_grid3_of_the_wrong_shape_raises():
+    vgs, vds, vbs = cube()
+    with pytest.raises(extract.ExtractError, match="currents of shape"):
+        extract.Grid3(vgs, vds, vbs, np.zeros((21, 21, 20)))
+
+
+def terminal_tables(*names):
+    return [extract.read_raw(CASES / name) for name in names]
+
+
+GATE_SPAN, DRAIN_SPAN, BULK_SPAN = extract.Span(0.88, 0.9, 0.01), extract.Span(0.78, 0.79, 0.01), extract.Span(-0.01, 0.0, 0.01)
+
+
+def test_terminal_grid_reads():
+    tables = terminal_tables("terminal_grid_b0.bin", "terminal_grid_b1.bin")
+    found = extract.grid3_from_tables(tables, GATE_SPAN, DRAIN_SPAN, BULK_SPAN)
+    assert found.current.shape == (2, 2, 3)
+    assert found.vbs == pytest.approx([-0.01, 0.0])
+    # forward body bias raises the current
+    assert (found.current[1] > found.current[0]).all()
+
+
+@pytest.mark.parametrize("names, spans, words", [
+    (("terminal_grid_b1.bin", "terminal_grid_b0.bin"), (GATE_SPAN, DRAIN_SPAN, BULK_SPAN), "run at another bulk voltage"),
+    (("terminal_grid_b0.bin",), (GATE_SPAN, DRAIN_SPAN, BULK_SPAN), "1 raw tables where the bulk sweep has 2"),
+    (("terminal_grid_b0.bin", "terminal_grid_b1.bin"), (GATE_SPAN, extract.Span(0.78, 0.8, 0.01), BULK_SPAN),
+     "6 points where the grid has 3 by 3"),
+    (("terminal_grid_b0.bin", "terminal_grid_b1.bin"), (extract.Span(0.88, 0.89, 0.01), extract.Span(0.78, 0.8, 0.01), BULK_SPAN),
+     "not a V_GS by V_DS grid"),
+])
+def test_terminal_grid_of_the_wrong_shape_raises(names, spans, words):
+    with pytest.raises(extract.ExtractError, match=words):
+        extract.grid3_from_tables(terminal_tables(*names), *spans)
+
+
+def test_short_terminal_grid_file_raises():
+    with pytest.raises(extract.ExtractError, match="truncated, 160 of 240 bytes"):
+        terminal_tables("terminal_grid_b0.bin", "terminal_grid_truncated.bin")
+
+
+def admittance_tables(bias=(0.894, 0.78, 0.0, -0.01)):
+    tables = {"op.raw": {f"v({node})": np.array([value]) for node, value in zip("gdsb", bias)}}
+    for column, driven in enumerate(extract.TERMINALS):
+        tables[f"{driven}.raw"] = {f"into_{terminal}": np.array([complex(row + 1, column + 1)])
+                                   for row, terminal in enumerate(extract.TERMINALS)}
+    return tables
+
+
+def test_admittance_reads_rows_and_columns():
+    found = extract.admittance_from_tables(admittance_tables(), 0.894, 0.78, -0.01)
+    assert found.conductance[2, 0] == 3 and found.conductance[0, 2] == 1
+    assert found.capacitance[0, 2] == pytest.approx(3 / (2 * np.pi * extract.AC_HZ))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda tables: tables.pop("drain.raw"), "no drain.raw"),
+    (lambda tables: tables["source.raw"].pop("into_gate"), "no vector into_gate"),
+    (lambda tables: tables["gate.raw"].update(into_drain=np.array([1j, 2j])), "2 complex128 points of into_drain"),
+    (lambda tables: tables["gate.raw"].update(into_drain=np.array([1.0])), "1 float64 points of into_drain"),
+    (lambda tables: tables["op.raw"].update({"v(b)": np.array([0.0])}), "v\\(b\\) is 0 V where the bias asks for -0.01 V"),
+])
+def test_garbled_admittance_tables_raise(change, words):
+    tables = admittance_tables()
+    change(tables)
+    with pytest.raises(extract.ExtractError, match=words):
+        extract.admittance_from_tables(tables, 0.894, 0.78, -0.01)
+
+
+def test_charge_fit_gives_taylor_coefficients_of_the_charge():
+    # C_kg = dQ_k/dv, so Q = [1, 2, 3] in v, v^2, v^3 gives C = 1 + 4 v + 9 v^2
+    voltage = 0.9 + np.linspace(-0.05, 0.05, 21)
+    offset = voltage - 0.9
+    rows = np.array([scale * (1 + 4 * offset + 9 * offset ** 2) for scale in (1.0, -0.5, 0.25)])
+    found = extract.charge_fit(extract.GateColumn(voltage, rows), 0.9, 0.05, 6)
+    assert found == pytest.approx(np.outer([1.0, -0.5, 0.25], [1, 2, 3]), rel=1e-9)
+
+
+@pytest.mark.parametrize("points, good", [(4, True), (3, False)])
+def test_charge_fit_point_count_limit(points, good):
+    voltage = 0.9 + np.linspace(-0.05, 0.05, 2 * points + 1)
+    column = extract.GateColumn(voltage, np.ones((3, voltage.size)))
+    if good:
+        assert extract.charge_fit(column, 0.9, 0.05, 6)[:, 0] == pytest.approx(1.0)
+    else:
+        with pytest.raises(extract.ExtractError, match="7 points within 50 mV are too few for order 6"):
+            extract.charge_fit(column, 0.9, 0.05, 6)
+
+
+def test_garbled_gate_column_raises():
+    with pytest.raises(extract.ExtractError, match="capacitances of shape"):
+        extract.GateColumn(np.linspace(0.85, 0.95, 21), np.ones((2, 21)))
+    tables = {"bias0.raw": {"v(g)": np.array([0.85]), "v(d)": np.array([0.78]), "v(s)": np.array([0.0]), "v(b)": np.array([-0.01])},
+              "charge0.raw": {f"c_{terminal}": np.array([1e-15]) for terminal in extract.TERMINALS}}
+    assert extract.gate_column_from_tables(tables, [0.85], 0.78, -0.01).capacitance.shape == (3, 1)
+    with pytest.raises(extract.ExtractError, match="v\\(g\\) is 0.85 V where the bias asks for 0.86 V"):
+        extract.gate_column_from_tables(tables, [0.86], 0.78, -0.01)
+    with pytest.raises(extract.ExtractError, match="no bias1.raw"):
+        extract.gate_column_from_tables(tables, [0.85, 0.86], 0.78, -0.01)
+
+
+def test_terminal_polynomial_case_reads():
+    case = extract.read_terminal_polynomial(CASES / "terminal_polynomial.toml")
+    assert case.centre == (0.9, 0.78, -0.01)
+    assert len(case.expected()) == 20 and all(case.expected().values())
+    assert case.terms[3, 1, 1] == 200.0
+    assert case.line().startswith("B1 d s I = 0.00021 + 0.00165*(v(g)-(0.9)) + 0.0001*(v(d)-(0.78)) + 0.00026*(v(b)-(-0.01))")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("terminal_polynomial_key.toml", "unknown key h111"),
+    ("terminal_polynomial_missing.toml", "missing key g021"),
+    ("terminal_polynomial_string.toml", "g201 = '-2.8e-3' is not a number"),
+    ("terminal_polynomial_garbled.toml", "not valid TOML"),
+    ("terminal_polynomial_absent.toml", "no such terminal polynomial case"),
+])
+def test_bad_terminal_polynomial_cases_raise(name, words):
+    with pytest.raises(extract.ExtractError, match=words):
+        extract.read_terminal_polynomial(CASES / name)
+
+
+# three-terminal model through ngspice
+
+DESIGN_BIAS = (0.894, 0.78)
+
+
+def test_known_terminal_polynomial_through_ngspice(shared):
+    # The B-source is evaluated at the swept voltages themselves, so only rounding and the
+    # conditioning of the fit remain. The worst term came back within 1.2e-9.
+    case = extract.read_terminal_polynomial(CASES / "terminal_polynomial.toml")
+    windows = (extract.WINDOW_V, extract.DRAIN_WINDOW_V, extract.BULK_WINDOW_V)
+    spans = [extract.Span.around(middle, window) for middle, window in zip(case.centre, windows)]
+    surface = extract.terminal_grid_line(extract.corner("tt"), case.line(), *spans, cache=shared)
+    found = extract.local_fit_3d(surface, case.centre, windows, extract.ORDER)
+    for term, value in case.expected().items():
+        assert found[term] == pytest.approx(value, rel=1e-6), term
+
+
+def test_admittance_agrees_with_small_signal(shared):
+    # small_signal holds the bulk at the source, so the comparison is at V_BS = 0
+    tt = extract.corner("tt")
+    found = extract.admittance(tt, MAIN, *DESIGN_BIAS, 0.0, shared)
+    point = extract.small_signal(tt, MAIN, *DESIGN_BIAS, shared)
+    pairs = {"gm_ac": found.conductance[1, 0], "gds_ac": found.conductance[1, 1], "cgg_ac": found.capacitance[0, 0],
+             "cgd_ac": -found.capacitance[0, 1], "cgs_ac": -found.capacitance[0, 2]}
+    for name, value in pairs.items():
+        assert value == pytest.approx(getattr(point, name), rel=1e-6), name
+
+
+def terminal_against_coefficients(shared):
+    tt = extract.corner("tt")
+    taylor = extract.terminal_taylor(tt, MAIN, *DESIGN_BIAS, 0.0, shared)
+    plane = extract.coefficients(tt, MAIN, *DESIGN_BIAS, cache=shared)
+    pairs = {(1, 0, 0): plane.g1, (2, 0, 0): plane.g2, (3, 0, 0): plane.g3,
+             (0, 1, 0): plane.gds, (1, 1, 0): plane.K2x, (0, 2, 0): plane.K2gd}
+    differences = {term: taylor[term] / value - 1 for term, value in pairs.items()}
+    print("terminal_taylor against coefficients at tt, 0.894 V, 0.78 V, V_BS 0")
+    for term, difference in differences.items():
+        print(f"  G{''.join(map(str, term))} {taylor[term]:+.6e} against {pairs[term]:+.6e}, {difference:+.2e}")
+    return taylor, differences
+
+
+def test_terminal_taylor_agrees_with_the_plane_fits(shared):
+    # Both fits are of order 6 over the same windows, and they agreed within 5e-8 (G300). The
+    # limit of 1e-5 leaves room for the 1-D sweep's finer 0.5 mV steps.
+    taylor, differences = terminal_against_coefficients(shared)
+    assert set(taylor) == set(extract.terminal_terms(3))
+    for term, difference in differences.items():
+        assert abs(difference) < 1e-5, term
+
+
+def test_terminal_gmb_agrees_with_the_admittance(shared):
+    tt = extract.corner("tt")
+    taylor = extract.terminal_taylor(tt, MAIN, *DESIGN_BIAS, 0.0, shared)
+    found = extract.admittance(tt, MAIN, *DESIGN_BIAS, 0.0, shared)
+    assert taylor[0, 0, 1] > 0
+    assert taylor[0, 0, 1] == pytest.approx(-found.conductance[1].sum(), rel=1e-4)
+
+
+@pytest.mark.xfail(strict=True, reason="small_signal's gmbs is the BSIM4 instance's, without the source resistance of the kit "
+                                       "subcircuit, and G001 is a terminal value 2.7 % below it, as gm_ac is below gm")
+def test_terminal_gmb_agrees_with_the_instance_gmbs(shared):
+    tt = extract.corner("tt")
+    taylor = extract.terminal_taylor(tt, MAIN, *DESIGN_BIAS, 0.0, shared)
+    point = extract.small_signal(tt, MAIN, *DESIGN_BIAS, shared)
+    assert taylor[0, 0, 1] > 0
+    assert taylor[0, 0, 1] == pytest.approx(point.gmbs, rel=1e-2)
+
+
+def test_bulk_terms_do_not_depend_on_the_bulk_window(shared):
+    # G00l at the design point against a 5 mV window, which stays clear of forward bias
+    tt = extract.corner("tt")
+    taylor = extract.terminal_taylor(tt, MAIN, *DESIGN_BIAS, -0.01, shared)
+    windows = (extract.WINDOW_V, extract.DRAIN_WINDOW_V, 0.005)
+    spans = [extract.Span.around(middle, window) for middle, window in zip((*DESIGN_BIAS, -0.01), windows)]
+    narrow = extract.local_fit_3d(extract.terminal_grid(tt, MAIN, *spans, cache=shared), (*DESIGN_BIAS, -0.01), windows, extract.ORDER)
+    for term in ((0, 0, 1), (0, 0, 2), (0, 0, 3), (1, 0, 1), (2, 0, 1), (1, 0, 2)):
+        assert taylor[term] == pytest.approx(narrow[term], rel=1e-3), term
+
+
+def test_charge_taylor_starts_at_the_admittance(shared):
+    tt = extract.corner("tt")
+    charge = extract.charge_taylor(tt, MAIN, *DESIGN_BIAS, -0.01, shared)
+    found = extract.admittance(tt, MAIN, *DESIGN_BIAS, -0.01, shared)
+    assert charge.shape == (3, 3)
+    assert charge[0, 0] == pytest.approx(found.capacitance[0, 0], rel=1e-6)
+    assert charge[:, 0] == pytest.approx(found.capacitance[:, 0], rel=1e-6)

@@ -25,6 +25,7 @@ INSTANCE = f"@m.x1.m{NFET}"
 LIMITS = "signoff/lna.limits.toml"
 DESIGN = "design/lna900/design.toml"
 POLYNOMIAL = "tests/cases/extract/polynomial.toml"
+TERMINAL_POLYNOMIAL = "tests/cases/extract/terminal_polynomial.toml"
 CACHE = Path("build/extract")
 FORMAT = 1
 
@@ -35,6 +36,16 @@ _slots = threading.BoundedSemaphore(PROCESSES)
 WINDOW_V = 0.02
 ORDER = 6
 DRAIN_WINDOW_V = 0.04
+# Keep the bulk window narrow. At tt the third derivative of I_D in v_bs jumps at 15 to 26 mV of
+# forward bias, and a 40 mV window around -10 mV gives G003 of the wrong sign.
+BULK_WINDOW_V = 0.01
+
+# charge fit, from a window and order study at tt (5/0.15 um at 0.894 V and 10/0.15 um at 0.65 V,
+# V_DS 0.78 V, V_BS -0.01 V)
+# Order 6 over 50 mV gives Q[0,1] and Q[0,2] of a 10 mV window to five digits, where order 4 is up to 0.03 % off.
+CHARGE_WINDOW_V = 0.05
+CHARGE_POINTS = 10
+CHARGE_ORDER = 6
 
 # sweep settings
 SWEEP_STEP_V = 0.5e-3
@@ -629,6 +640,276 @@ def read_polynomial(path=POLYNOMIAL):
     return Polynomial(float(table["centre_v"]), float(table["vds_v"]), terms)
 
 
+# three-terminal model
+
+TERMINALS = ("gate", "drain", "source")
+
+
+@dataclasses.dataclass(frozen=True)
+class Grid3:
+    vgs: np.ndarray
+    vds: np.ndarray
+    vbs: np.ndarray
+    current: np.ndarray
+
+    def __post_init__(self):
+        shape = (len(self.vbs), len(self.vds), len(self.vgs))
+        if np.shape(self.current) != shape:
+            raise ExtractError(f"a grid of {shape[2]} V_GS by {shape[1]} V_DS by {shape[0]} V_BS values holds "
+                               f"currents of shape {np.shape(self.current)}")
+
+
+def _bulk_voltages(span):
+    return [span.start + index * span.step for index in range(span.count())]
+
+
+def _bulk_outputs(span):
+    return [f"bulk{index}.raw" for index in range(span.count())]
+
+
+def grid3_from_tables(tables, vgs_span, vds_span, vbs_span, where="grid"):
+    """The V_GS by V_DS by V_BS grid from one raw table per bulk voltage, in the order of the bulk sweep."""
+    voltages = _bulk_voltages(vbs_span)
+    if len(tables) != len(voltages):
+        raise ExtractError(f"{where}: {len(tables)} raw tables where the bulk sweep has {len(voltages)} voltages")
+    layers = []
+    for table, bulk in zip(tables, voltages):
+        layer = grid_from_table(table, vgs_span, vds_span, where)
+        if np.abs(vector(table, "b", where).real - bulk).max() > 1e-9:
+            raise ExtractError(f"{where}: the table for V_BS {bulk:.6g} V was run at another bulk voltage")
+        if layers and (np.abs(layer.vgs - layers[0].vgs).max() > 1e-9 or np.abs(layer.vds - layers[0].vds).max() > 1e-9):
+            raise ExtractError(f"{where}: the sweep at V_BS {bulk:.6g} V is not on the same V_GS by V_DS grid")
+        layers.append(layer)
+    return Grid3(layers[0].vgs, layers[0].vds, np.array(voltages), np.stack([layer.current for layer in layers]))
+
+
+def terminal_grid_line(corner, line, vgs_span, vds_span, vbs_span, cache=CACHE):
+    """I_D on a V_GS by V_DS by V_BS grid, source at 0 V, for the finger (or any element) on the deck line."""
+    settings = {"vgs": dataclasses.asdict(vgs_span), "vds": dataclasses.asdict(vds_span), "vbs": dataclasses.asdict(vbs_span)}
+    outputs = _bulk_outputs(vbs_span)
+
+    # ngspice has no third sweep source, so each bulk voltage gets its own nested sweep
+    analysis = []
+    for bulk, output in zip(_bulk_voltages(vbs_span), outputs):
+        analysis += [f"alter vb dc={bulk:.15g}", f"dc {vgs_span.dc('Vg')} {vds_span.dc('Vd')}", "let drain = -i(vd)",
+                     f"write {output} v(g) v(d) v(b) drain"]
+    deck = _deck(f"towline.extract terminal grid at {corner.name}", corner, line,
+                 ["Vd d 0 0", "Vg g 0 0", "Vs s 0 0", "Vb b 0 0"], analysis)
+    tables = _run("terminal", corner, line, settings, deck, outputs, cache)
+    return grid3_from_tables([tables[output] for output in outputs], vgs_span, vds_span, vbs_span,
+                             f"terminal grid at {corner.name}")
+
+
+def terminal_grid(corner, device, vgs_span, vds_span, vbs_span, cache=CACHE):
+    return terminal_grid_line(corner, device.line(), vgs_span, vds_span, vbs_span, cache)
+
+
+def terminal_terms(order):
+    """Exponents (m, n, l) of v_gs, v_ds and v_bs of every term up to the total order."""
+    return [(m, n, total - m - n) for total in range(order + 1) for m in range(total, -1, -1) for n in range(total - m, -1, -1)]
+
+
+def local_fit_3d(surface, centre, windows, order):
+    """Taylor coefficients G[m, n, l] of I_D in v_gs^m v_ds^n v_bs^l, a total-order polynomial fitted on the grid."""
+    if order < 1 or min(windows) <= 0:
+        raise ExtractError(f"windows {windows} V and order {order} do not make a fit")
+    axes = (surface.vgs, surface.vds, surface.vbs)
+    inside = []
+    for name, axis, middle, window in zip(("V_GS", "V_DS", "V_BS"), axes, centre, windows):
+        axis = np.asarray(axis, float)
+        if middle - window < axis.min() - 1e-12 or middle + window > axis.max() + 1e-12:
+            raise ExtractError(f"the {name} window {middle - window:.4g} to {middle + window:.4g} V leaves the grid")
+        kept = np.abs(axis - middle) <= window * (1 + 1e-9)
+        if kept.sum() < order + 2:
+            raise ExtractError(f"{kept.sum()} {name} values within {window * 1e3:g} mV are too few for order {order}")
+        inside.append(kept)
+
+    bulk, drain, gate = np.meshgrid(surface.vbs[inside[2]], surface.vds[inside[1]], surface.vgs[inside[0]], indexing="ij")
+    current = surface.current[np.ix_(inside[2], inside[1], inside[0])].ravel()
+    scaled = [((values - middle) / window).ravel() for values, middle, window in zip((gate, drain, bulk), centre, windows)]
+    terms = terminal_terms(order)
+    matrix = np.column_stack([scaled[0] ** m * scaled[1] ** n * scaled[2] ** l for m, n, l in terms])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, current, rcond=None)
+    if rank < len(terms):
+        raise ExtractError(f"the grid determines {rank} of the {len(terms)} terms of order {order}")
+    gate_window, drain_window, bulk_window = windows
+    return {(m, n, l): float(value) / (gate_window ** m * drain_window ** n * bulk_window ** l)
+            for (m, n, l), value in zip(terms, solution)}
+
+
+def terminal_taylor(corner, device, vgs, vds, vbs, cache=CACHE):
+    """G_mnl of one finger up to total order 3, from a local grid around the bias."""
+    centre = (vgs, vds, vbs)
+    windows = (WINDOW_V, DRAIN_WINDOW_V, BULK_WINDOW_V)
+    spans = [Span.around(middle, window) for middle, window in zip(centre, windows)]
+    found = local_fit_3d(terminal_grid(corner, device, *spans, cache=cache), centre, windows, ORDER)
+    return {term: value for term, value in found.items() if sum(term) <= 3}
+
+
+@dataclasses.dataclass(frozen=True)
+class Admittance:
+    """Y = conductance + j omega capacitance of one finger, bulk as reference.
+
+    Row k is the current into terminal k and column j the voltage of terminal j, both in the
+    order gate, drain, source.
+    """
+    vgs: float
+    vds: float
+    vbs: float
+    conductance: np.ndarray
+    capacitance: np.ndarray
+
+
+def _check_bias(table, vgs, vds, vbs, where):
+    for name, wanted in (("g", vgs), ("d", vds), ("s", 0.0), ("b", vbs)):
+        found = vector(table, name, where).real
+        if found.size != 1:
+            raise ExtractError(f"{where}: {found.size} points of v({name}) where the operating point has one")
+        if abs(found[0] - wanted) > 1e-9:
+            raise ExtractError(f"{where}: v({name}) is {found[0]:.6g} V where the bias asks for {wanted:.6g} V")
+
+
+def admittance_from_tables(tables, vgs, vds, vbs, where="admittance"):
+    for output in ("op.raw", *(f"{terminal}.raw" for terminal in TERMINALS)):
+        if output not in tables:
+            raise ExtractError(f"{where}: no {output}")
+    _check_bias(tables["op.raw"], vgs, vds, vbs, where)
+    matrix = np.zeros((3, 3), complex)
+    for column, driven in enumerate(TERMINALS):
+        table = tables[f"{driven}.raw"]
+        for row, terminal in enumerate(TERMINALS):
+            values = vector(table, f"into_{terminal}", where)
+            if values.size != 1 or not np.iscomplexobj(values):
+                raise ExtractError(f"{where}: {driven}.raw holds {values.size} {values.dtype} points of into_{terminal}, "
+                                   f"not one complex point")
+            matrix[row, column] = values[0]
+    return Admittance(vgs, vds, vbs, matrix.real.copy(), matrix.imag / (2 * math.pi * AC_HZ))
+
+
+def admittance(corner, device, vgs, vds, vbs, cache=CACHE):
+    """The 3x3 admittance of one finger at AC_HZ, from three .ac runs that drive gate, drain and source in turn."""
+    settings = {"vgs": vgs, "vds": vds, "vbs": vbs, "ac": AC_HZ}
+    sources = {"gate": "vg", "drain": "vd", "source": "vs"}
+    analysis = ["op", "write op.raw v(g) v(d) v(s) v(b)"]
+    previous = None
+    for driven in TERMINALS:
+        if previous:
+            analysis += [f"alter {sources[previous]} acmag=0", f"alter {sources[driven]} acmag=1"]
+        analysis += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
+        analysis += [f"let into_{terminal} = -i({sources[terminal]})" for terminal in TERMINALS]
+        analysis += [f"write {driven}.raw " + " ".join(f"into_{terminal}" for terminal in TERMINALS)]
+        previous = driven
+    deck = _deck(f"towline.extract admittance at {corner.name}", corner, device.line(),
+                 [f"Vd d 0 {vds:.15g} ac 0", f"Vg g 0 {vgs:.15g} ac 1", "Vs s 0 0 ac 0", f"Vb b 0 {vbs:.15g}"], analysis)
+    outputs = ["op.raw", *(f"{terminal}.raw" for terminal in TERMINALS)]
+    tables = _run("admittance", corner, device.line(), settings, deck, outputs, cache)
+    return admittance_from_tables(tables, vgs, vds, vbs, f"admittance at {corner.name}")
+
+
+@dataclasses.dataclass(frozen=True)
+class GateColumn:
+    """C_gg, C_dg and C_sg (rows) at each gate voltage (columns), the gate column of the capacitance."""
+    vgs: np.ndarray
+    capacitance: np.ndarray
+
+    def __post_init__(self):
+        if np.shape(self.capacitance) != (3, len(self.vgs)):
+            raise ExtractError(f"a gate column at {len(self.vgs)} gate voltages holds capacitances of shape {np.shape(self.capacitance)}")
+
+
+def gate_column_from_tables(tables, voltages, vds, vbs, where="gate column"):
+    columns = []
+    for index, gate in enumerate(voltages):
+        for output in (f"bias{index}.raw", f"charge{index}.raw"):
+            if output not in tables:
+                raise ExtractError(f"{where}: no {output}")
+        _check_bias(tables[f"bias{index}.raw"], gate, vds, vbs, where)
+        column = []
+        for terminal in TERMINALS:
+            values = vector(tables[f"charge{index}.raw"], f"c_{terminal}", where).real
+            if values.size != 1:
+                raise ExtractError(f"{where}: charge{index}.raw holds {values.size} points of c_{terminal}, not one")
+            column.append(values[0])
+        columns.append(column)
+    return GateColumn(np.asarray(voltages, float), np.array(columns).T)
+
+
+def gate_column(corner, device, vgs, vds, vbs, window=CHARGE_WINDOW_V, points=CHARGE_POINTS, cache=CACHE):
+    """The gate column of the capacitance at 2 points + 1 gate voltages evenly over vgs +- window."""
+    voltages = [vgs + window * step / points for step in range(-points, points + 1)]
+    settings = {"vgs": vgs, "vds": vds, "vbs": vbs, "window": window, "points": points, "ac": AC_HZ}
+    omega = f"{2 * math.pi * AC_HZ:.15g}"
+
+    # gate current over j omega, with the gate driven, is dQ_k/dV_G for every terminal k
+    analysis = []
+    for index, gate in enumerate(voltages):
+        analysis += [f"alter vg dc={gate:.15g}", "op", f"write bias{index}.raw v(g) v(d) v(s) v(b)", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
+        analysis += [f"let c_{terminal} = imag(-i({source}))/{omega}" for terminal, source in zip(TERMINALS, ("vg", "vd", "vs"))]
+        analysis += [f"write charge{index}.raw " + " ".join(f"c_{terminal}" for terminal in TERMINALS)]
+    deck = _deck(f"towline.extract gate column at {corner.name}", corner, device.line(),
+                 [f"Vd d 0 {vds:.15g} ac 0", f"Vg g 0 {vgs:.15g} ac 1", "Vs s 0 0 ac 0", f"Vb b 0 {vbs:.15g}"], analysis)
+    outputs = [f"{kind}{index}.raw" for index in range(len(voltages)) for kind in ("bias", "charge")]
+    tables = _run("charge", corner, device.line(), settings, deck, outputs, cache)
+    return gate_column_from_tables(tables, voltages, vds, vbs, f"gate column at {corner.name}")
+
+
+def charge_fit(column, centre, window, order):
+    """Q[k, m-1] of Q_k = sum Q[k, m-1] v_gs^m from a polynomial of the given order fitted to C_kg."""
+    if order < 2 or window <= 0:
+        raise ExtractError(f"window {window} V and order {order} do not give the third-order charge")
+    return np.array([local_fit(column.vgs, row, centre, window, order)[:3] / np.arange(1, 4) for row in column.capacitance])
+
+
+def charge_taylor(corner, device, vgs, vds, vbs, cache=CACHE):
+    """Taylor coefficients Q[k, m-1] of the gate, drain and source charge in v_gs alone (C^k_m00)."""
+    column = gate_column(corner, device, vgs, vds, vbs, cache=cache)
+    return charge_fit(column, vgs, CHARGE_WINDOW_V, CHARGE_ORDER)
+
+
+# known polynomial of three voltages
+
+@dataclasses.dataclass(frozen=True)
+class TerminalPolynomial:
+    centre: tuple
+    terms: dict
+
+    def line(self):
+        """Behavioural drain current in v(g), v(d) and v(b), in place of the finger."""
+        offsets = [f"(v({node})-({middle:.15g}))" for node, middle in zip("gdb", self.centre)]
+        text = ""
+        for exponents, value in sorted(self.terms.items(), key=lambda item: (sum(item[0]), [-power for power in item[0]])):
+            if value:
+                sign = ("-" if value < 0 else "") if not text else (" - " if value < 0 else " + ")
+                factors = "".join(f"*{offset}" for offset, power in zip(offsets, exponents) for _ in range(power))
+                text += sign + f"{abs(value):.15g}" + factors
+        return "B1 d s I = " + (text or "0")
+
+    def expected(self, order=3):
+        return {term: self.terms.get(term, 0.0) for term in terminal_terms(order)}
+
+
+def read_terminal_polynomial(path=TERMINAL_POLYNOMIAL):
+    """A known polynomial in v_gs, v_ds and v_bs; every term up to third order must be given."""
+    table = spec.load(path, "terminal polynomial case", ExtractError)
+    centre_keys = ("vgs_v", "vds_v", "vbs_v")
+    terms = {}
+    for key, value in table.items():
+        if key in centre_keys:
+            continue
+        match = re.fullmatch(r"g(\d)(\d)(\d)", key)
+        if not match:
+            raise ExtractError(f"{path}: unknown key {key}")
+        terms[tuple(int(digit) for digit in match.groups())] = value
+    for key in [*centre_keys, *(f"g{m}{n}{l}" for m, n, l in terminal_terms(3))]:
+        if key not in table:
+            raise ExtractError(f"{path}: missing key {key}")
+    for key, value in table.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ExtractError(f"{path}: {key} = {value!r} is not a number")
+    return TerminalPolynomial(tuple(float(table[key]) for key in centre_keys),
+                              {term: float(value) for term, value in terms.items()})
+
+
 # parallel corners
 
 def across(corners, task):
@@ -790,6 +1071,41 @@ def _print_study(chosen, arguments):
         found = coefficients(each, device, vgs, vds, window, order, cache=arguments.cache)
         print(f"| {name} | {device.label()} | {found.id * 1e6:.4g} | {vgs:.5f} | {found.g1 * 1e3:.5g} | {found.g2 * 1e3:.5g} | "
               f"{found.g3 * 1e3:.5g} | {found.gds * 1e6:.5g} | {found.cgs * 1e15:.4g} | {found.cgd * 1e15:.4g} | {found.cgg * 1e15:.4g} |")
+    _print_terminal_study(each, cases, arguments.cache)
+
+
+STUDY_VBS_V = -0.01
+STUDY_BULK_WINDOWS_V = (0.005, 0.01, 0.02, 0.04)
+STUDY_CHARGE_WINDOWS_V = (0.01, 0.02, 0.05, 0.1, 0.2)
+STUDY_CHARGE_ORDERS = (2, 4, 6)
+
+
+def _print_terminal_study(each, cases, cache):
+    """Bulk terms against the bulk half-width, and the gate-charge terms against window and order."""
+    terms = ((0, 0, 1), (0, 0, 2), (0, 0, 3), (1, 0, 1), (1, 0, 2), (2, 0, 1))
+    print(f"bulk terms against the bulk half-width, V_BS {STUDY_VBS_V:g} V, gate and drain windows "
+          f"{WINDOW_V * 1e3:g} and {DRAIN_WINDOW_V * 1e3:g} mV, order {ORDER}")
+    print("| finger | bulk window mV | " + " | ".join("G" + "".join(map(str, term)) for term in terms) + " |")
+    print("|---|---|" + "---|" * len(terms))
+    for name, (device, vgs, vds) in cases.items():
+        for bulk_window in STUDY_BULK_WINDOWS_V:
+            centre, windows = (vgs, vds, STUDY_VBS_V), (WINDOW_V, DRAIN_WINDOW_V, bulk_window)
+            spans = [Span.around(middle, window) for middle, window in zip(centre, windows)]
+            found = local_fit_3d(terminal_grid(each, device, *spans, cache=cache), centre, windows, ORDER)
+            print(f"| {name} | {bulk_window * 1e3:g} | " + " | ".join(f"{found[term]:.4g}" for term in terms) + " |")
+
+    print(f"gate-charge terms Q[0,1] in fF/V and Q[0,2] in fF/V^2 against window and order, "
+          f"{CHARGE_POINTS} points a side, V_BS {STUDY_VBS_V:g} V")
+    print("| finger | window mV | " + " | ".join(f"order {order}" for order in STUDY_CHARGE_ORDERS) + " |")
+    print("|---|---|" + "---|" * len(STUDY_CHARGE_ORDERS))
+    for name, (device, vgs, vds) in cases.items():
+        for window in STUDY_CHARGE_WINDOWS_V:
+            column = gate_column(each, device, vgs, vds, STUDY_VBS_V, window, CHARGE_POINTS, cache)
+            cells = []
+            for order in STUDY_CHARGE_ORDERS:
+                found = charge_fit(column, vgs, window, order)
+                cells.append(f"{found[0, 1] * 1e15:.5g} / {found[0, 2] * 1e15:.5g}")
+            print(f"| {name} | {window * 1e3:g} | " + " | ".join(cells) + " |")
 
 
 def _print_check(chosen, arguments):

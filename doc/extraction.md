@@ -149,6 +149,58 @@ check requires g1, g2 and g3 within 1 %.
 | g2 | 0.0026 | 0.0026 | +2.00e-14 |
 | g3 | -0.0063 | -0.0063 | +7.68e-12 |
 
+## Three-terminal terms
+
+The weak-nonlinearity model (doc/wnl.md) needs the drain current of a finger as a Taylor series in
+v_gs, v_ds and v_bs, because the bulk of every device is on VSS while its source moves. `terminal_grid`
+sweeps V_GS (inner) and V_DS with a nested `.dc` once for each bulk voltage, written out as unrolled
+`alter` lines that each write their own raw file, and `local_fit_3d` fits a polynomial of total order 6
+on the points within ±20 mV of V_GS, ±40 mV of V_DS and ±10 mV of V_BS. `terminal_taylor` gives the 19
+terms up to third order. `admittance` gives the finger's 3×3 conductance and capacitance matrices from
+an `.op` and three `.ac` runs at 1 MHz, and `charge_taylor` gives the gate-voltage terms of the gate,
+drain and source charges from the gate column of the capacitance at 21 gate voltages over ±50 mV,
+fitted to order 6.
+
+The bulk window is narrow for a reason. At tt the third derivative of I_D in v_bs jumps at 15 to 26 mV of
+forward bias, so a 40 mV window around v_bs = −10 mV reaches past it and gives G003 of the wrong sign.
+From `.venv/bin/python -m towline.extract study`, 2026-12-23, at the design point (V_DS 0.78 V):
+
+| finger | bulk window mV | G001 | G002 | G003 | G101 | G102 | G201 |
+|---|---|---|---|---|---|---|---|
+| main | 5, 10, 20 | 0.0002554 | 0.0001629 | 6.494e-05 | 0.0008026 | −6.651e-05 | −0.002777 |
+| main | 40 | 0.0002555 | 0.0001407 | −0.0007165 | 0.0008051 | −0.0002024 | −0.002762 |
+| aux | 5, 10, 20 | 7.067e-05 | 0.0001279 | 0.0001724 | 0.001036 | 0.001534 | 0.005802 |
+| aux | 40 | 7.053e-05 | 0.0001043 | 0.0003484 | 0.001034 | 0.001339 | 0.005768 |
+
+The same run prints the gate-charge terms against window and order (Q[0,1] in fF/V and Q[0,2] in
+fF/V², 10 points a side). Order 6 holds both to four digits up to a 100 mV window, where order 2 is off
+by 3 % at 100 mV, and we take 50 mV.
+
+| finger | window mV | order 2 | order 4 | order 6 |
+|---|---|---|---|---|
+| main | 10 | 0.73548 / −1.1809 | 0.73526 / −1.1804 | 0.73526 / −1.1804 |
+| main | 50 | 0.74081 / −1.1915 | 0.73524 / −1.1806 | 0.73526 / −1.1804 |
+| main | 100 | 0.75772 / −1.2221 | 0.7351 / −1.1828 | 0.73522 / −1.1804 |
+| main | 200 | 0.82353 / −1.2987 | 0.73765 / −1.2199 | 0.73397 / −1.1817 |
+| aux | 10 | 5.3004 / −4.7213 | 5.3023 / −4.7273 | 5.3023 / −4.7273 |
+| aux | 50 | 5.2541 / −4.5804 | 5.3021 / −4.7257 | 5.3023 / −4.7273 |
+| aux | 100 | 5.1144 / −4.1696 | 5.2987 / −4.7028 | 5.3023 / −4.727 |
+| aux | 200 | 4.628 / −2.9178 | 5.2479 / −4.4046 | 5.3003 / −4.6989 |
+
+Checks in `tests/test_extract.py`:
+
+| check | result |
+|---|---|
+| a behavioural drain current of a known polynomial in v(g), v(d) and v(b), 20 terms and one of fifth order | every term to third order within 1e-6 |
+| G100, G200, G300, G010, G110, G020 against the gate sweep and two-dimensional fit at v_bs = 0 | within 1e-5 |
+| the admittance against `small_signal` at the same bias | within 1e-6 |
+| G001 against the terminal gmb of the admittance | within 1e-4 |
+| G001 against BSIM4's instance gmbs | 2.7 % low, behind the subcircuit's source resistance as for gm (P1), kept as a strict xfail |
+| bulk terms of the 10 mV window against a 5 mV one | within 1e-3 |
+
+Most of the time of `terminal_taylor` is the least-squares fit on 9261 points. In one timing on a loaded
+machine it ran 3.5 times slower with OpenBLAS's own threads than with one, so the Makefile sets one.
+
 ## Values at tt
 
 These are the coefficients at the chosen settings, at V_DS 0.78 V, printed by
