@@ -5,6 +5,11 @@ PYTHON := $(VENV)/bin/python
 DESIGN ?= design/lna900/design.toml
 SPEC ?= specs/lna900.toml
 
+# The terminal fits' least squares ran 3.5 times slower on a loaded machine with
+# OpenBLAS's own threads, so they get one.
+OPENBLAS_NUM_THREADS ?= 1
+export OPENBLAS_NUM_THREADS
+
 # netlists are built under build/views; the committed copies in cells/ and
 # benches/ must equal them (sign-off's rebuilt check), and make views renews them
 VIEWS := build/views
@@ -12,9 +17,9 @@ NETLISTS := $(VIEWS)/cells/lna_core.spice $(VIEWS)/cells/lna.spice $(VIEWS)/benc
 LAYOUTS := build/gds/lna_core.gds build/gds/lna.gds
 SOURCES := $(wildcard towline/*.py towline/layout/*.py)
 
-.PHONY: all venv netlists views layout check-layout wiring extract predict compare check-predictor test signoff lock clean
+.PHONY: all venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor test signoff lock clean
 
-all: netlists layout predict
+all: netlists layout predict agree
 
 venv: $(VENV)/.installed
 
@@ -56,7 +61,16 @@ extract: $(VENV)/.installed
 predict: extract
 	$(PYTHON) -m towline.predict $(DESIGN)
 
-# the prediction against a two-tone transient of the schematic at tt, at three aux biases
+# the weak-nonlinearity model against the Volterra model at every corner, failing on
+# a sweep with misses that benches/wnl_misses.toml does not list
+agree: extract
+	$(PYTHON) -m towline.agree --check $(DESIGN)
+
+# the terms that carry the main path's IM3, at tt
+terms: extract
+	$(PYTHON) -m towline.terms $(DESIGN)
+
+# both predictions against a two-tone transient of the schematic at tt, at four aux biases
 compare: $(VENV)/.installed
 	$(PYTHON) -m towline.compare $(DESIGN)
 

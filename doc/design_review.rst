@@ -354,9 +354,10 @@ ngspice were built. They are described in the extraction and predictor notes.
        is AC ground in the Volterra model, and a scratch run with X held at AC ground moved that point
        to −2.5 dB and the lower point from +1.9 to +4.5 dB, so X is part of the cause and not all.
      - high
-     - None in the Volterra model, which has no node X and no V_DS terms. The point is a listed miss.
-     - ``benches/twotone_pre_misses.toml``, read by ``make check-predictor``. The general
-       weak-nonlinearity model is to carry node X and the V_DS terms.
+     - None in the Volterra model, which has no node X and no V_DS terms, so the point stays a listed
+       miss of that model. The weak-nonlinearity model carries node X, M_C and the V_DS and V_BS terms
+       and is within 0.94 dB of the transient there (W1).
+     - ``benches/twotone_pre_misses.toml``, read by ``make check-predictor``, which runs both models.
    * - P7
      - The floor of free bins does not bound the error at the product bins. At −60 dBm the removed
        point reads a floor of −192 dBc, while its IM3 slope is 2.77 from −60 to −55 dBm and 3.05 from
@@ -369,14 +370,76 @@ ngspice were built. They are described in the extraction and predictor notes.
        it, and at a fixed aux current the ratio runs from 1.0 hot to 3.0 cold, so one current cannot hold
        the null over temperature.
      - high
-     - Open. The optimiser must place the null, and ``lna_bias`` must raise the aux current with
-       temperature.
+     - Open. The optimiser must place the null. The trend with temperature is the Volterra model's,
+       which W5 does not confirm, so what ``lna_bias`` must do with temperature is open too.
      - ``make predict``, whose table is in the predictor note. Open as ``towline:cell:lna_bias``.
    * - P9
      - Over a sweep of VBA at −50 dBm the transients put the least IM3 at 0.6268 V (M_B at 0.93 mA), 32 mV
        under the Volterra prediction's least at 0.6590 V, and the difference runs from +2.5 dB 40 mV under
        the null to −6.9 dB 20 mV over it.
      - high
-     - Open. The Volterra model cannot place the null for the optimiser on this design. The general
-       weak-nonlinearity model is to be held to the same sweep.
-     - ``python -m towline.compare --sweep``, 2026-12-23, in the predictor note.
+     - The Volterra model cannot place the null on this design. Over 101 transients in 1 mV steps the
+       weak-nonlinearity model puts the least IM3 at 0.6305 V against the transients' 0.6272 V, so the
+       optimiser is to place the null with it (W4).
+     - ``python -m towline.compare --sweep``, 2026-12-23, in the predictor note, and the dense sweep
+       in the weak-nonlinearity note.
+
+Weak-nonlinearity predictor
+---------------------------
+
+These came up while the weak-nonlinearity model was built and held to the Volterra model and to the
+transients. They are described in the weak-nonlinearity and extraction notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - W1
+     - The Volterra model holds node X at AC ground and leaves out M_C and the V_DS and V_BS terms. Its
+       main-path IM3 is 1.6 to 9.6 dB under the weak-nonlinearity model's over all sweeps at all seven
+       corners, and at ff_cold it is 6.2 to 6.7 dB under the transient with the aux path removed. At tt,
+       holding node X at AC ground in the weak-nonlinearity model takes 1.9 dB off its main path.
+     - high
+     - The weak-nonlinearity model keeps the whole network and every term, and is within 1.93 dB of
+       the transient at every reading at tt and 0.70 dB at ff_cold. The Volterra model stays as
+       written, and its disagreement is listed per sweep.
+     - ``make agree`` with ``benches/wnl_misses.toml`` (14 listed sweeps), ``make check-predictor``,
+       and the ff_cold comparison of 2026-12-23 in the weak-nonlinearity note.
+   * - W2
+     - At tt the third derivative of I_D in v_bs jumps at 15 to 26 mV of forward bias. A 40 mV bulk
+       window around v_bs = −10 mV reaches past it and gives G003 of the wrong sign and G102 three times
+       too large.
+     - medium
+     - The bulk half-width is 10 mV, where 5, 10 and 20 mV agree.
+     - ``tests/test_extract.py::test_bulk_terms_do_not_depend_on_the_bulk_window``, and the bulk table
+       of ``python -m towline.extract study``.
+   * - W3
+     - G001 of the terminal fit is 2.7 % under BSIM4's instance gmbs, which leaves out the kit
+       subcircuit's source resistance, as for gm in P1.
+     - low
+     - G001 is checked against the terminal gmb of the ``.ac`` admittance, within 1e-4.
+     - ``tests/test_extract.py``, and the instance comparison kept as a strict xfail.
+   * - W4
+     - Over the 101-point sweep of VBA the Volterra model is up to 6.63 dB off the transients (56 points
+       beyond 3 dB) and puts the least IM3 31 mV too high.
+     - high
+     - The weak-nonlinearity model is within 1.49 dB at all 101 points (0.80 dB rms) and puts the least
+       IM3 3.3 mV from the transients'. The optimiser is to use it for the null.
+     - ``python -m towline.compare --dense`` and ``benches/dense_models.py``, 2026-12-23.
+   * - W5
+     - The design cancels little of the main path's IM3. By the weak-nonlinearity model at the design
+       currents with the pin wiring, the aux IM3 is 0.21 to 0.73 of the main path's and 85 to 153° from
+       it, not the 1.0 to 3.0 times and 167 to 172° of the Volterra model. On the schematic at tt the
+       transient's IIP3 at the sized point is 5.68 dBm against 5.10 dBm with the aux path removed, far
+       from the 10 dB of iip3_gain, and at ff_cold it is 0.62 dBm, under the 5 dBm of iip3.
+     - high
+     - Open for the optimiser. At tt the aux IM3's phase is 47° off opposition, and over the 101-point
+       sweep of VBA the transients' least IM3 is only 4.6 dB under the removed point's at −50 dBm, so the
+       aux bias alone cannot null it. C_C and L_B, which set M_B's impedances at 2f2, must move too.
+     - ``make predict`` (both models at every corner), ``make check-predictor`` and the ff_cold
+       comparison. Open as ``lna:spec:iip3`` and ``lna:spec:iip3_gain``.

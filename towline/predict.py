@@ -10,7 +10,7 @@ import numpy as np
 from scipy import interpolate, optimize
 
 from . import design as designs
-from . import extract, lumped, volterra
+from . import extract, lumped, volterra, wnl
 
 F1 = 895e6
 F2 = 905e6
@@ -161,19 +161,10 @@ class Predictor:
         The aux V_DS is held at the middle point's value and its capacitances are interpolated from
         CAPACITANCE_POINTS operating points, so that the sweep costs a few ngspice runs.
         """
-        vbas = np.asarray(vbas, float)
-        first = self.bias(vbm, float(vbas[len(vbas) // 2]))
+        first, gates = self.aux_gates(vbm, vbas)
         main = self.device("main", first.main_vgs, first.main_vds)
         vds = first.aux_vds
         fingers = self.design.aux.fingers
-        finger = self._finger_current("aux")
-        resistance = self.values["rlb"]
-
-        gates = []
-        for vba in vbas:
-            excess = lambda vgs: fingers * finger(vgs, vds) - (vba - vgs) / resistance
-            gates.append(_root(excess, vba - min(0.2, vba), vba, f"{self.corner.name}: aux V_GS at {vba:.4g} V"))
-        gates = np.array(gates)
 
         sweep = extract.gate_sweep(self.corner, self.aux, vds, cache=self.cache)
         knots = np.linspace(gates.min(), gates.max(), CAPACITANCE_POINTS)
@@ -187,6 +178,19 @@ class Predictor:
             aux = _scaled(taylor[1], taylor[2], taylor[3], each_cgs, each_cgd, fingers)
             circuits.append(lumped.Circuit(main=main, aux=aux, **self.values))
         return circuits
+
+    def aux_gates(self, vbm, vbas):
+        """The middle point's bias, and the aux V_GS at each gate voltage with its V_DS held there."""
+        vbas = np.asarray(vbas, float)
+        first = self.bias(vbm, float(vbas[len(vbas) // 2]))
+        fingers = self.design.aux.fingers
+        finger = self._finger_current("aux")
+        resistance = self.values["rlb"]
+        gates = []
+        for vba in vbas:
+            excess = lambda vgs: fingers * finger(vgs, first.aux_vds) - (vba - vgs) / resistance
+            gates.append(_root(excess, vba - min(0.2, vba), vba, f"{self.corner.name}: aux V_GS at {vba:.4g} V"))
+        return first, np.array(gates)
 
     def null(self, vbm, centre=None):
         """Aux gate voltage of the least |H3| within NULL_SPAN_V of centre."""
@@ -232,9 +236,14 @@ def row(chosen, corner):
     main_part, aux_part = volterra.im3_parts(circuit, F1, F2)
     ratio = aux_part / main_part
     removed = predictor.circuit(dataclasses.replace(bias, sb_open=True, aux_a=0.0))
+    model = wnl.x_currents(wnl.lna(predictor, wnl.values_at(predictor, bias)), F1, F2)
+    removed_bias = dataclasses.replace(bias, sb_open=True, aux_a=0.0)
+    model_removed = wnl.x_currents(wnl.lna(predictor, wnl.values_at(predictor, removed_bias), sb_open=True), F1, F2)
+    model_ratio = model.aux[0] / model.main[0]
     text = (f"{corner.name:8} {bias.main_a * 1e3:8.3f} {bias.aux_a * 1e3:8.3f} {bias.vbm:7.4f} {bias.vba:7.4f} "
             f"{volterra.iip3_dbm(circuit, F1, F2):9.2f} {volterra.iip3_dbm(removed, F1, F2):9.2f} {abs(ratio):8.3f} "
-            f"{math.degrees(np.angle(ratio)):7.1f}")
+            f"{math.degrees(np.angle(ratio)):7.1f} {model.iip3_dbm[0]:9.2f} {model_removed.iip3_dbm[0]:9.2f} "
+            f"{abs(model_ratio):8.3f} {math.degrees(np.angle(model_ratio)):7.1f}")
     # A sweep whose least |H3| sits at its edge has no null to report.
     try:
         null = predictor.null(bias.vbm, bias.vba)
@@ -256,14 +265,16 @@ def main(argv=None):
         chosen = designs.read(args.design)
         found = extract.corners(args.limits)
         rows = extract.across(list(found.values()), lambda corner: row(chosen, corner))
-    except (designs.DesignError, extract.ExtractError, PredictError) as error:
+    except (designs.DesignError, extract.ExtractError, PredictError, volterra.VolterraError, wnl.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    lines = [f"Volterra prediction of {args.design} at the design currents, with the pin wiring; "
+    lines = [f"Prediction of {args.design} at the design currents, with the pin wiring; "
              f"tones at {F1 / 1e6:g} and {F2 / 1e6:g} MHz",
+             "Volterra columns, then the weak-nonlinearity model's (WNL), then the Volterra null of VBA",
              f"{'corner':8} {'main mA':>8} {'aux mA':>8} {'vbm V':>7} {'vba V':>7} {'IIP3 dBm':>9} {'SB open':>9} "
-             f"{'aux/main':>8} {'phase':>7} {'null V':>8} {'at null':>9}"] + rows
+             f"{'aux/main':>8} {'phase':>7} {'WNL IIP3':>9} {'SB open':>9} {'aux/main':>8} {'phase':>7} "
+             f"{'null V':>8} {'at null':>9}"] + rows
     text = "\n".join(lines)
     print(text)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

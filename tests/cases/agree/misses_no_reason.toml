@@ -1,0 +1,4 @@
+# Test input: a list of misses that the reader must refuse.
+[[miss]]
+corner = "tt"
+sweep = "vba"

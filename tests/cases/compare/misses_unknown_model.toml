@@ -1,0 +1,5 @@
+# Test input: a list of misses that the reader must refuse.
+[[miss]]
+model = "spice"
+point = "above"
+reason = "a model that the comparison does not run"

@@ -18,14 +18,17 @@ make test   # the tests of our own code
 
 `make` reads `design/lna900/design.toml` and writes `cells/lna_core.spice`, `cells/lna.spice`,
 `benches/design.spice`, `build/gds/lna_core.gds` and `build/gds/lna.gds`. It then extracts the
-coefficients of one finger of M_A and of M_B at every corner (`make extract`, doc/extraction.md) and
-prints the Volterra prediction of the design at every corner (`make predict`, doc/predictor.md).
+coefficients of one finger of M_A and of M_B at every corner (`make extract`, doc/extraction.md), prints
+both predictions of the design at every corner (`make predict`, doc/predictor.md and doc/wnl.md) and
+sets the two models against each other (`make agree`).
 
 | target | does |
 |---|---|
 | `make extract` | ngspice sweeps and fits of the unit fingers, cached under `build/extract` |
-| `make predict` | IIP3, the aux-to-main IM3 ratio and the null of VBA at every corner, into `build/predict/predict.txt` |
-| `make compare` | the prediction against two-tone transients of the schematic at tt, at three aux biases (about 3 minutes on 4 cores) |
+| `make predict` | IIP3 and the aux-to-main IM3 ratio by both models, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |
+| `make agree` | the weak-nonlinearity model against the Volterra model over aux bias and L_B at every corner, failing on misses that `benches/wnl_misses.toml` does not list |
+| `make terms` | the terms that carry the main path's IM3 at tt, into `build/predict/terms.txt` |
+| `make compare` | both predictions against two-tone transients of the schematic at tt, at four aux biases (about 4 minutes on 4 cores) |
 | `make check-predictor` | the same, failing on a miss that `benches/twotone_pre_misses.toml` does not list |
 
 ## Sign-off
@@ -61,10 +64,14 @@ at 5.98 mA at ff_cold. The benches hold the currents with a stand-in for the bia
 built yet, and neither are the noise and two-tone benches and the optimiser. The open rows are in
 `signoff/pending`.
 
-The Volterra predictor agrees with two-tone transients of the schematic within 2.2 dB of IM3 with the aux
-path removed and 50 mV under its null, and it is 4.7 to 5.4 dB low 50 mV over the null, a listed miss
-(`make check-predictor`, 2026-12-23, in doc/predictor.md). Over a sweep of the aux bias the transients
-put the least IM3 32 mV under the predicted null (`python -m towline.compare --sweep`).
+The weak-nonlinearity model agrees with two-tone transients of the schematic within 1.93 dB of IM3 and
+0.34 dB of IIP3 at all four points at tt, and within 0.70 dB at ff_cold. Over 101 aux biases it stays
+within 1.49 dB and places the least IM3 3.3 mV from the transients'. The Volterra model is 4.7 to 5.4 dB
+low 50 mV over its null at tt, 6.2 to 6.7 dB low at two points at ff_cold, and places the least IM3 31 mV
+too high (`make check-predictor` and
+`python -m towline.compare --dense`, 2026-12-23, in doc/wnl.md). The design point cancels little: the
+transient's IIP3 at tt is 5.68 dBm with the aux path against 5.10 dBm without it, and 0.62 dBm at
+ff_cold (review row W5).
 
 Runs on the schematic (`signoff sim ... --schematic`) take `--at wiring=0`, because the bias replicas
 copy pin wiring that only the extracted block has. `make wiring` reads that wiring off the last
@@ -76,9 +83,9 @@ sign-off's extracted netlist.
 |---|---|
 | `specs/` | input specifications |
 | `design/lna900/design.toml` | the design point (sizes, bias, off-tile parts) |
-| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, two-tone spectrum |
+| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum |
 | `cells/` | schematic netlists, written by `towline netlist` |
-| `benches/` | ngspice decks, the board they share (`board.spice`), the bias stand-in (`standin.spice`), their post scripts and the predictor's speed script |
+| `benches/` | ngspice decks, the board they share (`board.spice`), the bias stand-in (`standin.spice`), their post scripts, and the predictors' speed and sweep scripts |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list |
 | `doc/` | design notes and the design review table (`design_review.rst`) |
 | `tests/` | pytest tests, own inputs in `cases/`, files copied from elsewhere in `fixtures/`, fault patches in `faults/` |

@@ -4,7 +4,9 @@ The predictor gives the IM3 current of the core at 2f2 − f1 as a complex numbe
 can find the null where the aux device's IM3 cancels the main device's. It follows the harmonic-input
 analysis of *Highly Linear Low Noise Amplifier* (section 2.3 and Appendix A), derived again in sympy for
 our circuit (`towline/volterra.py`). The coefficients come from the extraction (doc/extraction.md), and
-`towline/predict.py` puts the two together for a design at a corner.
+`towline/predict.py` puts the two together for a design at a corner. The second predictor, the
+weak-nonlinearity model of doc/wnl.md, keeps node X and every term, and it is the one that agrees with
+the transients.
 
 ## The circuit
 
@@ -106,8 +108,8 @@ to 5.4 dB at every level, and it is listed as a miss in `benches/twotone_pre_mis
 `make check-predictor` reads. A scratch run that held node X at AC ground (a 1 µF and 0.1 Ω shunt on X,
 its current copied into OUT) moved the upper point's difference at −50 dBm to −2.5 dB but the lower one's
 to +4.5 dB, so node X explains part of the miss and not all of it. The model also leaves out the V_DS
-terms of both devices, whose source SA swings. The general weak-nonlinearity model, not built yet, is to
-carry both.
+terms of both devices, whose source SA swings. The weak-nonlinearity model (doc/wnl.md) carries both and
+is within 0.94 dB of the transient at that point.
 
 A sweep of VBA in 10 mV steps around the predicted null, at −50 dBm only, shows where the two disagree
 (`python -m towline.compare --sweep`, 2026-12-23). The transients put the least IM3 at VBA = 0.6268 V
@@ -136,21 +138,23 @@ from −60 to −55 dBm is 2.77 and from −55 to −50 dBm is 3.05.
 ## Prediction at the design currents
 
 `make predict` (which runs `make extract` first) prints the prediction at the design currents at every
-corner, with the pin wiring in the source resistances, and the null of VBA within 150 mV of the design's.
-From the run of 2026-12-23:
+corner, with the pin wiring in the source resistances, and the Volterra null of VBA within 150 mV of the
+design's. It prints the weak-nonlinearity model (doc/wnl.md) beside the Volterra model. From the run of
+2026-12-23:
 
-| corner | VBM V | VBA V | IIP3 dBm | SB open dBm | aux/main | phase | null VBA V | IIP3 at null dBm |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.9077 | 0.6513 | 7.37 | 5.66 | 1.507 | −169.1° | 0.6605 | 7.70 |
-| tt_cold | 0.9170 | 0.7058 | 2.79 | 5.73 | 2.614 | −168.6° | at the edge | |
-| tt_hot | 0.8933 | 0.5819 | 11.42 | 5.68 | 1.010 | −167.5° | 0.5959 | 21.19 |
-| ss_cold | 0.9705 | 0.7450 | 3.75 | 6.38 | 2.497 | −171.5° | at the edge | |
-| ss_hot | 0.9353 | 0.6315 | 9.31 | 5.99 | 1.061 | −159.1° | 0.6514 | 17.98 |
-| ff_cold | 0.8270 | 0.6583 | 0.65 | 4.47 | 3.010 | −168.0° | at the edge | |
-| ff_hot | 0.8380 | 0.5348 | 11.09 | 5.64 | 0.967 | −166.5° | 0.5520 | 21.13 |
+| corner | VBM V | VBA V | IIP3 dBm | SB open dBm | aux/main | phase | WNL IIP3 dBm | WNL SB open dBm | WNL aux/main | WNL phase | null VBA V | IIP3 at null dBm |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.9077 | 0.6513 | 7.37 | 5.66 | 1.507 | −169.1° | 4.82 | 4.62 | 0.437 | 133.1° | 0.6605 | 7.70 |
+| tt_cold | 0.9170 | 0.7058 | 2.79 | 5.73 | 2.614 | −168.6° | 6.27 | 4.88 | 0.721 | 144.2° | at the edge | |
+| tt_hot | 0.8933 | 0.5819 | 11.42 | 5.68 | 1.010 | −167.5° | 4.35 | 4.48 | 0.326 | 130.9° | 0.5959 | 21.19 |
+| ss_cold | 0.9705 | 0.7450 | 3.75 | 6.38 | 2.497 | −171.5° | 6.31 | 5.20 | 0.734 | 143.0° | at the edge | |
+| ss_hot | 0.9353 | 0.6315 | 9.31 | 5.99 | 1.061 | −159.1° | 4.85 | 4.56 | 0.302 | 153.2° | 0.6514 | 17.98 |
+| ff_cold | 0.8270 | 0.6583 | 0.65 | 4.47 | 3.010 | −168.0° | 0.02 | 1.40 | 0.274 | 85.1° | at the edge | |
+| ff_hot | 0.8380 | 0.5348 | 11.09 | 5.64 | 0.967 | −166.5° | 2.60 | 3.30 | 0.210 | 94.0° | 0.5520 | 21.13 |
 
-At a fixed aux current the aux IM3 grows from about 1.0 times the main path's when hot to 2.5 to 3.0 times
-when cold, because g3 of M_B in weak inversion rises as the temperature falls. A fixed current therefore
-cannot hold the null over temperature, and the aux current from `lna_bias` must rise with temperature.
-"At the edge" means that the least |H3| lies at the low end of the sweep, so there is no null within
-150 mV.
+By the Volterra model the aux IM3 grows from about 1.0 times the main path's when hot to 2.5 to 3.0 times
+when cold at a fixed aux current, because g3 of M_B in weak inversion rises as the temperature falls.
+The weak-nonlinearity model, which agrees with the transients where both were run, gives a different
+picture: the aux IM3 is 0.21 to 0.73 of the main path's and 85 to 153° from it, so the design point
+cancels little at any corner (review row W5). "At the edge" means that the least |H3| lies at the low end
+of the sweep, so there is no Volterra null within 150 mV.
