@@ -75,7 +75,7 @@ at 2f2 − f1.
 | all 19 drain-current terms with a source and a load resistor, against a time-domain solve of the same circuit and an FFT at 1 mV | fundamental within 1e-4, IM3 within 1e-3 | `test_every_term_against_a_time_domain_solve` |
 | a third-order source charge, against jω Q3 | within 1e-12 | `test_gate_charge_current_by_hand` |
 | the fitted conductances against ngspice's `.ac` at every device's bias | within 1e-5 | `test_conductance_of_the_taylor_terms_is_ngspice_s` |
-| the network's transimpedance from X to the load at 915 MHz against the two-tone deck's `.ac` | within 0.01 Ω at all four points | `make check-predictor` |
+| the network's transimpedance from X to the load at 915 MHz against the two-tone deck's `.ac` | within 0.01 dB at the four points, at tt and at ff_cold | `make check-predictor` |
 
 ## Against ngspice
 
@@ -108,7 +108,7 @@ the run of 2026-12-23 (VBM 0.8966 V, Volterra null at VBA 0.6571 V):
 | sized | 5.68 | 2.95 | 6.60 | 5.34 |
 
 Every WNL reading is within 1.93 dB and its IIP3 within 0.34 dB of the transient's, and the network's
-transimpedance from X to the load matches the deck's `.ac` within 0.01 Ω. The Volterra model's listed
+transimpedance from X to the load matches the deck's `.ac` within 0.03 Ω. The Volterra model's listed
 miss 50 mV over its null is a miss of that model alone, so the WNL model has no listed miss.
 
 The same bench at ff_cold, the corner where the two models differ most, was run with
