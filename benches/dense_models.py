@@ -1,6 +1,5 @@
 """Both models over the dense aux-bias sweep of two-tone transients (python -m towline.compare --dense), at tt."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -22,7 +21,7 @@ def main():
     offsets = np.array(compare.DENSE_OFFSETS_V)
     vbas = null + offsets
     load = chosen.spec.load_ohm
-    amplitude = math.sqrt(8 * predictor.values["rs"] * 1e-3 * 10 ** (PIN_DBM / 10))
+    amplitude = compare.emf_amplitude(predictor.values["rs"], PIN_DBM)
 
     levels, impedances = [], []
     for offset in offsets:

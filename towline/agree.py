@@ -77,22 +77,13 @@ def sweeps(chosen, corner, cache=extract.CACHE):
 
     point = predictor.bias(bias.vbm, middle)
     circuit = predictor.circuit(point)
-    spec_ = chosen.spec
     lbs = chosen.board.l_b_nh * 1e-9 * np.array(LB_SCALES)
-    resistances = spec_.omega * lbs / spec_.inductor_q
+    resistances = predictor.series_ohm(lbs)
     circuits = [dataclasses.replace(circuit, lb=float(lb), rlb=float(r)) for lb, r in zip(lbs, resistances)]
     values = wnl.values_at(predictor, point)
-    network = wnl.lna(predictor, _spread(values, len(lbs)), lb=lbs, rlb=resistances)
+    network = wnl.lna(predictor, wnl.spread(values, len(lbs)), lb=lbs, rlb=resistances)
     by_lb = _both(corner.name, "lb", lbs, circuits, network)
     return middle, found, by_bias, by_lb
-
-
-def _spread(values, batch):
-    return {role: wnl.Values(conductance=np.broadcast_to(found.conductance, (batch, 3, 3)),
-                             capacitance=np.broadcast_to(found.capacitance, (batch, 3, 3)),
-                             taylor={key: np.full(batch, value) for key, value in found.taylor.items()},
-                             charge=np.broadcast_to(found.charge, (batch, 3, 3)))
-            for role, found in values.items()}
 
 
 def _both(corner, quantity, values, circuits, network):
@@ -106,14 +97,8 @@ def _both(corner, quantity, values, circuits, network):
 
 def listed_misses(path=MISSES):
     """Sweeps known to hold points that miss, as {(corner, quantity): reason}."""
-    table = spec.load(path, "list of misses", AgreeError)
-    if set(table) - {"miss"}:
-        raise AgreeError(f"{path}: unknown key {sorted(set(table) - {'miss'})[0]}")
     found = {}
-    for entry in table.get("miss", []):
-        if (not isinstance(entry, dict) or set(entry) != {"corner", "sweep", "reason"}
-                or not all(isinstance(value, str) and value for value in entry.values())):
-            raise AgreeError(f"{path}: each [[miss]] needs a corner, a sweep and a reason, and nothing else")
+    for entry in spec.misses(path, ("corner", "sweep", "reason"), AgreeError):
         if entry["sweep"] not in ("vba", "lb"):
             raise AgreeError(f"{path}: sweep {entry['sweep']!r} is not vba or lb")
         found[entry["corner"], entry["sweep"]] = entry["reason"]

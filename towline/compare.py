@@ -143,7 +143,7 @@ def predicted(predictor, point, pin_dbm, figures):
     """Fundamental at f2 and IM3 at 2 f2 - f1 at the load, from the model's X current and the deck's transimpedance."""
     bias = predictor.bias(point.vbm, point.vba, point.sb_open)
     circuit = predictor.circuit(bias)
-    amplitude = math.sqrt(8 * predictor.values["rs"] * 1e-3 * 10 ** (pin_dbm / 10))
+    amplitude = emf_amplitude(predictor.values["rs"], pin_dbm)
     load = predictor.design.spec.load_ohm
     fund = amplitude * abs(volterra.h1(circuit, predict.F2)) * figures["zt905"]
     im3 = 0.75 * amplitude ** 3 * abs(volterra.h3(circuit, predict.F1, predict.F2)) * figures["zt915"]
@@ -151,15 +151,25 @@ def predicted(predictor, point, pin_dbm, figures):
     return twotone.dbm(fund, load), twotone.dbm(im3, load), bias, intercepts
 
 
-def predicted_wnl(predictor, bias, pin_dbm):
-    """Fundamental and IM3 at the load, IIP3, and |Z| from X to the load at 2 f2 - f1, of the WNL model."""
+def solved_wnl(predictor, bias):
+    """The WNL model's kernels at a DC point, and its |Z| from X to the load at 2 f2 - f1."""
     network = wnl.lna(predictor, wnl.values_at(predictor, bias), sb_open=bias.sb_open)
-    result = wnl.solve(network, predict.F1, predict.F2)
-    amplitude = math.sqrt(8 * predictor.values["rs"] * 1e-3 * 10 ** (pin_dbm / 10))
-    load = predictor.design.spec.load_ohm
     referred = wnl.transimpedance(network, wnl.NODES.index("x"), 2 * predict.F2 - predict.F1)
+    return wnl.solve(network, predict.F1, predict.F2), float(abs(referred[0]))
+
+
+def predicted_wnl(predictor, solved, pin_dbm):
+    """Fundamental and IM3 at the load, IIP3, and |Z| from X to the load, of the solved WNL model."""
+    result, referred = solved
+    amplitude = emf_amplitude(predictor.values["rs"], pin_dbm)
+    load = predictor.design.spec.load_ohm
     return (twotone.dbm(amplitude * abs(result.h1[0]), load), twotone.dbm(0.75 * amplitude ** 3 * abs(result.h3[0]), load),
-            float(result.iip3_dbm()[0]), float(abs(referred[0])))
+            float(result.iip3_dbm()[0]), referred)
+
+
+def emf_amplitude(rs, pin_dbm):
+    """EMF amplitude of a tone of pin_dbm available power from rs."""
+    return math.sqrt(8 * rs * 1e-3 * 10 ** (pin_dbm / 10))
 
 
 def compare(chosen, corner, folder=FOLDER, processes=PROCESSES, offsets=None, timings=None):
@@ -185,11 +195,15 @@ def compare(chosen, corner, folder=FOLDER, processes=PROCESSES, offsets=None, ti
         timings.extend(elapsed)
 
     # the WNL model at the named points only, since every new aux bias costs its own extraction
-    readings = []
+    readings, solved = [], {}
     for point, pin in jobs:
         figures, level = read(folders[point.name, pin], pin, chosen.spec.load_ohm)
         fund_dbm, im3_dbm, bias, intercepts = predicted(predictor, point, pin, figures)
-        model = predicted_wnl(predictor, bias, pin) if offsets is None else ()
+        model = ()
+        if offsets is None:
+            if point.name not in solved:
+                solved[point.name] = solved_wnl(predictor, bias)
+            model = predicted_wnl(predictor, solved[point.name], pin)
         readings.append(Reading(point.name, pin, level, fund_dbm, im3_dbm, figures["main_a"], figures["aux_a"],
                                 bias.main_a, bias.aux_a, *intercepts, figures["zt915"], *model))
     return chosen_points, null, readings
@@ -253,14 +267,8 @@ MODELS = ("volterra", "wnl")
 
 def listed_misses(path=MISSES):
     """Points whose readings are known to miss, as {(model, point): reason}."""
-    table = spec.load(path, "list of misses", CompareError)
-    if set(table) - {"miss"}:
-        raise CompareError(f"{path}: unknown key {sorted(set(table) - {'miss'})[0]}")
     found = {}
-    for entry in table.get("miss", []):
-        if (not isinstance(entry, dict) or set(entry) != {"model", "point", "reason"}
-                or not all(isinstance(v, str) and v for v in entry.values())):
-            raise CompareError(f"{path}: each [[miss]] needs a model, a point and a reason, and nothing else")
+    for entry in spec.misses(path, ("model", "point", "reason"), CompareError):
         if entry["model"] not in MODELS:
             raise CompareError(f"{path}: model {entry['model']!r} is not volterra or wnl")
         found[entry["model"], entry["point"]] = entry["reason"]

@@ -51,15 +51,12 @@ class Predictor:
         self.main = extract.Device.of(chosen.main)
         self.aux = extract.Device.of(chosen.aux)
         self.cascode = extract.Device.of(chosen.cascode)
-        spec, board, bias = chosen.spec, chosen.board, chosen.bias
-
-        def series(nanohenry):
-            return spec.omega * nanohenry * 1e-9 / spec.inductor_q
-
+        board, bias = chosen.board, chosen.bias
+        series = lambda nanohenry: self.series_ohm(nanohenry * 1e-9)
         capacitor = PASSIVE_CORNER[corner.cap]
         resistor = PASSIVE_CORNER[corner.res]
         self.values = {
-            "rs": spec.source_ohm, "cblock": board.c_block_pf * 1e-12,
+            "rs": chosen.spec.source_ohm, "cblock": board.c_block_pf * 1e-12,
             "lg": board.l_g_nh * 1e-9, "rlg": series(board.l_g_nh),
             "rga": chosen.r_ga.value_kohm(resistor) * 1e3, "cex": chosen.c_ex.value_pf(capacitor) * 1e-12,
             "la": board.l_a_nh * 1e-9, "rla": series(board.l_a_nh) + (bias.main_wiring_ohm if wiring else 0.0),
@@ -70,6 +67,10 @@ class Predictor:
         # The cascode's drain sits below the supply by its design current in L_D's resistance.
         self.drain_v = corner.vdd - (bias.main_ma + bias.aux_ma) * 1e-3 * series(board.l_d_nh)
         self._grids = {}
+
+    def series_ohm(self, henry):
+        """Series resistance of an off-tile inductor, omega L / Q at the band centre."""
+        return self.design.spec.omega * henry / self.design.spec.inductor_q
 
     # DC
 

@@ -93,6 +93,19 @@ def load(path, what, error):
         raise error(f"{path}: not valid TOML ({problem})") from None
 
 
+def misses(path, keys, error):
+    """The [[miss]] entries of a list of misses, each with exactly the keys, all non-empty strings."""
+    table = load(path, "list of misses", error)
+    if set(table) - {"miss"}:
+        raise error(f"{path}: unknown key {sorted(set(table) - {'miss'})[0]}")
+    entries = table.get("miss", [])
+    for entry in entries:
+        if (not isinstance(entry, dict) or set(entry) != set(keys)
+                or not all(isinstance(value, str) and value for value in entry.values())):
+            raise error(f"{path}: each [[miss]] needs {', '.join(keys[:-1])} and {keys[-1]}, and nothing else")
+    return entries
+
+
 def read(path):
     table = load(path, "specification", SpecError)
     return dataclasses.replace(parse(table, str(path)), path=str(path))

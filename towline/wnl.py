@@ -577,7 +577,6 @@ def lna(predictor, values, sb_open=False, lb=None, rlb=None):
     chosen, board = predictor.design, predictor.design.board
     spec = chosen.spec
     lpkg, rpkg = package()
-    series = lambda nanohenry: spec.omega * nanohenry * 1e-9 / spec.inductor_q
     capacitor = predict.PASSIVE_CORNER[predictor.corner.cap]
     value = predictor.values
     p1, rfin, sa, gb, sb, x, out, p2, vddpin, vsspin = range(len(NODES))
@@ -591,7 +590,7 @@ def lna(predictor, values, sb_open=False, lb=None, rlb=None):
         Element(sa, gb, c=value["cc"]),
         Element(gb, GROUND, r=value["rgb"]),
         Element(sb, GROUND, r=OPEN_OHM if sb_open else rlb, l=lb),
-        Element(out, GROUND, r=series(board.l_d_nh), l=board.l_d_nh * 1e-9),
+        Element(out, GROUND, r=predictor.series_ohm(board.l_d_nh * 1e-9), l=board.l_d_nh * 1e-9),
         Element(out, p2, c=board.c_out_pf * 1e-12),
         Element(p2, GROUND, r=spec.load_ohm),
         Element(vddpin, GROUND, r=rpkg, l=lpkg),
@@ -619,6 +618,15 @@ def x_currents(network, f1, f2):
     referred = transimpedance(network, NODES.index("x"), 2 * f2 - f1)
     return Currents(total=result.h3 / referred, main=(result.parts["main"] + result.parts["cascode"]) / referred,
                     aux=result.parts["aux"] / referred, iip3_dbm=result.iip3_dbm())
+
+
+def spread(values, batch):
+    """Single-point values of every device, repeated over a batch."""
+    return {role: Values(conductance=np.broadcast_to(found.conductance, (batch, 3, 3)),
+                         capacitance=np.broadcast_to(found.capacitance, (batch, 3, 3)),
+                         taylor={key: np.full(batch, value) for key, value in found.taylor.items()},
+                         charge=np.broadcast_to(found.charge, (batch, 3, 3)))
+            for role, found in values.items()}
 
 
 def aux_sweep(predictor, vbm, vbas):
@@ -654,12 +662,7 @@ def aux_sweep(predictor, vbm, vbas):
         flat = table.reshape(len(knots), -1)
         return fingers * np.stack([np.interp(gates, knots, flat[:, k]) for k in range(flat.shape[1])], axis=-1).reshape(-1, 3, 3)
 
-    batch = len(gates)
-    spread = lambda found: Values(conductance=np.broadcast_to(found.conductance, (batch, 3, 3)),
-                                  capacitance=np.broadcast_to(found.capacitance, (batch, 3, 3)),
-                                  taylor={key: np.full(batch, value) for key, value in found.taylor.items()},
-                                  charge=np.broadcast_to(found.charge, (batch, 3, 3)))
-    values = {role: spread(found) for role, found in values.items()}
+    values = spread(values, len(gates))
     values["aux"] = Values(conductance=linear_conductance(taylor), capacitance=between(capacitances),
                            taylor={key: value for key, value in taylor.items() if sum(key) in (2, 3)},
                            charge=between(charges))
