@@ -27,6 +27,11 @@ def transients(path=DENSE):
     return int(match[1]), float(match[2])
 
 
+def over_limit(sweep_seconds):
+    """Names of the models whose sweep took longer than LIMIT_MS."""
+    return [name for name, seconds in sweep_seconds.items() if not seconds * 1e3 <= LIMIT_MS]
+
+
 def timed(task):
     task()
     begin = time.perf_counter()
@@ -61,7 +66,7 @@ def main():
     for name, sweep_s, build_s in (("Volterra", volterra_s, volterra_build), ("WNL", wnl_s, wnl_build)):
         print(f"{name:10} {sweep_s * 1e3:9.2f} {build_s:7.2f} {ngspice_s / sweep_s:17.3g}")
     print(f"ngspice    {count} transients, {ngspice_s:.0f} s on one thread each ({DENSE})")
-    slow = [name for name, sweep_s in (("Volterra", volterra_s), ("WNL", wnl_s)) if sweep_s * 1e3 > LIMIT_MS]
+    slow = over_limit({"Volterra": volterra_s, "WNL": wnl_s})
     if slow:
         print(f"error: {', '.join(slow)} over {LIMIT_MS:g} ms a sweep", file=sys.stderr)
         return 1
