@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 import sympy
 
-from towline import balance, lumped, volterra
+from towline import balance, lumped, volterra, wnl
 
 CASES = Path(__file__).parent / "cases/volterra"
 DESIGNS = ("aux_removed", "aux_present", "aux_lower_g3")
@@ -19,9 +19,15 @@ def table(name):
     return tomllib.loads((CASES / f"{name}.toml").read_text())
 
 
+def device(values):
+    values = dict(values)
+    values["terms"] = {tuple(int(power) for power in key): value for key, value in values.get("terms", {}).items()}
+    return lumped.Device(**values)
+
+
 def build(values):
-    return lumped.Circuit(**values["circuit"], main=lumped.Device(**values["main"]),
-                          aux=lumped.Device(**values["aux"]))
+    cascode = device(values["cascode"]) if "cascode" in values else None
+    return lumped.Circuit(**values["circuit"], main=device(values["main"]), aux=device(values["aux"]), cascode=cascode)
 
 
 def case(name):
@@ -267,17 +273,19 @@ def test_pin_must_be_a_number():
 # timing
 
 def test_timing(capsys):
-    volterra.kernels.cache_clear()
+    volterra.network.cache_clear()
+    volterra.mixing.cache_clear()
     sympy.core.cache.clear_cache()
     start = time.perf_counter()
-    volterra.kernels()
+    volterra.network("cascode")
+    volterra.mixing()
     derivation = time.perf_counter() - start
 
-    circuit = case("aux_present")
+    circuit = case("cascode")
     start = time.perf_counter()
-    for _ in range(1000):
+    for _ in range(200):
         volterra.iip3_dbm(circuit, F1, F2)
-    mean = (time.perf_counter() - start) / 1000
+    mean = (time.perf_counter() - start) / 200
 
     circuits = [circuit] * 100
     start = time.perf_counter()
@@ -285,9 +293,94 @@ def test_timing(capsys):
     sweep = time.perf_counter() - start
 
     with capsys.disabled():
-        print(f"\nderivation and lambdify {derivation:.2f} s, IIP3 mean of 1000 calls {mean * 1e3:.3f} ms, "
+        print(f"\nderivation and lambdify {derivation:.2f} s, IIP3 mean of 200 calls {mean * 1e3:.3f} ms, "
               f"100 circuits at once {sweep * 1e3:.2f} ms")
     # The CI machine is shared, so these bounds are five times the budgets.
     assert derivation < 100
     assert mean < 5e-3
     assert sweep < 0.25
+
+
+# node X and the cascode
+
+CASCODE = ("cascode", "cascode_removed")
+
+
+def cascode_case(name):
+    circuit = case("cascode")
+    return dataclasses.replace(circuit, sb_open=True) if name == "cascode_removed" else circuit
+
+
+@pytest.mark.parametrize("name", CASCODE)
+@pytest.mark.parametrize("tones", [(F1, F2), (F2, F1)])
+def test_cascode_kernels_against_the_network_solve(name, tones):
+    circuit = cascode_case(name)
+    found = volterra.kernels(circuit, *tones)
+    solved = wnl.solve(wnl.from_lumped(circuit), *tones)
+    assert found.first[0] == pytest.approx(solved.h1[0], rel=1e-9)
+    for role in ("main", "aux", "cascode"):
+        assert found.parts[role][0] == pytest.approx(solved.parts[role][0], rel=1e-9, abs=1e-12 * abs(solved.h3[0]))
+
+
+@pytest.mark.parametrize("name", CASCODE)
+def test_cascode_iip3_against_the_network_solve(name):
+    circuit = cascode_case(name)
+    for tones in ((F1, F2), (F2, F1)):
+        expected = wnl.solve(wnl.from_lumped(circuit), *tones).iip3_dbm()[0]
+        assert volterra.iip3_dbm(circuit, *tones) == pytest.approx(expected, abs=1e-9)
+
+
+def test_ideal_cascode_reduces_to_node_x_at_ground():
+    # A cascode of 1000 S with no capacitance or terms holds X at AC ground.
+    circuit = case("aux_present")
+    ideal = lumped.Device(g1=1e3, g2=0.0, g3=0.0, cgs=0.0, cgd=0.0)
+    held = dataclasses.replace(circuit, cascode=ideal, ld=20e-9, rld=3.77, cout=1.5e-12, rload=50.0)
+    assert volterra.h1(held, F2) == pytest.approx(volterra.h1(circuit, F2), rel=1e-4)
+    for found, expected in zip(volterra.im3_parts(held, F1, F2), volterra.im3_parts(circuit, F1, F2)):
+        assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_products_differ_and_follow_the_tones():
+    circuit = case("cascode")
+    upper, lower = volterra.both_iip3_dbm(circuit, F1, F2)
+    assert upper == pytest.approx(volterra.iip3_dbm(circuit, F1, F2))
+    assert lower == pytest.approx(volterra.iip3_dbm(circuit, F2, F1))
+    assert abs(upper - lower) > 0.01
+
+
+def test_cascode_sequence_matches_single_calls():
+    circuits = [cascode_case(name) for name in CASCODE] + [with_device(case("cascode"), "aux", g3=0.5)]
+    together = volterra.iip3_dbm(circuits, F1, F2)
+    assert together == pytest.approx([volterra.iip3_dbm(circuit, F1, F2) for circuit in circuits], abs=1e-12)
+
+
+def test_mixed_kinds_refused():
+    with pytest.raises(volterra.VolterraError, match="mixes"):
+        volterra.iip3_dbm([case("cascode"), case("aux_present")], F1, F2)
+
+
+@pytest.mark.parametrize("field, words", [("rload", "rload is zero"), ("cout", "cout is zero"),
+                                          ("rld", None), ("ld", None)])
+def test_load_limits(field, words):
+    circuit = dataclasses.replace(case("cascode"), **{field: 0.0})
+    if words is None:
+        volterra.iip3_dbm(circuit, F1, F2)
+    else:
+        with pytest.raises(volterra.VolterraError, match=words):
+            volterra.iip3_dbm(circuit, F1, F2)
+
+
+def test_shorted_out_refused():
+    with pytest.raises(volterra.VolterraError, match="shorts OUT"):
+        volterra.iip3_dbm(dataclasses.replace(case("cascode"), ld=0.0, rld=0.0), F1, F2)
+
+
+@pytest.mark.parametrize("key", [(2, 0, 0), (3, 0, 0), (1, 0, 0), (4, 0, 0), (1, 1), "110"])
+def test_term_keys_refused(key):
+    with pytest.raises(ValueError, match="term"):
+        lumped.Device(g1=0.01, g2=0.0, g3=0.0, cgs=0.0, terms={key: 1.0})
+
+
+def test_garbled_capacitance_refused():
+    with pytest.raises(ValueError, match="3x3"):
+        lumped.Device(g1=0.01, g2=0.0, g3=0.0, cgs=0.0, capacitance=[[1e-15, 0], [0, 1e-15]])

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from towline import lumped, volterra, wnl
+from towline import lumped, predict, volterra, wnl
 
 CASES = Path(__file__).parent / "cases"
 F1, F2 = 895e6, 905e6
@@ -83,7 +83,7 @@ def transconductor_into_load(case, degeneration=None):
     gate, drain, source = 0, 1, 2
     taylor = {tuple(int(c) for c in key[1:]): value for key, value in device.items() if key.startswith("G") and sum(map(int, key[1:])) > 1}
     g = {key: device.get("G" + "".join(map(str, key)), 0.0) for key in ((1, 0, 0), (0, 1, 0), (0, 0, 1))}
-    conductance = wnl.linear_conductance(g)
+    conductance = predict.linear_conductance(g)
     elements = [wnl.Element(drain, wnl.GROUND, r=board["load"])]
     elements.append(wnl.Element(source, wnl.GROUND, r=board["degeneration"] if degeneration is None else degeneration))
     return wnl.Network(nodes=("g", "d", "s"), elements=tuple(elements),
@@ -232,28 +232,28 @@ def predictor():
 def test_conductance_of_the_taylor_terms_is_ngspice_s(predictor):
     from towline import extract
     bias = predictor.design_bias()
-    for role, (vgs, vds, vbs) in wnl.device_biases(predictor, bias).items():
+    for role, (vgs, vds, vbs) in predictor.terminal_biases(bias).items():
         finger = getattr(predictor, role)
-        fitted = wnl.linear_conductance(extract.terminal_taylor(predictor.corner, finger, vgs, vds, vbs))
+        fitted = predict.linear_conductance(extract.terminal_taylor(predictor.corner, finger, vgs, vds, vbs))
         found = extract.admittance(predictor.corner, finger, vgs, vds, vbs).conductance
         assert fitted == pytest.approx(found, rel=1e-5, abs=1e-5 * np.abs(found).max()), role
 
 
 def test_whole_devices_are_their_fingers(predictor):
     bias = predictor.design_bias()
-    values = wnl.values_at(predictor, bias)
-    for role, (vgs, vds, vbs) in wnl.device_biases(predictor, bias).items():
-        finger, fingers = wnl.fingers_of(predictor, role)
-        one = wnl.finger_values(predictor.corner, finger, 1, vgs, vds, vbs, predictor.cache)
+    values = predictor.values_at(bias)
+    for role, (vgs, vds, vbs) in predictor.terminal_biases(bias).items():
+        finger, fingers = predictor.fingers_of(role)
+        one = predict.finger_values(predictor.corner, finger, 1, vgs, vds, vbs, predictor.cache)
         assert values[role].taylor[3, 0, 0] == pytest.approx(fingers * one.taylor[3, 0, 0], rel=1e-12)
         assert values[role].capacitance == pytest.approx(fingers * one.capacitance, rel=1e-12)
 
 
 def test_device_biases_of_the_removed_aux_path(predictor):
     bias = predictor.bias(0.8966, 0.6571, sb_open=True)
-    aux = wnl.device_biases(predictor, bias)["aux"]
+    aux = predictor.terminal_biases(bias)["aux"]
     assert aux == pytest.approx((0.0, bias.vx - 0.6571, -0.6571))
-    cascode = wnl.device_biases(predictor, bias)["cascode"]
+    cascode = predictor.terminal_biases(bias)["cascode"]
     assert cascode[2] == pytest.approx(-bias.vx) and cascode[0] == pytest.approx(predictor.corner.vdd - bias.vx)
 
 
@@ -261,7 +261,7 @@ def test_sweep_middle_matches_the_single_point(predictor):
     bias = predictor.design_bias()
     vbas = bias.vba + np.array([-0.002, 0.0, 0.002])
     network, gates = wnl.aux_sweep(predictor, bias.vbm, vbas)
-    single = wnl.lna(predictor, wnl.values_at(predictor, predictor.bias(bias.vbm, bias.vba)))
+    single = wnl.lna(predictor, predictor.values_at(predictor.bias(bias.vbm, bias.vba)))
     swept = wnl.solve(network, F1, F2)
     alone = wnl.solve(single, F1, F2)
     # the sweep holds V_DS of M_B at the middle point's, so the middle agrees closely

@@ -80,8 +80,8 @@ def sweeps(chosen, corner, cache=extract.CACHE):
     lbs = chosen.board.l_b_nh * 1e-9 * np.array(LB_SCALES)
     resistances = predictor.series_ohm(lbs)
     circuits = [dataclasses.replace(circuit, lb=float(lb), rlb=float(r)) for lb, r in zip(lbs, resistances)]
-    values = wnl.values_at(predictor, point)
-    network = wnl.lna(predictor, wnl.spread(values, len(lbs)), lb=lbs, rlb=resistances)
+    values = predictor.values_at(point)
+    network = wnl.lna(predictor, predict.spread(values, len(lbs)), lb=lbs, rlb=resistances)
     by_lb = _both(corner.name, "lb", lbs, circuits, network)
     return middle, found, by_bias, by_lb
 

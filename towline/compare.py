@@ -153,7 +153,7 @@ def predicted(predictor, point, pin_dbm, figures):
 
 def solved_wnl(predictor, bias):
     """The WNL model's kernels at a DC point, and its |Z| from X to the load at 2 f2 - f1."""
-    network = wnl.lna(predictor, wnl.values_at(predictor, bias), sb_open=bias.sb_open)
+    network = wnl.lna(predictor, predictor.values_at(bias), sb_open=bias.sb_open)
     referred = wnl.transimpedance(network, wnl.NODES.index("x"), 2 * predict.F2 - predict.F1)
     return wnl.solve(network, predict.F1, predict.F2), float(abs(referred[0]))
 

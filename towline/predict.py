@@ -17,11 +17,16 @@ F2 = 905e6
 LEVELS_DBM = (-60.0, -55.0, -50.0)
 
 # null search: aux gate bias around the design's, and the points of the aux capacitances
-NULL_SPAN_V = 0.15
+NULL_SPAN_V = 0.1
+NULL_COARSE_V = 5e-3
 NULL_STEP_V = 0.5e-3
-CAPACITANCE_POINTS = 7
-OFF_VGS_V = 0.0
 PASSIVE_CORNER = {"typical": "nom", "high": "high", "low": "low"}
+ROLES = ("main", "aux", "cascode")
+
+# Term groups that the Volterra model keeps beside each device's g1 to g3, gds, gmb and
+# capacitances: those that move the IM3 by more than 0.5 dB in the term study (doc/wnl.md).
+GROUPS = {"main": ("g2", "g3", "v_ds", "v_bs"), "aux": ("g2", "g3", "v_ds", "v_bs"),
+          "cascode": ("g2", "g3", "v_ds", "v_bs")}
 
 
 class PredictError(ValueError):
@@ -63,6 +68,10 @@ class Predictor:
             "cc": chosen.c_c.value_pf(capacitor) * 1e-12, "rgb": chosen.r_gb.value_kohm(resistor) * 1e3,
             "lb": board.l_b_nh * 1e-9, "rlb": series(board.l_b_nh) + (bias.aux_wiring_ohm if wiring else 0.0),
         }
+
+        self.load = {"ld": board.l_d_nh * 1e-9, "rld": series(board.l_d_nh), "cout": board.c_out_pf * 1e-12,
+                     "rload": chosen.spec.load_ohm}
+        self.decoupling = chosen.c_dec.value_pf(capacitor) * 1e-12
 
         # The cascode's drain sits below the supply by its design current in L_D's resistance.
         self.drain_v = corner.vdd - (bias.main_ma + bias.aux_ma) * 1e-3 * series(board.l_d_nh)
@@ -137,48 +146,95 @@ class Predictor:
 
     # small signal
 
-    def device(self, role, vgs, vds):
-        transistor = self.design.main if role == "main" else self.design.aux
-        finger = self.main if role == "main" else self.aux
-        found = extract.coefficients(self.corner, finger, vgs, vds, cache=self.cache)
-        return _scaled(found.g1, found.g2, found.g3, found.cgs, found.cgg - found.cgs, transistor.fingers)
+    def terminal_biases(self, bias):
+        """(v_gs, v_ds, v_bs) of each device at a DC point, every bulk on VSS.
+
+        With SB open M_B is taken as off at v_gs = OFF_VGS_V with its source at V_BA.
+        """
+        main = (bias.main_vgs, bias.main_vds, -(bias.vbm - bias.main_vgs))
+        if bias.sb_open:
+            off = lumped.OFF_VGS_V
+            aux = (off, bias.vx - bias.vba + off, -(bias.vba - off))
+        else:
+            aux = (bias.aux_vgs, bias.aux_vds, -(bias.vba - bias.aux_vgs))
+        cascode = (self.corner.vdd - bias.vx, self.drain_v - bias.vx, -bias.vx)
+        return {"main": main, "aux": aux, "cascode": cascode}
+
+    def fingers_of(self, role):
+        return getattr(self, role), getattr(self.design, role).fingers
+
+    def values_at(self, bias):
+        """Values of the three devices at a DC point."""
+        found = {}
+        for role, (vgs, vds, vbs) in self.terminal_biases(bias).items():
+            finger, fingers = self.fingers_of(role)
+            found[role] = finger_values(self.corner, finger, fingers, vgs, vds, vbs, self.cache)
+        return found
+
+    def aux_values(self, vbm, vbas):
+        """Values of the three devices over aux gate voltages, batched, and the aux V_GS of each.
+
+        M_A and M_C stay at the middle point's bias, and the aux V_DS and V_BS are held there. The aux
+        Taylor terms are fitted at every point on one grid, and its capacitances and charges are
+        interpolated between CAPACITANCE_POINTS operating points, so that a sweep costs a few ngspice runs.
+        """
+        corner, cache = self.corner, self.cache
+        first, gates = self.aux_gates(vbm, vbas)
+        values = self.values_at(first)
+        _, vds, vbs = self.terminal_biases(first)["aux"]
+        finger, fingers = self.fingers_of("aux")
+
+        step = extract.WINDOW_V / extract.LOCAL_POINTS
+        start = math.floor((gates.min() - extract.WINDOW_V) / step - 1) * step
+        stop = start + step * math.ceil((gates.max() + extract.WINDOW_V - start) / step + 1)
+        surface = extract.terminal_grid(corner, finger, extract.Span(start, stop, step),
+                                        extract.Span.around(vds, extract.DRAIN_WINDOW_V),
+                                        extract.Span.around(vbs, extract.BULK_WINDOW_V), cache=cache)
+        windows = (extract.WINDOW_V, extract.DRAIN_WINDOW_V, extract.BULK_WINDOW_V)
+        fits = [extract.local_fit_3d(surface, (float(vgs), vds, vbs), windows, extract.ORDER) for vgs in gates]
+        taylor = {key: fingers * np.array([fit[key] for fit in fits]) for key in fits[0] if sum(key) <= 3}
+
+        knots = np.linspace(gates.min(), gates.max(), lumped.CAPACITANCE_POINTS)
+        capacitances = np.array([extract.admittance(corner, finger, float(v), vds, vbs, cache=cache).capacitance
+                                 for v in knots])
+        charges = np.array([extract.charge_taylor(corner, finger, float(v), vds, vbs, cache=cache) for v in knots])
+
+        def between(table):
+            flat = table.reshape(len(knots), -1)
+            return fingers * np.stack([np.interp(gates, knots, flat[:, k]) for k in range(flat.shape[1])],
+                                      axis=-1).reshape(-1, 3, 3)
+
+        values = spread(values, len(gates))
+        values["aux"] = Values(conductance=linear_conductance(taylor), capacitance=between(capacitances),
+                               taylor={key: value for key, value in taylor.items() if sum(key) in (2, 3)},
+                               charge=between(charges))
+        return first, gates, values
+
+    def circuits(self, values, sb_open=False, lb=None, rlb=None):
+        """The Volterra model's circuits of device values batched over a sweep, with L_B and its R if given."""
+        batch = np.shape(values["aux"].conductance)[0] if np.ndim(values["aux"].conductance) == 3 else None
+        lbs = np.broadcast_to(self.values["lb"] if lb is None else lb, (batch or 1,))
+        rlbs = np.broadcast_to(self.values["rlb"] if rlb is None else rlb, (batch or 1,))
+        found = []
+        for index in range(batch or 1):
+            pick = (lambda array: np.asarray(array)[index]) if batch else np.asarray
+            devices = {role: lumped_device(values[role], pick, GROUPS[role]) for role in ROLES}
+            if sb_open:
+                # M_B off: its fitted terms are noise about zero, its capacitances stay
+                devices["aux"] = dataclasses.replace(devices["aux"], g1=0.0, g2=0.0, g3=0.0, gds=0.0, gmb=0.0, terms={})
+            passives = dict(self.values, lb=float(lbs[index]), rlb=float(rlbs[index]))
+            found.append(lumped.Circuit(**passives, **devices, sb_open=sb_open, **self.load))
+        return found if batch else found[0]
 
     def circuit(self, bias):
-        main = self.device("main", bias.main_vgs, bias.main_vds)
-        if bias.sb_open:
-            # SB floats up until M_B is off, so only its gate capacitance to X and bulk is seen
-            point = extract.small_signal(self.corner, self.aux, OFF_VGS_V, bias.vx, self.cache)
-            fingers = self.design.aux.fingers
-            aux = _scaled(0.0, 0.0, 0.0, point.cgs, point.cgg - point.cgs, fingers)
-        else:
-            aux = self.device("aux", bias.aux_vgs, bias.aux_vds)
-        return lumped.Circuit(main=main, aux=aux, sb_open=bias.sb_open, **self.values)
+        return self.circuits(self.values_at(bias), sb_open=bias.sb_open)
 
     # null
 
     def sweep(self, vbm, vbas):
-        """Circuits over aux gate voltages at a fixed main bias.
-
-        The aux V_DS is held at the middle point's value and its capacitances are interpolated from
-        CAPACITANCE_POINTS operating points, so that the sweep costs a few ngspice runs.
-        """
-        first, gates = self.aux_gates(vbm, vbas)
-        main = self.device("main", first.main_vgs, first.main_vds)
-        vds = first.aux_vds
-        fingers = self.design.aux.fingers
-
-        sweep = extract.gate_sweep(self.corner, self.aux, vds, cache=self.cache)
-        knots = np.linspace(gates.min(), gates.max(), CAPACITANCE_POINTS)
-        points = [extract.small_signal(self.corner, self.aux, float(v), vds, self.cache) for v in knots]
-        cgs = np.interp(gates, knots, [p.cgs for p in points])
-        cgd = np.interp(gates, knots, [p.cgg - p.cgs for p in points])
-
-        circuits = []
-        for vgs, each_cgs, each_cgd in zip(gates, cgs, cgd):
-            taylor = extract.local_fit(sweep.voltage, sweep.current, vgs, extract.WINDOW_V, extract.ORDER)
-            aux = _scaled(taylor[1], taylor[2], taylor[3], each_cgs, each_cgd, fingers)
-            circuits.append(lumped.Circuit(main=main, aux=aux, **self.values))
-        return circuits
+        """The Volterra model's circuits over aux gate voltages at a fixed main bias."""
+        _, _, values = self.aux_values(vbm, vbas)
+        return self.circuits(values)
 
     def aux_gates(self, vbm, vbas):
         """The middle point's bias, and the aux V_GS at each gate voltage with its V_DS held there."""
@@ -194,13 +250,89 @@ class Predictor:
         return first, np.array(gates)
 
     def null(self, vbm, centre=None):
-        """Aux gate voltage of the least |H3| within NULL_SPAN_V of centre."""
+        """Aux gate voltage of the least IM3 within NULL_SPAN_V of centre, the larger product of the two.
+
+        A coarse sweep finds the least and a fine one around it places it, since every point costs a fit.
+        """
         centre = self.design_bias().vba if centre is None else centre
-        vbas = np.arange(centre - NULL_SPAN_V, centre + NULL_SPAN_V + NULL_STEP_V / 2, NULL_STEP_V)
         try:
-            return least(vbas, np.abs(volterra.h3(self.sweep(vbm, vbas), F1, F2)))
+            coarse = np.arange(centre - NULL_SPAN_V, centre + NULL_SPAN_V + NULL_COARSE_V / 2, NULL_COARSE_V)
+            found = least(coarse, larger_product(self.sweep(vbm, coarse)))
+            fine = np.arange(found - 2 * NULL_COARSE_V, found + 2 * NULL_COARSE_V + NULL_STEP_V / 2, NULL_STEP_V)
+            return least(fine, larger_product(self.sweep(vbm, fine)))
         except PredictError as error:
             raise PredictError(f"{self.corner.name}: {error}") from None
+
+
+def larger_product(circuits):
+    """The larger of the two IM3 products over the fundamental nearer to it, per circuit."""
+    upper = np.abs(volterra.h3(circuits, F1, F2) / volterra.h1(circuits, F2))
+    lower = np.abs(volterra.h3(circuits, F2, F1) / volterra.h1(circuits, F1))
+    return np.maximum(upper, lower)
+
+
+# device values
+
+@dataclasses.dataclass(frozen=True)
+class Values:
+    """Whole-device values of one transistor at its bias, arrays over a batch or single."""
+    conductance: object
+    capacitance: object
+    taylor: dict
+    charge: object
+
+
+def linear_conductance(taylor):
+    """3x3 conductance of a drain current with first-order terms gm, gds and gmb, no DC gate or bulk current."""
+    gm, gds, gmb = (np.asarray(taylor[key], float) for key in ((1, 0, 0), (0, 1, 0), (0, 0, 1)))
+    zero = np.zeros_like(gm)
+    drain = np.stack([gm, gds, -(gm + gds + gmb)], axis=-1)
+    matrix = np.stack([np.stack([zero, zero, zero], axis=-1), drain, -drain], axis=-2)
+    return matrix
+
+
+def finger_values(corner, finger, fingers, vgs, vds, vbs, cache):
+    """Values of a device of that many fingers, from the extraction of one finger at its bias.
+
+    The conductances are the first-order Taylor terms, the capacitances and charges ngspice's.
+    """
+    taylor = extract.terminal_taylor(corner, finger, vgs, vds, vbs, cache=cache)
+    admittance = extract.admittance(corner, finger, vgs, vds, vbs, cache=cache)
+    charge = extract.charge_taylor(corner, finger, vgs, vds, vbs, cache=cache)
+    return Values(conductance=fingers * linear_conductance(taylor), capacitance=fingers * admittance.capacitance,
+                  taylor={key: fingers * value for key, value in taylor.items() if sum(key) in (2, 3)},
+                  charge=fingers * np.asarray(charge))
+
+
+def spread(values, batch):
+    """Single-point values of every device, repeated over a batch."""
+    return {role: Values(conductance=np.broadcast_to(found.conductance, (batch, 3, 3)),
+                         capacitance=np.broadcast_to(found.capacitance, (batch, 3, 3)),
+                         taylor={key: np.full(batch, value) for key, value in found.taylor.items()},
+                         charge=np.broadcast_to(found.charge, (batch, 3, 3)))
+            for role, found in values.items()}
+
+
+def term_group(key):
+    """Group of a drain-current term (m, n, l): g2, g3, v_ds (n > 0, l = 0) or v_bs (l > 0)."""
+    if key == (3, 0, 0):
+        return "g3"
+    if key == (2, 0, 0):
+        return "g2"
+    return "v_bs" if key[2] else "v_ds"
+
+
+def lumped_device(values, pick, groups):
+    """The Volterra model's device from one point of the values, with g1 to g3 and the named term groups."""
+    conductance, capacitance = pick(values.conductance), pick(values.capacitance)
+    taylor = {key: float(pick(value)) for key, value in values.taylor.items()}
+    gm, gds = float(conductance[1, 0]), float(conductance[1, 1])
+    gmb = -float(conductance[1, 2]) - gm - gds
+    terms = {key: value for key, value in taylor.items()
+             if key not in ((2, 0, 0), (3, 0, 0)) and term_group(key) in groups}
+    own = lambda key: taylor.get(key, 0.0) if term_group(key) in groups else 0.0
+    return lumped.Device(g1=gm, g2=own((2, 0, 0)), g3=own((3, 0, 0)), cgs=-float(capacitance[0, 2]), cgd=-float(capacitance[0, 1]),
+                         gds=gds, gmb=gmb, capacitance=np.array(capacitance, float), terms=terms)
 
 
 def least(voltages, sizes):
@@ -225,35 +357,45 @@ def _root(function, low, high, what):
         raise PredictError(f"{what}: no solution between {low:.4g} and {high:.4g} V") from None
 
 
-def _scaled(g1, g2, g3, cgs, cgd, fingers):
-    return lumped.Device(g1=fingers * g1, g2=fingers * g2, g3=fingers * g3, cgs=fingers * cgs, cgd=fingers * cgd)
+PRODUCTS = ((F1, F2, "915"), (F2, F1, "885"))
+
+
+def lower(intercepts):
+    """The lower of the two products' IIP3 as text, with the product's frequency in MHz."""
+    value, name = min(zip(intercepts, ("915", "885")))
+    return f"{value:6.2f}@{name}"
+
+
+def wnl_iip3(predictor, values, sb_open=False):
+    network = wnl.lna(predictor, values, sb_open=sb_open)
+    return [float(wnl.x_currents(network, a, b).iip3_dbm[0]) for a, b, _ in PRODUCTS]
 
 
 def row(chosen, corner):
-    """Prediction at the design currents with the pin wiring, and the null of the aux bias."""
+    """Prediction at the design currents with the pin wiring, and the Volterra null of the aux bias."""
     predictor = Predictor(chosen, corner, wiring=True)
     bias = predictor.design_bias()
-    circuit = predictor.circuit(bias)
+    removed_bias = dataclasses.replace(bias, sb_open=True, aux_a=0.0)
+    values, removed_values = predictor.values_at(bias), predictor.values_at(removed_bias)
+    circuit, removed = predictor.circuits(values), predictor.circuits(removed_values, sb_open=True)
     main_part, aux_part = volterra.im3_parts(circuit, F1, F2)
     ratio = aux_part / main_part
-    removed = predictor.circuit(dataclasses.replace(bias, sb_open=True, aux_a=0.0))
-    model = wnl.x_currents(wnl.lna(predictor, wnl.values_at(predictor, bias)), F1, F2)
-    removed_bias = dataclasses.replace(bias, sb_open=True, aux_a=0.0)
-    model_removed = wnl.x_currents(wnl.lna(predictor, wnl.values_at(predictor, removed_bias), sb_open=True), F1, F2)
+    model = wnl.x_currents(wnl.lna(predictor, values), F1, F2)
     model_ratio = model.aux[0] / model.main[0]
     text = (f"{corner.name:8} {bias.main_a * 1e3:8.3f} {bias.aux_a * 1e3:8.3f} {bias.vbm:7.4f} {bias.vba:7.4f} "
-            f"{volterra.iip3_dbm(circuit, F1, F2):9.2f} {volterra.iip3_dbm(removed, F1, F2):9.2f} {abs(ratio):8.3f} "
-            f"{math.degrees(np.angle(ratio)):7.1f} {model.iip3_dbm[0]:9.2f} {model_removed.iip3_dbm[0]:9.2f} "
+            f"{lower(volterra.both_iip3_dbm(circuit, F1, F2)):>10} {lower(volterra.both_iip3_dbm(removed, F1, F2)):>10} "
+            f"{abs(ratio):8.3f} {math.degrees(np.angle(ratio)):7.1f} "
+            f"{lower(wnl_iip3(predictor, values)):>10} {lower(wnl_iip3(predictor, removed_values, True)):>10} "
             f"{abs(model_ratio):8.3f} {math.degrees(np.angle(model_ratio)):7.1f}")
-    # A sweep whose least |H3| sits at its edge has no null to report.
+    # A sweep whose least IM3 sits at its edge has no null to report.
     try:
         null = predictor.null(bias.vbm, bias.vba)
     except PredictError as error:
         if "edge" not in str(error):
             raise
-        return text + f" {'edge':>8} {'':>9}"
+        return text + f" {'edge':>8} {'':>10}"
     at_null = predictor.circuit(predictor.bias(bias.vbm, null))
-    return text + f" {null:8.4f} {volterra.iip3_dbm(at_null, F1, F2):9.2f}"
+    return text + f" {null:8.4f} {lower(volterra.both_iip3_dbm(at_null, F1, F2)):>10}"
 
 
 def main(argv=None):
@@ -265,6 +407,9 @@ def main(argv=None):
     try:
         chosen = designs.read(args.design)
         found = extract.corners(args.limits)
+        # derived once here rather than by every corner's thread
+        volterra.network("cascode")
+        volterra.mixing()
         rows = extract.across(list(found.values()), lambda corner: row(chosen, corner))
     except (designs.DesignError, extract.ExtractError, PredictError, volterra.VolterraError, wnl.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -272,10 +417,11 @@ def main(argv=None):
 
     lines = [f"Prediction of {args.design} at the design currents, with the pin wiring; "
              f"tones at {F1 / 1e6:g} and {F2 / 1e6:g} MHz",
-             "Volterra columns, then the weak-nonlinearity model's (WNL), then the Volterra null of VBA",
-             f"{'corner':8} {'main mA':>8} {'aux mA':>8} {'vbm V':>7} {'vba V':>7} {'IIP3 dBm':>9} {'SB open':>9} "
-             f"{'aux/main':>8} {'phase':>7} {'WNL IIP3':>9} {'SB open':>9} {'aux/main':>8} {'phase':>7} "
-             f"{'null V':>8} {'at null':>9}"] + rows
+             "Volterra columns, then the weak-nonlinearity model's (WNL), then the Volterra null of VBA;",
+             "IIP3 is the lower of the two products, named by its frequency in MHz, and aux/main is at 915 MHz",
+             f"{'corner':8} {'main mA':>8} {'aux mA':>8} {'vbm V':>7} {'vba V':>7} {'IIP3 dBm':>10} {'SB open':>10} "
+             f"{'aux/main':>8} {'phase':>7} {'WNL IIP3':>10} {'SB open':>10} {'aux/main':>8} {'phase':>7} "
+             f"{'null V':>8} {'at null':>10}"] + rows
     text = "\n".join(lines)
     print(text)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

@@ -79,7 +79,7 @@ def study(chosen, corner, cache=extract.CACHE):
     lines = [f"terms of the IM3 at 2 f2 - f1, {corner.name}, schematic, main {design_point.main_a * 1e3:.3f} mA"]
 
     for title, bias in (("aux path removed (SB open)", removed), ("sized point", design_point)):
-        network = wnl.lna(predictor, wnl.values_at(predictor, bias), sb_open=bias.sb_open)
+        network = wnl.lna(predictor, predictor.values_at(bias), sb_open=bias.sb_open)
         result = wnl.solve(network, predict.F1, predict.F2)
         full = wnl.x_currents(network, predict.F1, predict.F2)
         lines += ["", f"{title}: IIP3 {full.iip3_dbm[0]:.2f} dBm", "share of the main path's IM3 (M_A and M_C)"]

@@ -1,6 +1,8 @@
-"""Closed-form Volterra prediction of the LNA's IM3 at 2 f2 - f1, from the lumped circuit."""
+"""Closed-form Volterra prediction of the LNA's IM3, from the lumped circuit."""
 
+import dataclasses
 import functools
+import itertools
 import math
 import numbers
 from collections.abc import Mapping
@@ -10,10 +12,22 @@ import sympy
 
 from towline import lumped
 
-CIRCUIT_FIELDS = ("rs", "cblock", "lg", "rlg", "rga", "cex", "la", "rla", "cc", "rgb", "lb", "rlb")
-DEVICE_FIELDS = ("g1", "g2", "g3", "cgs", "cgd")
-ROLES = ("main", "aux")
-ARGUMENTS = CIRCUIT_FIELDS + tuple(f"{role}_{name}" for role in ROLES for name in DEVICE_FIELDS) + ("lb_present",)
+PASSIVES = ("rs", "cblock", "lg", "rlg", "rga", "cex", "la", "rla", "cc", "rgb", "lb", "rlb")
+LOAD = ("ld", "rld", "cout", "rload")
+LINEAR = ("g1", "gds", "gmb")
+CAPACITANCE = tuple(f"c{row}{column}" for row in range(3) for column in range(3))
+TERMS = tuple(key for order in lumped.TERM_ORDERS for key in itertools.product(range(order + 1), repeat=3)
+              if sum(key) == order)
+SECOND = tuple(key for key in TERMS if sum(key) == 2)
+GROUND = -1
+
+# Node X is AC ground without a cascode, and a node of its own with one.
+KINDS = {
+    "grounded": {"nodes": ("rfin", "sa", "gb", "sb"),
+                 "terminals": {"main": ("rfin", None, "sa"), "aux": ("gb", None, "sb")}},
+    "cascode": {"nodes": ("rfin", "sa", "gb", "sb", "x", "out", "p2"),
+                "terminals": {"main": ("rfin", "x", "sa"), "aux": ("gb", "x", "sb"), "cascode": (None, "out", "x")}},
+}
 
 # stand-in aux cgs with SB open, in farad
 FLOATING_CGS = 1e-12
@@ -23,91 +37,120 @@ class VolterraError(ValueError):
     pass
 
 
-def _derive():
-    """Kernels of the node equations by the harmonic-input method, lambdified.
+def _place(kind, name):
+    return GROUND if name is None else KINDS[kind]["nodes"].index(name)
 
-    This follows Highly Linear Low Noise Amplifier (section 2.3 and Appendix A) with both devices'
-    g1 to g3, every capacitance and the bias resistors kept, and with the exact mixing frequencies.
+
+def _arguments_of(kind):
+    names = list(PASSIVES) + ["lb_present"] + (list(LOAD) if kind == "cascode" else [])
+    for role in KINDS[kind]["terminals"]:
+        names += [f"{role}_{name}" for name in LINEAR + CAPACITANCE]
+    return tuple(names)
+
+
+def _derive_network(kind):
+    """Node voltages per unit drive, from the node equations solved in closed form and lambdified.
+
+    The drives are the EMF, a unit nonlinear current from drain to source of each device, and, with a
+    cascode, a unit current drawn from node X.
     """
-    symbol = {name: sympy.Symbol(name, real=True) for name in ARGUMENTS}
-    f1, f2 = sympy.symbols("f1 f2", positive=True)
+    names = _arguments_of(kind)
+    symbol = {name: sympy.Symbol(name, real=True) for name in names}
     s = sympy.Symbol("s")
-    main = {name: symbol[f"main_{name}"] for name in DEVICE_FIELDS}
-    aux = {name: symbol[f"aux_{name}"] for name in DEVICE_FIELDS}
+    nodes = KINDS[kind]["nodes"]
+    count = len(nodes)
+    matrix = sympy.zeros(count, count)
 
-    # nodal matrix, RFIN SA GB SB
+    def branch(a, b, admittance):
+        a, b = _place(kind, a), _place(kind, b)
+        for one, other in ((a, b), (b, a)):
+            if one != GROUND:
+                matrix[one, one] += admittance
+                if other != GROUND:
+                    matrix[one, other] -= admittance
+
     # The source branch is written as an admittance with cblock on top so that it stays finite at DC.
     source = s * symbol["cblock"] / (1 + s * symbol["cblock"] * (symbol["rs"] + symbol["rlg"] + s * symbol["lg"]))
-    gate_a = s * (symbol["cex"] + main["cgs"])
-    gate_b = s * aux["cgs"]
-    branch_a = 1 / (s * symbol["la"] + symbol["rla"])
-    branch_b = symbol["lb_present"] / (s * symbol["lb"] + symbol["rlb"])
-    coupling = s * symbol["cc"]
-    nodal = sympy.Matrix([
-        [source + 1 / symbol["rga"] + s * main["cgd"] + gate_a, -gate_a, 0, 0],
-        [-gate_a - main["g1"], gate_a + branch_a + coupling + main["g1"], -coupling, 0],
-        [0, -coupling, coupling + 1 / symbol["rgb"] + s * aux["cgd"] + gate_b, -gate_b],
-        [0, 0, -gate_b - aux["g1"], gate_b + branch_b + aux["g1"]],
-    ])
+    branch("rfin", None, source + 1 / symbol["rga"])
+    branch("rfin", "sa", s * symbol["cex"])
+    branch("sa", None, 1 / (s * symbol["la"] + symbol["rla"]))
+    branch("sa", "gb", s * symbol["cc"])
+    branch("gb", None, 1 / symbol["rgb"])
+    branch("sb", None, symbol["lb_present"] / (s * symbol["lb"] + symbol["rlb"]))
+    if kind == "cascode":
+        branch("out", None, 1 / (s * symbol["ld"] + symbol["rld"]))
+        branch("out", "p2", s * symbol["cout"])
+        branch("p2", None, 1 / symbol["rload"])
 
-    # responses to the EMF, a unit current into SA and one into SB
-    drives = sympy.Matrix([[source, 0, 0], [0, 1, 0], [0, 0, 0], [0, 0, 1]])
-    voltages = nodal.LUsolve(drives)
-    response = {
-        "main": voltages[0, :] - voltages[1, :],
-        "aux": voltages[2, :] - voltages[3, :],
-        "out": (main["g1"] * (voltages[0, :] - voltages[1, :]) + aux["g1"] * (voltages[2, :] - voltages[3, :])
-                - s * main["cgd"] * voltages[0, :] - s * aux["cgd"] * voltages[2, :]
-                + sympy.Matrix([[0, 1, 1]])),
-    }
+    # devices: drain current gm v_gs + gds v_ds + gmb v_bs and their charges, bulk on ground
+    terminals = KINDS[kind]["terminals"]
+    for role, ends in terminals.items():
+        gm, gds, gmb = (symbol[f"{role}_{name}"] for name in LINEAR)
+        conductance = sympy.Matrix([[0, 0, 0], [gm, gds, -(gm + gds + gmb)], [-gm, -gds, gm + gds + gmb]])
+        capacitance = sympy.Matrix(3, 3, lambda row, column: symbol[f"{role}_c{row}{column}"])
+        admittance = conductance + s * capacitance
+        places = [_place(kind, end) for end in ends]
+        for row, place_row in enumerate(places):
+            for column, place_column in enumerate(places):
+                if GROUND not in (place_row, place_column):
+                    matrix[place_row, place_column] += admittance[row, column]
 
-    device = {"main": main, "aux": aux}
+    columns = 1 + len(terminals) + (1 if kind == "cascode" else 0)
+    drives = sympy.zeros(count, columns)
+    drives[_place(kind, "rfin"), 0] = source
+    for number, (_, drain, source_node) in enumerate(terminals.values()):
+        for end, sign in ((drain, -1), (source_node, 1)):
+            if end is not None:
+                drives[_place(kind, end), 1 + number] += sign
+    if kind == "cascode":
+        drives[_place(kind, "x"), columns - 1] = -1
+    voltages = matrix.LUsolve(drives)
+    function = sympy.lambdify([s] + [symbol[name] for name in names], list(voltages), modules="numpy", cse=True)
+    return function, (count, columns)
 
-    @functools.cache
-    def at(frequency):
-        return {key: [entry.xreplace({s: frequency}) for entry in row] for key, row in response.items()}
 
-    def second(s1, s2):
-        """Gate voltages at s1 + s2, made by both devices' g2 currents."""
-        injected = {role: device[role]["g2"] * at(s1)[role][0] * at(s2)[role][0] for role in ROLES}
-        total = at(s1 + s2)
-        return {role: total[role][1] * injected["main"] + total[role][2] * injected["aux"] for role in ROLES}
+def _derive_mixing():
+    """Nonlinear drain currents of the harmonic-input method, from the Taylor series of one device.
 
-    def third(s1, s2, s3):
-        """Main and aux parts of the symmetrised output kernel H3(s1, s2, s3)."""
-        tones = (s1, s2, s3)
-        injected = {}
-        for role in ROLES:
-            first = [at(tone)[role][0] for tone in tones]
-            mixed = sum(first[k] * second(*(tones[:k] + tones[k + 1:]))[role] for k in range(3))
-            injected[role] = (device[role]["g3"] * first[0] * first[1] * first[2]
-                              + sympy.Rational(2, 3) * device[role]["g2"] * mixed)
-        total = at(s1 + s2 + s3)
-        return total["out"][1] * injected["main"], total["out"][2] * injected["aux"]
+    Each tone k is marked by x_k, the first-order controls at tone k are u_k and the second-order
+    ones at the two tones other than k are w_k, both with their markers. The current with x_a x_b is
+    2 H2 of the injected current, and the one with x_0 x_1 x_2 is 6 H3.
+    """
+    term = {key: sympy.Symbol("G" + "".join(map(str, key))) for key in TERMS}
+    u = [[sympy.Symbol(f"u{k}{c}") for c in range(3)] for k in range(3)]
+    w = [[sympy.Symbol(f"w{k}{c}") for c in range(3)] for k in range(3)]
+    x = sympy.symbols("x0 x1 x2")
 
-    # IM3 at 2 f2 - f1
-    tone_1 = 2 * sympy.pi * sympy.I * f1
-    tone_2 = 2 * sympy.pi * sympy.I * f2
-    third_main, third_aux = third(tone_2, tone_2, -tone_1)
+    def current(controls, keys):
+        return sum(term[key] * controls[0] ** key[0] * controls[1] ** key[1] * controls[2] ** key[2] for key in keys)
 
-    arguments = [symbol[name] for name in ARGUMENTS]
-    frequency = sympy.Symbol("f", positive=True)
-    first_order = sympy.lambdify([frequency] + arguments, at(2 * sympy.pi * sympy.I * frequency)["out"][0],
-                                 modules="numpy", cse=True)
-    third_order = sympy.lambdify([f1, f2] + arguments, [at(tone_2)["out"][0], third_main, third_aux],
-                                 modules="numpy", cse=True)
-    return first_order, third_order
+    pair = [x[0] * u[0][c] + x[1] * u[1][c] for c in range(3)]
+    second = sympy.expand(current(pair, SECOND)).coeff(x[0], 1).coeff(x[1], 1)
+    triple = [x[0] * u[0][c] + x[1] * u[1][c] + x[2] * u[2][c]
+              + x[1] * x[2] * w[0][c] + x[0] * x[2] * w[1][c] + x[0] * x[1] * w[2][c] for c in range(3)]
+    third = sympy.expand(current(triple, TERMS)).coeff(x[0], 1).coeff(x[1], 1).coeff(x[2], 1)
+
+    flat = lambda rows: [entry for row in rows for entry in row]
+    second_function = sympy.lambdify([term[key] for key in SECOND] + flat(u[:2]), second, modules="numpy")
+    third_function = sympy.lambdify([term[key] for key in TERMS] + flat(u) + flat(w), third, modules="numpy")
+    return second_function, third_function
 
 
 @functools.cache
-def kernels():
-    """The lambdified H1(f), and H1(f2) with the main and aux parts of H3 at (f1, f2).
+def network(kind):
+    """The lambdified node voltages of one kind of circuit, derived at the first call and kept.
 
-    They are derived at the first call and kept. That takes about 0.6 s, as the timing test in
-    tests/test_volterra.py prints (run pytest with -s).
+    The cascode kind takes about 3 s, as the timing test in tests/test_volterra.py prints (pytest -s).
     """
-    return _derive()
+    return _derive_network(kind)
 
+
+@functools.cache
+def mixing():
+    return _derive_mixing()
+
+
+# values
 
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -118,55 +161,86 @@ def _number(name, value):
     return value
 
 
+def _kind(circuit):
+    return "grounded" if circuit.cascode is None else "cascode"
+
+
+def _device(role, device, off=False):
+    if not isinstance(device, lumped.Device):
+        raise VolterraError(f"{role} is a {type(device).__name__}, not a lumped.Device")
+    values = {name: _number(f"{role} {name}", getattr(device, name)) for name in ("g1", "g2", "g3", "cgs", "cgd", "gds", "gmb")}
+    # an off device's fitted gm is noise about zero, and it is set to zero below
+    for name in ("cgs", "cgd") if off else ("g1", "cgs", "cgd"):
+        if values[name] < 0:
+            raise VolterraError(f"{role} {name} = {values[name]:g} is negative")
+    capacitance = device.capacitances()
+    polynomial = {key: _number(f"{role} G{''.join(map(str, key))}", value) for key, value in device.polynomial().items()}
+    return values, capacitance, polynomial
+
+
 def _values(circuit):
-    """The lambdify arguments of one circuit, after its values are checked."""
+    """Arguments of the node equations and the devices' Taylor terms of one circuit, after checks."""
     if not isinstance(circuit, lumped.Circuit):
         raise VolterraError(f"expected a lumped.Circuit, got {type(circuit).__name__}")
     if not isinstance(circuit.sb_open, bool):
         raise VolterraError(f"sb_open = {circuit.sb_open!r} is not true or false")
-    values = {name: _number(name, getattr(circuit, name)) for name in CIRCUIT_FIELDS}
-    for role in ROLES:
-        device = getattr(circuit, role)
-        if not isinstance(device, lumped.Device):
-            raise VolterraError(f"{role} is a {type(device).__name__}, not a lumped.Device")
-        for name in DEVICE_FIELDS:
-            values[f"{role}_{name}"] = _number(f"{role} {name}", getattr(device, name))
+    kind = _kind(circuit)
+    values = {name: _number(name, getattr(circuit, name)) for name in PASSIVES + (LOAD if kind == "cascode" else ())}
 
     # limits
-    for name in CIRCUIT_FIELDS + tuple(f"{role}_{name}" for role in ROLES for name in ("g1", "cgs", "cgd")):
-        if values[name] < 0:
-            raise VolterraError(f"{name.replace('_', ' ')} = {values[name]:g} is negative")
-    for name in ("rs", "cblock", "rga", "rgb"):
+    for name, value in values.items():
+        if value < 0:
+            raise VolterraError(f"{name} = {value:g} is negative")
+    for name in ("rs", "cblock", "rga", "rgb") + (("cout", "rload") if kind == "cascode" else ()):
         if values[name] == 0:
             raise VolterraError(f"{name} is zero")
     if values["la"] == 0 and values["rla"] == 0:
         raise VolterraError("la and rla are both zero, which shorts SA")
     if not circuit.sb_open and values["lb"] == 0 and values["rlb"] == 0:
         raise VolterraError("lb and rlb are both zero, which shorts SB")
+    if kind == "cascode" and values["ld"] == 0 and values["rld"] == 0:
+        raise VolterraError("ld and rld are both zero, which shorts OUT")
 
-    # SB open
-    # SB then floats and the aux cgs carries no current, so its value cannot change the solution. A zero
-    # one would leave the SB row empty, so we pass a stand-in, and 1 ohm for the absent L_B branch.
+    polynomials = {}
+    for role in KINDS[kind]["terminals"]:
+        device, capacitance, polynomial = _device(role, getattr(circuit, role), role == "aux" and circuit.sb_open)
+        if role == "aux" and circuit.sb_open:
+            # SB floats and M_B carries no current. Its capacitances still load GB and X, and a stand-in
+            # cgs keeps the SB row from being empty where the device has none.
+            device = dict(device, g1=0.0, gds=0.0, gmb=0.0)
+            polynomial = {key: 0.0 for key in polynomial}
+            if not np.any(capacitance[2]) and not np.any(capacitance[:, 2]):
+                capacitance = capacitance + np.array([[1, 0, -1], [0, 0, 0], [-1, 0, 1]]) * FLOATING_CGS
+        values.update({f"{role}_{name}": device[name] for name in LINEAR})
+        values.update({f"{role}_c{row}{column}": float(capacitance[row, column]) for row in range(3) for column in range(3)})
+        polynomials[role] = polynomial
+
+    # SB open: the L_B branch is cut, and 1 ohm keeps its admittance finite
     values["lb_present"] = 0.0 if circuit.sb_open else 1.0
     if circuit.sb_open:
-        for name in ("g1", "g2", "g3"):
-            values[f"aux_{name}"] = 0.0
-        values["aux_cgs"] = values["aux_cgs"] or FLOATING_CGS
         values["lb"], values["rlb"] = 0.0, 1.0
-    return tuple(values[name] for name in ARGUMENTS)
+    return kind, values, polynomials
 
 
-def _arguments(circuits):
-    """Arguments of one circuit as floats, or of a sequence of circuits as arrays."""
-    if isinstance(circuits, lumped.Circuit):
-        return _values(circuits)
-    if isinstance(circuits, (str, bytes, Mapping)) or not hasattr(circuits, "__iter__"):
+def _batch(circuits):
+    """Kind, arguments as arrays and Taylor terms as arrays, of one circuit or a sequence of them."""
+    single = isinstance(circuits, lumped.Circuit)
+    if not single and (isinstance(circuits, (str, bytes, Mapping)) or not hasattr(circuits, "__iter__")):
         raise VolterraError(f"expected a lumped.Circuit or a sequence of them, got {type(circuits).__name__}")
-    rows = [_values(circuit) for circuit in circuits]
+    rows = [_values(circuit) for circuit in ([circuits] if single else circuits)]
     if not rows:
         raise VolterraError("the sequence holds no circuit")
-    return tuple(np.array(rows).T)
+    kinds = {kind for kind, _, _ in rows}
+    if len(kinds) > 1:
+        raise VolterraError("the sequence mixes circuits with and without a cascode")
+    kind = kinds.pop()
+    arguments = {name: np.array([values[name] for _, values, _ in rows]) for name in _arguments_of(kind)}
+    polynomials = {role: {key: np.array([polynomial[role].get(key, 0.0) for _, _, polynomial in rows]) for key in TERMS}
+                   for role in KINDS[kind]["terminals"]}
+    return kind, arguments, polynomials, single, len(rows)
 
+
+# kernels
 
 def _frequency(name, value):
     value = _number(name, value)
@@ -182,30 +256,134 @@ def _tones(f1, f2):
     return f1, f2
 
 
-def _finite(*results):
-    for result in results:
-        if not np.all(np.isfinite(result)):
-            raise VolterraError("the circuit gave a kernel that is not a finite number (a singular node matrix)")
-    return results
+def _response(kind, arguments, s, batch):
+    """Node voltages per unit drive at s, shaped (batch, nodes, drives)."""
+    function, shape = network(kind)
+    entries = function(s, *(arguments[name] for name in _arguments_of(kind)))
+    found = np.stack([np.broadcast_to(np.asarray(entry, complex), (batch,)) for entry in entries], axis=-1)
+    found = found.reshape(batch, *shape)
+    if not np.all(np.isfinite(found)):
+        raise VolterraError("the circuit gave a kernel that is not a finite number (a singular node matrix)")
+    return found
+
+
+def _controls(kind, role, voltages):
+    """v_gs, v_ds and v_bs of a device from node voltages (batch, nodes), bulk on ground."""
+    at = lambda end: 0 if end is None else voltages[:, _place(kind, end)]
+    gate, drain, source = (at(end) for end in KINDS[kind]["terminals"][role])
+    zero = np.zeros(voltages.shape[0], complex)
+    return [zero + gate - source, zero + drain - source, zero - source]
+
+
+def _drain_current(kind, arguments, role, voltages, s):
+    """Linear current into a device's drain terminal from node voltages."""
+    gate, drain, source = (0 if end is None else voltages[:, _place(kind, end)] for end in KINDS[kind]["terminals"][role])
+    gm, gds, gmb = (arguments[f"{role}_{name}"] for name in LINEAR)
+    charge = sum(arguments[f"{role}_c1{column}"] * value for column, value in enumerate((gate, drain, source)))
+    return gm * gate + gds * drain - (gm + gds + gmb) * source + s * charge
+
+
+@dataclasses.dataclass(frozen=True)
+class Kernels:
+    """First- and third-order output of a batch, per volt of EMF.
+
+    first is the output at f2 and parts the output at 2 f2 - f1 made by each device's own third-order
+    currents. probe is the output per ampere drawn from node X at each of the two frequencies, None
+    without a cascode, where the output is the current drawn from X itself.
+    """
+    kind: str
+    first: np.ndarray
+    parts: dict
+    probe: tuple
+    rs: np.ndarray
+
+
+def kernels(circuits, f1, f2):
+    """H1(f2) and the parts of H3(f2, f2, -f1) of the output, by the harmonic-input method.
+
+    This follows Highly Linear Low Noise Amplifier (section 2.3 and Appendix A), with node X, the
+    cascode and the v_ds and v_bs terms added, and with the exact mixing frequencies.
+    """
+    f1, f2 = _tones(f1, f2)
+    kind, arguments, polynomials, _, batch = _batch(circuits)
+    second, third = mixing()
+    roles = tuple(KINDS[kind]["terminals"])
+    tone = (2j * math.pi * f2, 2j * math.pi * f2, -2j * math.pi * f1)
+
+    # first order
+    at_f2 = _response(kind, arguments, tone[0], batch)
+    at_f1 = _response(kind, arguments, tone[2], batch)
+    firsts = [at_f2[:, :, 0], at_f2[:, :, 0], at_f1[:, :, 0]]
+    u = [{role: _controls(kind, role, voltages) for role in roles} for voltages in firsts]
+
+    # second order at the two tones other than each tone, summed over every device's g2 currents
+    w = []
+    for k in range(3):
+        a, b = [other for other in range(3) if other != k]
+        response = _response(kind, arguments, tone[a] + tone[b], batch)
+        voltages = 0
+        for number, role in enumerate(roles):
+            current = second(*(polynomials[role][key] for key in SECOND), *u[a][role], *u[b][role])
+            voltages = voltages + response[:, :, 1 + number] * np.asarray(current)[:, None]
+        w.append({role: _controls(kind, role, voltages) for role in roles})
+
+    # third order, each device's own currents
+    s3 = sum(tone)
+    response = _response(kind, arguments, s3, batch)
+    parts = {}
+    for number, role in enumerate(roles):
+        current = np.asarray(third(*(polynomials[role][key] for key in TERMS), *u[0][role], *u[1][role], *u[2][role],
+                                   *w[0][role], *w[1][role], *w[2][role])) / 6
+        voltages = response[:, :, 1 + number] * current[:, None]
+        parts[role] = _output(kind, arguments, roles, voltages, s3) + (current if kind == "grounded" else 0)
+
+    first = _output(kind, arguments, roles, at_f2[:, :, 0], tone[0])
+    probe = None
+    if kind == "cascode":
+        probe = (at_f2[:, _place(kind, "p2"), -1], response[:, _place(kind, "p2"), -1])
+    return Kernels(kind, first, parts, probe, arguments["rs"])
+
+
+def _output(kind, arguments, roles, voltages, s):
+    if kind == "cascode":
+        return voltages[:, _place(kind, "p2")]
+    return sum(_drain_current(kind, arguments, role, voltages, s) for role in roles)
+
+
+def _single(found, circuits):
+    return found[0] if isinstance(circuits, lumped.Circuit) else found
+
+
+def _referred(found):
+    """Output at f2 and each part at 2 f2 - f1 as currents drawn from node X."""
+    if found.probe is None:
+        return found.first, found.parts
+    return found.first / found.probe[0], {role: part / found.probe[1] for role, part in found.parts.items()}
 
 
 def h1(circuit, f):
-    """Output current per volt of EMF at f in hertz, complex."""
-    first_order, _ = kernels()
-    return _finite(first_order(_frequency("f", f), *_arguments(circuit)))[0]
+    """Current drawn from node X per volt of EMF at f in hertz, complex, that gives the same output."""
+    s = 2j * math.pi * _frequency("f", f)
+    kind, arguments, _, _, batch = _batch(circuit)
+    response = _response(kind, arguments, s, batch)
+    first = _output(kind, arguments, tuple(KINDS[kind]["terminals"]), response[:, :, 0], s)
+    if kind == "cascode":
+        first = first / response[:, _place(kind, "p2"), -1]
+    return _single(first, circuit)
 
 
 def im3_parts(circuit, f1, f2):
-    """Parts of H3(s2, s2, -s1) made by the main and the aux device, as (main, aux).
+    """Parts of H3(s2, s2, -s1) made by the main path and the aux device, as (main, aux).
 
-    A part holds what its own device's third-order current (its g3 term and its g2 term on the
-    first- and second-order gate voltages) delivers to node X. The second-order gate voltage of
-    either device is made by both devices' g2 currents, so a cross term in g2a g2b goes to the
-    device whose g2 mixes it to third order.
+    Each is the current drawn from node X at 2 f2 - f1 that gives the same output. A part holds what
+    its own devices' third-order currents (their direct third-order terms and their second-order
+    terms on the first- and second-order controls) deliver. The second-order controls of each device
+    are made by every device's second-order currents, so a cross term goes to the device whose
+    second-order term mixes it to third order. The main path is M_A with M_C.
     """
-    _, third_order = kernels()
-    _, main, aux = _finite(*third_order(*_tones(f1, f2), *_arguments(circuit)))
-    return main, aux
+    _, parts = _referred(kernels(circuit, f1, f2))
+    main = parts["main"] + parts.get("cascode", 0)
+    return _single(main, circuit), _single(parts["aux"], circuit)
 
 
 def h3(circuit, f1, f2):
@@ -215,31 +393,34 @@ def h3(circuit, f1, f2):
 
 
 def _gains(circuit, f1, f2):
-    _, third_order = kernels()
-    arguments = _arguments(circuit)
-    first, main, aux = _finite(*third_order(*_tones(f1, f2), *arguments))
-    fundamental, distortion = np.abs(first), np.abs(main + aux)
+    found = kernels(circuit, f1, f2)
+    fundamental, distortion = np.abs(found.first), np.abs(sum(found.parts.values()))
     if np.any(fundamental == 0):
         raise VolterraError("the circuit has no gain at f2")
     if np.any(distortion == 0):
         raise VolterraError("the circuit has no third-order distortion, so it has no intercept")
-    return fundamental, distortion, arguments[CIRCUIT_FIELDS.index("rs")]
+    return fundamental, distortion, found.rs
 
 
 def iip3_dbm(circuit, f1, f2):
-    """Per-tone available input power at the third-order intercept, in dBm.
+    """Per-tone available input power at the intercept of the IM3 at 2 f2 - f1, in dBm.
 
-    The EMF amplitude at the intercept is A^2 = (4/3) |H1(f2)| / |H3|, and P = A^2 / (8 rs).
-    Every function here also takes a sequence of circuits and then gives an array, which is the way
-    to sweep, because 100 circuits in one call take about 3 ms (the timing test prints the figure).
+    The EMF amplitude at the intercept is A^2 = (4/3) |H1(f2)| / |H3|, and P = A^2 / (8 rs), with both
+    kernels of the output itself. Every function here also takes a sequence of circuits and then
+    gives an array, which is the way to sweep (the timing test prints the cost of 100 circuits).
     """
     fundamental, distortion, rs = _gains(circuit, f1, f2)
     amplitude_squared = 4 / 3 * fundamental / distortion
-    return 10 * np.log10(amplitude_squared / (8 * rs) / 1e-3)
+    return _single(10 * np.log10(amplitude_squared / (8 * rs) / 1e-3), circuit)
 
 
 def im3_dbc(circuit, f1, f2, pin_dbm):
-    """IM3 current at 2 f2 - f1 over the fundamental at f2, in dB, at pin_dbm of available power a tone."""
+    """IM3 at 2 f2 - f1 over the fundamental at f2, in dB, at pin_dbm of available power a tone."""
     fundamental, distortion, rs = _gains(circuit, f1, f2)
     amplitude_squared = 8 * rs * 1e-3 * 10 ** (_number("pin_dbm", pin_dbm) / 10)
-    return 20 * np.log10(0.75 * amplitude_squared * distortion / fundamental)
+    return _single(20 * np.log10(0.75 * amplitude_squared * distortion / fundamental), circuit)
+
+
+def both_iip3_dbm(circuit, f1, f2):
+    """IIP3 of the IM3 at 2 f2 - f1 and at 2 f1 - f2, in that order."""
+    return iip3_dbm(circuit, f1, f2), iip3_dbm(circuit, f2, f1)

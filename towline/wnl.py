@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extract, lumped, volterra
+from . import lumped, volterra
 
 GROUND = -1
 
@@ -433,24 +433,24 @@ def _frequency(name, value):
 
 # the Volterra model's circuit
 
-def _lumped_device(name, device, gate, source, drain):
-    g1, cgs, cgd = device.g1, device.cgs, device.cgd
-    conductance = np.array([[0, 0, 0], [g1, 0, -g1], [-g1, 0, g1]], float)
-    capacitance = np.array([[cgs + cgd, -cgd, -cgs], [-cgd, cgd, 0], [-cgs, 0, cgs]], float)
-    taylor = {(2, 0, 0): device.g2, (3, 0, 0): device.g3}
-    return Device(name, gate=gate, drain=drain, source=source, bulk=source, conductance=conductance,
-                  capacitance=capacitance, taylor=taylor)
+def _lumped_device(name, device, gate, drain, source):
+    drain_row = np.array([device.g1, device.gds, -(device.g1 + device.gds + device.gmb)], float)
+    conductance = np.stack([np.zeros(3), drain_row, -drain_row])
+    return Device(name, gate=gate, drain=drain, source=source, bulk=GROUND, conductance=conductance,
+                  capacitance=device.capacitances(), taylor=device.polynomial())
 
 
 def from_lumped(circuit):
-    """The lumped circuit of the Volterra model as a network: node X held by an ammeter, bulk on source.
+    """The lumped circuit of the Volterra model as a network.
 
-    Solved here it gives the Volterra model's kernels, with the output the current drawn from X.
+    Without a cascode node X is held by an ammeter and the output is the current drawn from it.
+    Solved here it gives the Volterra model's kernels.
     """
     if not isinstance(circuit, lumped.Circuit):
         raise ModelError(f"expected a lumped.Circuit, got {type(circuit).__name__}")
-    nodes = ("p1", "rfin", "sa", "gb", "sb", "x")
-    p1, rfin, sa, gb, sb, x = range(len(nodes))
+    cascode = circuit.cascode is not None
+    nodes = ("p1", "rfin", "sa", "gb", "sb", "x") + (("out", "p2") if cascode else ())
+    p1, rfin, sa, gb, sb, x = range(6)
     elements = [
         Element(p1, rfin, r=circuit.rlg, l=circuit.lg, c=circuit.cblock),
         Element(rfin, GROUND, r=circuit.rga),
@@ -461,13 +461,22 @@ def from_lumped(circuit):
     elements += [Element(a, b, c=value) for a, b, value in ((rfin, sa, circuit.cex), (sa, gb, circuit.cc)) if value]
     aux = circuit.aux
     if circuit.sb_open:
-        # SB floats, so only the aux cgs joins it to GB
-        aux = lumped.Device(g1=0.0, g2=0.0, g3=0.0, cgs=aux.cgs or volterra.FLOATING_CGS, cgd=aux.cgd)
+        # SB floats and M_B carries nothing; a stand-in cgs keeps SB joined where the device has no capacitance
+        capacitance = aux.capacitances()
+        if not np.any(capacitance[2]) and not np.any(capacitance[:, 2]):
+            capacitance = capacitance + np.array([[1, 0, -1], [0, 0, 0], [-1, 0, 1]]) * volterra.FLOATING_CGS
+        aux = lumped.Device(g1=0.0, g2=0.0, g3=0.0, cgs=aux.cgs, cgd=aux.cgd, capacitance=capacitance)
     else:
         elements.append(Element(sb, GROUND, r=circuit.rlb, l=circuit.lb))
-    devices = (_lumped_device("main", circuit.main, rfin, sa, x), _lumped_device("aux", aux, gb, sb, x))
-    return Network(nodes=nodes, elements=tuple(elements), devices=devices, drive=p1, rs=circuit.rs, output=x,
-                   ammeters=(x,), output_ammeter=True)
+    devices = [_lumped_device("main", circuit.main, rfin, x, sa), _lumped_device("aux", aux, gb, x, sb)]
+    if not cascode:
+        return Network(nodes=nodes, elements=tuple(elements), devices=tuple(devices), drive=p1, rs=circuit.rs,
+                       output=x, ammeters=(x,), output_ammeter=True)
+    out, p2 = 6, 7
+    elements += [Element(out, GROUND, r=circuit.rld, l=circuit.ld), Element(out, p2, c=circuit.cout),
+                 Element(p2, GROUND, r=circuit.rload)]
+    devices.append(_lumped_device("cascode", circuit.cascode, GROUND, out, x))
+    return Network(nodes=nodes, elements=tuple(elements), devices=tuple(devices), drive=p1, rs=circuit.rs, output=p2)
 
 
 # the LNA on its two-tone bench
@@ -502,68 +511,8 @@ def package(path=BOARD):
     return found["lpkg"], found["rpkg"]
 
 
-@dataclasses.dataclass(frozen=True)
-class Values:
-    """Whole-device values of one transistor at its bias, arrays over a batch or single."""
-    conductance: object
-    capacitance: object
-    taylor: dict
-    charge: object
-
-
-def linear_conductance(taylor):
-    """3x3 conductance of a drain current with first-order terms gm, gds and gmb, no DC gate or bulk current."""
-    gm, gds, gmb = (np.asarray(taylor[key], float) for key in ((1, 0, 0), (0, 1, 0), (0, 0, 1)))
-    zero = np.zeros_like(gm)
-    drain = np.stack([gm, gds, -(gm + gds + gmb)], axis=-1)
-    matrix = np.stack([np.stack([zero, zero, zero], axis=-1), drain, -drain], axis=-2)
-    return matrix
-
-
-def finger_values(corner, finger, fingers, vgs, vds, vbs, cache):
-    """Values of a device of that many fingers, from the extraction of one finger at its bias.
-
-    The conductances are the first-order Taylor terms, the capacitances and charges ngspice's.
-    """
-    taylor = extract.terminal_taylor(corner, finger, vgs, vds, vbs, cache=cache)
-    admittance = extract.admittance(corner, finger, vgs, vds, vbs, cache=cache)
-    charge = extract.charge_taylor(corner, finger, vgs, vds, vbs, cache=cache)
-    return Values(conductance=fingers * linear_conductance(taylor), capacitance=fingers * admittance.capacitance,
-                  taylor={key: fingers * value for key, value in taylor.items() if sum(key) in (2, 3)},
-                  charge=fingers * np.asarray(charge))
-
 ROLES = ("main", "aux", "cascode")
 NODES = ("p1", "rfin", "sa", "gb", "sb", "x", "out", "p2", "vddpin", "vsspin")
-
-
-def device_biases(predictor, bias):
-    """(v_gs, v_ds, v_bs) of each device at a DC point, every bulk on VSS.
-
-    With SB open M_B is taken as off at v_gs = 0 with its source at V_BA.
-    """
-    # predict imports this module
-    from . import predict
-    main = (bias.main_vgs, bias.main_vds, -(bias.vbm - bias.main_vgs))
-    if bias.sb_open:
-        aux = (predict.OFF_VGS_V, bias.vx - bias.vba + predict.OFF_VGS_V, -(bias.vba - predict.OFF_VGS_V))
-    else:
-        aux = (bias.aux_vgs, bias.aux_vds, -(bias.vba - bias.aux_vgs))
-    cascode = (predictor.corner.vdd - bias.vx, predictor.drain_v - bias.vx, -bias.vx)
-    return {"main": main, "aux": aux, "cascode": cascode}
-
-
-def fingers_of(predictor, role):
-    transistor = getattr(predictor.design, role)
-    return getattr(predictor, role), transistor.fingers
-
-
-def values_at(predictor, bias):
-    """Values of the three devices at a DC point of the predictor."""
-    found = {}
-    for role, (vgs, vds, vbs) in device_biases(predictor, bias).items():
-        finger, fingers = fingers_of(predictor, role)
-        found[role] = finger_values(predictor.corner, finger, fingers, vgs, vds, vbs, predictor.cache)
-    return found
 
 
 def lna(predictor, values, sb_open=False, lb=None, rlb=None):
@@ -572,12 +521,9 @@ def lna(predictor, values, sb_open=False, lb=None, rlb=None):
     The bias inputs VBM and VBA are ideal sources there, so R_GA and R_GB end on AC ground, and so
     does the board supply. lb and rlb replace L_B and its resistance (floats or arrays).
     """
-    # predict imports this module
-    from . import predict
     chosen, board = predictor.design, predictor.design.board
     spec = chosen.spec
     lpkg, rpkg = package()
-    capacitor = predict.PASSIVE_CORNER[predictor.corner.cap]
     value = predictor.values
     p1, rfin, sa, gb, sb, x, out, p2, vddpin, vsspin = range(len(NODES))
     lb = value["lb"] if lb is None else lb
@@ -595,7 +541,7 @@ def lna(predictor, values, sb_open=False, lb=None, rlb=None):
         Element(p2, GROUND, r=spec.load_ohm),
         Element(vddpin, GROUND, r=rpkg, l=lpkg),
         Element(vsspin, GROUND, r=rpkg, l=lpkg),
-        Element(vddpin, vsspin, c=chosen.c_dec.value_pf(capacitor) * 1e-12),
+        Element(vddpin, vsspin, c=predictor.decoupling),
     )
     terminals = {"main": (rfin, x, sa), "aux": (gb, x, sb), "cascode": (vddpin, out, x)}
     devices = tuple(Device(role, *terminals[role], vsspin, values[role].conductance, values[role].capacitance,
@@ -620,50 +566,7 @@ def x_currents(network, f1, f2):
                     aux=result.parts["aux"] / referred, iip3_dbm=result.iip3_dbm())
 
 
-def spread(values, batch):
-    """Single-point values of every device, repeated over a batch."""
-    return {role: Values(conductance=np.broadcast_to(found.conductance, (batch, 3, 3)),
-                         capacitance=np.broadcast_to(found.capacitance, (batch, 3, 3)),
-                         taylor={key: np.full(batch, value) for key, value in found.taylor.items()},
-                         charge=np.broadcast_to(found.charge, (batch, 3, 3)))
-            for role, found in values.items()}
-
-
 def aux_sweep(predictor, vbm, vbas):
-    """Networks over aux gate voltages, with the Volterra model's sweep held to the same terms.
-
-    As in predict.Predictor.sweep, M_A and M_C stay at the middle point's bias and the aux V_DS and
-    V_BS are held there. The aux Taylor terms are fitted at every point on one grid, and its
-    capacitances and charges are interpolated between CAPACITANCE_POINTS operating points.
-    """
-    # predict imports this module
-    from . import predict
-    corner, cache = predictor.corner, predictor.cache
-    first, gates = predictor.aux_gates(vbm, vbas)
-    values = values_at(predictor, first)
-    _, vds, vbs = device_biases(predictor, first)["aux"]
-    finger, fingers = fingers_of(predictor, "aux")
-
-    step = extract.WINDOW_V / extract.LOCAL_POINTS
-    start = math.floor((gates.min() - extract.WINDOW_V) / step - 1) * step
-    stop = start + step * math.ceil((gates.max() + extract.WINDOW_V - start) / step + 1)
-    surface = extract.terminal_grid(corner, finger, extract.Span(start, stop, step),
-                                    extract.Span.around(vds, extract.DRAIN_WINDOW_V),
-                                    extract.Span.around(vbs, extract.BULK_WINDOW_V), cache=cache)
-    windows = (extract.WINDOW_V, extract.DRAIN_WINDOW_V, extract.BULK_WINDOW_V)
-    fits = [extract.local_fit_3d(surface, (float(vgs), vds, vbs), windows, extract.ORDER) for vgs in gates]
-    taylor = {key: fingers * np.array([fit[key] for fit in fits]) for key in fits[0] if sum(key) <= 3}
-
-    knots = np.linspace(gates.min(), gates.max(), predict.CAPACITANCE_POINTS)
-    capacitances = np.array([extract.admittance(corner, finger, float(v), vds, vbs, cache=cache).capacitance for v in knots])
-    charges = np.array([extract.charge_taylor(corner, finger, float(v), vds, vbs, cache=cache) for v in knots])
-
-    def between(table):
-        flat = table.reshape(len(knots), -1)
-        return fingers * np.stack([np.interp(gates, knots, flat[:, k]) for k in range(flat.shape[1])], axis=-1).reshape(-1, 3, 3)
-
-    values = spread(values, len(gates))
-    values["aux"] = Values(conductance=linear_conductance(taylor), capacitance=between(capacitances),
-                           taylor={key: value for key, value in taylor.items() if sum(key) in (2, 3)},
-                           charge=between(charges))
+    """Networks over aux gate voltages, on the same values as the Volterra model's sweep."""
+    _, gates, values = predictor.aux_values(vbm, vbas)
     return lna(predictor, values), gates
