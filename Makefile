@@ -15,7 +15,7 @@ export OPENBLAS_NUM_THREADS
 VIEWS := build/views
 NETLISTS := $(VIEWS)/cells/lna_core.spice $(VIEWS)/cells/lna.spice $(VIEWS)/benches/design.spice
 LAYOUTS := build/gds/lna_core.gds build/gds/lna.gds
-SOURCES := $(wildcard towline/*.py towline/layout/*.py)
+SOURCES := $(wildcard towline/*.py towline/extract/*.py towline/layout/*.py)
 
 .PHONY: all venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor test signoff lock clean
 

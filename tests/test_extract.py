@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from towline import design, extract, kit
+from towline.extract import ngspice, sweeps
 
 CASES = Path(__file__).parent / "cases/extract"
 FIXTURES = Path(__file__).parent / "fixtures/extract"
@@ -109,12 +110,48 @@ def test_grid_reads_and_a_grid_of_the_wrong_size_raises():
 def test_sweep_of_the_wrong_length_raises():
     table = extract.read_raw(CASES / "sweep.bin")
     with pytest.raises(extract.ExtractError, match="11 points where the sweep has 12"):
-        extract._sweep_vector(table, "drain", extract.Span(0.5, 0.511, 0.001), "case")
+        sweeps._sweep_vector(table, "drain", extract.Span(0.5, 0.511, 0.001), "case")
 
 
 def test_span_off_the_step_raises():
     with pytest.raises(extract.ExtractError, match="whole number of steps"):
         extract.Span(0.0, 1.0, 0.3).count()
+
+
+# cache keys
+
+class Stopped(Exception):
+    pass
+
+
+AROUND = extract.Span.around
+
+
+# digests of the runs as the cache in build/extract holds them, with the kit moved to /nokit
+@pytest.mark.parametrize("kind, call, digest", [
+    ("gate", lambda tt: extract.gate_sweep(tt, MAIN, 0.78, extract.Span(0.8, 0.9, 0.001)), "f7a85d89148546ab6b60"),
+    ("source", lambda tt: extract.source_sweep(tt, MAIN, tt.vdd, 1.7788), "76b2f9a6a370c88192e0"),
+    ("grid", lambda tt: extract.grid(tt, MAIN, AROUND(0.9, 0.02), AROUND(0.78, 0.04)), "011c3e0e1e9973bc5376"),
+    ("op", lambda tt: extract.small_signal(tt, MAIN, 0.9, 0.78), "5f880e1c37f1957aa109"),
+    ("terminal", lambda tt: extract.terminal_grid(tt, MAIN, AROUND(0.9, 0.02), AROUND(0.78, 0.04), AROUND(-0.01, 0.01)),
+     "b9945cffde881fc594c3"),
+    ("admittance", lambda tt: extract.admittance(tt, MAIN, 0.9, 0.78, -0.01), "65f17861682caabb32d8"),
+    ("charge", lambda tt: sweeps.gate_column(tt, MAIN, 0.9, 0.78, -0.01), "2e054eb9e60843d7d6f0"),
+])
+def test_cache_keys_are_unchanged(monkeypatch, kind, call, digest):
+    seen = []
+
+    def capture(*arguments):
+        seen.append(arguments)
+        raise Stopped
+
+    monkeypatch.setattr(sweeps, "run", capture)
+    with pytest.raises(Stopped):
+        call(extract.corner("tt"))
+    found, corner, what, settings, deck, _, _ = seen[0]
+    deck = deck.replace(str(kit.root()), "/nokit/sky130A")
+    monkeypatch.setattr(kit, "root", lambda: Path("/nokit/sky130A"))
+    assert (found, ngspice.cache_key(found, corner, what, settings, deck)) == (kind, digest)
 
 
 # fits without ngspice
@@ -319,7 +356,7 @@ def test_ngspice_error_raises(cache):
 
 
 def test_wrong_instance_path_raises(cache, monkeypatch):
-    monkeypatch.setattr(extract, "INSTANCE", "@m.x1.mno_such_fet")
+    monkeypatch.setattr(sweeps, "INSTANCE", "@m.x1.mno_such_fet")
     with pytest.raises(extract.ExtractError, match="no such device or model name"):
         extract.small_signal(extract.corner("tt"), MAIN, 0.9, 0.78, cache)
 
@@ -332,7 +369,7 @@ def test_second_call_reads_the_cache(cache, monkeypatch):
     def refuse(folder):
         raise AssertionError(f"ngspice ran in {folder}")
 
-    monkeypatch.setattr(extract, "_ngspice", refuse)
+    monkeypatch.setattr(ngspice, "simulate", refuse)
     second = extract.gate_sweep(tt, MAIN, 0.78, span, cache)
     assert np.array_equal(first.current, second.current)
     with pytest.raises(AssertionError, match="ngspice ran"):

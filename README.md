@@ -84,6 +84,7 @@ sign-off's extracted netlist.
 | `specs/` | input specifications |
 | `design/lna900/design.toml` | the design point (sizes, bias, off-tile parts) |
 | `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum |
+| `towline/extract/` | coefficient extraction, one module per step: corners, ngspice runs and cache, sweeps, fits, checks, studies, command line |
 | `cells/` | schematic netlists, written by `towline netlist` |
 | `benches/` | ngspice decks, the board they share (`board.spice`), the bias stand-in (`standin.spice`), their post scripts, and the predictors' speed and sweep scripts |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list |

@@ -1,7 +1,7 @@
 # Coefficient extraction
 
 The predictors need the Taylor coefficients of one finger of M_A and of M_B at their bias, at every
-corner. `towline/extract.py` runs ngspice on a single finger of the kit subcircuit
+corner. The `towline.extract` package runs ngspice on a single finger of the kit subcircuit
 `sky130_fd_pr__nfet_01v8`, with source and bulk at 0 V and the model includes written exactly as sign-off
 writes them for that corner. It then fits the drain current with local polynomials. `make extract` runs
 `python -m towline.extract design/lna900/design.toml`, which does the main finger (5/0.15 µm at 0.21 mA)
@@ -212,3 +212,24 @@ These are the coefficients at the chosen settings, at V_DS 0.78 V, printed by
 | aux | 10/0.15 | 23.33 | 0.65008 | 0.41144 | 3.0304 | 11.472 | 21 | 6.352 | 2.454 | 11.22 |
 
 g3 is negative on the main finger and positive on the aux finger, as the cancellation needs.
+
+## Code
+
+The package in `towline/extract/` has one module per step. Each module imports only those above it in
+the table, and the package itself re-exports the names that the predictors, benches and tests call, so
+they keep writing `extract.coefficients(...)`.
+
+| module | holds |
+|---|---|
+| `conditions.py` | `ExtractError`, the corners read from the limits file, `Device`, `Span`, fit and sweep settings |
+| `ngspice.py` | deck text, the ngspice call and its log check, the cache and its keys, raw files, `across` |
+| `sweeps.py` | gate and source sweeps, V_GS by V_DS grids, the three-terminal grid, operating point, admittance, gate column |
+| `fits.py` | local fits in one, two and three voltages, `solve`, `coefficients`, `terminal_taylor`, charge fits, `extract_design` |
+| `checks.py` | the gm check, the known polynomials and their checks |
+| `studies.py` | the window and order studies and their tables |
+| `command.py` | the command line behind `python -m towline.extract`, which `__main__.py` calls |
+
+A test that replaces a name for one call patches it in the module that looks it up, for example
+`sweeps.INSTANCE` or `ngspice.simulate`. `test_cache_keys_are_unchanged` holds the cache key of one run
+of each kind, with the kit path replaced, so a change of deck text or key shows up before it makes the
+cache in `build/extract` run again.
