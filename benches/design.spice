@@ -10,3 +10,4 @@
 .param wrep_main=5 lrep_main=0.15 irep_main=0.21m nrep_main=20 rwire_main=2.5
 .param wrep_cas=3.75 lrep_cas=0.15
 .param wrep_aux=10 lrep_aux=0.15 irep_aux=0.0233333m nrep_aux=60 rwire_aux=0.88
+.param iallowance=0.1m

@@ -113,6 +113,8 @@ def test_replica_parameters_against_hand_values():
     assert "irep_main=0.21m nrep_main=20 rwire_main=2.5" in text
     assert "irep_aux=0.0233333m nrep_aux=60 rwire_aux=0.88" in text
     assert ".param wrep_cas=3.75 " in text
+    # the budget's allowance for lna_bias, which the stand-in draws
+    assert ".param iallowance=0.1m" in text
 
 
 def test_capacitor_against_hand_value():

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from .design import BIAS_BLOCK_ALLOWANCE_MA
+
 NFET = "sky130_fd_pr__nfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
@@ -73,6 +75,9 @@ def board(design):
     lines.append(f".param wrep_cas={cascode_width:.4g} lrep_cas={design.cascode.length_um:g}")
     lines.append(f".param wrep_aux={aux.finger_width_um:g} lrep_aux={aux.length_um:g} irep_aux={bias.aux_ma / aux.fingers:.6g}m "
                  f"nrep_aux={aux.fingers} rwire_aux={bias.aux_wiring_ohm:g}")
+
+    # the stand-in draws the budget's allowance for lna_bias from the supply pins
+    lines.append(f".param iallowance={BIAS_BLOCK_ALLOWANCE_MA:g}m")
     return "\n".join(lines) + "\n"
 
 

@@ -56,13 +56,14 @@ and a 5 pF MIM on the tile bridges the two. After layout and rc extraction it gi
 | S11 at 900 MHz | −20.8 dB | below −10 dB |
 | S21 at 900 MHz into 50 Ω | 11.11 dB | at least 8 dB |
 | least μ, 0.1 to 6 GHz | 1.0003 (1.0156 above 0.5 GHz) | at least 1 |
-| supply current | 5.83 mA | at most 6 mA |
+| supply current | 5.93 mA | at most 6 mA |
 
-These come from `signoff run signoff/lna.toml -v` on 2026-12-23 (build/signoff/lna/spec/values.csv).
-The worst corner is ss_hot, with −14.1 dB, 9.61 dB and μ of 1.0071 above 0.5 GHz, and the current peaks
-at 5.98 mA at ff_cold. The benches hold the currents with a stand-in for the bias block, which is not
-built yet, and neither are the noise and two-tone benches and the optimiser. The open rows are in
-`signoff/pending`.
+These come from `signoff run signoff/lna.toml -v` on 2026-12-23 (build/signoff/lna/spec/values.csv),
+with the bias stand-in that draws the 0.1 mA allowance of the bias block. The worst corner is ss_hot,
+with −14.1 dB, 9.61 dB and μ of 1.0071 above 0.5 GHz, and the current peaks at 6.08 mA at ff_cold, over
+the row, which is pending until the optimiser sizes the currents with the allowance. The benches hold the
+currents with a stand-in for the bias block, which is not built yet, and neither are the noise and
+two-tone benches and the optimiser. The open rows are in `signoff/pending`.
 
 The weak-nonlinearity model agrees with two-tone transients of the schematic within 1.93 dB of IM3 and
 0.34 dB of IIP3 at all four points at tt, and within 0.70 dB at ff_cold. Over 101 aux biases it stays
@@ -83,7 +84,7 @@ sign-off's extracted netlist.
 |---|---|
 | `specs/` | input specifications |
 | `design/lna900/design.toml` | the design point (sizes, bias, off-tile parts) |
-| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum |
+| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum, short transient of the board |
 | `cells/` | schematic netlists, written by `towline netlist` |
 | `benches/` | ngspice decks, the board they share (`board.spice`), the bias stand-in (`standin.spice`), their post scripts, and the predictors' speed and sweep scripts |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list |

@@ -57,7 +57,7 @@ Made on 2026-12-23 by `signoff sim signoff/lna.toml sp --schematic -j 3 --corner
 
 ## Bias stand-in
 
-Until `lna_bias` exists, `benches/board.spice` holds the currents with a stand-in. Each replica is a unit
+Until `lna_bias` exists, `benches/standin.spice` holds the currents with a stand-in. Each replica is a unit
 finger of its device and takes its current from an ideal source, and a servo of gain 1000 moves its gate
 until the replica carries all of it. The main replica sits under a cascode replica whose width is cut to
 M_C's current density (3.75 µm, since M_C also carries the aux current), so the node between them is a
@@ -81,42 +81,84 @@ The first stand-in fed diode-connected replicas and gave 3.81 mA and 1.61 mA at 
 block, for design currents of 4.5 and 1.5 mA. The op post now prints the ratio and each current's error,
 and fails at tt when either current is more than 3 % off.
 
+The stand-in also draws the design's allowance for the reference and mirror branches of `lna_bias`, 0.1 mA
+(`iallowance` in `benches/design.spice`), as a current source from the VDD pin to the VSS pin, where the
+block will draw it. The op bench's idd_ma therefore counts it. The servos draw no supply current.
+
+### Servo loops
+
+A servo of gain 1000 straight onto its gate has no pole of its own, so the loop is far faster than any
+time step, and every transient of the board stopped at about 30 ps. Each servo now drives its gate through
+1 kΩ into 1 µF, which puts the dominant pole of its loop at 160 Hz. Neither part carries DC, so the
+operating point is the one of the servos without a pole to four digits, and at 900 MHz the gates sit on
+1 µF as on a decoupled bias. The servo outputs are held between 0 and VDD. Without that limit and with
+1 MΩ in place of 1 kΩ, the op of the extracted block at ss_hot settled on a false point with VBM at 40 kV,
+where the replica conducts nothing, while with the limit the same network found the right point at every
+corner.
+
+Each loop was broken at its servo's output with the other loop closed, on the replicas of the schematic,
+over the seven corners (scratch `.ac` runs, 2026-12-23, not kept).
+
+| loop | DC gain | crossover | phase margin | loop gain at 900 MHz |
+|---|---|---|---|---|
+| main | 101 to 114 dB | 19 to 77 MHz | 73° (ss_hot) to 89° | −31 to −36 dB |
+| aux | 85 to 87 dB | 2.8 to 3.6 MHz | 89.6° to 89.8° | −51 to −53 dB |
+
+`benches/board_transient.sp` runs the board for 2 ns at 2.5 ps with two tones of −30 dBm at 895 and
+905 MHz, raised over the first 0.5 ns, at tt. `python -m towline.transient` runs it and fails where ngspice
+reports an error or an abort, or where the run stops short of 2 ns or saves fewer than 800 points.
+
+| stand-in | schematic | extracted `lna` |
+|---|---|---|
+| servos without a pole | stops at 30.1 ps, timestep too small at `evba#branch` | stops at 33.7 ps, timestep too small at `pkgdd` |
+| servos through 1 kΩ into 1 µF | 2 ns in 810 points | 2 ns in 810 points |
+
+Made on 2026-12-23 by `python -m towline.transient`, with `--cells build/signoff/lna/netlists/lna.spice
+--wiring 1` for the extracted block of the sign-off run below, and with `--standin
+tests/cases/standin_no_pole.spice` for the first row. The old stand-in therefore stops on the schematic as
+well, not only on the extracted block. With the pole, VBM and VBA stay within 0.03 µV of their operating
+point over the run. `tests/test_standin.py` runs both rows on the schematic.
+
 ## Corners
 
-The extracted block, from `signoff run signoff/lna.toml -v` on 2026-12-23:
+The extracted block, from `signoff run signoff/lna.toml -v` on 2026-12-23 with the stand-in whose servos
+have a pole and which draws the allowance. Against the run before that change, idd rose by 0.100 mA at
+every corner, S11 and S21 moved by less than 1e-4 dB, and μ did not move in its fifth digit.
 
 | corner | s11_db | s21_db | least μ above 0.5 GHz | idd_ma | main_ma | aux_ma | aux_ratio | vx |
 |---|---|---|---|---|---|---|---|---|
-| tt | −20.75 | 11.11 | 1.0156 | 5.83 | 4.207 | 1.395 | 0.332 | 0.787 |
-| tt_cold | −21.35 | 11.95 | 1.0150 | 5.87 | 4.226 | 1.406 | 0.333 | 0.783 |
-| tt_hot | −18.88 | 10.30 | 1.0142 | 5.82 | 4.196 | 1.389 | 0.331 | 0.793 |
-| ss_cold | −16.43 | 11.17 | 1.0082 | 5.83 | 4.206 | 1.395 | 0.332 | 0.642 |
-| ss_hot | −14.13 | 9.61 | 1.0071 | 5.81 | 4.178 | 1.395 | 0.334 | 0.664 |
-| ff_cold | −19.04 | 12.83 | 1.0237 | 5.98 | 4.334 | 1.416 | 0.327 | 0.943 |
-| ff_hot | −29.62 | 10.09 | 1.0233 | 5.88 | 4.270 | 1.375 | 0.322 | 0.927 |
+| tt | −20.75 | 11.11 | 1.0156 | 5.93 | 4.207 | 1.395 | 0.332 | 0.787 |
+| tt_cold | −21.35 | 11.95 | 1.0150 | 5.97 | 4.226 | 1.406 | 0.333 | 0.783 |
+| tt_hot | −18.88 | 10.30 | 1.0142 | 5.92 | 4.196 | 1.389 | 0.331 | 0.793 |
+| ss_cold | −16.43 | 11.17 | 1.0082 | 5.93 | 4.206 | 1.395 | 0.332 | 0.642 |
+| ss_hot | −14.13 | 9.61 | 1.0071 | 5.91 | 4.178 | 1.395 | 0.334 | 0.664 |
+| ff_cold | −19.04 | 12.83 | 1.0237 | 6.08 | 4.334 | 1.416 | 0.327 | 0.943 |
+| ff_hot | −29.62 | 10.09 | 1.0233 | 5.98 | 4.270 | 1.375 | 0.322 | 0.927 |
 
 S11 and S21 hold at every corner, with at least 4.1 dB of margin on S11 and 1.6 dB on S21. The least μ
 over the whole sweep is 1.0003 or 1.0004 at 0.1 GHz in every corner. At tt the currents are 0.16 % and
 −0.36 % off the design. ff_cold is the worst corner for current, at +3.2 % in M_A, because there the
 replica's copy of V_X sits 18 mV below the block's.
 
-On the schematic (`signoff sim signoff/lna.toml op sp --schematic --at wiring=0`, same day) S11 and S21
-hold at every corner, the currents are within 0.4 % at tt, and idd reaches 6.02 mA at ff_cold, just
-over the row. μ misses
+On the schematic (`signoff sim signoff/lna.toml op sp --schematic --at wiring=0`, same day, with the
+stand-in that draws the allowance) S11 and S21 hold at every corner, the currents are within 0.4 % at tt,
+and idd reaches 6.12 mA at ff_cold and 6.0008 mA at ff_hot, both over the row. μ misses
 with the package at six corners, down to 0.961 at 6 GHz at ss_cold, while the extracted block holds. The
 design review lists this as L5.
 
 ## Supply current
 
 idd_ma is the whole current drawn from the supply. It holds the core current through L_D, the VDD pin of
-`lna` (the cascode gates and C_DEC, which draw none) and the two replica currents of 0.21 mA and 23 µA.
-The design's budget check counts the same currents and adds 0.1 mA for the reference and mirror branches
-of `lna_bias`, which gives 5.93 mA. The first point's 4.5 and 1.5 mA used the whole budget in the core,
-so they were cut to 4.2 and 1.4 mA, keeping the aux to main ratio of 1/3.
+`lna` (the cascode gates and C_DEC, which draw none), the two replica currents of 0.21 mA and 23 µA, and
+the stand-in's 0.1 mA for the reference and mirror branches of `lna_bias`. The design's budget check
+counts the same currents, which gives 5.93 mA. The first point's 4.5 and 1.5 mA used the whole budget in
+the core, so they were cut to 4.2 and 1.4 mA, keeping the aux to main ratio of 1/3.
 
-The stand-in holds the currents at every corner, so idd lies between 5.81 and 5.98 mA and the row is met.
-The bench's idd leaves out the 0.1 mA of `lna_bias`, and a real reference will spread the currents over
-the corners, so this margin is the bias block's to keep.
+The stand-in holds the currents at every corner, so idd lies between 5.91 and 6.08 mA. The row is missed
+at ff_cold, where M_A runs 3.2 % over its design current, and it stands in the pending list until the
+optimiser sizes the currents with the allowance. Before the stand-in drew the allowance, the bench read
+5.81 to 5.98 mA and the row passed by leaving out the bias block's current. A real reference will also
+spread the currents over the corners, which takes more margin still.
 
 ## Stability
 
@@ -128,8 +170,8 @@ OUT for low frequencies on the board would raise the figure at 0.1 GHz if the ro
 
 ## Benches
 
-Every deck includes `benches/board.spice`, which holds the supply with its 1 nH bond wires, the bias
-stand-in and the board parts, and leaves the two port nodes to the deck. The sp deck sweeps 0.1 to 6 GHz
+Every deck includes `benches/board.spice`, which holds the supply with its 1 nH bond wires and the board
+parts, and `benches/standin.spice`, the bias stand-in, and leaves the two port nodes to the deck. The sp deck sweeps 0.1 to 6 GHz
 in 10 MHz steps, so 900 MHz is a point of the grid, and writes `lna.s2p` with `wrs2p`, which takes the
 reference impedance of the file from a vector named `rbase`. It then switches its ports to 1 GΩ and runs
 `.ac` twice on terminations of its own, forward and reverse, from the specification's source and load
