@@ -6,71 +6,86 @@ from towline import agree, terms
 CASES = "tests/cases/agree"
 
 
-def sweep(wnl_iip3, volterra_iip3, wnl_ratio=1.0, volterra_ratio=1.0, quantity="vba"):
-    count = len(wnl_iip3)
-    main = np.ones(count, complex)
-    return agree.Sweep("tt", quantity, np.linspace(0.6, 0.7, count), volterra_ratio * main, main,
-                       np.array(volterra_iip3, float), wnl_ratio * main, main, np.array(wnl_iip3, float))
+def sweep(differences, other=None, quantity="vba", wnl_main=1.0):
+    """A sweep whose 915 MHz product differs by differences (on the WNL main scale), the 885 one by other."""
+    differences = np.asarray(differences, float)
+    other = np.zeros_like(differences) if other is None else np.asarray(other, float)
+    count = differences.size
+    main = np.full((2, count), wnl_main, complex)
+    volterra_total = np.full((2, count), 0.5, complex)
+    wnl_total = volterra_total + np.stack([differences, 1j * other]) * wnl_main
+    iip3 = np.full((2, count), 5.0)
+    return agree.Sweep("tt", quantity, np.linspace(0.6, 0.7, count), volterra_total, main, iip3, wnl_total, main, iip3)
 
 
-# misses
+# the limit
 
-@pytest.mark.parametrize("difference, count", [(0.99, 0), (1.01, 1), (-0.99, 0), (-1.01, 1)])
-def test_miss_just_either_side_of_one_db(difference, count):
-    assert sweep([5.0 + difference], [5.0]).misses.size == count
-
-
-@pytest.mark.parametrize("ratios", [(0.49, 1.0), (1.0, 0.49)])
-def test_near_the_null_of_either_model_is_no_miss(ratios):
-    found = sweep([3.0], [6.0], wnl_ratio=ratios[0], volterra_ratio=ratios[1])
-    assert found.near_null[0] and found.misses.size == 0
+@pytest.mark.parametrize("difference, count", [(0.0249, 0), (0.0251, 1), (-0.0249, 0), (-0.0251, 1)])
+def test_miss_just_either_side_of_the_limit(difference, count):
+    assert sweep([difference]).misses.size == count
 
 
-def test_just_outside_the_null_is_a_miss():
-    assert sweep([3.0], [6.0], wnl_ratio=0.51, volterra_ratio=0.51).misses.size == 1
+@pytest.mark.parametrize("order", [1, -1])
+def test_larger_product_decides_in_either_order(order):
+    first, second = np.array([0.01, 0.03])[::order]
+    found = sweep([first], [second])
+    assert found.difference[0] == pytest.approx(0.03) and found.misses.size == 1
 
 
-def test_difference_is_on_the_volterra_main_scale():
-    found = agree.Sweep("tt", "vba", np.array([0.6]), np.array([0.2 + 0j]), np.array([2.0 + 0j]), np.array([5.0]),
-                        np.array([0.2 + 1j]), np.array([1.0 + 0j]), np.array([5.0]))
+def test_difference_is_on_the_wnl_main_scale():
+    assert sweep([0.5], wnl_main=2.0).difference[0] == pytest.approx(0.5)
+    found = agree.Sweep("tt", "vba", np.array([0.6]), np.array([[0.2], [0.2]], complex), np.array([[9.0], [9.0]], complex),
+                        np.full((2, 1), 5.0), np.array([[0.2 + 1j], [0.2]]), np.array([[2.0], [2.0]], complex),
+                        np.full((2, 1), 5.0))
     assert found.difference[0] == pytest.approx(0.5)
+
+
+def test_not_a_number_is_a_miss():
+    assert sweep([float("nan")]).misses.size == 1
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_reports_the_largest_difference_in_either_order(order):
-    wnl = np.array([5.0, 2.0, 4.6])[::order]
-    found = sweep(wnl, [5.0, 5.0, 5.0], wnl_ratio=np.array([1.0, 3.0, 1.5])[::order])
+    found = sweep(np.array([0.01, 0.2, 0.05])[::order])
     line = agree.summary_lines([found], {"tt": (0.65, True)})[1]
-    assert f"{2.0:8.3f}" in line and f"{-3.0:+6.2f}" in line
+    assert f"{0.2:8.4f}" in line and f"{'0.6500 V' if order == 1 else '0.6500 V':>10}" in line
 
+
+# verdict
 
 def test_verdict_of_unlisted_misses():
-    problems = agree.verdict([sweep([3.0, 5.0], [5.0, 5.0])], {})
-    assert problems == ["tt vba: 1 points differ by more than 1 dB of IIP3, worst -2.00 dB"]
+    problems = agree.verdict([sweep([0.03, 0.01])], {})
+    assert problems == ["tt vba: 1 points differ by more than 0.025 of the main path's IM3, worst 0.030000"]
 
 
 def test_listed_sweep_that_agrees_now_fails():
-    problems = agree.verdict([sweep([5.0], [5.0])], {("tt", "vba"): "node X"})
-    assert problems == ["listed miss tt vba agrees within 1 dB away from the null now"]
+    problems = agree.verdict([sweep([0.0249])], {("tt", "vba"): ("charges", 0.04)})
+    assert problems == ["listed miss tt vba agrees within 0.025 now (worst 0.0249)"]
 
 
-def test_listed_sweep_that_still_misses_passes():
-    assert agree.verdict([sweep([3.0], [5.0])], {("tt", "vba"): "node X"}) == []
+@pytest.mark.parametrize("worst, fails", [(0.0399, False), (0.0401, True)])
+def test_listed_sweep_against_its_recorded_worst(worst, fails):
+    problems = agree.verdict([sweep([0.03, worst])], {("tt", "vba"): ("charges", 0.04)})
+    assert bool(problems) is fails
+    if fails:
+        assert problems == ["tt vba: worst difference 0.0401 is over the recorded 0.04"]
 
 
 def test_listed_sweep_that_did_not_run_fails():
-    problems = agree.verdict([sweep([5.0], [5.0])], {("ff_hot", "lb"): "node X"})
+    problems = agree.verdict([sweep([0.0])], {("ff_hot", "lb"): ("charges", 0.04)})
     assert problems == ["listed miss ff_hot lb is not a sweep of the run"]
 
 
-@pytest.mark.parametrize("case", ["misses_garbled.toml", "misses_no_reason.toml", "misses_sweep.toml", "no_such_file.toml"])
+@pytest.mark.parametrize("case", ["misses_garbled.toml", "misses_no_reason.toml", "misses_sweep.toml", "misses_no_worst.toml",
+                                  "misses_worst_string.toml", "misses_worst_within.toml", "no_such_file.toml"])
 def test_broken_list_of_misses_fails(case):
     with pytest.raises(agree.AgreeError):
         agree.listed_misses(f"{CASES}/{case}")
 
 
 def test_committed_list_reads():
-    assert all(key[1] in ("vba", "lb") for key in agree.listed_misses())
+    found = agree.listed_misses()
+    assert all(key[1] in ("vba", "lb") and worst > agree.LIMIT for key, (_, worst) in found.items())
 
 
 # term groups
@@ -84,6 +99,6 @@ def test_term_groups(key, name):
 @pytest.mark.parametrize("order, expected", [(1, "0.6442"), (-1, "0.6558")])
 def test_least_value_in_either_order(order, expected):
     # steps of 25 mV; the parabola in log size moves the least 5.8 mV towards the smaller neighbour
-    found = sweep([5.0] * 5, [5.0] * 5)
+    found = sweep([0.0] * 5)
     assert agree.least_value(found, np.array([4.0, 1.5, 1.0, 3.0, 8.0])[::order]) == expected
     assert agree.least_value(found, np.array([1.0, 2.0, 3.0, 4.0, 5.0])[::order]) == "edge"

@@ -107,3 +107,11 @@ def test_sweep_holds_close_to_the_exact_circuit(predictor):
         ratio = volterra.h3(swept, predict.F1, predict.F2) / volterra.h3(exact, predict.F1, predict.F2)
         assert abs(20 * math.log10(abs(ratio))) < 0.5
         assert abs(math.degrees(np.angle(ratio))) < 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_null_sizes_take_the_larger_product_in_both_orders(monkeypatch, order):
+    upper, lower = (np.array([1.0, 3.0]), np.array([2.0, 1.0]))[::order]
+    monkeypatch.setattr(volterra, "h3", lambda circuits, f1, f2: upper if f1 < f2 else lower)
+    monkeypatch.setattr(volterra, "h1", lambda circuits, f: np.ones(2))
+    assert predict.larger_product(None).tolist() == [2.0, 3.0]

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from towline import lumped, predict, volterra, wnl
+from towline import lumped, predict, terms, volterra, wnl
 
 CASES = Path(__file__).parent / "cases"
 F1, F2 = 895e6, 905e6
@@ -267,3 +267,19 @@ def test_sweep_middle_matches_the_single_point(predictor):
     # the sweep holds V_DS of M_B at the middle point's, so the middle agrees closely
     assert swept.h3[1] == pytest.approx(alone.h3[0], rel=2e-3)
     assert swept.h1[1] == pytest.approx(alone.h1[0], rel=1e-4)
+
+
+def test_both_models_on_the_same_terms_agree(predictor):
+    """Cut from the WNL model what the Volterra model leaves out, and the two are the same solve."""
+    bias = predictor.design_bias()
+    network = wnl.lna(predictor, predictor.values_at(bias))
+    network = terms.without(network, ("main", "aux", "cascode"), lambda key: key[0] != "q")
+    network = terms.without(network, ("cascode",), lambda key: key[0] == "q" or key[2] == 0)
+    network = terms.without_package(network)
+    circuit = predictor.circuit(bias)
+    for f1, f2 in ((F1, F2), (F2, F1)):
+        model = wnl.x_currents(network, f1, f2)
+        main, aux = volterra.im3_parts(circuit, f1, f2)
+        assert abs(main + aux - model.total[0]) < 1e-6 * abs(model.main[0])
+        assert abs(main - model.main[0]) < 1e-6 * abs(model.main[0])
+        assert volterra.iip3_dbm(circuit, f1, f2) == pytest.approx(model.iip3_dbm[0], abs=1e-5)

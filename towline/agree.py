@@ -14,9 +14,9 @@ from . import extract, predict, spec, volterra, wnl
 SPAN_V = 0.05
 STEP_V = 1e-3
 LB_SCALES = tuple(float(value) for value in np.geomspace(0.5, 2.0, 31))
-# a point is near the null where either model cancels more than half of its main path's IM3
-NEAR_NULL = 0.5
-MISS_DB = 1.0
+# largest |I_wnl - I_volterra| on the scale of the main path's IM3, reasoned in doc/wnl.md
+LIMIT = 0.025
+PRODUCTS = (("915", predict.F1, predict.F2), ("885", predict.F2, predict.F1))
 MISSES = Path("benches/wnl_misses.toml")
 OUT = Path("build/predict/agreement.txt")
 
@@ -27,7 +27,11 @@ class AgreeError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Sweep:
-    """Both models over one swept quantity at one corner; IM3 currents at X per EMF cubed."""
+    """Both models over one swept quantity at one corner.
+
+    The IM3 currents at X per EMF cubed and the IIP3 are shaped (product, point), with the products
+    at 915 and 885 MHz in that order.
+    """
     corner: str
     quantity: str
     values: np.ndarray
@@ -40,18 +44,17 @@ class Sweep:
 
     @property
     def difference(self):
-        """|I_wnl - I_volterra| on the scale of the Volterra model's main-path IM3."""
-        return np.abs(self.wnl_total - self.volterra_total) / np.abs(self.volterra_main)
-
-    @property
-    def near_null(self):
-        return ((np.abs(self.volterra_total / self.volterra_main) < NEAR_NULL)
-                | (np.abs(self.wnl_total / self.wnl_main) < NEAR_NULL))
+        """|I_wnl - I_volterra| on the scale of the WNL model's main-path IM3, the larger product's."""
+        return np.max(np.abs(self.wnl_total - self.volterra_total) / np.abs(self.wnl_main), axis=0)
 
     @property
     def misses(self):
-        """Indices of points away from the null whose IIP3 differ by more than MISS_DB."""
-        return np.flatnonzero(~self.near_null & (np.abs(self.wnl_iip3 - self.volterra_iip3) > MISS_DB))
+        """Indices of the points whose difference is over LIMIT."""
+        return np.flatnonzero(~(self.difference <= LIMIT))
+
+    @property
+    def worst(self):
+        return float(np.max(self.difference))
 
 
 def centre(predictor):
@@ -71,55 +74,66 @@ def sweeps(chosen, corner, cache=extract.CACHE):
     bias, middle, found = centre(predictor)
     vbas = middle + STEP_V * np.arange(-round(SPAN_V / STEP_V), round(SPAN_V / STEP_V) + 1)
 
-    circuits = predictor.sweep(bias.vbm, vbas)
-    network, _ = wnl.aux_sweep(predictor, bias.vbm, vbas)
-    by_bias = _both(corner.name, "vba", vbas, circuits, network)
+    _, _, values = predictor.aux_values(bias.vbm, vbas)
+    by_bias = _both(corner.name, "vba", vbas, predictor.circuits(values), wnl.lna(predictor, values))
 
     point = predictor.bias(bias.vbm, middle)
-    circuit = predictor.circuit(point)
     lbs = chosen.board.l_b_nh * 1e-9 * np.array(LB_SCALES)
     resistances = predictor.series_ohm(lbs)
-    circuits = [dataclasses.replace(circuit, lb=float(lb), rlb=float(r)) for lb, r in zip(lbs, resistances)]
-    values = predictor.values_at(point)
-    network = wnl.lna(predictor, predict.spread(values, len(lbs)), lb=lbs, rlb=resistances)
+    values = predict.spread(predictor.values_at(point), len(lbs))
+    circuits = predictor.circuits(values, lb=lbs, rlb=resistances)
+    network = wnl.lna(predictor, values, lb=lbs, rlb=resistances)
     by_lb = _both(corner.name, "lb", lbs, circuits, network)
     return middle, found, by_bias, by_lb
 
 
 def _both(corner, quantity, values, circuits, network):
-    main, aux = volterra.im3_parts(circuits, predict.F1, predict.F2)
-    found = wnl.x_currents(network, predict.F1, predict.F2)
-    return Sweep(corner, quantity, np.asarray(values), main + aux, main, volterra.iip3_dbm(circuits, predict.F1, predict.F2),
-                 found.total, found.main, found.iip3_dbm)
+    found = {"volterra_total": [], "volterra_main": [], "volterra_iip3": [], "wnl_total": [], "wnl_main": [],
+             "wnl_iip3": []}
+    for _, f1, f2 in PRODUCTS:
+        main, aux = volterra.im3_parts(circuits, f1, f2)
+        model = wnl.x_currents(network, f1, f2)
+        found["volterra_total"].append(main + aux)
+        found["volterra_main"].append(main)
+        found["volterra_iip3"].append(volterra.iip3_dbm(circuits, f1, f2))
+        found["wnl_total"].append(model.total)
+        found["wnl_main"].append(model.main)
+        found["wnl_iip3"].append(model.iip3_dbm)
+    return Sweep(corner, quantity, np.asarray(values), **{key: np.array(value) for key, value in found.items()})
 
 
 # listed misses
 
 def listed_misses(path=MISSES):
-    """Sweeps known to hold points that miss, as {(corner, quantity): reason}."""
+    """Sweeps known to hold points over the limit, as {(corner, quantity): (reason, recorded worst)}."""
     found = {}
-    for entry in spec.misses(path, ("corner", "sweep", "reason"), AgreeError):
+    for entry in spec.misses(path, ("corner", "sweep", "reason"), AgreeError, numbers=("worst",)):
         if entry["sweep"] not in ("vba", "lb"):
             raise AgreeError(f"{path}: sweep {entry['sweep']!r} is not vba or lb")
-        found[entry["corner"], entry["sweep"]] = entry["reason"]
+        if not entry["worst"] > LIMIT:
+            raise AgreeError(f"{path}: {entry['corner']} {entry['sweep']} records {entry['worst']:g}, within the limit")
+        found[entry["corner"], entry["sweep"]] = (entry["reason"], float(entry["worst"]))
     return found
 
 
 def verdict(found, misses):
-    """Problems: a sweep with unlisted misses, or a listed sweep that agrees everywhere now."""
+    """Problems: a sweep over the limit that is not listed or over its recorded worst, or a listed one within it."""
     problems = []
     names = {(sweep.corner, sweep.quantity) for sweep in found}
     for key in sorted(set(misses) - names):
         problems.append(f"listed miss {key[0]} {key[1]} is not a sweep of the run")
     for sweep in found:
         key = (sweep.corner, sweep.quantity)
-        count = sweep.misses.size
-        if key in misses and not count:
-            problems.append(f"listed miss {key[0]} {key[1]} agrees within {MISS_DB:g} dB away from the null now")
-        elif count and key not in misses:
-            worst = sweep.misses[np.argmax(np.abs(sweep.wnl_iip3 - sweep.volterra_iip3)[sweep.misses])]
-            problems.append(f"{key[0]} {key[1]}: {count} points differ by more than {MISS_DB:g} dB of IIP3, "
-                            f"worst {sweep.wnl_iip3[worst] - sweep.volterra_iip3[worst]:+.2f} dB")
+        worst = sweep.worst
+        if key in misses:
+            recorded = misses[key][1]
+            if worst <= LIMIT:
+                problems.append(f"listed miss {key[0]} {key[1]} agrees within {LIMIT:g} now (worst {worst:.4f})")
+            elif not worst <= recorded:
+                problems.append(f"{key[0]} {key[1]}: worst difference {worst:.4f} is over the recorded {recorded:g}")
+        elif not worst <= LIMIT:
+            problems.append(f"{key[0]} {key[1]}: {sweep.misses.size} points differ by more than {LIMIT:g} of the "
+                            f"main path's IM3, worst {worst:.6f}")
     return problems
 
 
@@ -141,33 +155,42 @@ def least_value(sweep, total):
 
 
 def summary_lines(found, middles):
-    lines = [f"{'corner':8} {'sweep':5} {'middle':>9} {'largest':>8} {'at':>10} {'main dB':>8} {'IIP3 V':>15} "
-             f"{'IIP3 WNL':>15} {'misses':>6} {'worst':>6} {'least V':>7} {'least WNL':>9}"]
+    lines = [f"{'corner':8} {'sweep':5} {'middle':>9} {'largest':>8} {'at':>10} {'main dB':>12} {'IIP3 V':>15} "
+             f"{'IIP3 WNL':>15} {'over':>4} {'least V':>7} {'least WNL':>9}"]
     for sweep in found:
         middle, null_found = middles[sweep.corner]
         largest = int(np.argmax(sweep.difference))
         main_db = 20 * np.log10(np.abs(sweep.wnl_main / sweep.volterra_main))
-        away = np.abs(sweep.wnl_iip3 - sweep.volterra_iip3)
-        away = np.where(sweep.near_null, 0.0, away)
-        worst = int(np.argmax(away))
+        volterra_iip3, wnl_iip3 = sweep.volterra_iip3.min(axis=0), sweep.wnl_iip3.min(axis=0)
         lines.append(f"{sweep.corner:8} {sweep.quantity:5} {middle:8.4f}{'' if null_found else '*'} "
-                     f"{sweep.difference[largest]:8.3f} {_value(sweep, largest):>10} "
-                     f"{main_db.min():+4.1f}..{main_db.max():+4.1f} "
-                     f"{sweep.volterra_iip3.min():6.2f}..{sweep.volterra_iip3.max():6.2f} "
-                     f"{sweep.wnl_iip3.min():6.2f}..{sweep.wnl_iip3.max():6.2f} {sweep.misses.size:6d} "
-                     f"{sweep.wnl_iip3[worst] - sweep.volterra_iip3[worst]:+6.2f} "
-                     f"{least_value(sweep, sweep.volterra_total):>7} {least_value(sweep, sweep.wnl_total):>9}")
+                     f"{sweep.difference[largest]:8.4f} {_value(sweep, largest):>10} "
+                     f"{main_db.min():+5.2f}..{main_db.max():+5.2f} "
+                     f"{volterra_iip3.min():6.2f}..{volterra_iip3.max():6.2f} "
+                     f"{wnl_iip3.min():6.2f}..{wnl_iip3.max():6.2f} {sweep.misses.size:4d} "
+                     f"{least_value(sweep, larger(sweep.volterra_total, sweep.volterra_main)):>7} "
+                     f"{least_value(sweep, larger(sweep.wnl_total, sweep.wnl_main)):>9}")
     return lines
 
 
+def larger(total, main):
+    """The larger product's IM3 at each point, each on its own main path's scale at the sweep's middle."""
+    middle = main.shape[1] // 2
+    return np.max(np.abs(total) / np.abs(main[:, middle:middle + 1]), axis=0)
+
+
 def miss_lines(found):
-    lines = [f"{'corner':8} {'sweep':5} {'value':>10} {'IIP3 V':>7} {'IIP3 WNL':>8} {'diff':>6} {'V/main':>7} {'WNL/main':>8}"]
+    lines = [f"{'corner':8} {'sweep':5} {'value':>10} {'diff/main':>9} {'IIP3 V':>7} {'IIP3 WNL':>8} {'V/main':>7} "
+             f"{'WNL/main':>8}"]
     for sweep in found:
         for index in sweep.misses:
-            lines.append(f"{sweep.corner:8} {sweep.quantity:5} {_value(sweep, index):>10} {sweep.volterra_iip3[index]:7.2f} "
-                         f"{sweep.wnl_iip3[index]:8.2f} {sweep.wnl_iip3[index] - sweep.volterra_iip3[index]:+6.2f} "
-                         f"{abs(sweep.volterra_total[index] / sweep.volterra_main[index]):7.3f} "
-                         f"{abs(sweep.wnl_total[index] / sweep.wnl_main[index]):8.3f}")
+            product = int(np.argmax(np.abs(sweep.wnl_total[:, index] - sweep.volterra_total[:, index])
+                                    / np.abs(sweep.wnl_main[:, index])))
+            lines.append(f"{sweep.corner:8} {sweep.quantity:5} {_value(sweep, index):>10} "
+                         f"{sweep.difference[index]:9.4f} {sweep.volterra_iip3[product, index]:7.2f} "
+                         f"{sweep.wnl_iip3[product, index]:8.2f} "
+                         f"{abs(sweep.volterra_total[product, index] / sweep.volterra_main[product, index]):7.3f} "
+                         f"{abs(sweep.wnl_total[product, index] / sweep.wnl_main[product, index]):8.3f} "
+                         f"at {PRODUCTS[product][0]} MHz")
     return lines
 
 
@@ -198,16 +221,17 @@ def main(argv=None):
         middles[name] = (middle, null_found)
         found += [by_bias, by_lb]
     lines = [f"weak-nonlinearity model against the Volterra model, {args.design}, schematic, tones at "
-             f"{predict.F1 / 1e6:g} and {predict.F2 / 1e6:g} MHz",
+             f"{predict.F1 / 1e6:g} and {predict.F2 / 1e6:g} MHz, IM3 at 915 and 885 MHz",
              f"aux bias over the middle +- {SPAN_V * 1e3:g} mV at {STEP_V * 1e3:g} mV, L_B from "
              f"{LB_SCALES[0]:g} to {LB_SCALES[-1]:g} times the design's at the middle's bias",
              "middle: the Volterra null (* where it has none and the design's aux bias stands in)",
-             "largest: |I_wnl - I_volterra| / |I_main,volterra|; main dB: WNL over Volterra main-path IM3",
-             "least: the swept value (V or nH) of the least |IM3| in each model, or edge",
+             "largest: |I_wnl - I_volterra| / |I_main,wnl|, the larger product's; main dB: WNL over Volterra main path",
+             "IIP3: the lower product's; over: points over the limit; least: the swept value (V or nH) of the least",
+             "larger product in each model, or edge",
              ""] + summary_lines(found, middles)
-    lines += ["", f"points away from the null whose IIP3 differ by more than {MISS_DB:g} dB"] + miss_lines(found)
-    for (corner, quantity), reason in misses.items():
-        lines.append(f"listed miss {corner} {quantity}: {reason}")
+    lines += ["", f"points whose difference is over {LIMIT:g} of the main path's IM3"] + miss_lines(found)
+    for (corner, quantity), (reason, worst) in misses.items():
+        lines.append(f"listed miss {corner} {quantity} (recorded worst {worst:g}): {reason}")
     text = "\n".join(lines)
     print(text)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
@@ -218,7 +242,8 @@ def main(argv=None):
             print(f"check-agreement: {problem}", file=sys.stderr)
         if problems:
             return 1
-        print("check-agreement: every sweep outside the listed misses agrees within 1 dB of IIP3 away from the null")
+        print(f"check-agreement: every point outside the listed misses agrees within {LIMIT:g} of the main path's IM3, "
+              f"and no listed sweep is over its recorded worst")
     return 0
 
 

@@ -23,10 +23,9 @@ NULL_STEP_V = 0.5e-3
 PASSIVE_CORNER = {"typical": "nom", "high": "high", "low": "low"}
 ROLES = ("main", "aux", "cascode")
 
-# Term groups that the Volterra model keeps beside each device's g1 to g3, gds, gmb and
-# capacitances: those that move the IM3 by more than 0.5 dB in the term study (doc/wnl.md).
-GROUPS = {"main": ("g2", "g3", "v_ds", "v_bs"), "aux": ("g2", "g3", "v_ds", "v_bs"),
-          "cascode": ("g2", "g3", "v_ds", "v_bs")}
+# Term groups that the Volterra model keeps beside each device's gm, gds, gmb and capacitances:
+# those that move their path's IM3 by more than 0.5 dB in the term study at tt (doc/wnl.md).
+GROUPS = {"main": ("g2", "g3", "v_ds", "v_bs"), "aux": ("g2", "g3", "v_ds", "v_bs"), "cascode": ("g2", "g3", "v_ds")}
 
 
 class PredictError(ValueError):

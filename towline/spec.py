@@ -93,16 +93,25 @@ def load(path, what, error):
         raise error(f"{path}: not valid TOML ({problem})") from None
 
 
-def misses(path, keys, error):
-    """The [[miss]] entries of a list of misses, each with exactly the keys, all non-empty strings."""
+def misses(path, keys, error, numbers=()):
+    """The [[miss]] entries of a list of misses, each with exactly the keys.
+
+    The keys in numbers hold finite numbers, every other key a non-empty string.
+    """
     table = load(path, "list of misses", error)
     if set(table) - {"miss"}:
         raise error(f"{path}: unknown key {sorted(set(table) - {'miss'})[0]}")
     entries = table.get("miss", [])
+    wanted = tuple(keys) + tuple(numbers)
     for entry in entries:
-        if (not isinstance(entry, dict) or set(entry) != set(keys)
-                or not all(isinstance(value, str) and value for value in entry.values())):
-            raise error(f"{path}: each [[miss]] needs {', '.join(keys[:-1])} and {keys[-1]}, and nothing else")
+        if not isinstance(entry, dict) or set(entry) != set(wanted):
+            raise error(f"{path}: each [[miss]] needs {', '.join(wanted[:-1])} and {wanted[-1]}, and nothing else")
+        for key, value in entry.items():
+            if key in numbers:
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise error(f"{path}: {key} = {value!r} is not a number")
+            elif not (isinstance(value, str) and value):
+                raise error(f"{path}: {key} is not a non-empty string")
     return entries
 
 

@@ -55,6 +55,31 @@ def grounded_x(network):
     return dataclasses.replace(network, ammeters=(x,), output=x, output_ammeter=True)
 
 
+def without_package(network):
+    """The network with the bond wires of VDD and VSS shorted (1 micro-ohm)."""
+    pins = {wnl.NODES.index("vddpin"), wnl.NODES.index("vsspin")}
+    elements = tuple(dataclasses.replace(element, r=1e-6, l=0.0) if element.a in pins and element.b == wnl.GROUND
+                     else element for element in network.elements)
+    return dataclasses.replace(network, elements=elements)
+
+
+PATH_OF = {"main": "main", "cascode": "main", "aux": "aux"}
+
+
+def device_cut_lines(network, full, devices):
+    """Each group of each device cut alone, as the change of its own path's IM3."""
+    lines = [f"{'device':8} " + " ".join(f"{name:>8}" for name in GROUPS)]
+    for device in devices:
+        reference = getattr(full, PATH_OF[device])[0]
+        cells = []
+        for name in GROUPS:
+            changed = wnl.x_currents(without(network, (device,), lambda key, name=name: group(key) != name),
+                                     predict.F1, predict.F2)
+            cells.append(f"{_db(getattr(changed, PATH_OF[device])[0], reference):+8.2f}")
+        lines.append(f"{device:8} " + " ".join(cells))
+    return lines
+
+
 def _db(value, reference):
     return 20 * np.log10(abs(value) / abs(reference))
 
@@ -98,11 +123,15 @@ def study(chosen, corner, cache=extract.CACHE):
             lines.append(f"{label:28} {_db(found.main[0], full.main[0]):+9.2f} {found.iip3_dbm[0]:9.2f}")
         held = wnl.x_currents(grounded_x(network), predict.F1, predict.F2)
         lines.append(f"{'node X held at AC ground':28} {_db(held.main[0], full.main[0]):+9.2f} {held.iip3_dbm[0]:9.2f}")
+        ideal = wnl.x_currents(without_package(network), predict.F1, predict.F2)
+        lines.append(f"{'package shorted':28} {_db(ideal.main[0], full.main[0]):+9.2f} {ideal.iip3_dbm[0]:9.2f}")
 
         circuit = predictor.circuit(bias)
         main, aux = volterra.im3_parts(circuit, predict.F1, predict.F2)
         lines.append(f"{'the Volterra model':28} {_db(main, full.main[0]):+9.2f} "
                      f"{volterra.iip3_dbm(circuit, predict.F1, predict.F2):9.2f}")
+        lines += ["", "one group of one device cut, change of its own path's IM3 in dB (main path for M_A and M_C)"]
+        lines += device_cut_lines(network, full, ("main", "cascode") if bias.sb_open else ("main", "aux", "cascode"))
     return lines
 
 

@@ -2,3 +2,4 @@
 [[miss]]
 corner = "tt"
 sweep = "vba"
+worst = 0.04

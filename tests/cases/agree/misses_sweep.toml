@@ -2,4 +2,5 @@
 [[miss]]
 corner = "tt"
 sweep = "vds"
+worst = 0.04
 reason = "a sweep that the run does not make"

@@ -1,0 +1,5 @@
+# Test input: a list of misses that the reader must refuse.
+[[miss]]
+corner = "tt"
+sweep = "vba"
+reason = "no recorded worst figure"

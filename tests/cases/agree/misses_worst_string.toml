@@ -1,0 +1,6 @@
+# Test input: a list of misses that the reader must refuse.
+[[miss]]
+corner = "tt"
+sweep = "vba"
+worst = "0.04"
+reason = "a worst figure written as a string"

@@ -1,0 +1,6 @@
+# Test input: a list of misses that the reader must refuse.
+[[miss]]
+corner = "tt"
+sweep = "vba"
+worst = 0.02
+reason = "a recorded worst figure within the limit"
