@@ -280,3 +280,267 @@ def test_one_iip3_well_under_a_second():
     mean = (time.perf_counter() - start) / 10
     print(f"one iip3_dbm call: {mean * 1e3:.1f} ms (mean of 10)")
     assert mean < 1.0
+
+
+# node X and the cascode
+
+CASCODE_CASE = "tests/cases/volterra/cascode.toml"
+CASCODE = ("cascode", "cascode_removed", "x_grounded")
+
+
+def cascode_table():
+    with open(CASCODE_CASE, "rb") as file:
+        return tomllib.load(file)
+
+
+def build(table):
+    def device(values):
+        values = dict(values)
+        values["terms"] = {tuple(int(power) for power in key): value for key, value in values.get("terms", {}).items()}
+        return lumped.Device(**values)
+
+    cascode = device(table["cascode"]) if "cascode" in table else None
+    return lumped.Circuit(**table["circuit"], main=device(table["main"]), aux=device(table["aux"]), cascode=cascode)
+
+
+def load_cascode(name="cascode"):
+    """The Volterra predictor's cascode case, with SB open, or with the cascode taken out (X on AC ground)."""
+    circuit = build(cascode_table())
+    if name == "cascode_removed":
+        return dataclasses.replace(circuit, sb_open=True)
+    if name == "x_grounded":
+        return dataclasses.replace(circuit, cascode=None)
+    return circuit
+
+
+def flattened(circuit):
+    """The circuit with every Taylor term of order 2 and 3 set to zero."""
+    changes = {}
+    for role in ("main", "aux", "cascode"):
+        device = getattr(circuit, role)
+        if device is not None:
+            changes[role] = dataclasses.replace(device, g2=0.0, g3=0.0, terms={key: 0.0 for key in device.terms})
+    return dataclasses.replace(circuit, **changes)
+
+
+def full_linear_output(circuit, f, emf):
+    """Output of the linear circuit with every device's 3x3 admittance, by modified nodal analysis.
+
+    The current drawn from X without a cascode, the voltage at p2 with one.
+    """
+    s = 2j * math.pi * f
+    nodes = ["emf", "rfin", "sa", "gb", "sb"] + (["x", "out", "p2"] if circuit.cascode is not None else [])
+    size = len(nodes) + 1
+    matrix = np.zeros((size, size), dtype=complex)
+    where = {name: index for index, name in enumerate(nodes)}
+
+    def admittance(a, b, y):
+        for p, q, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            if p is not None and q is not None:
+                matrix[where[p], where[q]] += sign * y
+
+    def device_admittance(role):
+        device = getattr(circuit, role)
+        off = role == "aux" and circuit.sb_open
+        gm, gds, gmb = (0.0, 0.0, 0.0) if off else (device.g1, device.gds, device.gmb)
+        rows = np.array([[0, 0, 0], [gm, gds, -gm - gds - gmb], [-gm, -gds, gm + gds + gmb]])
+        return rows + s * device.capacitances()
+
+    drain = "x" if circuit.cascode is not None else None
+    ends = {"main": ("rfin", drain, "sa"), "aux": ("gb", drain, "sb")}
+    if circuit.cascode is not None:
+        ends["cascode"] = (None, "out", "x")
+
+    admittance("emf", "rfin", 1 / (circuit.rs + 1 / (s * circuit.cblock) + s * circuit.lg + circuit.rlg))
+    admittance("rfin", None, 1 / circuit.rga)
+    admittance("rfin", "sa", s * circuit.cex)
+    admittance("sa", "gb", s * circuit.cc)
+    admittance("sa", None, 1 / (s * circuit.la + circuit.rla))
+    admittance("gb", None, 1 / circuit.rgb)
+    if not circuit.sb_open:
+        admittance("sb", None, 1 / (s * circuit.lb + circuit.rlb))
+    if circuit.cascode is not None:
+        admittance("out", None, 1 / (s * circuit.ld + circuit.rld))
+        admittance("out", "p2", s * circuit.cout)
+        admittance("p2", None, 1 / circuit.rload)
+    for role, terminals in ends.items():
+        block = device_admittance(role)
+        for row, p in enumerate(terminals):
+            for column, q in enumerate(terminals):
+                if p is not None and q is not None:
+                    matrix[where[p], where[q]] += block[row, column]
+
+    matrix[where["emf"], -1] = matrix[-1, where["emf"]] = 1
+    right = np.zeros(size, dtype=complex)
+    right[-1] = emf
+    v = dict(zip(nodes, np.linalg.solve(matrix, right)))
+    v[None] = 0.0
+    if circuit.cascode is not None:
+        return v["p2"]
+    return sum(device_admittance(role)[1] @ [v[end] for end in terminals] for role, terminals in ends.items())
+
+
+@pytest.mark.parametrize("name", CASCODE)
+def test_linear_cascode_gives_the_nodal_solve(name):
+    circuit = flattened(load_cascode(name))
+    amplitude = balance.amplitude_of(circuit, -40)
+    tones = balance.solve(circuit, F1, F2, amplitude)
+    assert tones.evaluations == 0
+    for got, f in ((tones.i_f1, F1), (tones.i_f2, F2)):
+        want = full_linear_output(circuit, f, amplitude)
+        assert abs(got - want) <= 1e-12 * abs(want)
+    assert tones.i_2f2_f1 == 0 and tones.i_2f1_f2 == 0
+
+
+@pytest.mark.parametrize("name, output", [("cascode", "voltage at p2"), ("cascode_removed", "voltage at p2"),
+                                          ("x_grounded", "current drawn from X"), ("aux_present", "current drawn from X")])
+def test_output_is_named(name, output):
+    circuit = load(name) if name == "aux_present" else load_cascode(name)
+    assert balance.solve(circuit, F1, F2, 1e-3).output == output
+
+
+@pytest.mark.parametrize("name", CASCODE)
+def test_cascode_im3_slope_is_three(name):
+    circuit = load_cascode(name)
+    levels = np.array([-70.0, -65.0, -60.0])
+    im3, fundamental = [], []
+    for pin in levels:
+        tones = balance.solve(circuit, F1, F2, balance.amplitude_of(circuit, pin))
+        im3.append(20 * math.log10(abs(tones.i_2f2_f1)))
+        fundamental.append(20 * math.log10(abs(tones.i_f2)))
+    assert np.polyfit(levels, im3, 1)[0] == pytest.approx(3.0, abs=0.01)
+    assert np.polyfit(levels, fundamental, 1)[0] == pytest.approx(1.0, abs=0.001)
+
+
+@pytest.mark.parametrize("name", CASCODE)
+def test_cascode_order_and_points_are_converged(name):
+    circuit = load_cascode(name)
+    amplitude = balance.amplitude_of(circuit, -60)
+    chosen = balance.solve(circuit, F1, F2, amplitude)
+    assert chosen.order == 5 and chosen.points == 4096
+    for other in (balance.solve(circuit, F1, F2, amplitude, order=7),
+                  balance.solve(circuit, F1, F2, amplitude, points=2 * chosen.points)):
+        for field in ("i_f1", "i_f2", "i_2f2_f1", "i_2f1_f2"):
+            want, got = getattr(chosen, field), getattr(other, field)
+            assert abs(got - want) <= 1e-9 * abs(want)
+
+
+def test_cascode_tones_swapped_swap_the_lines():
+    circuit = load_cascode()
+    amplitude = balance.amplitude_of(circuit, -60)
+    ahead = balance.solve(circuit, F1, F2, amplitude)
+    behind = balance.solve(circuit, F2, F1, amplitude)
+    for first, second in (("i_f1", "i_f2"), ("i_2f2_f1", "i_2f1_f2")):
+        assert getattr(behind, first) == pytest.approx(getattr(ahead, second), rel=1e-9)
+        assert getattr(behind, second) == pytest.approx(getattr(ahead, first), rel=1e-9)
+
+
+@pytest.mark.parametrize("name", CASCODE)
+def test_jacobian_against_differences(name):
+    # At -10 dBm the conversion spectra are far from their small-signal values.
+    circuit = load_cascode(name)
+    step, harmonics, points, wanted = balance.grid(F1, F2, balance.ORDER)
+    drive = np.zeros(harmonics.size, dtype=complex)
+    drive[wanted[:2]] = balance.amplitude_of(circuit, -10)
+    system = balance._Balance(circuit, harmonics, step, points, drive)
+    x = np.random.default_rng(7).normal(scale=0.05, size=2 * system.count * system.bins - system.count)
+    _, jacobian = system(x)
+    h = 1e-6
+    differences = np.array([(system(x + h * unit)[0] - system(x - h * unit)[0]) / (2 * h) for unit in np.eye(x.size)]).T
+    assert np.abs(jacobian - np.eye(x.size)).max() > 0.1
+    assert np.abs(differences - jacobian).max() < 1e-8
+
+
+def test_floating_sb_carries_nothing():
+    # With SB open, M_B's cgs leads to a floating SB, so the solve with it equals the one without it.
+    circuit = load_cascode("cascode_removed")
+    bare = lumped.Device(g1=0.0247, g2=0.182, g3=0.688, cgs=0.0, cgd=0.147e-12)
+    floating = dataclasses.replace(bare, cgs=0.38e-12)
+    assert "sb" not in balance.layout(dataclasses.replace(circuit, aux=bare))[0]
+    assert "sb" in balance.layout(dataclasses.replace(circuit, aux=floating))[0]
+    amplitude = balance.amplitude_of(circuit, -60)
+    without = balance.solve(dataclasses.replace(circuit, aux=bare), F1, F2, amplitude)
+    within = balance.solve(dataclasses.replace(circuit, aux=floating), F1, F2, amplitude)
+    for field in ("i_f1", "i_f2", "i_2f2_f1", "i_2f1_f2"):
+        assert getattr(within, field) == pytest.approx(getattr(without, field), rel=1e-9)
+
+
+def test_node_x_without_dc_path_refused():
+    circuit = load_cascode()
+    drains = {role: dataclasses.replace(getattr(circuit, role), gds=0.0) for role in ("main", "aux")}
+    cut = dataclasses.replace(circuit, **drains, cascode=dataclasses.replace(circuit.cascode, g1=0.0, gds=0.0, gmb=0.0))
+    with pytest.raises(balance.BalanceError, match="singular"):
+        balance.solve(cut, F1, F2, 1e-3)
+
+
+def with_device(circuit, role, **changes):
+    return dataclasses.replace(circuit, **{role: dataclasses.replace(getattr(circuit, role), **changes)})
+
+
+def forced(device, **fields):
+    """The device with fields set past lumped.Device's own checks, as a stale or hand-built object would be."""
+    device = dataclasses.replace(device)
+    for name, value in fields.items():
+        object.__setattr__(device, name, value)
+    return device
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda c: dataclasses.replace(c, rload=0.0), "rload must be positive"),
+    (lambda c: dataclasses.replace(c, cout=0.0), "cout must be positive"),
+    (lambda c: dataclasses.replace(c, rld=0.0), "rld must be positive"),
+    (lambda c: dataclasses.replace(c, ld=-20e-9), "ld = .* is negative"),
+    (lambda c: dataclasses.replace(c, rload="50"), "rload must be a finite number"),
+    (lambda c: dataclasses.replace(c, cascode="M_C"), "cascode must be a lumped.Device"),
+    (lambda c: with_device(c, "main", gds=math.nan), "main.gds must be a finite number"),
+    (lambda c: with_device(c, "cascode", gmb="3.2m"), "cascode.gmb must be a finite number"),
+    (lambda c: with_device(c, "aux", terms={(1, 1, 0): "0.02"}), "aux term \\(1, 1, 0\\) must be a finite number"),
+    (lambda c: with_device(c, "main", terms={(0, 0, 2): math.inf}), "main term \\(0, 0, 2\\) must be a finite"),
+    (lambda c: dataclasses.replace(c, aux=forced(c.aux, terms={(4, 0, 0): 1.0})), "aux term \\(4, 0, 0\\) is not"),
+    (lambda c: dataclasses.replace(c, main=forced(c.main, terms={(1, 1): 1.0})), "main term \\(1, 1\\) is not"),
+    (lambda c: dataclasses.replace(c, main=forced(c.main, capacitance=np.ones((2, 3)))), "main capacitance must be a 3x3"),
+    (lambda c: dataclasses.replace(c, cascode=forced(c.cascode, capacitance=np.full((3, 3), math.nan))),
+     "cascode capacitance must be a 3x3"),
+    (lambda c: dataclasses.replace(c, aux=forced(c.aux, capacitance=[["0.6p"] * 3] * 3)), "aux capacitance must be a 3x3"),
+    (lambda c: dataclasses.replace(c, aux=forced(c.aux, terms=[((1, 1, 0), 0.02)])), "aux terms must be a dict"),
+])
+def test_garbled_cascode_refused(edit, words):
+    with pytest.raises(balance.BalanceError, match=words):
+        balance.solve(edit(load_cascode()), F1, F2, 1e-3)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda c: dataclasses.replace(c, rld=1e-3),
+    lambda c: dataclasses.replace(c, ld=0.0),
+    lambda c: with_device(dataclasses.replace(c, sb_open=True), "aux", g1=-1e-6),
+])
+def test_cascode_inside_limits_accepted(edit):
+    assert math.isfinite(balance.iip3_dbm(edit(load_cascode()), F1, F2))
+
+
+def test_negative_aux_g1_refused_with_sb_closed():
+    with pytest.raises(balance.BalanceError, match="aux.g1 = .* is negative"):
+        balance.solve(with_device(load_cascode(), "aux", g1=-1e-6), F1, F2, 1e-3)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda table: table["main"].update(capacitance=[[0.1e-12, 0.0, 0.0], [0.0, 0.1e-12, 0.0]]), "3x3"),
+    (lambda table: table["aux"]["terms"].update({"400": 0.1}), "term"),
+    (lambda table: table["circuit"].pop("rload"), "rload"),
+])
+def test_garbled_cascode_file_refused(edit, words):
+    table = cascode_table()
+    edit(table)
+    with pytest.raises((ValueError, TypeError), match=words):
+        balance.solve(build(table), F1, F2, 1e-3)
+
+
+def test_cascode_iip3_well_under_a_second():
+    circuit = load_cascode()
+    balance.iip3_dbm(circuit, F1, F2)
+    start = time.perf_counter()
+    for _ in range(10):
+        balance.iip3_dbm(circuit, F1, F2)
+    mean = (time.perf_counter() - start) / 10
+    print(f"one iip3_dbm call with the cascode: {mean * 1e3:.1f} ms (mean of 10)")
+    assert mean < 1.0

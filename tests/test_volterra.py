@@ -384,3 +384,50 @@ def test_term_keys_refused(key):
 def test_garbled_capacitance_refused():
     with pytest.raises(ValueError, match="3x3"):
         lumped.Device(g1=0.01, g2=0.0, g3=0.0, cgs=0.0, capacitance=[[1e-15, 0], [0, 1e-15]])
+
+
+# node X and the cascode against the scipy harmonic balance
+
+def balance_case(name):
+    """The cascode case as it is, with SB open, or with the cascode taken out so that X is AC ground."""
+    if name == "x_grounded":
+        return dataclasses.replace(case("cascode"), cascode=None)
+    return cascode_case(name)
+
+
+@pytest.mark.parametrize("name", CASCODE + ("x_grounded",))
+def test_cascode_kernels_against_harmonic_balance(name):
+    # At 1 mV of EMF the fifth-order terms are below 1e-4 of the IM3 lines.
+    circuit = balance_case(name)
+    amplitude = 1e-3
+    found = balance.solve(circuit, F1, F2, amplitude)
+    errors = []
+    for fundamental, product, tones in (("i_f2", "i_2f2_f1", (F1, F2)), ("i_f1", "i_2f1_f2", (F2, F1))):
+        kernels = volterra.kernels(circuit, *tones)
+        first, third = amplitude * kernels.first[0], 0.75 * amplitude ** 3 * sum(kernels.parts.values())[0]
+        errors += [abs(getattr(found, fundamental) / first - 1), abs(getattr(found, product) / third - 1)]
+        assert getattr(found, fundamental) == pytest.approx(first, rel=1e-3)
+        assert getattr(found, product) == pytest.approx(third, rel=1e-3)
+    print(f"{name}: {found.output}, relative error at 1 mV, fundamentals {max(errors[0::2]):.1e}, "
+          f"IM3 {max(errors[1::2]):.1e}")
+
+
+@pytest.mark.parametrize("name", CASCODE + ("x_grounded",))
+@pytest.mark.parametrize("tones", [(F1, F2), (F2, F1)])
+def test_cascode_iip3_against_harmonic_balance(name, tones):
+    circuit = balance_case(name)
+    closed, balanced = volterra.iip3_dbm(circuit, *tones), balance.iip3_dbm(circuit, *tones)
+    print(f"{name}, IM3 at {(2 * tones[1] - tones[0]) / 1e6:g} MHz: IIP3 {closed:.4f} dBm, "
+          f"harmonic balance {balanced:.4f} dBm, {closed - balanced:+.1e} dB")
+    assert closed == pytest.approx(balanced, abs=0.01)
+
+
+def test_harmonic_balance_difference_is_fifth_order():
+    # A tenth of the drive must take the IM3 difference down a hundredfold if it is the fifth-order part.
+    circuit = balance_case("x_grounded")
+    kernels = volterra.kernels(circuit, F1, F2)
+    third = 0.75 * sum(kernels.parts.values())[0]
+    errors = [abs(balance.solve(circuit, F1, F2, amplitude).i_2f2_f1 / (amplitude ** 3 * third) - 1)
+              for amplitude in (1e-3, 1e-4)]
+    print(f"x_grounded: IM3 difference {errors[0]:.2e} at 1 mV and {errors[1]:.2e} at 0.1 mV")
+    assert errors[0] / errors[1] == pytest.approx(100, rel=0.05)

@@ -51,13 +51,38 @@ it agrees with an ngspice operating point of the schematic within 0.5 % in both 
 | H1 against a direct nodal solve | exact to rounding | `test_h1_against_nodal_solve` |
 | IIP3 against the scipy harmonic balance of the same circuit (`towline/balance.py`), at three test points and at the three points of the comparison below | within 5e-5 dB | `tests/test_volterra.py::test_iip3_against_harmonic_balance` (0.2 dB limit), `make check-predictor` |
 | harmonic balance against the textbook stage | within 2e-5 dB | `tests/test_balance.py` |
+| H1 and H3 of both IM3 products against the harmonic balance at 1 mV of EMF, with node X and the cascode (table below) | within 1.7e-4 relative | `tests/test_volterra.py::test_cascode_kernels_against_harmonic_balance` (1e-3 limit) |
+| IIP3 of both products against the harmonic balance, same circuits | within 2.8e-4 dB | `test_cascode_iip3_against_harmonic_balance` (0.01 dB limit) |
 | one IIP3 evaluation after lambdify | 0.072 ms, mean of 1000 | `benches/predictor_speed.py` |
 
-The harmonic balance solves the same polynomial circuit with its own numpy nodal matrix. Its unknowns
-are the node phasors at every mixing product of order five or below on the 5 MHz grid, the polynomial
-currents are taken in the time domain by a 4096-point FFT, and scipy's root finder solves the residual
-from the linear solution. Order seven and 8192 points change its phasors by under 2e-14. It reads IIP3 at
-−60 dBm per tone, where it has moved by about 1e-4 dB from −70 dBm.
+The harmonic balance (`towline/balance.py`) solves the same polynomial circuit with its own numpy nodal
+matrix, written apart from the sympy network of the closed form. It takes every circuit that
+`lumped.Circuit` can hold: RFIN, SA, GB and SB, plus X, OUT and p2 with a cascode, and each device as its
+gm, gds and gmb with the bulk on ground, its 3x3 capacitance matrix, and a drain current from its whole
+Taylor polynomial in v_gs, v_ds and v_bs. With SB open M_B carries no current, but its capacitances still
+load GB and X. The unknowns are the devices' nonlinear drain currents at every mixing product of order
+five or below on the 5 MHz grid. They give the node voltages through the inverse nodal matrix of each
+bin, the polynomial and its three partial derivatives are taken in the time domain by a 4096-point FFT,
+and scipy's root finder drives the currents to agree. A solve is accepted when the nodal residual is
+under 1e-12 of the source current. Order seven and 8192 points change its phasors by less than the test
+limit of 1e-9. Without a cascode the output is the current drawn from X, with one it is the voltage at p2,
+and IIP3 is read at −60 dBm per tone from the ratio of the two lines. Unlike the closed form it refuses a
+lossless L_A, L_B or L_D (rla, rlb or rld of zero), because that shorts its node at DC.
+
+The closed form was checked against it on the Volterra cascode test case, with SB closed and open, and
+with M_C taken out so that X is on AC ground while the devices keep gds, gmb, the 3x3 capacitances and
+every term (`pytest -s tests/test_volterra.py -k harmonic_balance`, 2026-12-23):
+
+| circuit | output | H3 error at 1 mV | IIP3 closed form less balance, 915 MHz | 885 MHz |
+|---|---|---|---|---|
+| cascode | voltage at p2 | 5.4e-5 | +5.3e-5 dB | +5.7e-5 dB |
+| cascode, SB open | voltage at p2 | 1.1e-5 | +2.3e-5 dB | +2.3e-5 dB |
+| X on AC ground | current drawn from X | 1.7e-4 | −2.6e-4 dB | −2.8e-4 dB |
+
+The H3 error falls as the square of the drive (1.7e-6 at 0.1 mV for X on AC ground, same run), so it
+is the fifth-order part of the line and not a difference of the models. One `iip3_dbm` call of the
+harmonic balance takes 24 ms with the cascode and 8.8 ms at the aux-present test point, mean of 10
+(`pytest -s tests/test_balance.py -k well_under`, 2026-12-23).
 
 One IIP3 evaluation against one two-tone transient of the schematic (300 ns at 2.5 ps on one thread)
 is 0.0719 ms against 65.0 s, a ratio of 9.0e5 (`benches/predictor_speed.py`, one run on 2026-12-23).
