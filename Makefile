@@ -17,9 +17,18 @@ NETLISTS := $(VIEWS)/cells/lna_core.spice $(VIEWS)/cells/lna.spice $(VIEWS)/benc
 LAYOUTS := build/gds/lna_core.gds build/gds/lna.gds
 SOURCES := $(wildcard towline/*.py towline/layout/*.py)
 
+# levels of the predictor comparison in dBm a tone, such as LEVELS=-50 or LEVELS=-60,-50;
+# empty runs -60, -55 and -50. SPICE_JOBS is the number of ngspice runs side by side.
+LEVELS ?=
+SPICE_JOBS ?= 4
+COMPARE := $(PYTHON) -m towline.compare -j $(SPICE_JOBS) $(if $(LEVELS),--levels=$(LEVELS))
+
 .PHONY: all venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor test signoff lock clean
 
+# The -50 dBm comparison also fills build/predict/compare, whose transients the fault
+# g3_sign_flipped reuses on its copies of the project.
 all: netlists layout predict agree
+	$(MAKE) check-predictor LEVELS=-50
 
 venv: $(VENV)/.installed
 
@@ -70,13 +79,14 @@ agree: extract
 terms: extract
 	$(PYTHON) -m towline.terms $(DESIGN)
 
-# both predictions against a two-tone transient of the schematic at tt, at four aux biases
-compare: $(VENV)/.installed
-	$(PYTHON) -m towline.compare $(DESIGN)
+# both predictions against two-tone transients of the schematic at tt, at four aux biases
+# around the design's; a run folder whose inputs are unchanged keeps its transient
+compare: extract
+	$(COMPARE) $(DESIGN)
 
 # the same, failing on a miss that benches/twotone_pre_misses.toml does not list
-check-predictor: $(VENV)/.installed
-	$(PYTHON) -m towline.compare --check $(DESIGN)
+check-predictor: extract
+	$(COMPARE) --check $(DESIGN)
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q

@@ -28,7 +28,7 @@ def main():
     point = compare.Point("design", bias.vbm, bias.vba, False)
     compare.write_run(FOLDER, corner, point, predict.LEVELS_DBM[-1])
     begin = time.perf_counter()
-    compare.run(FOLDER)
+    compare.run(FOLDER, reuse=False)
     transient = time.perf_counter() - begin
 
     print(f"one IIP3 evaluation   {evaluation * 1e3:.4f} ms (mean of {EVALUATIONS})")

@@ -19,7 +19,7 @@ Rsource tone2 p1 {rsource}
 Rload p2 0 {rload}
 
 * Unit AC current out of node X, the current that the predictor gives, for the
-* transimpedance to the load at each tone and product. ngspice takes the flattened
+* transimpedance to the load at both tones and both products. ngspice takes the flattened
 * name of the node inside the cell.
 Iprobe xdut.xcore.x 0 dc 0 ac 1
 
@@ -36,6 +36,7 @@ print main_a aux_a vx
 
 ac lin 5 885e6 925e6
 meas ac zt885 find vm(p2) at=885e6
+meas ac zt895 find vm(p2) at=895e6
 meas ac zt905 find vm(p2) at=905e6
 meas ac zt915 find vm(p2) at=915e6
 

@@ -1,88 +1,140 @@
 import dataclasses
+import os
+import stat
+import sys
 
 import pytest
 
-from towline import compare, twotone
+from towline import compare, predict, twotone
 
 CASES = "tests/cases/compare"
+UPPER, LOWER = "915 MHz", "885 MHz"
+FIGURES = "main_a = 4e-3\naux_a = 1e-3\nvx = 0.78\nzt885 = 100\nzt895 = 100\nzt905 = 100\nzt915 = 100\n"
 
 
 # comparison verdicts
 
-def reading(difference, decided=True, wnl_difference=0.0):
-    level = twotone.Level(-50, -30.0, -110.0, -111.0, -140.0 if decided else -85.0, 1, 1e-4, 0.0)
-    return compare.Reading("below", -50, level, -30.0, -110.0 + difference, 4e-3, 1e-3, 4e-3, 1e-3,
-                           wnl_im3_dbm=-110.0 + wnl_difference)
+def level(decided=True, lower_decided=True):
+    """A level at -50 dBm, both products at -80 dBc; a floor of -85 dBc leaves a product undecided."""
+    return twotone.Level(-50, (twotone.Product(915e6, -30.0, -110.0, -140.0 if decided else -85.0),
+                               twotone.Product(885e6, -30.0, -110.0, -140.0 if lower_decided else -85.0)))
 
 
+def reading(difference, decided=True, wnl_difference=0.0, product=UPPER, lower_decided=True):
+    return compare.Reading("below", -50, product, level(decided, lower_decided), -30.0, -110.0 + difference,
+                           4e-3, 1e-3, 4e-3, 1e-3, wnl_im3_dbm=-110.0 + wnl_difference)
+
+
+@pytest.mark.parametrize("product", [UPPER, LOWER])
 @pytest.mark.parametrize("difference, miss", [(2.99, False), (3.01, True), (-2.99, False), (-3.01, True)])
-def test_miss_just_either_side_of_three_db(difference, miss):
-    assert reading(difference).miss is miss
+def test_miss_just_either_side_of_three_db(difference, miss, product):
+    assert reading(difference, product=product).missed("volterra") is miss
 
 
 def test_undecided_reading_is_a_miss():
-    assert reading(0.0, decided=False).miss
+    assert reading(0.0, decided=False).missed("volterra")
 
 
 @pytest.mark.parametrize("difference, miss", [(2.99, False), (3.01, True), (-2.99, False), (-3.01, True)])
 def test_wnl_miss_just_either_side_of_three_db(difference, miss):
     found = reading(0.0, wnl_difference=difference)
-    assert found.wnl_miss is miss and not found.miss
+    assert found.missed("wnl") is miss and not found.missed("volterra")
 
 
 def test_missing_wnl_figure_is_a_miss():
-    assert dataclasses.replace(reading(0.0), wnl_im3_dbm=float("nan")).wnl_miss
+    assert dataclasses.replace(reading(0.0), wnl_im3_dbm=float("nan")).missed("wnl")
 
 
-def test_missing_transimpedance_fails(tmp_path):
-    (tmp_path / "run.log").write_text("main_a = 4e-3\naux_a = 1e-3\nvx = 0.78\nzt885 = 100\nzt905 = 100\n")
-    with pytest.raises(Exception, match="zt915"):
+@pytest.mark.parametrize("name", ["zt915", "zt885", "zt895"])
+def test_missing_transimpedance_fails(tmp_path, name):
+    (tmp_path / "run.log").write_text("".join(line + "\n" for line in FIGURES.splitlines() if not line.startswith(name)))
+    with pytest.raises(Exception, match=name):
         compare.read(tmp_path, -50.0, 50.0)
 
 
 def test_missing_raw_fails(tmp_path):
-    (tmp_path / "run.log").write_text("main_a = 4e-3\naux_a = 1e-3\nvx = 0.78\nzt885 = 100\nzt905 = 100\nzt915 = 100\n")
+    (tmp_path / "run.log").write_text(FIGURES)
     with pytest.raises(twotone.TwoToneError, match="wrote no output"):
         compare.read(tmp_path, -50.0, 50.0)
 
 
-def point_readings(name, differences, decided=True, wnl_differences=None):
+def test_products_follow_the_tones():
+    assert [(tones.name, tones.figure(tones.second), tones.figure(tones.product)) for tones in compare.PRODUCTS] == [
+        (UPPER, "zt905", "zt915"), (LOWER, "zt895", "zt885")]
+
+
+def test_points_follow_the_design_and_not_a_null():
+    class Design:
+        def design_bias(self):
+            return predict.Bias(0.9, 0.65, 0.79, 0.89, 0.78, 4.2e-3, 0.65, 0.79, 1.4e-3)
+
+        def null(self, vbm):
+            raise AssertionError("the points must not ask for the null")
+
+    found = {point.name: point for point in compare.points(Design())}
+    assert found["removed"].sb_open and not any(found[name].sb_open for name in ("below", "sized", "above"))
+    assert [round(found[name].vba, 9) for name in ("below", "sized", "above")] == [0.6, 0.65, 0.7]
+    assert {point.vbm for point in found.values()} == {0.9}
+
+
+def point_readings(name, differences, decided=True, wnl_differences=None, product=UPPER):
     wnl_differences = wnl_differences or [0.0] * len(differences)
-    return [dataclasses.replace(reading(difference, decided, other), point=name)
+    return [dataclasses.replace(reading(difference, decided, other, product=product), point=name)
             for difference, other in zip(differences, wnl_differences)]
 
 
 def test_unlisted_miss_fails():
     problems = compare.verdict(point_readings("below", [0.5, 3.5, 1.0]), {})
-    assert len(problems) == 1 and "the prediction fails: volterra at below" in problems[0]
+    assert len(problems) == 1 and "the prediction fails: volterra at below, 915 MHz" in problems[0]
 
 
 @pytest.mark.parametrize("differences", [[0.5, 3.5], [3.5, 0.5]])
 def test_unlisted_miss_of_either_model_fails(differences):
     problems = compare.verdict(point_readings("below", [differences[0]], wnl_differences=[differences[1]]), {})
     failing = "volterra" if differences[0] > 3 else "wnl"
-    assert problems == [f"the prediction fails: {failing} at below, -50 dBm misses by +3.50 dB"]
+    assert problems == [f"the prediction fails: {failing} at below, 915 MHz, -50 dBm misses by +3.50 dB"]
+
+
+@pytest.mark.parametrize("differences", [[0.5, 3.5], [3.5, 0.5]])
+def test_miss_at_either_product_fails(differences):
+    readings = point_readings("sized", [differences[0]], product=UPPER) + point_readings("sized", [differences[1]], product=LOWER)
+    failing = UPPER if differences[0] > 3 else LOWER
+    assert compare.verdict(readings, {}) == [f"the prediction fails: volterra at sized, {failing}, -50 dBm misses by +3.50 dB"]
+
+
+def test_undecided_product_is_not_agreement():
+    # 915 MHz decided and within, 885 MHz of the same level not decided
+    readings = [dataclasses.replace(reading(0.5, lower_decided=False, product=product), point="sized") for product in (UPPER, LOWER)]
+    assert not readings[0].missed("volterra") and readings[1].missed("volterra")
+    assert compare.verdict(readings, {}, models=("volterra",)) == [
+        "the prediction fails: volterra at sized, 885 MHz, -50 dBm is not decided"]
 
 
 def test_listed_miss_that_still_misses_passes():
     readings = point_readings("above", [-5.0, -4.7, 1.0]) + point_readings("below", [0.5, 1.0, 2.0])
-    assert compare.verdict(readings, {("volterra", "above"): "node X"}) == []
+    assert compare.verdict(readings, {("volterra", "above", UPPER): "node X"}) == []
+
+
+def test_listed_miss_covers_its_product_only():
+    readings = point_readings("above", [-5.0], product=UPPER) + point_readings("above", [-4.0], product=LOWER)
+    problems = compare.verdict(readings, {("volterra", "above", UPPER): "node X"})
+    assert problems == ["the prediction fails: volterra at above, 885 MHz, -50 dBm misses by -4.00 dB"]
 
 
 def test_listed_miss_of_one_model_leaves_the_other_checked():
     readings = point_readings("above", [-5.0, -4.7, 1.0], wnl_differences=[0.0, 4.0, 0.0])
-    problems = compare.verdict(readings, {("volterra", "above"): "node X"})
-    assert problems == ["the prediction fails: wnl at above, -50 dBm misses by +4.00 dB"]
+    problems = compare.verdict(readings, {("volterra", "above", UPPER): "node X"})
+    assert problems == ["the prediction fails: wnl at above, 915 MHz, -50 dBm misses by +4.00 dB"]
 
 
 def test_listed_miss_that_agrees_now_fails():
-    problems = compare.verdict(point_readings("above", [0.5, 1.0, 2.0]), {("volterra", "above"): "node X"})
-    assert problems == ["listed miss above of volterra is within 3 dB at every level now"]
+    problems = compare.verdict(point_readings("above", [0.5, 1.0, 2.0]), {("volterra", "above", UPPER): "node X"})
+    assert problems == ["listed miss above at 915 MHz of volterra is within 3 dB at every level now"]
 
 
 def test_listed_miss_of_an_unknown_point_fails():
-    problems = compare.verdict(point_readings("below", [0.5]), {("wnl", "sideways"): "no such point"})
-    assert problems == ["listed miss sideways of wnl is not a point of the comparison"]
+    problems = compare.verdict(point_readings("below", [0.5]), {("wnl", "sideways", UPPER): "no such point"})
+    assert problems == ["listed miss sideways at 915 MHz of wnl is not a reading of the comparison"]
 
 
 def test_undecided_reading_fails_the_check():
@@ -91,22 +143,152 @@ def test_undecided_reading_fails_the_check():
 
 
 @pytest.mark.parametrize("case", ["misses_garbled.toml", "misses_no_reason.toml", "misses_unknown_key.toml", "no_such_file.toml",
-                                  "misses_no_model.toml", "misses_unknown_model.toml"])
+                                  "misses_no_model.toml", "misses_unknown_model.toml", "misses_no_product.toml",
+                                  "misses_unknown_product.toml"])
 def test_broken_list_of_misses_fails(case):
     with pytest.raises(compare.CompareError):
         compare.listed_misses(f"{CASES}/{case}")
 
 
 def test_committed_list_reads():
-    assert ("volterra", "above") in compare.listed_misses()
+    assert all(model in compare.MODELS for model, _, _ in compare.listed_misses())
 
 
 def test_least_of_a_sweep_reads_both_columns():
     points = [compare.Point(name, 0.9, vba, False) for name, vba in (("a", 0.60), ("b", 0.61), ("c", 0.62))]
     readings = []
     for name, simulated, predicted in (("a", -140.0, -150.0), ("b", -150.0, -145.0), ("c", -140.0, -140.0)):
-        level = twotone.Level(-50, -30.0, simulated, simulated, -200.0, 1, 1e-6, 0.0)
-        readings.append(compare.Reading(name, -50, level, -30.0, predicted, 4e-3, 1e-3, 4e-3, 1e-3))
+        products = tuple(twotone.Product(frequency, -30.0, simulated, -200.0) for frequency in (915e6, 885e6))
+        for product in (UPPER, LOWER):
+            readings.append(compare.Reading(name, -50, product, twotone.Level(-50, products), -30.0, predicted,
+                                            4e-3, 1e-3, 4e-3, 1e-3))
     lines = compare.least_lines(points, readings).splitlines()
-    assert lines[0] == "least IM3, simulated: 0.6100 V"
-    assert lines[1].startswith("least IM3, predicted: the least |H3| lies at the edge")
+    assert lines[0] == "least IM3 at 915 MHz, simulated: 0.6100 V"
+    assert lines[1].startswith("least IM3 at 915 MHz, predicted: the least |H3| lies at the edge")
+    assert lines[2] == "least IM3 at 885 MHz, simulated: 0.6100 V"
+
+
+# levels from make
+
+@pytest.mark.parametrize("text, levels", [("-50", (-50.0,)), ("-60,-55,-50", (-60.0, -55.0, -50.0))])
+def test_levels_read(text, levels):
+    assert compare.parse_levels(text) == levels
+
+
+@pytest.mark.parametrize("text", ["", "fifty", "-50,,-60", "-50,-50", "nan"])
+def test_garbled_levels_fail(text):
+    with pytest.raises(Exception):
+        compare.parse_levels(text)
+
+
+# errors exit 2 and never print the phrase of a miss
+
+@pytest.mark.parametrize("error", [predict.PredictError("no operating point"), ZeroDivisionError("division by zero"),
+                                   compare.CompareError("the Volterra model's IIP3 at 915 MHz is not a finite number: nan")])
+def test_predictor_error_under_check_exits_2_without_the_phrase(monkeypatch, capsys, error):
+    def broken(*arguments, **options):
+        raise error
+
+    monkeypatch.setattr(compare, "compare", broken)
+    assert compare.main(["--check", "--levels=-50"]) == 2
+    printed = capsys.readouterr()
+    assert "the prediction fails" not in printed.out + printed.err
+    assert printed.err.startswith("error: ") and str(error) in printed.err
+
+
+def test_non_finite_prediction_is_an_error():
+    with pytest.raises(compare.CompareError, match="not a finite number"):
+        compare.finite("the Volterra model's IM3", -150.0, float("nan"))
+
+
+# transient cache
+
+FAKE_NGSPICE = """#!{python}
+import os, pathlib, sys
+count = pathlib.Path(os.environ["FAKE_NGSPICE_COUNT"])
+count.write_text(str(int(count.read_text() or 0) + 1) if count.exists() else "1")
+if os.environ.get("FAKE_NGSPICE_FAIL"):
+    print("Error: unknown subckt")
+    sys.exit(1)
+print("main_a = 4e-3")
+pathlib.Path("tran.raw").write_bytes(b"raw")
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that counts its runs, writes a log and a raw file, or fails when asked."""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    count = tmp_path / "count"
+    monkeypatch.setenv("FAKE_NGSPICE_COUNT", str(count))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in compare.INPUTS:
+        (folder / name).write_text(f"* {name}\n")
+    return folder, lambda: int(count.read_text()) if count.exists() else 0
+
+
+def test_unchanged_run_is_reused(fake_ngspice):
+    folder, runs = fake_ngspice
+    assert compare.run(folder)[1] is False and runs() == 1
+    seconds, reused = compare.run(folder)
+    assert reused and runs() == 1 and seconds >= 0
+
+
+@pytest.mark.parametrize("name", compare.INPUTS)
+def test_changed_input_runs_again(fake_ngspice, name):
+    folder, runs = fake_ngspice
+    compare.run(folder)
+    (folder / name).write_text(f"* {name}, changed\n")
+    assert compare.run(folder)[1] is False and runs() == 2
+
+
+@pytest.mark.parametrize("name", compare.OUTPUTS)
+def test_missing_output_runs_again(fake_ngspice, name):
+    folder, runs = fake_ngspice
+    compare.run(folder)
+    (folder / name).unlink()
+    assert compare.run(folder)[1] is False and runs() == 2
+
+
+@pytest.mark.parametrize("stamp", ["", "inputs\n", "inputs 00\nseconds 1.0\n", "seconds 1.0\n", "garbled"])
+def test_garbled_stamp_runs_again(fake_ngspice, stamp):
+    folder, runs = fake_ngspice
+    compare.run(folder)
+    (folder / compare.STAMP).write_text(stamp)
+    assert compare.run(folder)[1] is False and runs() == 2
+
+
+def test_failed_run_runs_again(fake_ngspice, monkeypatch):
+    folder, runs = fake_ngspice
+    monkeypatch.setenv("FAKE_NGSPICE_FAIL", "1")
+    with pytest.raises(compare.CompareError):
+        compare.run(folder)
+    assert not (folder / compare.STAMP).exists()
+    monkeypatch.delenv("FAKE_NGSPICE_FAIL")
+    assert compare.run(folder)[1] is False and runs() == 2
+    assert compare.run(folder)[1] is True and runs() == 2
+
+
+def test_run_without_reuse_always_runs(fake_ngspice):
+    folder, runs = fake_ngspice
+    compare.run(folder)
+    assert compare.run(folder, reuse=False)[1] is False and runs() == 2
+
+
+def test_missing_input_fails(fake_ngspice):
+    folder, runs = fake_ngspice
+    (folder / "point.spice").unlink()
+    with pytest.raises(compare.CompareError, match="point.spice"):
+        compare.run(folder)
+    assert runs() == 0
+
+
+def test_timing_line_counts_the_reused():
+    assert compare.timing_line([(60.0, False), (62.5, True)]) == \
+        "2 transients took 122.5 s of ngspice, one thread each, 1 run now and 1 reused"

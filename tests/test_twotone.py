@@ -23,11 +23,16 @@ def signal(lines, start=START, stop=START + WINDOW + 1e-9, step=STEP, jitter=0.0
     return time, value
 
 
-def tones(im3_dbc, floor_dbc=None, floor_at=890e6):
-    lines = {F1: 1e-2, F2: 1e-2, 2 * F2 - F1: 1e-2 * 10 ** (im3_dbc / 20), 2 * F1 - F2: 1e-2 * 10 ** ((im3_dbc - 1) / 20)}
+def tones(im3_dbc, floor_dbc=None, floor_at=890e6, low_dbc=None, low_tone=1e-2):
+    """Tones of 10 mV at f2 and low_tone at f1, 915 MHz at im3_dbc of f2 and 885 MHz at low_dbc of f1."""
+    low_dbc = im3_dbc - 1 if low_dbc is None else low_dbc
+    lines = {F1: low_tone, F2: 1e-2, 2 * F2 - F1: 1e-2 * 10 ** (im3_dbc / 20), 2 * F1 - F2: low_tone * 10 ** (low_dbc / 20)}
     if floor_dbc is not None:
         lines[floor_at] = 1e-2 * 10 ** (floor_dbc / 20)
     return lines
+
+
+UPPER, LOWER = "915 MHz", "885 MHz"
 
 
 def read(lines, pin=-50.0, **options):
@@ -40,35 +45,57 @@ def read(lines, pin=-50.0, **options):
 def test_hand_levels():
     # 10 mV peak into 50 ohm is 1 uW, -30 dBm
     found = read(tones(-80.0, floor_dbc=-120.0))
-    assert found.fund_dbm == pytest.approx(-30.0, abs=1e-6)
-    assert found.im3_dbm == pytest.approx(-110.0, abs=1e-4)
-    assert found.im3_low_dbm == pytest.approx(-111.0, abs=1e-4)
-    assert found.floor_dbc == pytest.approx(-120.0, abs=1e-3)
-    assert found.decided
+    upper, lower = found.product(UPPER), found.product(LOWER)
+    assert upper.tone_dbm == pytest.approx(-30.0, abs=1e-6) and lower.tone_dbm == pytest.approx(-30.0, abs=1e-6)
+    assert upper.im3_dbm == pytest.approx(-110.0, abs=1e-4)
+    assert lower.im3_dbm == pytest.approx(-111.0, abs=1e-4)
+    assert upper.floor_dbc == pytest.approx(-120.0, abs=1e-3)
+    assert upper.decided and lower.decided
+    assert [product.name for product in found.products] == [UPPER, LOWER]
+
+
+def test_each_product_is_read_against_its_nearer_tone():
+    # f1 is 6 dB under f2, so the floor stands 6 dB higher in dBc of f1
+    found = read(tones(-80.0, floor_dbc=-120.0, low_dbc=-70.0, low_tone=5e-3))
+    lower = found.product(LOWER)
+    assert lower.tone_dbm == pytest.approx(-36.02, abs=1e-2)
+    assert lower.im3_dbc == pytest.approx(-70.0, abs=1e-4)
+    assert lower.floor_dbc == pytest.approx(-120.0 + 6.02, abs=1e-2)
+    assert found.product(UPPER).im3_dbc == pytest.approx(-80.0, abs=1e-4)
 
 
 def test_off_grid_points_are_splined():
     found = read(tones(-80.0, floor_dbc=-140.0), jitter=0.3)
     assert found.off_grid > 0.9
-    assert found.im3_dbc == pytest.approx(-80.0, abs=1e-3)
-    assert found.floor_dbc == pytest.approx(-140.0, abs=0.1)
+    assert found.product(UPPER).im3_dbc == pytest.approx(-80.0, abs=1e-3)
+    assert found.product(LOWER).im3_dbc == pytest.approx(-81.0, abs=1e-3)
+    assert found.product(UPPER).floor_dbc == pytest.approx(-140.0, abs=0.1)
 
 
 @pytest.mark.parametrize("margin, decided", [(10.01, True), (9.99, False)])
 def test_decided_just_either_side_of_ten_db(margin, decided):
-    assert read(tones(-100.0, floor_dbc=-100.0 - margin)).decided is decided
+    found = read(tones(-100.0, floor_dbc=-100.0 - margin, low_dbc=-90.0))
+    assert found.product(UPPER).decided is decided
+    assert found.product(LOWER).decided
+
+
+@pytest.mark.parametrize("margin, decided", [(10.01, True), (9.99, False)])
+def test_lower_product_decided_just_either_side_of_ten_db(margin, decided):
+    found = read(tones(-90.0, floor_dbc=-100.0 - margin, low_dbc=-100.0))
+    assert found.product(LOWER).decided is decided
+    assert found.product(UPPER).decided
 
 
 @pytest.mark.parametrize("frequency", [875e6, 925e6, 865e6, 935e6, 1800e6])
 def test_products_are_not_floor(frequency):
     lines = tones(-80.0, floor_dbc=-130.0)
     lines[frequency] = 1e-2 * 10 ** (-90 / 20)
-    assert read(lines).floor_dbc == pytest.approx(-130.0, abs=1e-3)
+    assert read(lines).product(UPPER).floor_dbc == pytest.approx(-130.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("frequency", [700e6, 900e6, 1100e6, 890e6, 945e6])
 def test_free_bins_are_floor(frequency):
-    assert read(tones(-80.0, floor_dbc=-125.0, floor_at=frequency)).floor_dbc == pytest.approx(-125.0, abs=1e-3)
+    assert read(tones(-80.0, floor_dbc=-125.0, floor_at=frequency)).product(UPPER).floor_dbc == pytest.approx(-125.0, abs=1e-3)
 
 
 def test_floor_is_the_largest_free_line_in_both_orders():
@@ -76,7 +103,7 @@ def test_floor_is_the_largest_free_line_in_both_orders():
         lines = tones(-80.0)
         lines[890e6] = 1e-2 * 10 ** (first / 20)
         lines[1000e6] = 1e-2 * 10 ** (second / 20)
-        assert read(lines).floor_dbc == pytest.approx(-125.0, abs=1e-3)
+        assert read(lines).product(UPPER).floor_dbc == pytest.approx(-125.0, abs=1e-3)
 
 
 # broken input
@@ -152,8 +179,12 @@ def test_ngspice_raw_reads(tmp_path):
 
 # intercept
 
-def level(pin, im3_dbc, floor_dbc=-200.0):
-    return twotone.Level(pin, -20.0 + pin, -20.0 + pin + im3_dbc, -20.0 + pin + im3_dbc, floor_dbc, 1, 1e-5, 0.0)
+def level(pin, im3_dbc, floor_dbc=-200.0, low_dbc=None):
+    """A level whose tones read pin - 20 dBm, with 915 MHz at im3_dbc and 885 MHz at low_dbc."""
+    low_dbc = im3_dbc if low_dbc is None else low_dbc
+    products = tuple(twotone.Product(frequency, -20.0 + pin, -20.0 + pin + dbc, floor_dbc)
+                     for frequency, dbc in ((2 * F2 - F1, im3_dbc), (2 * F1 - F2, low_dbc)))
+    return twotone.Level(pin, products)
 
 
 def test_intercept_held_slope_hand_figure():
@@ -162,6 +193,13 @@ def test_intercept_held_slope_hand_figure():
     assert found.iip3_dbm == pytest.approx(-5.0)
     assert found.slope == pytest.approx(3.0)
     assert found.decided == 3 and not found.slope_assumed and not found.floor_limited
+
+
+def test_free_slope_is_printed_beside_the_held_one():
+    # IM3 rising 2.5 dB a dB: the held fit averages, the free slope shows 2.5
+    found = twotone.fit([level(-60, -100), level(-50, -85)], UPPER)
+    assert found.slope == pytest.approx(2.5)
+    assert found.iip3_dbm == pytest.approx(-8.75)
 
 
 def test_intercept_one_decided_level_assumes_the_slope():
@@ -177,6 +215,60 @@ def test_undecided_bound_takes_the_highest_level_in_both_orders():
         assert found.floor_limited
         bound = 20 * math.log10(10 ** (-135 / 20) + 10 ** (-140 / 20))
         assert found.iip3_dbm == pytest.approx(-50 - bound / 2)
+
+
+@pytest.mark.parametrize("upper_dbc, lower_dbc, product, iip3", [(-90.0, -100.0, UPPER, -5.0), (-100.0, -90.0, LOWER, -5.0)])
+def test_lower_iip3_and_its_product_in_both_orders(upper_dbc, lower_dbc, product, iip3):
+    levels = [level(pin, upper_dbc + 2 * (pin + 50), -200.0, lower_dbc + 2 * (pin + 50)) for pin in (-60, -55, -50)]
+    found = twotone.intercept(levels)
+    assert found.product == product
+    assert found.iip3_dbm == pytest.approx(iip3)
+    assert {one.product: round(one.iip3_dbm, 6) for one in twotone.fits(levels)} == {product: iip3, ({UPPER, LOWER} - {product}).pop(): 0.0}
+
+
+@pytest.mark.parametrize("undecided", [UPPER, LOWER])
+def test_undecided_product_is_not_fitted_and_the_other_still_is(undecided):
+    # floor at -130 dBc: one product at -100 dBc is decided, the other at -125 dBc is not
+    other = ({UPPER, LOWER} - {undecided}).pop()
+    dbc = {undecided: -125.0, other: -100.0}
+    levels = [level(-50, dbc[UPPER], -130.0, dbc[LOWER])]
+    fitted = {one.product: one for one in twotone.fits(levels)}
+    assert fitted[undecided].floor_limited and fitted[undecided].decided == 0
+    assert not fitted[other].floor_limited and fitted[other].slope_assumed
+    assert fitted[other].iip3_dbm == pytest.approx(0.0)
+    # the bound lies over the measured figure, so the lower IIP3 is the measured one
+    found = twotone.intercept(levels)
+    assert found.product == other and not found.floor_limited
+
+
+def test_bound_under_the_measured_figure_is_reported_as_a_bound():
+    # 915 MHz decided at +14.75 dBm, 885 MHz 9.5 dB over the floor with a bound of +14.0 dBm
+    levels = [level(-50, -129.5, -140.0, -130.5)]
+    found = twotone.intercept(levels)
+    assert found.product == LOWER and found.floor_limited
+    assert found.iip3_dbm == pytest.approx(-50 - (-130.5 + 20 * math.log10(1 + 10 ** (-9.5 / 20))) / 2)
+    assert found.iip3_dbm < twotone.fit(levels, UPPER).iip3_dbm == pytest.approx(14.75)
+
+
+@pytest.mark.parametrize("margin, fitted", [(10.01, True), (9.99, False)])
+def test_product_just_either_side_of_the_decided_rule_in_the_fit(margin, fitted):
+    found = {one.product: one for one in twotone.fits([level(-50, -100.0, -100.0 - margin, -80.0)])}
+    assert found[UPPER].floor_limited is not fitted
+    assert not found[LOWER].floor_limited
+
+
+def test_missing_product_in_a_run_fails():
+    whole = level(-55, -100)
+    part = twotone.Level(-50, whole.products[:1])
+    with pytest.raises(twotone.TwoToneError, match="different products"):
+        twotone.intercept([whole, part])
+    with pytest.raises(twotone.TwoToneError, match="no product at 885 MHz"):
+        twotone.fit([part], LOWER)
+
+
+def test_level_twice_fails():
+    with pytest.raises(twotone.TwoToneError, match="twice"):
+        twotone.intercept([level(-50, -90), level(-50, -90)])
 
 
 def test_no_level_fails():

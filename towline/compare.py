@@ -1,8 +1,9 @@
-"""Both predictions against a two-tone transient of the schematic, at four aux biases at tt."""
+"""Both predictions against two-tone transients of the schematic, at four aux biases at tt."""
 
 import argparse
 import concurrent.futures
 import dataclasses
+import hashlib
 import math
 import shutil
 import subprocess
@@ -26,11 +27,17 @@ SWEEP_OFFSETS_V = (-0.04, -0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03, 0.04)
 DENSE_OFFSETS_V = tuple(round(step * 1e-3, 6) for step in range(-50, 51))
 MISS_DB = 3.0
 PROCESSES = 4
+MODELS = ("volterra", "wnl")
 
 # window of the deck: settle, then 200 ns at 2.5 ps
 START_S = 100e-9
 WINDOW_S = 200e-9
 STEP_S = 2.5e-12
+
+# run folder: what a transient reads, what it writes, and the stamp of its last good run
+INPUTS = ("run.sp", "models.spice", "cells.spice", *(Path(name).name for name in BOARD), "point.spice", ".spiceinit")
+OUTPUTS = ("run.log", "tran.raw")
+STAMP = "run.done"
 
 
 class CompareError(RuntimeError):
@@ -46,57 +53,76 @@ class Point:
 
 
 @dataclasses.dataclass(frozen=True)
+class Tones:
+    """One IM3 product with the tone order that puts it at 2 f2 - f1 of the models."""
+    first: float
+    second: float
+
+    @property
+    def product(self):
+        return 2 * self.second - self.first
+
+    @property
+    def name(self):
+        return f"{self.product / 1e6:g} MHz"
+
+    def figure(self, frequency):
+        """Name of the deck's transimpedance from X to the load at frequency."""
+        return f"zt{frequency / 1e6:g}"
+
+
+PRODUCTS = (Tones(predict.F1, predict.F2), Tones(predict.F2, predict.F1))
+LOGGED = ["main_a", "aux_a", "vx"] + sorted({tones.figure(frequency) for tones in PRODUCTS
+                                            for frequency in (tones.second, tones.product)})
+
+
+@dataclasses.dataclass(frozen=True)
 class Reading:
-    """One level of one point: the transient's figures and the prediction beside them."""
+    """One IM3 product at one level of one point: the transient's line and both predictions of it."""
     point: str
     pin_dbm: float
+    product: str
     level: twotone.Level
-    predicted_fund_dbm: float
-    predicted_im3_dbm: float
+    volterra_tone_dbm: float
+    volterra_im3_dbm: float
     main_a: float
     aux_a: float
     predicted_main_a: float
     predicted_aux_a: float
-    predicted_iip3_dbm: float = math.nan
+    volterra_iip3_dbm: float = math.nan
     balance_iip3_dbm: float = math.nan
-    zt915: float = math.nan
-    wnl_fund_dbm: float = math.nan
+    zt: float = math.nan
+    wnl_tone_dbm: float = math.nan
     wnl_im3_dbm: float = math.nan
     wnl_iip3_dbm: float = math.nan
-    wnl_zt915: float = math.nan
+    wnl_zt: float = math.nan
 
     @property
-    def difference_db(self):
-        return self.predicted_im3_dbm - self.level.im3_dbm
+    def measured(self):
+        return self.level.product(self.product)
 
-    @property
-    def miss(self):
-        return not self.level.decided or abs(self.difference_db) > MISS_DB
-
-    @property
-    def wnl_difference_db(self):
-        return self.wnl_im3_dbm - self.level.im3_dbm
-
-    @property
-    def wnl_miss(self):
-        return not self.level.decided or not abs(self.wnl_difference_db) <= MISS_DB
-
-    def missed(self, model):
-        return self.miss if model == "volterra" else self.wnl_miss
+    def predicted(self, model):
+        return self.volterra_im3_dbm if model == "volterra" else self.wnl_im3_dbm
 
     def difference(self, model):
-        return self.difference_db if model == "volterra" else self.wnl_difference_db
+        return self.predicted(model) - self.measured.im3_dbm
+
+    def missed(self, model):
+        """An undecided product is a miss whatever the prediction, and so is a missing one."""
+        return not self.measured.decided or not abs(self.difference(model)) <= MISS_DB
 
 
 def points(predictor):
-    """Aux path removed, the aux bias 50 mV either side of the Volterra null, and the sized point."""
+    """Aux path removed, the design's aux bias, and that bias 50 mV either side, at the design's main bias.
+
+    The points follow the design and not a predictor, so a change of either model leaves the
+    transients as they were and the cached runs serve.
+    """
     bias = predictor.design_bias()
-    # a corner without a Volterra null takes the design's aux bias in its place
-    _, null, _ = agree.centre(predictor)
-    return [Point("removed", bias.vbm, null, True),
-            Point("below", bias.vbm, null - OFFSET_V, False),
-            Point("above", bias.vbm, null + OFFSET_V, False),
-            Point("sized", bias.vbm, bias.vba, False)], null
+    return [Point("removed", bias.vbm, bias.vba, True),
+            Point("below", bias.vbm, bias.vba - OFFSET_V, False),
+            Point("sized", bias.vbm, bias.vba, False),
+            Point("above", bias.vbm, bias.vba + OFFSET_V, False)]
 
 
 def write_run(folder, corner, point, pin_dbm):
@@ -113,12 +139,48 @@ def write_run(folder, corner, point, pin_dbm):
     (folder / ".spiceinit").write_text(extract.SPICEINIT)
 
 
-def run(folder):
-    """One transient in its folder; gives its wall time in seconds."""
-    for stale in ("run.log", "tran.raw"):
+# transient cache
+
+def inputs_hash(folder):
+    """SHA-256 over every file that the run reads, by name and content."""
+    digest = hashlib.sha256()
+    for name in INPUTS:
+        path = Path(folder) / name
+        if not path.is_file():
+            raise CompareError(f"{path}: input of the run is missing")
+        data = path.read_bytes()
+        digest.update(f"{name} {len(data)}\n".encode())
+        digest.update(data)
+    return digest.hexdigest()
+
+
+def reused(folder):
+    """Wall time of the folder's last good run when its inputs and outputs are as that run left them, else None."""
+    folder = Path(folder)
+    try:
+        stamp = dict(line.split(" ", 1) for line in (folder / STAMP).read_text().splitlines())
+        seconds = float(stamp["seconds"])
+    except (OSError, ValueError, KeyError):
+        return None
+    if stamp.get("inputs") != inputs_hash(folder) or not all((folder / name).is_file() for name in OUTPUTS):
+        return None
+    return seconds
+
+
+def run(folder, reuse=True):
+    """One transient in its folder, or the last good one when nothing has changed; gives (seconds, reused).
+
+    The stamp is written only after the log check passes, so a failed run always runs again.
+    """
+    folder = Path(folder)
+    if reuse and (seconds := reused(folder)) is not None:
+        return seconds, True
+    for stale in (STAMP, *OUTPUTS):
         (folder / stale).unlink(missing_ok=True)
+    inputs = inputs_hash(folder)
     begin = time.perf_counter()
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    seconds = time.perf_counter() - begin
     (folder / "run.log").write_text(done.stdout)
     try:
         extract.check_log(folder / "run.log")
@@ -126,11 +188,16 @@ def run(folder):
         raise CompareError(str(error)) from None
     if done.returncode != 0:
         raise CompareError(f"{folder}: ngspice exited with {done.returncode}")
-    return time.perf_counter() - begin
+    if not (folder / "tran.raw").is_file():
+        raise CompareError(f"{folder}: ngspice wrote no tran.raw")
+    (folder / STAMP).write_text(f"inputs {inputs}\nseconds {seconds:.3f}\n")
+    return seconds, False
 
+
+# readings
 
 def read(folder, pin_dbm, load_ohm):
-    figures = runlog.logged(folder / "run.log", ["main_a", "aux_a", "vx", "zt885", "zt905", "zt915"])
+    figures = runlog.logged(folder / "run.log", LOGGED)
     raw = twotone.read_raw(folder / "tran.raw")
     if "time" not in raw or "v(p2)" not in raw:
         raise CompareError(f"{folder}: tran.raw holds no time or v(p2)")
@@ -139,32 +206,43 @@ def read(folder, pin_dbm, load_ohm):
     return figures, level
 
 
-def predicted(predictor, point, pin_dbm, figures):
-    """Fundamental at f2 and IM3 at 2 f2 - f1 at the load, from the model's X current and the deck's transimpedance."""
-    bias = predictor.bias(point.vbm, point.vba, point.sb_open)
-    circuit = predictor.circuit(bias)
+def finite(what, *values):
+    if not all(math.isfinite(value) for value in values):
+        raise CompareError(f"{what} is not a finite number: {', '.join(f'{value:g}' for value in values)}")
+    return values
+
+
+def predicted(predictor, circuit, tones, pin_dbm, figures):
+    """Tone and IM3 at the load for one product, from the Volterra model's X current and the deck's transimpedance."""
     amplitude = emf_amplitude(predictor.values["rs"], pin_dbm)
     load = predictor.design.spec.load_ohm
-    fund = amplitude * abs(volterra.h1(circuit, predict.F2)) * figures["zt905"]
-    im3 = 0.75 * amplitude ** 3 * abs(volterra.h3(circuit, predict.F1, predict.F2)) * figures["zt915"]
-    intercepts = volterra.iip3_dbm(circuit, predict.F1, predict.F2), balance.iip3_dbm(circuit, predict.F1, predict.F2)
-    return twotone.dbm(fund, load), twotone.dbm(im3, load), bias, intercepts
+    tone = amplitude * abs(volterra.h1(circuit, tones.second)) * figures[tones.figure(tones.second)]
+    im3 = 0.75 * amplitude ** 3 * abs(volterra.h3(circuit, tones.first, tones.second)) * figures[tones.figure(tones.product)]
+    return finite(f"the Volterra model's tone and IM3 at {tones.name}", twotone.dbm(tone, load), twotone.dbm(im3, load))
+
+
+def intercepts(circuit, tones):
+    return finite(f"the Volterra model's IIP3 at {tones.name}", float(volterra.iip3_dbm(circuit, tones.first, tones.second)),
+                  balance.iip3_dbm(circuit, tones.first, tones.second))
 
 
 def solved_wnl(predictor, bias):
-    """The WNL model's kernels at a DC point, and its |Z| from X to the load at 2 f2 - f1."""
+    """The WNL model's network at a DC point, solved for each product, with its |Z| from X to the load there."""
     network = wnl.lna(predictor, wnl.values_at(predictor, bias), sb_open=bias.sb_open)
-    referred = wnl.transimpedance(network, wnl.NODES.index("x"), 2 * predict.F2 - predict.F1)
-    return wnl.solve(network, predict.F1, predict.F2), float(abs(referred[0]))
+    solved = {}
+    for tones in PRODUCTS:
+        referred = wnl.transimpedance(network, wnl.NODES.index("x"), tones.product)
+        solved[tones.name] = wnl.solve(network, tones.first, tones.second), float(abs(referred[0]))
+    return solved
 
 
-def predicted_wnl(predictor, solved, pin_dbm):
-    """Fundamental and IM3 at the load, IIP3, and |Z| from X to the load, of the solved WNL model."""
+def predicted_wnl(predictor, solved, tones, pin_dbm):
+    """Tone, IM3 and IIP3 of one product, and |Z| from X to the load there, of the solved WNL model."""
     result, referred = solved
     amplitude = emf_amplitude(predictor.values["rs"], pin_dbm)
     load = predictor.design.spec.load_ohm
-    return (twotone.dbm(amplitude * abs(result.h1[0]), load), twotone.dbm(0.75 * amplitude ** 3 * abs(result.h3[0]), load),
-            float(result.iip3_dbm()[0]), referred)
+    return finite(f"the WNL model's figures at {tones.name}", twotone.dbm(amplitude * abs(result.h1[0]), load),
+                  twotone.dbm(0.75 * amplitude ** 3 * abs(result.h3[0]), load), float(result.iip3_dbm()[0]), referred)
 
 
 def emf_amplitude(rs, pin_dbm):
@@ -172,17 +250,21 @@ def emf_amplitude(rs, pin_dbm):
     return math.sqrt(8 * rs * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def compare(chosen, corner, folder=FOLDER, processes=PROCESSES, offsets=None, timings=None):
-    """The three points at every level, or with offsets, the aux bias at each offset from the null at -50 dBm.
+def compare(chosen, corner, folder=FOLDER, processes=PROCESSES, offsets=None, timings=None, levels=None):
+    """The named points at each level, or with offsets, the aux bias at each offset from the Volterra null at -50 dBm.
 
-    The wall time of every transient is appended to timings when it is a list.
+    Gives the points, the middle's aux bias and the readings. Each transient's wall time and whether
+    it was reused is appended to timings when that is a list.
     """
     predictor = predict.Predictor(chosen, corner, wiring=False)
-    chosen_points, null = points(predictor)
-    levels = predict.LEVELS_DBM
-    if offsets is not None:
-        vbm = chosen_points[0].vbm
-        chosen_points = [Point(f"{offset * 1e3:+.0f}mV", vbm, null + offset, False) for offset in offsets]
+    if offsets is None:
+        chosen_points = points(predictor)
+        middle = chosen_points[2].vba
+        levels = predict.LEVELS_DBM if levels is None else tuple(levels)
+    else:
+        # the sweeps keep the Volterra null as their middle, or the design's aux bias where it has none
+        bias, middle, _ = agree.centre(predictor)
+        chosen_points = [Point(f"{offset * 1e3:+.0f}mV", bias.vbm, middle + offset, False) for offset in offsets]
         levels = predict.LEVELS_DBM[-1:]
     jobs = [(point, pin) for point in chosen_points for pin in levels]
     folders = {}
@@ -198,101 +280,146 @@ def compare(chosen, corner, folder=FOLDER, processes=PROCESSES, offsets=None, ti
     readings, solved = [], {}
     for point, pin in jobs:
         figures, level = read(folders[point.name, pin], pin, chosen.spec.load_ohm)
-        fund_dbm, im3_dbm, bias, intercepts = predicted(predictor, point, pin, figures)
-        model = ()
-        if offsets is None:
-            if point.name not in solved:
-                solved[point.name] = solved_wnl(predictor, bias)
-            model = predicted_wnl(predictor, solved[point.name], pin)
-        readings.append(Reading(point.name, pin, level, fund_dbm, im3_dbm, figures["main_a"], figures["aux_a"],
-                                bias.main_a, bias.aux_a, *intercepts, figures["zt915"], *model))
-    return chosen_points, null, readings
+        bias = predictor.bias(point.vbm, point.vba, point.sb_open)
+        circuit = predictor.circuit(bias)
+        if offsets is None and point.name not in solved:
+            solved[point.name] = solved_wnl(predictor, bias)
+        for tones in PRODUCTS:
+            model = predicted_wnl(predictor, solved[point.name][tones.name], tones, pin) if offsets is None else ()
+            readings.append(Reading(point.name, pin, tones.name, level, *predicted(predictor, circuit, tones, pin, figures),
+                                    figures["main_a"], figures["aux_a"], bias.main_a, bias.aux_a, *intercepts(circuit, tones),
+                                    figures[tones.figure(tones.product)], *model))
+    return chosen_points, middle, readings
 
 
-def report(chosen_points, null, readings):
+# report
+
+def fit_label(found):
+    if found.floor_limited:
+        return "bound"
+    return "slope 3" if found.slope_assumed else f"{found.decided} levels"
+
+
+def report(chosen_points, middle, readings, sweep=False):
     wnl_shown = any(math.isfinite(reading.wnl_im3_dbm) for reading in readings)
-    lines = [f"middle at vba = {null:.4f} V, the Volterra null or without one the sized point's; points at vbm = "
-             f"{chosen_points[0].vbm:.4f} V",
+    if sweep:
+        heading = f"middle at vba = {middle:.4f} V, the Volterra null or without one the design's aux bias"
+    else:
+        heading = f"points around the design's aux bias, vba = {middle:.4f} V"
+    lines = [f"{heading}; vbm = {chosen_points[0].vbm:.4f} V",
+             "each IM3 product is read against its nearer tone, 915 MHz against 905 MHz and 885 MHz against 895 MHz",
              "",
-             f"{'point':8} {'vba V':>7} {'pin':>5} {'fund sim':>9} {'Volterra':>9} {'WNL':>7} {'IM3 sim':>8} "
+             f"{'point':8} {'vba V':>7} {'pin':>5} {'product':>8} {'tone sim':>9} {'Volterra':>9} {'WNL':>7} {'IM3 sim':>8} "
              f"{'Volterra':>8} {'diff':>6} {'WNL':>8} {'diff':>6} {'floor dBc':>9} {'decided':>7} {'verdict':>7} {'WNL':>7}"]
     by_name = {point.name: point for point in chosen_points}
     for reading in readings:
-        level = reading.level
-        lines.append(f"{reading.point:8} {by_name[reading.point].vba:7.4f} {reading.pin_dbm:5.0f} {level.fund_dbm:9.2f} "
-                     f"{reading.predicted_fund_dbm:9.2f} {reading.wnl_fund_dbm:7.2f} {level.im3_dbm:8.2f} "
-                     f"{reading.predicted_im3_dbm:8.2f} {reading.difference_db:+6.2f} {reading.wnl_im3_dbm:8.2f} "
-                     f"{reading.wnl_difference_db:+6.2f} {level.floor_dbc:9.1f} {'yes' if level.decided else 'no':>7} "
-                     f"{'miss' if reading.miss else 'within':>7} {'miss' if reading.wnl_miss else 'within':>7}")
-    lines.append("")
-    lines.append(f"{'point':8} {'main mA sim':>11} {'pred':>7} {'aux mA sim':>10} {'pred':>7} {'IIP3 sim':>8} {'slope':>6} "
-                 f"{'Volterra':>8} {'by HB':>7} {'WNL':>7}")
+        measured = reading.measured
+        lines.append(f"{reading.point:8} {by_name[reading.point].vba:7.4f} {reading.pin_dbm:5.0f} {reading.product:>8} "
+                     f"{measured.tone_dbm:9.2f} {reading.volterra_tone_dbm:9.2f} {reading.wnl_tone_dbm:7.2f} {measured.im3_dbm:8.2f} "
+                     f"{reading.volterra_im3_dbm:8.2f} {reading.difference('volterra'):+6.2f} {reading.wnl_im3_dbm:8.2f} "
+                     f"{reading.difference('wnl'):+6.2f} {measured.floor_dbc:9.1f} {'yes' if measured.decided else 'no':>7} "
+                     f"{'miss' if reading.missed('volterra') else 'within':>7} {'miss' if reading.missed('wnl') else 'within':>7}")
+
+    lines += ["", f"{'point':8} {'main mA sim':>11} {'pred':>7} {'aux mA sim':>10} {'pred':>7}"]
+    for point in chosen_points:
+        first = [reading for reading in readings if reading.point == point.name][0]
+        lines.append(f"{point.name:8} {first.main_a * 1e3:11.3f} {first.predicted_main_a * 1e3:7.3f} {first.aux_a * 1e3:10.3f} "
+                     f"{first.predicted_aux_a * 1e3:7.3f}")
+
+    lines += ["", f"{'point':8} {'product':>8} {'IIP3 sim':>8} {'slope':>6} {'fit':>8} {'Volterra':>8} {'by HB':>7} {'WNL':>7}"]
+    lowest = []
     for point in chosen_points:
         mine = [reading for reading in readings if reading.point == point.name]
-        found = twotone.intercept([reading.level for reading in mine])
-        first = mine[0]
-        lines.append(f"{point.name:8} {first.main_a * 1e3:11.3f} {first.predicted_main_a * 1e3:7.3f} {first.aux_a * 1e3:10.3f} "
-                     f"{first.predicted_aux_a * 1e3:7.3f} {found.iip3_dbm:8.2f} {found.slope:6.2f} {first.predicted_iip3_dbm:8.2f} "
-                     f"{first.balance_iip3_dbm:7.2f} {first.wnl_iip3_dbm:7.2f}")
+        levels = list({reading.pin_dbm: reading.level for reading in mine}.values())
+        for found in twotone.fits(levels):
+            first = [reading for reading in mine if reading.product == found.product][0]
+            lines.append(f"{point.name:8} {found.product:>8} {found.iip3_dbm:8.2f} {found.slope:6.2f} {fit_label(found):>8} "
+                         f"{first.volterra_iip3_dbm:8.2f} {first.balance_iip3_dbm:7.2f} {first.wnl_iip3_dbm:7.2f}")
+        found = twotone.intercept(levels)
+        lowest.append(f"{point.name:8} {found.iip3_dbm:8.2f} dBm at {found.product}"
+                      + (", a lower bound from the floor" if found.floor_limited else ""))
+    lines += ["", "lower IIP3 of the two products, transients"] + lowest
+
     if wnl_shown:
-        lines.append("")
-        lines.append("|Z| from X to the load at 2 f2 - f1, the deck's .ac against the WNL model's network")
+        lines += ["", "|Z| from X to the load at each product, the deck's .ac against the WNL model's network"]
         for point in chosen_points:
-            first = [reading for reading in readings if reading.point == point.name][0]
-            lines.append(f"{point.name:8} {first.zt915:9.2f} {first.wnl_zt915:9.2f} ohm "
-                         f"({20 * math.log10(first.wnl_zt915 / first.zt915):+.2f} dB)")
+            for tones in PRODUCTS:
+                first = [reading for reading in readings if reading.point == point.name and reading.product == tones.name][0]
+                lines.append(f"{point.name:8} {tones.name:>8} {first.zt:9.2f} {first.wnl_zt:9.2f} ohm "
+                             f"({20 * math.log10(first.wnl_zt / first.zt):+.2f} dB)")
     lines.append("")
-    for model in ("volterra", "wnl") if wnl_shown else ("volterra",):
+    for model in MODELS if wnl_shown else ("volterra",):
         misses = sum(reading.missed(model) for reading in readings)
         lines.append(f"{model}: {misses} of {len(readings)} readings miss {MISS_DB:g} dB or are not decided")
     return "\n".join(lines)
 
 
 def least_lines(chosen_points, readings):
-    """Aux bias of the least IM3 in the transients and in the prediction, over a sweep."""
+    """Aux bias of the least IM3 of each product in the transients and in the Volterra prediction, over a sweep."""
     vbas = [point.vba for point in chosen_points]
     lines = []
-    for name, sizes in (("simulated", [reading.level.im3_dbm for reading in readings]),
-                        ("predicted", [reading.predicted_im3_dbm for reading in readings])):
-        try:
-            found = f"{predict.least(vbas, 10 ** (np.array(sizes) / 20)):.4f} V"
-        except predict.PredictError as error:
-            found = str(error)
-        lines.append(f"least IM3, {name}: {found}")
+    for tones in PRODUCTS:
+        mine = [reading for reading in readings if reading.product == tones.name]
+        for name, sizes in (("simulated", [reading.measured.im3_dbm for reading in mine]),
+                            ("predicted", [reading.volterra_im3_dbm for reading in mine])):
+            try:
+                found = f"{predict.least(vbas, 10 ** (np.array(sizes) / 20)):.4f} V"
+            except predict.PredictError as error:
+                found = str(error)
+            lines.append(f"least IM3 at {tones.name}, {name}: {found}")
     return "\n".join(lines)
 
 
-MODELS = ("volterra", "wnl")
+def timing_line(timings):
+    ran = sum(not was_reused for _, was_reused in timings)
+    return (f"{len(timings)} transients took {sum(seconds for seconds, _ in timings):.1f} s of ngspice, one thread each, "
+            f"{ran} run now and {len(timings) - ran} reused")
 
+
+# verdict
 
 def listed_misses(path=MISSES):
-    """Points whose readings are known to miss, as {(model, point): reason}."""
+    """Products of points whose readings are known to miss, as {(model, point, product): reason}."""
     found = {}
-    for entry in spec.misses(path, ("model", "point", "reason"), CompareError):
+    names = {tones.name for tones in PRODUCTS}
+    for entry in spec.misses(path, ("model", "point", "product", "reason"), CompareError):
         if entry["model"] not in MODELS:
             raise CompareError(f"{path}: model {entry['model']!r} is not volterra or wnl")
-        found[entry["model"], entry["point"]] = entry["reason"]
+        if entry["product"] not in names:
+            raise CompareError(f"{path}: product {entry['product']!r} is not one of {', '.join(sorted(names))}")
+        found[entry["model"], entry["point"], entry["product"]] = entry["reason"]
     return found
 
 
 def verdict(readings, misses, models=MODELS):
-    """Problems of a comparison: an unlisted miss, or a listed point whose readings all agree now."""
+    """Problems of a comparison: an unlisted miss, or a listed product whose readings all agree now."""
     problems = []
-    names = {reading.point for reading in readings}
-    for model, name in sorted(set(misses) - {(model, name) for model in models for name in names}):
-        problems.append(f"listed miss {name} of {model} is not a point of the comparison")
+    keys = {(reading.point, reading.product) for reading in readings}
+    for model, name, product in sorted(set(misses) - {(model, *key) for model in models for key in keys}):
+        problems.append(f"listed miss {name} at {product} of {model} is not a reading of the comparison")
     for model in models:
-        for name in sorted(names):
-            mine = [reading for reading in readings if reading.point == name]
+        for name, product in sorted(keys):
+            mine = [reading for reading in readings if (reading.point, reading.product) == (name, product)]
             missed = [reading for reading in mine if reading.missed(model)]
-            if (model, name) in misses:
+            if (model, name, product) in misses:
                 if not missed:
-                    problems.append(f"listed miss {name} of {model} is within {MISS_DB:g} dB at every level now")
+                    problems.append(f"listed miss {name} at {product} of {model} is within {MISS_DB:g} dB at every level now")
                 continue
             for reading in missed:
-                state = "is not decided" if not reading.level.decided else f"misses by {reading.difference(model):+.2f} dB"
-                problems.append(f"the prediction fails: {model} at {name}, {reading.pin_dbm:g} dBm {state}")
+                state = "is not decided" if not reading.measured.decided else f"misses by {reading.difference(model):+.2f} dB"
+                problems.append(f"the prediction fails: {model} at {name}, {product}, {reading.pin_dbm:g} dBm {state}")
     return problems
+
+
+def parse_levels(text):
+    """Levels in dBm from a comma-separated list such as -60,-55,-50."""
+    try:
+        levels = tuple(float(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of levels in dBm such as -60,-50") from None
+    if not all(math.isfinite(level) for level in levels) or len(set(levels)) != len(levels):
+        raise argparse.ArgumentTypeError(f"{text!r} needs finite levels, each once")
+    return levels
 
 
 def main(argv=None):
@@ -300,43 +427,37 @@ def main(argv=None):
     parser.add_argument("design", nargs="?", default=extract.DESIGN)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--check", action="store_true", help="fail on a miss that is not in the list of misses")
-    parser.add_argument("--sweep", action="store_true", help="aux bias from 40 mV under to 40 mV over the null, at -50 dBm")
-    parser.add_argument("--dense", action="store_true", help="101 aux biases at 1 mV from 50 mV under to 50 mV over the null, at -50 dBm")
+    parser.add_argument("--levels", type=parse_levels, help="levels in dBm a tone of the named points, such as -50 or -60,-55,-50")
+    parser.add_argument("--sweep", action="store_true", help="aux bias from 40 mV under to 40 mV over the Volterra null, at -50 dBm")
+    parser.add_argument("--dense", action="store_true", help="101 aux biases at 1 mV from 50 mV under to 50 mV over the Volterra null, at -50 dBm")
     parser.add_argument("--folder", type=Path, default=FOLDER, help="run folders and reports")
     parser.add_argument("-j", type=int, default=PROCESSES)
     args = parser.parse_args(argv)
+    if args.levels and (args.sweep or args.dense):
+        parser.error("--levels applies to the named points, and the sweeps run at -50 dBm")
+
+    # Every error exits 2 with its own message, and exit 1 is kept for readings that miss. Python
+    # itself exits 1 on an uncaught exception, so a crash in either model is caught here too.
     try:
         chosen = designs.read(args.design)
         corner = extract.corner(args.corner)
         misses = listed_misses()
         offsets = DENSE_OFFSETS_V if args.dense else SWEEP_OFFSETS_V if args.sweep else None
         timings = []
-        chosen_points, null, readings = compare(chosen, corner, args.folder, args.j, offsets, timings)
-    except predict.PredictError as error:
-        # a predictor that places no point fails the check, and is an error otherwise
-        if args.check:
-            print(f"check-predictor: the prediction fails: {error}", file=sys.stderr)
-            return 1
-        print(f"error: {error}", file=sys.stderr)
+        chosen_points, middle, readings = compare(chosen, corner, args.folder, args.j, offsets, timings, args.levels)
+        text = report(chosen_points, middle, readings, sweep=offsets is not None)
+    except Exception as error:
+        print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
-    except (designs.DesignError, extract.ExtractError, CompareError, twotone.TwoToneError, runlog.LogError,
-            balance.BalanceError, volterra.VolterraError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    text = report(chosen_points, null, readings)
-    if args.dense:
+    if args.dense or args.sweep:
         text += "\n" + least_lines(chosen_points, readings)
-        text += f"\n{len(timings)} transients took {sum(timings):.1f} s of ngspice, one thread each"
+        text += "\n" + timing_line(timings)
         print(text)
-        (args.folder / "dense.txt").write_text(text + "\n")
+        (args.folder / ("dense.txt" if args.dense else "sweep.txt")).write_text(text + "\n")
         return 0
-    if args.sweep:
-        text += "\n" + least_lines(chosen_points, readings)
-        print(text)
-        (args.folder / "sweep.txt").write_text(text + "\n")
-        return 0
-    for (model, name), reason in misses.items():
-        text += f"\nlisted miss {name} of {model}: {reason}"
+    for (model, name, product), reason in misses.items():
+        text += f"\nlisted miss {name} at {product} of {model}: {reason}"
+    text += "\n" + timing_line(timings)
     print(text)
     (args.folder / "report.txt").write_text(text + "\n")
     if args.check:

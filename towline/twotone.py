@@ -79,27 +79,42 @@ def dbm(amplitude_v, load_ohm):
 
 
 @dataclasses.dataclass(frozen=True)
-class Level:
-    pin_dbm: float
-    fund_dbm: float
+class Product:
+    """One IM3 line of a level, in dBc of the tone it lies next to."""
+    frequency: float
+    tone_dbm: float
     im3_dbm: float
-    im3_low_dbm: float
     floor_dbc: float
-    fund: complex
-    im3: complex
-    off_grid: float
+
+    @property
+    def name(self):
+        return f"{self.frequency / 1e6:g} MHz"
 
     @property
     def im3_dbc(self):
-        return self.im3_dbm - self.fund_dbm
+        return self.im3_dbm - self.tone_dbm
 
     @property
     def decided(self):
         return self.im3_dbc >= self.floor_dbc + DECIDED_DB
 
 
+@dataclasses.dataclass(frozen=True)
+class Level:
+    """One level of the sweep: IM3 at 2 f2 - f1 and at 2 f1 - f2, each with its own tone."""
+    pin_dbm: float
+    products: tuple
+    off_grid: float = 0.0
+
+    def product(self, name):
+        for one in self.products:
+            if one.name == name:
+                return one
+        raise TwoToneError(f"the level at {self.pin_dbm:g} dBm holds no product at {name}")
+
+
 def level(pin_dbm, time, value, f1, f2, start, window, step, load_ohm):
-    """One level of the sweep: tones at the load, IM3 at 2 f2 - f1 and 2 f1 - f2, and the floor."""
+    """Tones, both IM3 products and the floor at the load, for one level."""
     count = round(window / step)
     if abs(count * step - window) > step / 1000:
         raise TwoToneError(f"window {window:g} s is not a whole number of {step:g} s steps")
@@ -111,15 +126,17 @@ def level(pin_dbm, time, value, f1, f2, start, window, step, load_ohm):
             raise TwoToneError(f"tone {frequency:g} Hz is not on the {resolution:g} Hz grid of the window")
 
     def at(frequency):
-        return spectrum[round(frequency / resolution)]
+        return abs(spectrum[round(frequency / resolution)])
 
-    fund, im3, im3_low = at(f2), at(2 * f2 - f1), at(2 * f1 - f2)
-    if not abs(fund) > 0:
-        raise TwoToneError(f"no tone at {f2:g} Hz in the window")
     floor = np.max(np.abs(spectrum[floor_bins(frequencies, f1, f2)]))
-    floor_dbc = 20 * math.log10(floor / abs(fund)) if floor > 0 else -math.inf
-    return Level(pin_dbm, dbm(fund, load_ohm), dbm(im3, load_ohm), dbm(im3_low, load_ohm), floor_dbc,
-                 complex(fund), complex(im3), off_grid)
+    products = []
+    # each product in dBc of its nearer tone, 2 f2 - f1 of f2 and 2 f1 - f2 of f1
+    for tone, product in ((f2, 2 * f2 - f1), (f1, 2 * f1 - f2)):
+        if not at(tone) > 0:
+            raise TwoToneError(f"no tone at {tone:g} Hz in the window")
+        floor_dbc = 20 * math.log10(floor / at(tone)) if floor > 0 else -math.inf
+        products.append(Product(product, dbm(at(tone), load_ohm), dbm(at(product), load_ohm), floor_dbc))
+    return Level(pin_dbm, tuple(products), off_grid)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -129,22 +146,47 @@ class Intercept:
     decided: int
     slope_assumed: bool = False
     floor_limited: bool = False
+    product: str = ""
+
+
+def fit(levels, name):
+    """IIP3 of one product over its decided levels, with the IM3 slope held at 3 and the free slope beside it."""
+    if not levels:
+        raise TwoToneError("no level")
+    found = [one.product(name) for one in levels]
+    pins = np.array([one.pin_dbm for one in levels])
+    if len(set(pins)) != len(pins):
+        raise TwoToneError(f"a level appears twice among {sorted(pins)} dBm")
+    decided = [index for index, product in enumerate(found) if product.decided]
+    if not decided:
+        # lower bound: IM3 and floor added as amplitudes, at the highest level
+        top = int(np.argmax(pins))
+        bound_dbc = 20 * math.log10(10 ** (found[top].im3_dbc / 20) + 10 ** (found[top].floor_dbc / 20))
+        return Intercept(pins[top] - bound_dbc / 2, math.nan, 0, floor_limited=True, product=name)
+    held = float(np.mean([pins[index] - found[index].im3_dbc / 2 for index in decided]))
+    if len(decided) == 1:
+        return Intercept(held, 3.0, 1, slope_assumed=True, product=name)
+    slope = float(np.polyfit(pins[decided], [found[index].im3_dbm for index in decided], 1)[0])
+    return Intercept(held, slope, len(decided), product=name)
+
+
+def fits(levels):
+    """Fit of each product, in the order of the first level's products."""
+    if not levels:
+        raise TwoToneError("no level")
+    names = [one.name for one in levels[0].products]
+    for one in levels[1:]:
+        if sorted(product.name for product in one.products) != sorted(names):
+            raise TwoToneError(f"the levels hold different products: {sorted(names)} and "
+                               f"{sorted(product.name for product in one.products)}")
+    return [fit(levels, name) for name in names]
 
 
 def intercept(levels):
-    """IIP3 over the decided levels with the IM3 slope held at 3, and the free slope beside it."""
-    if not levels:
-        raise TwoToneError("no level")
-    decided = [one for one in levels if one.decided]
-    if not decided:
-        # lower bound: IM3 and floor added as amplitudes, at the highest level
-        top = max(levels, key=lambda one: one.pin_dbm)
-        bound_dbc = 20 * math.log10(10 ** (top.im3_dbc / 20) + 10 ** (top.floor_dbc / 20))
-        return Intercept(top.pin_dbm - bound_dbc / 2, math.nan, 0, floor_limited=True)
-    held = float(np.mean([one.pin_dbm - one.im3_dbc / 2 for one in decided]))
-    if len(decided) == 1:
-        return Intercept(held, 3.0, 1, slope_assumed=True)
-    pins = np.array([one.pin_dbm for one in decided])
-    im3 = np.array([one.im3_dbm for one in decided])
-    slope = float(np.polyfit(pins, im3, 1)[0])
-    return Intercept(held, slope, len(decided))
+    """The lower IIP3 of the two products, with its product named.
+
+    A floor-limited bound is a lower limit of its product's IIP3, so when it is the lowest figure the
+    result is that bound, still flagged, and when a measured figure lies under it the measured one is
+    the lower IIP3 for certain.
+    """
+    return min(fits(levels), key=lambda one: (one.iip3_dbm, one.floor_limited))

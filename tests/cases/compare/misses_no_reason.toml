@@ -1,2 +1,5 @@
+# Test input: a list of misses that the reader must refuse.
 [[miss]]
+model = "volterra"
 point = "above"
+product = "915 MHz"

@@ -1,5 +1,8 @@
+# Test input: a list of misses that the reader must refuse.
 [[miss]]
+model = "volterra"
 point = "above"
+product = "915 MHz"
 reason = "node X"
 
 [extra]

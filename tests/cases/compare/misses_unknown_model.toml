@@ -2,4 +2,5 @@
 [[miss]]
 model = "spice"
 point = "above"
+product = "915 MHz"
 reason = "a model that the comparison does not run"

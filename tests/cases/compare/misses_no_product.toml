@@ -1,0 +1,5 @@
+# Test input: a list of misses that the reader must refuse.
+[[miss]]
+model = "volterra"
+point = "above"
+reason = "no product named"

@@ -28,8 +28,8 @@ sets the two models against each other (`make agree`).
 | `make predict` | IIP3 and the aux-to-main IM3 ratio by both models, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |
 | `make agree` | the weak-nonlinearity model against the Volterra model over aux bias and L_B at every corner, failing on misses that `benches/wnl_misses.toml` does not list |
 | `make terms` | the terms that carry the main path's IM3 at tt, into `build/predict/terms.txt` |
-| `make compare` | both predictions against two-tone transients of the schematic at tt, at four aux biases (about 4 minutes on 4 cores) |
-| `make check-predictor` | the same, failing on a miss that `benches/twotone_pre_misses.toml` does not list |
+| `make compare` | both predictions of IM3 at 915 and 885 MHz against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient (12 transients in about 5 minutes with `SPICE_JOBS=2`) |
+| `make check-predictor` | the same, failing on a miss that `benches/twotone_pre_misses.toml` does not list; `make` runs it with `LEVELS=-50` |
 
 ## Sign-off
 
@@ -64,10 +64,10 @@ at 5.98 mA at ff_cold. The benches hold the currents with a stand-in for the bia
 built yet, and neither are the noise and two-tone benches and the optimiser. The open rows are in
 `signoff/pending`.
 
-The weak-nonlinearity model agrees with two-tone transients of the schematic within 1.93 dB of IM3 and
-0.34 dB of IIP3 at all four points at tt, and within 0.70 dB at ff_cold. Over 101 aux biases it stays
-within 1.49 dB and places the least IM3 3.3 mV from the transients'. The Volterra model is 4.7 to 5.4 dB
-low 50 mV over its null at tt, 6.2 to 6.7 dB low at two points at ff_cold, and places the least IM3 31 mV
+The weak-nonlinearity model agrees with two-tone transients of the schematic within 2.20 dB of IM3 and
+0.50 dB of IIP3 at both products at all four points at tt, and within 0.70 dB at ff_cold at 915 MHz. Over 101 aux biases it stays
+within 1.49 dB and places the least IM3 3.3 mV from the transients'. The Volterra model is 5.1 to 5.9 dB
+low at both products 50 mV over the design's VBA at tt, 6.2 to 6.7 dB low at two points at ff_cold, and places the least IM3 31 mV
 too high (`make check-predictor` and
 `python -m towline.compare --dense`, 2026-12-23, in doc/wnl.md). The design point cancels little: the
 transient's IIP3 at tt is 5.68 dBm with the aux path against 5.10 dBm without it, and 0.62 dBm at

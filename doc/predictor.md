@@ -49,7 +49,7 @@ it agrees with an ngspice operating point of the schematic within 0.5 % in both 
 |---|---|---|
 | aux path removed against the textbook degenerated stage, ε = g3 − (2/3) g2² [2 Ze A1(Δs) + Ze A1(2s)] | 2.2e-13 relative on H1 and H3 | `tests/test_volterra.py::test_textbook_stage` |
 | H1 against a direct nodal solve | exact to rounding | `test_h1_against_nodal_solve` |
-| IIP3 against the scipy harmonic balance of the same circuit (`towline/balance.py`), at three test points and at the three points of the comparison below | within 5e-5 dB | `tests/test_volterra.py::test_iip3_against_harmonic_balance` (0.2 dB limit), `make check-predictor` |
+| IIP3 against the scipy harmonic balance of the same circuit (`towline/balance.py`), at three test points, and at the four points of the comparison below at both products | within 5e-5 dB at the test points, equal to 0.01 dB at the comparison's | `tests/test_volterra.py::test_iip3_against_harmonic_balance` (0.2 dB limit), `make check-predictor` |
 | harmonic balance against the textbook stage | within 2e-5 dB | `tests/test_balance.py` |
 | one IIP3 evaluation after lambdify | 0.072 ms, mean of 1000 | `benches/predictor_speed.py` |
 
@@ -65,54 +65,116 @@ is 0.0719 ms against 65.0 s, a ratio of 9.0e5 (`benches/predictor_speed.py`, one
 ## First comparison with ngspice
 
 `make compare` runs `benches/twotone_pre.sp` on the schematic at tt, with VBM and VBA from ideal sources
-at the predictor's operating point. The main bias gives the design's 4.2 mA. The three points are the
-aux path removed (SB open, as in the cancel bench), and VBA 50 mV either side of the predicted null.
-Each point runs at −60, −55 and −50 dBm per tone, with tones at 895 and 905 MHz.
+at the predictor's operating point for the design's currents (4.2 and 1.4 mA). The four points follow the
+design's aux bias, not either model.
+
+| point | VBM | VBA | SB |
+|---|---|---|---|
+| removed | the design's | the design's | open, as in the cancel bench |
+| below | the design's | the design's − 50 mV | connected |
+| sized | the design's | the design's | connected |
+| above | the design's | the design's + 50 mV | connected |
+
+Each point runs at −60, −55 and −50 dBm per tone, with tones at 895 and 905 MHz, and both IM3 products are
+read, 915 MHz (2f2 − f1) in dBc of the 905 MHz tone and 885 MHz (2f1 − f2) in dBc of the 895 MHz tone. The
+Volterra model gives the 885 MHz product with the tones swapped. Because the points do not move with a
+model, a change of the Volterra or WNL code leaves every transient as it was. A run folder keeps its
+transient when its deck, models include, cells, board files, point file and `.spiceinit` hash to the value
+that its last good run wrote, and runs again when an input changed, an output is missing or the last run
+failed its log check. `make check-predictor LEVELS=-50` runs the −50 dBm level only, and `make` runs it
+so that the g3 fault finds the clean transients in its copies of the project.
+
+| `make check-predictor LEVELS=-50 SPICE_JOBS=2`, 2026-12-23 | wall time |
+|---|---|
+| from an empty `build/predict/compare` (4 transients, 378.5 s of ngspice) | 3 min 20 s |
+| again, every transient reused | 4.0 s |
 
 The deck settles for 100 ns and takes a coherent 200 ns window at 2.5 ps, with trapezoidal integration,
 reltol 1e-6, abstol 1e-12 and vntol 1e-9. ngspice's points sit 0.7 ps off the window grid, and the offset
 moves at each step that it cuts, so the samples are put on the grid by a cubic spline. Each tone is raised over the
 first 50 ns, because a tone switched on at once kicks the slow gate-bias network (R_GA with C_BLOCK, about
 2 µs), and its leakage read −110 dBc in the window. The floor of each level is the largest line between
-700 and 1100 MHz where no product of order seven or below falls, and a level is decided when its IM3 line
-is 10 dB or more above it.
+700 and 1100 MHz where no product of order seven or below falls. Each product is decided on its own when
+its line is 10 dB or more above the floor, and each is fitted over its own decided levels. The IIP3 of a
+point is the lower of the two, with its product named.
 
 The predicted powers at the load take the model's X current through the transimpedance from X to the
-load, which the deck measures with an AC current out of X at each tone and product. That transimpedance
-holds the current that X's capacitance and the drain conductances take from the cascode. Taken from OUT
-instead, it read 1.0 dB high at the upper point, where M_B carries 3.4 mA.
+load, which the deck measures with an AC current out of X at both tones and both products. That
+transimpedance holds the current that X's capacitance and the drain conductances take from the cascode.
+Taken from OUT instead, it read 1.0 dB high at the upper point of an earlier run, where M_B carried 3.4 mA.
 
-`make check-predictor`, 2026-12-23, predicted null at VBA = 0.6571 V, VBM = 0.8966 V:
+`make check-predictor`, 2026-12-23, design's VBA = 0.6500 V, VBM = 0.8966 V (difference is the Volterra
+prediction less the transient):
 
-| point | VBA V | level dBm | fund sim dBm | fund predicted | IM3 sim dBm | IM3 predicted | difference dB | floor dBc | decided |
+| point | VBA V | level dBm | product | tone sim dBm | tone predicted | IM3 sim dBm | IM3 predicted | difference dB | floor dBc |
 |---|---|---|---|---|---|---|---|---|---|
-| removed | 0.6571 | −60 | −47.02 | −47.15 | −176.53 | −178.75 | −2.22 | −192.3 | yes |
-| removed | 0.6571 | −55 | −42.02 | −42.15 | −162.68 | −163.75 | −1.08 | −145.2 | yes |
-| removed | 0.6571 | −50 | −37.02 | −37.15 | −147.44 | −148.75 | −1.31 | −146.1 | yes |
-| below | 0.6071 | −60 | −47.83 | −48.19 | −179.20 | −178.36 | +0.84 | −144.3 | yes |
-| below | 0.6071 | −55 | −42.83 | −43.19 | −164.02 | −163.36 | +0.67 | −135.2 | yes |
-| below | 0.6071 | −50 | −37.83 | −38.19 | −150.25 | −148.36 | +1.89 | −127.8 | yes |
-| above | 0.7071 | −60 | −46.28 | −46.54 | −170.18 | −175.23 | −5.05 | −146.5 | yes |
-| above | 0.7071 | −55 | −41.28 | −41.54 | −155.56 | −160.23 | −4.67 | −140.1 | yes |
-| above | 0.7071 | −50 | −36.28 | −36.54 | −139.88 | −145.23 | −5.35 | −132.8 | yes |
+| removed | 0.6500 | −60 | 915 MHz | −47.02 | −47.15 | −176.54 | −178.75 | −2.22 | −192.4 |
+| removed | 0.6500 | −60 | 885 MHz | −47.03 | −47.15 | −177.03 | −179.06 | −2.03 | −192.4 |
+| removed | 0.6500 | −55 | 915 MHz | −42.02 | −42.15 | −162.68 | −163.75 | −1.08 | −145.1 |
+| removed | 0.6500 | −55 | 885 MHz | −42.03 | −42.15 | −162.77 | −164.06 | −1.29 | −145.1 |
+| removed | 0.6500 | −50 | 915 MHz | −37.02 | −37.15 | −147.44 | −148.75 | −1.31 | −145.9 |
+| removed | 0.6500 | −50 | 885 MHz | −37.03 | −37.15 | −148.02 | −149.06 | −1.04 | −145.9 |
+| below | 0.6000 | −60 | 915 MHz | −47.79 | −48.14 | −178.48 | −178.07 | +0.41 | −145.0 |
+| below | 0.6000 | −60 | 885 MHz | −47.79 | −48.12 | −178.45 | −178.12 | +0.33 | −145.0 |
+| below | 0.6000 | −55 | 915 MHz | −42.79 | −43.14 | −163.21 | −163.07 | +0.14 | −135.8 |
+| below | 0.6000 | −55 | 885 MHz | −42.79 | −43.12 | −163.08 | −163.12 | −0.04 | −135.8 |
+| below | 0.6000 | −50 | 915 MHz | −37.79 | −38.14 | −149.46 | −148.07 | +1.39 | −128.4 |
+| below | 0.6000 | −50 | 885 MHz | −37.79 | −38.12 | −149.97 | −148.12 | +1.85 | −128.4 |
+| sized | 0.6500 | −60 | 915 MHz | −47.75 | −48.16 | −178.27 | −181.26 | −2.99 | −142.3 |
+| sized | 0.6500 | −60 | 885 MHz | −47.76 | −48.15 | −178.65 | −180.93 | −2.29 | −142.3 |
+| sized | 0.6500 | −55 | 915 MHz | −42.75 | −43.16 | −165.37 | −166.26 | −0.90 | −133.9 |
+| sized | 0.6500 | −55 | 885 MHz | −42.76 | −43.15 | −165.96 | −165.93 | +0.02 | −133.9 |
+| sized | 0.6500 | −50 | 915 MHz | −37.75 | −38.16 | −148.73 | −151.26 | −2.54 | −126.3 |
+| sized | 0.6500 | −50 | 885 MHz | −37.76 | −38.15 | −149.68 | −150.93 | −1.26 | −126.3 |
+| above | 0.7000 | −60 | 915 MHz | −46.52 | −46.82 | −170.67 | −176.34 | −5.67 | −145.3 |
+| above | 0.7000 | −60 | 885 MHz | −46.57 | −46.86 | −171.23 | −176.91 | −5.68 | −145.3 |
+| above | 0.7000 | −55 | 915 MHz | −41.52 | −41.82 | −156.27 | −161.34 | −5.06 | −138.8 |
+| above | 0.7000 | −55 | 885 MHz | −41.57 | −41.86 | −156.80 | −161.91 | −5.11 | −138.7 |
+| above | 0.7000 | −50 | 915 MHz | −36.52 | −36.82 | −140.52 | −146.34 | −5.82 | −131.7 |
+| above | 0.7000 | −50 | 885 MHz | −36.57 | −36.86 | −141.06 | −146.91 | −5.85 | −131.6 |
 
-| point | main mA sim | predicted | aux mA sim | predicted | IIP3 sim dBm | IM3 slope | IIP3 predicted dBm | IIP3 by harmonic balance |
-|---|---|---|---|---|---|---|---|---|
-| removed | 4.246 | 4.260 | 0 | 0 | 5.10 | 2.91 | 5.84 | 5.84 |
-| below | 4.218 | 4.232 | 0.637 | 0.637 | 5.83 | 2.89 | 5.12 | 5.12 |
-| above | 4.106 | 4.121 | 3.383 | 3.392 | 1.97 | 3.03 | 4.39 | 4.39 |
+Every reading is decided.
 
-The simulated IIP3 is the held-slope fit over the decided levels. The fundamentals agree within 0.36 dB
-and the currents within 0.4 %. Six of the nine IM3 readings are within 3 dB. The upper point misses by 4.7
-to 5.4 dB at every level, and it is listed as a miss in `benches/twotone_pre_misses.toml`, which
-`make check-predictor` reads. A scratch run that held node X at AC ground (a 1 µF and 0.1 Ω shunt on X,
-its current copied into OUT) moved the upper point's difference at −50 dBm to −2.5 dB but the lower one's
-to +4.5 dB, so node X explains part of the miss and not all of it. The model also leaves out the V_DS
-terms of both devices, whose source SA swings. The weak-nonlinearity model (doc/wnl.md) carries both and
-is within 0.94 dB of the transient at that point.
+| point | main mA sim | predicted | aux mA sim | predicted | product | IIP3 sim dBm | IM3 slope | IIP3 predicted dBm | by harmonic balance |
+|---|---|---|---|---|---|---|---|---|---|
+| removed | 4.246 | 4.260 | 0 | 0 | 915 MHz | 5.10 | 2.91 | 5.84 | 5.84 |
+| removed | | | | | 885 MHz | 5.29 | 2.90 | 5.89 | 5.89 |
+| below | 4.221 | 4.236 | 0.554 | 0.554 | 915 MHz | 5.46 | 2.90 | 5.00 | 5.00 |
+| below | | | | | 885 MHz | 5.52 | 2.85 | 4.93 | 4.93 |
+| sized | 4.185 | 4.200 | 1.399 | 1.400 | 915 MHz | 5.68 | 2.95 | 6.60 | 6.60 |
+| sized | | | | | 885 MHz | 6.00 | 2.90 | 6.33 | 6.33 |
+| above | 4.119 | 4.134 | 3.061 | 3.068 | 915 MHz | 2.15 | 3.01 | 4.80 | 4.80 |
+| above | | | | | 885 MHz | 2.40 | 3.02 | 4.96 | 4.96 |
+
+The simulated IIP3 is the held-slope fit over the decided levels, and at every point the lower one is at
+915 MHz, by 0.06 to 0.32 dB. The fundamentals agree within 0.41 dB and the currents within 0.4 %. Eighteen
+of the 24 IM3 readings are within 3 dB, the sized point's 915 MHz reading at −60 dBm by only 0.01 dB. The
+upper point misses by 5.1 to 5.9 dB at every level and at both products, and both are listed as misses in
+`benches/twotone_pre_misses.toml`, which `make check-predictor` reads. A scratch run on an earlier upper
+point (VBA 0.7071 V) that held node X at AC ground (a 1 µF and 0.1 Ω shunt on X, its current copied into
+OUT) moved its difference at −50 dBm to −2.5 dB but the lower point's to +4.5 dB, so node X explains part of
+the miss and not all of it. The model also leaves out the V_DS terms of both devices, whose source SA
+swings. The weak-nonlinearity model (doc/wnl.md) carries both and is within 1.10 dB of the transient at
+the upper point.
+
+The g3 fault flips the sign of g3 in the Volterra model. On a copy of the project with the clean
+transients in its build, `make check-predictor LEVELS=-50` reused all four and failed in 3.4 s
+(2026-12-23):
+
+| point | product | difference, clean dB | difference, g3 flipped dB |
+|---|---|---|---|
+| removed | 915 MHz | −1.31 | −3.18 |
+| removed | 885 MHz | −1.04 | −2.94 |
+| below | 915 MHz | +1.39 | +8.67 |
+| below | 885 MHz | +1.85 | +8.93 |
+| sized | 915 MHz | −2.54 | +11.15 |
+| sized | 885 MHz | −1.26 | +11.85 |
+| above | 915 MHz | −5.82, listed | +3.64, listed |
+| above | 885 MHz | −5.85, listed | +3.97, listed |
 
 A sweep of VBA in 10 mV steps around the predicted null, at −50 dBm only, shows where the two disagree
-(`python -m towline.compare --sweep`, 2026-12-23). The transients put the least IM3 at VBA = 0.6268 V
+(`python -m towline.compare --sweep`, 2026-12-23, read at 915 MHz only, before the 885 MHz product was read).
+The sweeps keep the Volterra null as their middle. The transients put the least IM3 at VBA = 0.6268 V
 (M_B near 0.93 mA), 32 mV under the prediction's least at 0.6590 V (1.6 mA), and the best simulated IIP3
 is +7.06 dBm against a predicted +6.79 dBm at the predicted null.
 
@@ -126,8 +188,7 @@ is +7.06 dBm against a predicted +6.79 dBm at the predicted null.
 | IIP3 predicted dBm | 5.36 | 5.67 | 6.06 | 6.48 | 6.79 | 6.78 | 6.35 | 5.68 | 4.99 |
 
 The Volterra model therefore places the aux bias of least IM3 about 30 mV too high on this design, which
-the optimiser cannot take as it is. The difference grows with the aux current, as in the three-point
-comparison.
+the optimiser cannot take as it is. The difference grows with the aux current, as in the comparison above.
 
 Two things in these runs matter for the two-tone bench. The design point is not at a null: at the
 predicted null the aux IM3 is 1.6 times the main path's and 172° from it, so the predicted IIP3 there is

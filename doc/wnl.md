@@ -75,45 +75,65 @@ at 2f2 − f1.
 | all 19 drain-current terms with a source and a load resistor, against a time-domain solve of the same circuit and an FFT at 1 mV | fundamental within 1e-4, IM3 within 1e-3 | `test_every_term_against_a_time_domain_solve` |
 | a third-order source charge, against jω Q3 | within 1e-12 | `test_gate_charge_current_by_hand` |
 | the fitted conductances against ngspice's `.ac` at every device's bias | within 1e-5 | `test_conductance_of_the_taylor_terms_is_ngspice_s` |
-| the network's transimpedance from X to the load at 915 MHz against the two-tone deck's `.ac` | within 0.01 dB at the four points, at tt and at ff_cold | `make check-predictor` |
+| the network's transimpedance from X to the load at 915 and 885 MHz against the two-tone deck's `.ac` | within 0.01 dB at the four points at tt, and at 915 MHz at ff_cold | `make check-predictor` |
 
 ## Against ngspice
 
 `make check-predictor` runs the two-tone deck of the Volterra comparison on the schematic at tt and sets
-both predictions beside it. The WNL model gives the powers at the load from its own network, without the
-deck's transimpedance. The four points are the aux path removed, VBA 50 mV either side of the Volterra
-null and the sized point (the design's 4.2 and 1.4 mA), and every level of every point is decided. From
-the run of 2026-12-23 (VBM 0.8966 V, Volterra null at VBA 0.6571 V):
+both predictions beside it, at both IM3 products (915 MHz against the 905 MHz tone, 885 MHz against the
+895 MHz tone). The WNL model gives the powers at the load from its own network, without the deck's
+transimpedance, and the 885 MHz product from the same solve with the tones swapped. The four points are
+the aux path removed, the sized point (the design's 4.2 and 1.4 mA) and the design's VBA 50 mV either
+side, and every level of every product is decided. From the run of 2026-12-23 (VBM 0.8966 V, the
+design's VBA 0.6500 V):
 
-| point | VBA V | level dBm | fund sim dBm | WNL | IM3 sim dBm | Volterra | diff dB | WNL | diff dB | floor dBc |
-|---|---|---|---|---|---|---|---|---|---|---|
-| removed | 0.6571 | −60 | −47.02 | −47.01 | −176.53 | −178.75 | −2.22 | −176.55 | −0.01 | −192.3 |
-| removed | 0.6571 | −55 | −42.02 | −42.01 | −162.68 | −163.75 | −1.08 | −161.55 | +1.13 | −145.2 |
-| removed | 0.6571 | −50 | −37.02 | −37.01 | −147.44 | −148.75 | −1.31 | −146.55 | +0.89 | −146.1 |
-| below | 0.6071 | −60 | −47.83 | −47.83 | −179.20 | −178.36 | +0.84 | −179.01 | +0.18 | −144.3 |
-| below | 0.6071 | −55 | −42.83 | −42.83 | −164.02 | −163.36 | +0.67 | −164.01 | +0.01 | −135.2 |
-| below | 0.6071 | −50 | −37.83 | −37.83 | −150.25 | −148.36 | +1.89 | −149.01 | +1.24 | −127.8 |
-| above | 0.7071 | −60 | −46.28 | −46.28 | −170.18 | −175.23 | −5.05 | −169.61 | +0.57 | −146.5 |
-| above | 0.7071 | −55 | −41.28 | −41.28 | −155.56 | −160.23 | −4.67 | −154.61 | +0.94 | −140.1 |
-| above | 0.7071 | −50 | −36.28 | −36.28 | −139.88 | −145.23 | −5.35 | −139.61 | +0.27 | −132.8 |
-| sized | 0.6500 | −60 | −47.75 | −47.75 | −178.27 | −181.26 | −2.99 | −178.44 | −0.17 | −142.3 |
-| sized | 0.6500 | −55 | −42.75 | −42.75 | −165.37 | −166.26 | −0.90 | −163.44 | +1.93 | −133.9 |
-| sized | 0.6500 | −50 | −37.75 | −37.75 | −148.73 | −151.26 | −2.54 | −148.44 | +0.29 | −126.3 |
+| point | VBA V | level dBm | product | tone sim dBm | WNL | IM3 sim dBm | Volterra | diff dB | WNL | diff dB | floor dBc |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| removed | 0.6500 | −60 | 915 MHz | −47.02 | −47.01 | −176.54 | −178.75 | −2.22 | −176.55 | −0.01 | −192.4 |
+| removed | 0.6500 | −60 | 885 MHz | −47.03 | −47.03 | −177.03 | −179.06 | −2.03 | −177.01 | +0.02 | −192.4 |
+| removed | 0.6500 | −55 | 915 MHz | −42.02 | −42.01 | −162.68 | −163.75 | −1.08 | −161.55 | +1.13 | −145.1 |
+| removed | 0.6500 | −55 | 885 MHz | −42.03 | −42.03 | −162.77 | −164.06 | −1.29 | −162.01 | +0.76 | −145.1 |
+| removed | 0.6500 | −50 | 915 MHz | −37.02 | −37.01 | −147.44 | −148.75 | −1.31 | −146.55 | +0.89 | −145.9 |
+| removed | 0.6500 | −50 | 885 MHz | −37.03 | −37.03 | −148.02 | −149.06 | −1.04 | −147.01 | +1.01 | −145.9 |
+| below | 0.6000 | −60 | 915 MHz | −47.79 | −47.79 | −178.48 | −178.07 | +0.41 | −178.30 | +0.18 | −145.0 |
+| below | 0.6000 | −60 | 885 MHz | −47.79 | −47.79 | −178.45 | −178.12 | +0.33 | −178.36 | +0.09 | −145.0 |
+| below | 0.6000 | −55 | 915 MHz | −42.79 | −42.79 | −163.21 | −163.07 | +0.14 | −163.30 | −0.09 | −135.8 |
+| below | 0.6000 | −55 | 885 MHz | −42.79 | −42.79 | −163.08 | −163.12 | −0.04 | −163.36 | −0.28 | −135.8 |
+| below | 0.6000 | −50 | 915 MHz | −37.79 | −37.79 | −149.46 | −148.07 | +1.39 | −148.30 | +1.16 | −128.4 |
+| below | 0.6000 | −50 | 885 MHz | −37.79 | −37.79 | −149.97 | −148.12 | +1.85 | −148.36 | +1.61 | −128.4 |
+| sized | 0.6500 | −60 | 915 MHz | −47.75 | −47.75 | −178.27 | −181.26 | −2.99 | −178.44 | −0.17 | −142.3 |
+| sized | 0.6500 | −60 | 885 MHz | −47.76 | −47.76 | −178.65 | −180.93 | −2.29 | −178.76 | −0.11 | −142.3 |
+| sized | 0.6500 | −55 | 915 MHz | −42.75 | −42.75 | −165.37 | −166.26 | −0.90 | −163.44 | +1.93 | −133.9 |
+| sized | 0.6500 | −55 | 885 MHz | −42.76 | −42.76 | −165.96 | −165.93 | +0.02 | −163.76 | +2.20 | −133.9 |
+| sized | 0.6500 | −50 | 915 MHz | −37.75 | −37.75 | −148.73 | −151.26 | −2.54 | −148.44 | +0.29 | −126.3 |
+| sized | 0.6500 | −50 | 885 MHz | −37.76 | −37.76 | −149.68 | −150.93 | −1.26 | −148.76 | +0.92 | −126.3 |
+| above | 0.7000 | −60 | 915 MHz | −46.52 | −46.52 | −170.67 | −176.34 | −5.67 | −170.29 | +0.38 | −145.3 |
+| above | 0.7000 | −60 | 885 MHz | −46.57 | −46.57 | −171.23 | −176.91 | −5.68 | −170.70 | +0.53 | −145.3 |
+| above | 0.7000 | −55 | 915 MHz | −41.52 | −41.52 | −156.27 | −161.34 | −5.06 | −155.29 | +0.99 | −138.8 |
+| above | 0.7000 | −55 | 885 MHz | −41.57 | −41.57 | −156.80 | −161.91 | −5.11 | −155.70 | +1.10 | −138.7 |
+| above | 0.7000 | −50 | 915 MHz | −36.52 | −36.52 | −140.52 | −146.34 | −5.82 | −140.29 | +0.23 | −131.7 |
+| above | 0.7000 | −50 | 885 MHz | −36.57 | −36.57 | −141.06 | −146.91 | −5.85 | −140.70 | +0.36 | −131.6 |
 
-| point | IIP3 sim dBm | IM3 slope | Volterra | WNL |
-|---|---|---|---|---|
-| removed | 5.10 | 2.91 | 5.84 | 4.77 |
-| below | 5.83 | 2.89 | 5.12 | 5.59 |
-| above | 1.97 | 3.03 | 4.39 | 1.67 |
-| sized | 5.68 | 2.95 | 6.60 | 5.34 |
+| point | product | IIP3 sim dBm | IM3 slope | Volterra | WNL |
+|---|---|---|---|---|---|
+| removed | 915 MHz | 5.10 | 2.91 | 5.84 | 4.77 |
+| removed | 885 MHz | 5.29 | 2.90 | 5.89 | 4.99 |
+| below | 915 MHz | 5.46 | 2.90 | 5.00 | 5.25 |
+| below | 885 MHz | 5.52 | 2.85 | 4.93 | 5.28 |
+| sized | 915 MHz | 5.68 | 2.95 | 6.60 | 5.34 |
+| sized | 885 MHz | 6.00 | 2.90 | 6.33 | 5.50 |
+| above | 915 MHz | 2.15 | 3.01 | 4.80 | 1.88 |
+| above | 885 MHz | 2.40 | 3.02 | 4.96 | 2.06 |
 
-Every WNL reading is within 1.93 dB and its IIP3 within 0.34 dB of the transient's, and the network's
-transimpedance from X to the load matches the deck's `.ac` within 0.03 Ω. The Volterra model's listed
-miss 50 mV over its null is a miss of that model alone, so the WNL model has no listed miss.
+Every WNL reading is within 2.20 dB and its IIP3 within 0.50 dB of the transient's, and the network's
+transimpedance from X to the load matches the deck's `.ac` within 0.03 Ω at both products. The lower
+IIP3 of the transients is at 915 MHz at every point. The Volterra model's listed misses 50 mV over the
+design's VBA are misses of that model alone, so the WNL model has no listed miss.
 
 The same bench at ff_cold, the corner where the two models differ most, was run with
-`python -m towline.compare --corner ff_cold --folder build/predict/compare_ff_cold` on 2026-12-23. That
-corner has no Volterra null, so the points sit around the design's VBA of 0.6570 V.
+`python -m towline.compare --corner ff_cold --folder build/predict/compare_ff_cold` on 2026-12-23, before
+the 885 MHz product was read, so its figures are at 915 MHz. That corner has no Volterra null, so its
+points sat around the design's VBA of 0.6570 V, as every corner's do now.
 
 | point | IIP3 sim dBm | IM3 slope | Volterra | WNL | WNL IM3 difference at −60/−55/−50 dBm |
 |---|---|---|---|---|---|
