@@ -262,6 +262,8 @@ def test_missing_product_in_a_run_fails():
     part = twotone.Level(-50, whole.products[:1])
     with pytest.raises(twotone.TwoToneError, match="different products"):
         twotone.intercept([whole, part])
+    with pytest.raises(twotone.TwoToneError, match="not the two IM3 products"):
+        twotone.intercept([part])
     with pytest.raises(twotone.TwoToneError, match="no product at 885 MHz"):
         twotone.fit([part], LOWER)
 

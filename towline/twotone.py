@@ -162,7 +162,7 @@ def fit(levels, name):
         # lower bound: IM3 and floor added as amplitudes, at the highest level
         top = int(np.argmax(pins))
         bound_dbc = 20 * math.log10(10 ** (found[top].im3_dbc / 20) + 10 ** (found[top].floor_dbc / 20))
-        return Intercept(pins[top] - bound_dbc / 2, math.nan, 0, floor_limited=True, product=name)
+        return Intercept(float(pins[top] - bound_dbc / 2), math.nan, 0, floor_limited=True, product=name)
     held = float(np.mean([pins[index] - found[index].im3_dbc / 2 for index in decided]))
     if len(decided) == 1:
         return Intercept(held, 3.0, 1, slope_assumed=True, product=name)
@@ -175,6 +175,8 @@ def fits(levels):
     if not levels:
         raise TwoToneError("no level")
     names = [one.name for one in levels[0].products]
+    if len(set(names)) != 2:
+        raise TwoToneError(f"the level at {levels[0].pin_dbm:g} dBm holds {sorted(names)}, not the two IM3 products")
     for one in levels[1:]:
         if sorted(product.name for product in one.products) != sorted(names):
             raise TwoToneError(f"the levels hold different products: {sorted(names)} and "
