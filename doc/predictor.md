@@ -157,9 +157,10 @@ the miss and not all of it. The model also leaves out the V_DS terms of both dev
 swings. The weak-nonlinearity model (doc/wnl.md) carries both and is within 1.10 dB of the transient at
 the upper point.
 
-The g3 fault flips the sign of g3 in the Volterra model. On a copy of the project with the clean
-transients in its build, `make check-predictor LEVELS=-50` reused all four and failed in 3.4 s
-(2026-12-23):
+The g3 fault flips the sign of g3 in the Volterra model. Sign-off runs `make check-predictor LEVELS=-50`
+on a clean and on a patched copy of the project, and both find the transients that `make` left in the
+build. In `signoff run signoff/lna.toml -v` (2026-12-23) the two commands reused all four transients and
+took 7.8 and 7.2 s, and the fault step of all four faults took 121 s. The patched copy reads:
 
 | point | product | difference, clean dB | difference, g3 flipped dB |
 |---|---|---|---|
