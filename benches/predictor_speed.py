@@ -26,7 +26,7 @@ def main():
     evaluation = (time.perf_counter() - begin) / EVALUATIONS
 
     point = compare.Point("design", bias.vbm, bias.vba, False)
-    compare.write_run(FOLDER, corner, point, predict.LEVELS_DBM[-1])
+    compare.write_run(FOLDER, corner, point, predict.LEVELS_DBM[-1], chosen)
     begin = time.perf_counter()
     compare.run(FOLDER, reuse=False)
     transient = time.perf_counter() - begin

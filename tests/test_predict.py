@@ -78,7 +78,7 @@ def test_operating_point_against_ngspice(predictor, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
     bias = predictor.bias(0.90, 0.66)
     point = compare.Point("op", bias.vbm, bias.vba, False)
-    compare.write_run(tmp_path, predictor.corner, point, -50.0)
+    compare.write_run(tmp_path, predictor.corner, point, -50.0, predictor.design)
     deck = (tmp_path / "run.sp").read_text()
     # op only
     deck = deck[:deck.index("\nac lin")] + "\n.endc\n.end\n"

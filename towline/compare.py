@@ -14,11 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from . import design as designs
-from . import agree, balance, extract, kit, predict, runlog, spec, twotone, volterra, wnl
+from . import agree, balance, extract, kit, netlist, predict, runlog, spec, twotone, volterra, wnl
 
 DECK = Path("benches/twotone_pre.sp")
-BOARD = ("benches/design.spice", "benches/board.spice")
-CELLS = ("cells/lna_core.spice", "cells/lna.spice")
+BOARD = Path("benches/board.spice")
 FOLDER = Path("build/predict/compare")
 MISSES = Path("benches/twotone_pre_misses.toml")
 OFFSET_V = 0.05
@@ -35,7 +34,7 @@ WINDOW_S = 200e-9
 STEP_S = 2.5e-12
 
 # run folder: what a transient reads, what it writes, and the stamp of its last good run
-INPUTS = ("run.sp", "models.spice", "cells.spice", *(Path(name).name for name in BOARD), "point.spice", ".spiceinit")
+INPUTS = ("run.sp", "models.spice", "cells.spice", "design.spice", "board.spice", "point.spice", ".spiceinit")
 OUTPUTS = ("run.log", "tran.raw")
 STAMP = "run.done"
 
@@ -125,13 +124,14 @@ def points(predictor):
             Point("above", bias.vbm, bias.vba + OFFSET_V, False)]
 
 
-def write_run(folder, corner, point, pin_dbm):
+def write_run(folder, corner, point, pin_dbm, chosen):
+    """A run folder of the design's own netlists, so that a copy of the design runs as it is."""
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"* {corner.name} models, written by towline.compare"] + corner.includes(kit.root())
     (folder / "models.spice").write_text("\n".join(lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]))
-    (folder / "cells.spice").write_text("".join(Path(name).read_text() for name in CELLS))
-    for name in BOARD:
-        shutil.copy(name, folder / Path(name).name)
+    (folder / "cells.spice").write_text(netlist.lna_core(chosen) + netlist.lna(chosen))
+    (folder / "design.spice").write_text(netlist.board(chosen))
+    shutil.copy(BOARD, folder / BOARD.name)
     (folder / "point.spice").write_text(f"* {point.name} at {pin_dbm:g} dBm, written by towline.compare\n"
                                         f".param vbm_v={point.vbm:.9g} vba_v={point.vba:.9g} sbopen={int(point.sb_open)} pin={pin_dbm:g}\n"
                                         f".param f1={predict.F1:.12g} f2={predict.F2:.12g}\n")
@@ -270,7 +270,7 @@ def compare(chosen, corner, folder=FOLDER, processes=PROCESSES, offsets=None, ti
     folders = {}
     for point, pin in jobs:
         folders[point.name, pin] = folder / f"{point.name}_{-pin:g}"
-        write_run(folders[point.name, pin], corner, point, pin)
+        write_run(folders[point.name, pin], corner, point, pin, chosen)
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
         elapsed = list(pool.map(run, folders.values()))
     if timings is not None:

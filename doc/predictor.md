@@ -1,42 +1,69 @@
 # Volterra predictor
 
-The predictor gives the IM3 current of the core at 2f2 − f1 as a complex number, so that the optimiser
-can find the null where the aux device's IM3 cancels the main device's. It follows the harmonic-input
-analysis of *Highly Linear Low Noise Amplifier* (section 2.3 and Appendix A), derived again in sympy for
-our circuit (`towline/volterra.py`). The coefficients come from the extraction (doc/extraction.md), and
-`towline/predict.py` puts the two together for a design at a corner. The second predictor, the
-weak-nonlinearity model of doc/wnl.md, keeps node X and every term, and it is the one that agrees with
-the transients.
+The predictor gives the IM3 of the LNA at 2f2 − f1 and at 2f1 − f2 as complex numbers, so that the
+optimiser can find the null where the aux device's IM3 cancels the main path's. It follows the
+harmonic-input analysis of *Highly Linear Low Noise Amplifier* (section 2.3 and Appendix A), derived
+again in sympy for our circuit (`towline/volterra.py`), with node X, the cascode M_C, the output match
+and the v_ds and v_bs terms of the devices added. The coefficients come from the extraction
+(doc/extraction.md), and `towline/predict.py` puts the two together for a design at a corner. The
+second predictor, the weak-nonlinearity model of doc/wnl.md, solves the same network by its own nodal
+analysis and keeps the charges and the package as well.
 
 ## The circuit
 
-The model is the input side of the core down to node X. Node X, the source of the cascode, is taken as
-AC ground, and the output is the current that the devices draw from it.
+The model runs from the source EMF to the 50 Ω load. M_C has its gate on AC ground and its source on
+node X, where the drains of M_A and M_B meet.
 
 | element | from | to | value in the design |
 |---|---|---|---|
 | rs, C_BLOCK, L_G, R_LG | source EMF | RFIN | 50 Ω, 100 pF, 9.3 nH with ωL/Q |
 | R_GA | RFIN | AC ground | res_xhigh_po at the corner's sheet resistance |
-| C_EX, Cgs of M_A | RFIN | SA | cap_mim_m3_1 at the corner, Cgs from the extraction |
-| Cgd + Cgb of M_A | RFIN | AC ground | cgg − cgs from the extraction |
+| C_EX | RFIN | SA | cap_mim_m3_1 at the corner |
 | L_A, R_LA | SA | ground | 3.9 nH with ωL/Q, plus the SA pin wiring for the extracted block |
 | C_C | SA | GB | cap_mim_m3_1 at the corner |
 | R_GB | GB | AC ground | res_xhigh_po |
-| Cgs of M_B | GB | SB | extraction |
-| Cgd + Cgb of M_B | GB | AC ground | extraction |
 | L_B, R_LB | SB | ground | 1.5 nH with ωL/Q, plus the SB pin wiring; absent with SB open |
+| M_A, M_B, M_C | RFIN/X/SA, GB/X/SB, AC ground/OUT/X | bulk on ground | extracted, finger count times one finger |
+| L_D, R_LD | OUT | AC ground | 20 nH with ωL/Q |
+| C_OUT | OUT | p2 | 1.5 pF |
+| load | p2 | ground | 50 Ω |
 
-Each device is i = g1 v + g2 v² + g3 v³ in its gate-source voltage, with the coefficients of one finger
-times the finger count. Unlike the thesis we keep g1 and g2 of M_B, the bias resistors, C_EX and C_C, and
-we evaluate the kernels at the exact frequencies (s2 − s1 at 10 MHz and 2s2), not with Δs = 0. The
-first-order solve, the second-order currents g2 v1 v1 at s1 + s2 and the third-order currents
-g3 v1 v1 v1 + (2/3) g2 Σ v1 v2 are written on the nodal matrix in sympy, and H1 and H3(s2, s2, −s1) are
-lambdified once. For tones of EMF amplitude A the IM3 current is (3/4) A³ H3, and
+Each device is its gm, gds and gmb, ngspice's 3×3 capacitance matrix at its bias (overlap, junctions
+and transcapacitances), and a drain current
+
+    i_d = g2 v_gs² + g3 v_gs³ + Σ G_mnl v_gs^m v_ds^n v_bs^l
+
+over the term groups that the term study of doc/wnl.md ("Which terms carry the main path's IM3") shows
+moving their path's IM3 by more than 0.5 dB at tt. That keeps every group of M_A and M_B and the g2, g3
+and v_ds terms of M_C. M_C's v_bs terms (0.04 and 0.06 dB), the charges' nonlinearity (0.01 dB on the
+main path, 0.16 dB on the aux path) and the package (0.01 dB) are left out. The coefficients are the
+terminal Taylor terms of `extract.terminal_taylor` and the capacitances those of `extract.admittance`,
+the same data that the weak-nonlinearity model reads.
+
+The node equations are written in sympy, solved in closed form for the node voltages per unit drive
+(the EMF, a unit nonlinear current through each device, and a unit current drawn from X) and lambdified
+once, which takes about 1.4 s. The nonlinear currents are derived in sympy from each device's polynomial
+by the harmonic-input method: the first-order controls of three marked tones, and the second-order
+controls of each pair, are put into the polynomial and the coefficient of the markers is kept. Numerically
+the kernels are then composed in the usual order, first order at f2 and −f1, second order at 2f2 and
+f2 − f1 from every device's second-order current, and third order at 2f2 − f1. We keep g1 and g2 of M_B,
+the bias resistors, C_EX and C_C, and the exact mixing frequencies (s2 − s1 at 10 MHz, not Δs = 0). For
+tones of EMF amplitude A the output at 2f2 − f1 is (3/4) A³ H3, and
 
     IIP3 = (4/3) |H1(f2)| / |H3| / (8 rs)   (per-tone available power)
 
-`im3_parts` splits H3 into the parts made by each device's own third-order current, so that the two
-predictors can be compared as complex IM3 currents.
+with both kernels of the voltage at p2. The other product is the same kernel with the tones swapped, and
+the predictor reports the lower IIP3 with its product named. `h1`, `h3` and `im3_parts` give the
+kernels as the current drawn from node X that gives the same output (the output over the network's
+transimpedance from X to p2), split into the main path (M_A and M_C) and the aux device, so that the two
+predictors and the two-tone deck's transimpedance can be compared as currents at X. A circuit without a
+cascode is the thesis's: node X on AC ground and the output the current drawn from it. The textbook
+check and the harmonic balance use it.
+
+The null search sweeps VBA over ±100 mV of the design's in 5 mV steps, then over ±10 mV of the least in
+0.5 mV steps, and minimises the larger of the two products over its own fundamental. Every point of a
+sweep has its own three-terminal fit of M_B with V_DS and V_BS held at the middle point's, and its
+capacitances are interpolated between seven operating points.
 
 The DC operating point is solved on the extracted V_GS by V_DS grid of each finger, with the inductor
 resistances in the sources and V_X from a source sweep of one cascode finger. For given gate voltages
@@ -53,7 +80,10 @@ it agrees with an ngspice operating point of the schematic within 0.5 % in both 
 | harmonic balance against the textbook stage | within 2e-5 dB | `tests/test_balance.py` |
 | H1 and H3 of both IM3 products against the harmonic balance at 1 mV of EMF, with node X and the cascode (table below) | within 1.7e-4 relative | `tests/test_volterra.py::test_cascode_kernels_against_harmonic_balance` (1e-3 limit) |
 | IIP3 of both products against the harmonic balance, same circuits | within 2.8e-4 dB | `test_cascode_iip3_against_harmonic_balance` (0.01 dB limit) |
-| one IIP3 evaluation after lambdify | 0.072 ms, mean of 1000 | `benches/predictor_speed.py` |
+| the cascode test case, SB closed and open, solved by the weak-nonlinearity model's own nodal analysis (`wnl.from_lumped`) | H1 and every device's part of H3 within 1e-9, both products | `tests/test_volterra.py::test_cascode_kernels_against_the_network_solve` |
+| a cascode of 1000 S with no capacitance or terms, against the same circuit with X on AC ground | within 1e-4 | `test_ideal_cascode_reduces_to_node_x_at_ground` |
+| the design at tt, against the weak-nonlinearity model with the charges, the package and M_C's v_bs terms cut | 1.8e-9 of the main path's IM3 at tt and ff_cold over the 101-point VBA sweep | `tests/test_wnl.py::test_both_models_on_the_same_terms_agree` (1e-6 limit) |
+| one IIP3 evaluation after lambdify | see below | `benches/predictor_speed.py` |
 
 The harmonic balance (`towline/balance.py`) solves the same polynomial circuit with its own numpy nodal
 matrix, written apart from the sympy network of the closed form. It takes every circuit that
