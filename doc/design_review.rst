@@ -209,8 +209,8 @@ two-tone bench. The figures in the last column come from ``signoff run signoff/l
      - The check counts the replica currents and 0.1 mA for the branches of ``lna_bias``. The design
        currents were cut to 4.2 and 1.4 mA, which gives 5.93 mA.
      - ``tests/test_netlist.py::test_budget_counts_replicas_and_allowance`` (1.4655 mA of aux passes,
-       1.4656 mA fails) and ``test_whole_budget_in_core_fails``. The idd row is met at every corner,
-       5.98 mA at ff_cold, so its pending row is gone.
+       1.4656 mA fails) and ``test_whole_budget_in_core_fails``. Once the stand-in drew the allowance
+       too (F2), idd reads 6.084 mA at ff_cold, over the row, which is open again as ``lna:spec:idd``.
    * - E4
      - S11 and S21 of the Touchstone file were compared with ``meas`` results of the same vectors,
        and S12 and S22 never, so a wrong port reference passed.
@@ -354,8 +354,8 @@ ngspice were built. They are described in the extraction and predictor notes.
        is AC ground in the Volterra model, and a scratch run with X held at AC ground moved that point
        to −2.5 dB and the lower point from +1.9 to +4.5 dB, so X is part of the cause and not all.
      - high
-     - None in the Volterra model, which has no node X and no V_DS terms, so the point stays a listed
-       miss of that model. The weak-nonlinearity model carries node X, M_C and the V_DS and V_BS terms
+     - None in the Volterra model as it stood, which had no node X and no V_DS terms, so the point was
+       a listed miss of that model until E12 gave it both. The weak-nonlinearity model carries node X, M_C and the V_DS and V_BS terms
        and is within 0.94 dB of the transient there (W1).
      - ``benches/twotone_pre_misses.toml``, read by ``make check-predictor``, which runs both models.
    * - P7
@@ -406,8 +406,8 @@ transients. They are described in the weak-nonlinearity and extraction notes.
        holding node X at AC ground in the weak-nonlinearity model takes 1.9 dB off its main path.
      - high
      - The weak-nonlinearity model keeps the whole network and every term, and is within 1.93 dB of
-       the transient at every reading at tt and 0.70 dB at ff_cold. The Volterra model stays as
-       written, and its disagreement is listed per sweep.
+       the transient at every reading at tt and 0.70 dB at ff_cold. The Volterra model stayed as
+       written until E12, and the remaining disagreement is judged as in F3.
      - ``make agree`` with ``benches/wnl_misses.toml`` (14 listed sweeps), ``make check-predictor``,
        and the ff_cold comparison of 2026-12-23 in the weak-nonlinearity note.
    * - W2
@@ -443,3 +443,119 @@ transients. They are described in the weak-nonlinearity and extraction notes.
        aux bias alone cannot null it. C_C and L_B, which set M_B's impedances at 2f2, must move too.
      - ``make predict`` (both models at every corner), ``make check-predictor`` and the ff_cold
        comparison. Open as ``lna:spec:iip3`` and ``lna:spec:iip3_gain``.
+
+Review of the predictors
+------------------------
+
+A review held once the coefficient extraction, both predictors and the repairs of the core block had
+landed. E10 to E13 come from its own runs on the extracted netlists of the landed sign-off, F1 to F5
+from a reading of the landed code. The runs named in the last column are of 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - E10
+     - The bias stand-in's servos had gain 1000 and no pole, and a transient of the sign-off board
+       stopped at 30.1 ps on the schematic and 33.7 ps on the extracted tt block with "timestep too
+       small", even with no input signal.
+     - high
+     - Each servo drives its gate through 1 kΩ into 1 µF (a pole at 160 Hz), and its output is held
+       between 0 and VDD, without which the extracted ss_hot operating point settled at a false
+       solution. The DC currents move by under 1e-5, and S11, S21 and μ by under 1e-4 dB at every
+       corner. The main loop crosses over at 19 to 77 MHz with at least 73° of margin and the aux loop
+       at 2.8 to 3.6 MHz with about 90° (scratch ``.ac`` runs, not kept).
+     - ``tests/test_standin.py::test_board_runs_two_nanoseconds`` (2 ns of the board at tt, fails on
+       an aborted run) and ``test_servo_without_a_pole_stops_the_run`` (the old stand-in must stop).
+       Both stand-ins on the extracted tt block with ``python -m towline.transient``.
+   * - E11
+     - At the landed point (C_C of 2 units) nothing is cancelled after extraction, and a scan of the
+       weak-nonlinearity model finds the null only with C_C near 8 units.
+     - high
+     - Open for the optimiser, which searches C_C over its whole range. The study point with C_C of
+       8 units and M_B at 0.93 mA is kept as ``design/studies/cc8.toml``, and both predictors agree with
+       the transients there within 1.15 dB away from the null.
+     - ``python -m towline.compare --folder build/predict/compare_cc8 design/studies/cc8.toml``, in
+       the Volterra note. Open as ``lna:spec:iip3_gain`` and ``towline:predictor:null``.
+   * - E12
+     - The Volterra model held node X at AC ground and left out M_C. At the study point it predicted
+       +2.1 dBm and missed the transient by 16 to 26 dB, and at the landed point it was 5.1 to 5.9 dB
+       low 50 mV over the design's VBA at both products.
+     - high
+     - The harmonic-input analysis now runs to the load, with node X, M_C, the output match, ngspice's
+       3×3 capacitances, gds and gmb of every device, and the term groups that the term study puts
+       over 0.5 dB (every group of M_A and M_B but the charges, g3, g2 and v_ds of M_C). The aux-removed
+       case without a cascode is still the textbook stage, and the harmonic balance, extended to the
+       same circuits, agrees within 3e-4 dB. At the landed point every reading is within 2.03 dB, and
+       at the study point every decided reading within 1.15 dB. At the null no reading is decided
+       (floor −141.5 to −126.9 dBc), so none is counted.
+     - ``make check-predictor`` (no listed miss now), ``tests/test_volterra.py`` (textbook, harmonic
+       balance, ``test_cascode_kernels_against_the_network_solve``), and the study-point run above.
+       The null stays open as ``towline:predictor:null``, and the models' remaining difference as
+       ``towline:predictor:agreement`` (F3).
+   * - E13
+     - One extracted two-tone run of 300 ns at 2.5 ps takes 33 minutes, and the locked rows need over
+       100 of them.
+     - high
+     - Not in this repair. The cost study of the two-tone bench sets the deck on the extracted
+       netlist before the bench joins sign-off.
+     - Open as ``lna:spec:iip3``, ``lna:spec:iip3_gain`` and ``lna:spec:iip3_mismatch``.
+   * - F1
+     - The spectrum and the null search read 2f2 − f1 only, while the iip3 row names both products.
+       At the earlier Volterra null at tt_hot the products gave +21.19 and +15.74 dBm.
+     - high
+     - The spectrum decides and fits each product on its own against its nearer tone, and reports
+       the lower IIP3 with its product named. Both predictors give both products (the kernel with the
+       tones swapped), and the Volterra null search minimises the larger of the two over its own
+       fundamental. The lower product is at 915 MHz at every point of the comparison.
+     - ``tests/test_twotone.py::test_lower_iip3_and_its_product_in_both_orders``,
+       ``test_undecided_product_is_not_fitted_and_the_other_still_is``,
+       ``test_product_just_either_side_of_the_decided_rule_in_the_fit``,
+       ``test_missing_product_in_a_run_fails``; ``tests/test_compare.py::test_undecided_product_is_not_agreement``;
+       ``tests/test_predict.py::test_null_sizes_take_the_larger_product_in_both_orders``;
+       ``tests/test_volterra.py::test_products_differ_and_follow_the_tones``.
+   * - F2
+     - The design counts 0.1 mA for lna_bias, but the stand-in drew none, so idd read 5.98 mA at
+       ff_cold and passed.
+     - high
+     - The stand-in draws the allowance from the supply pins as its own labelled sink. idd is 5.91 to
+       5.98 mA at six corners and 6.084 mA at ff_cold, over the row, which is back in the pending list
+       with that figure.
+     - ``tests/test_standin.py::test_op_counts_the_allowance``, and ``signoff run signoff/lna.toml -v``.
+       Open as ``lna:spec:idd``.
+   * - F3
+     - The agreement check exempted every point where either model cancelled more than half of its
+       main path's IM3 (58 of 101 at tt_hot), and every sweep was listed, so it failed only when a
+       sweep began to agree.
+     - high
+     - Every point is judged on the complex difference over the main path's IM3, against 0.025, the
+       error that moves a 10 dB cancel by 1 dB of IIP3 (reasoned in the weak-nonlinearity note). Each
+       listed sweep records its worst figure, and a run over it fails. All 14 sweeps stay listed at
+       0.028 to 0.059; with the terms that the Volterra model leaves out cut from the other model too,
+       the two agree within 1e-6.
+     - ``tests/test_agree.py`` (0.0249 and 0.0251, a listed sweep at 0.0399 and 0.0401 against a
+       recorded 0.04, the larger product in both orders, broken lists),
+       ``tests/test_wnl.py::test_both_models_on_the_same_terms_agree``, and ``make agree``.
+   * - F4
+     - The comparison points followed the Volterra predictor's own null, so the g3 fault reran 24
+       schematic transients on a clean and a patched copy, 402 s of a 575 s CI run.
+     - medium
+     - The points follow the design's aux bias, a run folder whose inputs hash as before keeps its
+       transient, ``make`` runs the −50 dBm check, and the fault runs ``make check-predictor
+       LEVELS=-50``, so both copies reuse the four clean transients. The fault's two commands took
+       7.8 and 7.2 s in a sign-off run of the new points.
+     - ``tests/test_compare.py::test_points_follow_the_design_and_not_a_null``,
+       ``test_unchanged_run_is_reused``, ``test_changed_input_runs_again``, and the fault in
+       ``signoff run signoff/lna.toml``.
+   * - F5
+     - Any predictor error printed "the prediction fails" and exited 1, the phrase that sign-off
+       takes as the g3 fault's catch, so a crash counted as a catch.
+     - high
+     - Errors exit 2 with ``error:`` and their own message, and the phrase is printed only for
+       readings that miss.
+     - ``tests/test_compare.py::test_predictor_error_under_check_exits_2_without_the_phrase``.

@@ -25,10 +25,10 @@ sets the two models against each other (`make agree`).
 | target | does |
 |---|---|
 | `make extract` | ngspice sweeps and fits of the unit fingers, cached under `build/extract` |
-| `make predict` | IIP3 and the aux-to-main IM3 ratio by both models, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |
-| `make agree` | the weak-nonlinearity model against the Volterra model over aux bias and L_B at every corner, failing on misses that `benches/wnl_misses.toml` does not list |
+| `make predict` | IIP3 (the lower of the two IM3 products) and the aux-to-main IM3 ratio by both models, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |
+| `make agree` | the weak-nonlinearity model against the Volterra model over aux bias and L_B at every corner, every point judged on the complex IM3 difference over the main path's IM3, failing on a sweep over 0.025 that `benches/wnl_misses.toml` does not list or that is over its recorded worst |
 | `make terms` | the terms that carry the main path's IM3 at tt, into `build/predict/terms.txt` |
-| `make compare` | both predictions of IM3 at 915 and 885 MHz against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient (12 transients in about 5 minutes with `SPICE_JOBS=2`) |
+| `make compare` | both predictions of IM3 at 915 and 885 MHz of `DESIGN` (its own netlists) against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient (12 transients in about 5 minutes with `SPICE_JOBS=2`) |
 | `make check-predictor` | the same, failing on a miss that `benches/twotone_pre_misses.toml` does not list; `make` runs it with `LEVELS=-50` |
 
 ## Sign-off
@@ -65,14 +65,16 @@ the row, which is pending until the optimiser sizes the currents with the allowa
 currents with a stand-in for the bias block, which is not built yet, and neither are the noise and
 two-tone benches and the optimiser. The open rows are in `signoff/pending`.
 
-The weak-nonlinearity model agrees with two-tone transients of the schematic within 2.20 dB of IM3 and
-0.50 dB of IIP3 at both products at all four points at tt, and within 0.70 dB at ff_cold at 915 MHz. Over 101 aux biases it stays
-within 1.49 dB and places the least IM3 3.3 mV from the transients'. The Volterra model is 5.1 to 5.9 dB
-low at both products 50 mV over the design's VBA at tt, 6.2 to 6.7 dB low at two points at ff_cold, and places the least IM3 31 mV
-too high (`make check-predictor` and
-`python -m towline.compare --dense`, 2026-12-23, in doc/wnl.md). The design point cancels little: the
-transient's IIP3 at tt is 5.68 dBm with the aux path against 5.10 dBm without it, and 0.62 dBm at
-ff_cold (review row W5).
+Both predictors hold node X, the cascode and the output match. At tt on the schematic, at the aux
+path removed, the design's VBA and 50 mV either side, every reading at 915 and 885 MHz is decided, and
+the Volterra model is within 2.03 dB and the weak-nonlinearity model within 2.20 dB of the transients
+(`python -m towline.compare`, 2026-12-23, in doc/predictor.md). At the review's study point with C_C of
+8 units both are within 1.15 dB away from the null, while the readings at the null are not decided on
+the transients' floor. The two models differ by up to 0.028 to 0.059 of the main path's IM3 over the
+sweeps of `make agree` at every corner, over the 0.025 that the 10 dB cancel row allows, because the
+Volterra model leaves out the charges, the package and M_C's v_bs terms (doc/wnl.md). The design point
+cancels little: the transient's IIP3 at tt is 5.68 dBm with the aux path against 5.10 dBm without it,
+and 0.62 dBm at ff_cold (review row W5).
 
 Runs on the schematic (`signoff sim ... --schematic`) take `--at wiring=0`, because the bias replicas
 copy pin wiring that only the extracted block has. `make wiring` reads that wiring off the last

@@ -158,120 +158,158 @@ load, which the deck measures with an AC current out of X at both tones and both
 transimpedance holds the current that X's capacitance and the drain conductances take from the cascode.
 Taken from OUT instead, it read 1.0 dB high at the upper point of an earlier run, where M_B carried 3.4 mA.
 
-`make check-predictor`, 2026-12-23, design's VBA = 0.6500 V, VBM = 0.8966 V (difference is the Volterra
-prediction less the transient):
+`python -m towline.compare`, 2026-12-23, at the design (VBM 0.8966 V, VBA 0.6500 V). The differences are
+each model's prediction less the transient:
 
-| point | VBA V | level dBm | product | tone sim dBm | tone predicted | IM3 sim dBm | IM3 predicted | difference dB | floor dBc |
-|---|---|---|---|---|---|---|---|---|---|
-| removed | 0.6500 | −60 | 915 MHz | −47.02 | −47.15 | −176.54 | −178.75 | −2.22 | −192.4 |
-| removed | 0.6500 | −60 | 885 MHz | −47.03 | −47.15 | −177.03 | −179.06 | −2.03 | −192.4 |
-| removed | 0.6500 | −55 | 915 MHz | −42.02 | −42.15 | −162.68 | −163.75 | −1.08 | −145.1 |
-| removed | 0.6500 | −55 | 885 MHz | −42.03 | −42.15 | −162.77 | −164.06 | −1.29 | −145.1 |
-| removed | 0.6500 | −50 | 915 MHz | −37.02 | −37.15 | −147.44 | −148.75 | −1.31 | −145.9 |
-| removed | 0.6500 | −50 | 885 MHz | −37.03 | −37.15 | −148.02 | −149.06 | −1.04 | −145.9 |
-| below | 0.6000 | −60 | 915 MHz | −47.79 | −48.14 | −178.48 | −178.07 | +0.41 | −145.0 |
-| below | 0.6000 | −60 | 885 MHz | −47.79 | −48.12 | −178.45 | −178.12 | +0.33 | −145.0 |
-| below | 0.6000 | −55 | 915 MHz | −42.79 | −43.14 | −163.21 | −163.07 | +0.14 | −135.8 |
-| below | 0.6000 | −55 | 885 MHz | −42.79 | −43.12 | −163.08 | −163.12 | −0.04 | −135.8 |
-| below | 0.6000 | −50 | 915 MHz | −37.79 | −38.14 | −149.46 | −148.07 | +1.39 | −128.4 |
-| below | 0.6000 | −50 | 885 MHz | −37.79 | −38.12 | −149.97 | −148.12 | +1.85 | −128.4 |
-| sized | 0.6500 | −60 | 915 MHz | −47.75 | −48.16 | −178.27 | −181.26 | −2.99 | −142.3 |
-| sized | 0.6500 | −60 | 885 MHz | −47.76 | −48.15 | −178.65 | −180.93 | −2.29 | −142.3 |
-| sized | 0.6500 | −55 | 915 MHz | −42.75 | −43.16 | −165.37 | −166.26 | −0.90 | −133.9 |
-| sized | 0.6500 | −55 | 885 MHz | −42.76 | −43.15 | −165.96 | −165.93 | +0.02 | −133.9 |
-| sized | 0.6500 | −50 | 915 MHz | −37.75 | −38.16 | −148.73 | −151.26 | −2.54 | −126.3 |
-| sized | 0.6500 | −50 | 885 MHz | −37.76 | −38.15 | −149.68 | −150.93 | −1.26 | −126.3 |
-| above | 0.7000 | −60 | 915 MHz | −46.52 | −46.82 | −170.67 | −176.34 | −5.67 | −145.3 |
-| above | 0.7000 | −60 | 885 MHz | −46.57 | −46.86 | −171.23 | −176.91 | −5.68 | −145.3 |
-| above | 0.7000 | −55 | 915 MHz | −41.52 | −41.82 | −156.27 | −161.34 | −5.06 | −138.8 |
-| above | 0.7000 | −55 | 885 MHz | −41.57 | −41.86 | −156.80 | −161.91 | −5.11 | −138.7 |
-| above | 0.7000 | −50 | 915 MHz | −36.52 | −36.82 | −140.52 | −146.34 | −5.82 | −131.7 |
-| above | 0.7000 | −50 | 885 MHz | −36.57 | −36.86 | −141.06 | −146.91 | −5.85 | −131.6 |
+| point | VBA V | level dBm | product | tone sim dBm | IM3 sim dBm | Volterra | diff dB | WNL | diff dB | floor dBc | decided |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| removed | 0.6500 | −60 | 915 MHz | −47.02 | −176.54 | −176.59 | −0.05 | −176.55 | −0.01 | −192.4 | yes |
+| removed | 0.6500 | −60 | 885 MHz | −47.03 | −177.03 | −177.05 | −0.02 | −177.01 | +0.02 | −192.4 | yes |
+| removed | 0.6500 | −55 | 915 MHz | −42.02 | −162.68 | −161.59 | +1.09 | −161.55 | +1.13 | −145.1 | yes |
+| removed | 0.6500 | −55 | 885 MHz | −42.03 | −162.77 | −162.05 | +0.72 | −162.01 | +0.76 | −145.1 | yes |
+| removed | 0.6500 | −50 | 915 MHz | −37.02 | −147.44 | −146.59 | +0.85 | −146.55 | +0.89 | −145.9 | yes |
+| removed | 0.6500 | −50 | 885 MHz | −37.03 | −148.02 | −147.05 | +0.97 | −147.01 | +1.01 | −145.9 | yes |
+| below | 0.6000 | −60 | 915 MHz | −47.79 | −178.48 | −178.08 | +0.40 | −178.30 | +0.18 | −145.0 | yes |
+| below | 0.6000 | −60 | 885 MHz | −47.79 | −178.45 | −178.22 | +0.23 | −178.36 | +0.09 | −145.0 | yes |
+| below | 0.6000 | −55 | 915 MHz | −42.79 | −163.21 | −163.08 | +0.13 | −163.30 | −0.09 | −135.8 | yes |
+| below | 0.6000 | −55 | 885 MHz | −42.79 | −163.08 | −163.22 | −0.15 | −163.36 | −0.28 | −135.8 | yes |
+| below | 0.6000 | −50 | 915 MHz | −37.79 | −149.46 | −148.08 | +1.38 | −148.30 | +1.16 | −128.4 | yes |
+| below | 0.6000 | −50 | 885 MHz | −37.79 | −149.97 | −148.22 | +1.75 | −148.36 | +1.61 | −128.4 | yes |
+| sized | 0.6500 | −60 | 915 MHz | −47.75 | −178.27 | −178.54 | −0.27 | −178.44 | −0.17 | −142.3 | yes |
+| sized | 0.6500 | −60 | 885 MHz | −47.76 | −178.65 | −178.93 | −0.28 | −178.76 | −0.11 | −142.3 | yes |
+| sized | 0.6500 | −55 | 915 MHz | −42.75 | −165.37 | −163.54 | +1.83 | −163.44 | +1.93 | −133.9 | yes |
+| sized | 0.6500 | −55 | 885 MHz | −42.76 | −165.96 | −163.93 | +2.03 | −163.76 | +2.20 | −133.9 | yes |
+| sized | 0.6500 | −50 | 915 MHz | −37.75 | −148.73 | −148.54 | +0.19 | −148.44 | +0.29 | −126.3 | yes |
+| sized | 0.6500 | −50 | 885 MHz | −37.76 | −149.68 | −148.93 | +0.75 | −148.76 | +0.92 | −126.3 | yes |
+| above | 0.7000 | −60 | 915 MHz | −46.52 | −170.67 | −170.20 | +0.46 | −170.29 | +0.38 | −145.3 | yes |
+| above | 0.7000 | −60 | 885 MHz | −46.57 | −171.23 | −170.62 | +0.61 | −170.70 | +0.53 | −145.3 | yes |
+| above | 0.7000 | −55 | 915 MHz | −41.52 | −156.27 | −155.20 | +1.07 | −155.29 | +0.99 | −138.8 | yes |
+| above | 0.7000 | −55 | 885 MHz | −41.57 | −156.80 | −155.62 | +1.18 | −155.70 | +1.10 | −138.7 | yes |
+| above | 0.7000 | −50 | 915 MHz | −36.52 | −140.52 | −140.20 | +0.32 | −140.29 | +0.23 | −131.7 | yes |
+| above | 0.7000 | −50 | 885 MHz | −36.57 | −141.06 | −140.62 | +0.44 | −140.70 | +0.36 | −131.6 | yes |
 
-Every reading is decided.
+| point | product | IIP3 sim dBm | IM3 slope | fit | Volterra | by harmonic balance | WNL |
+|---|---|---|---|---|---|---|---|
+| removed | 915 MHz | 5.10 | 2.91 | 3 levels | 4.79 | 4.79 | 4.77 |
+| removed | 885 MHz | 5.29 | 2.90 | 3 levels | 5.01 | 5.01 | 4.99 |
+| below | 915 MHz | 5.46 | 2.90 | 3 levels | 5.14 | 5.14 | 5.25 |
+| below | 885 MHz | 5.52 | 2.85 | 3 levels | 5.21 | 5.21 | 5.28 |
+| sized | 915 MHz | 5.68 | 2.95 | 3 levels | 5.39 | 5.39 | 5.34 |
+| sized | 885 MHz | 6.00 | 2.90 | 3 levels | 5.58 | 5.58 | 5.50 |
+| above | 915 MHz | 2.15 | 3.01 | 3 levels | 1.84 | 1.84 | 1.88 |
+| above | 885 MHz | 2.40 | 3.02 | 3 levels | 2.03 | 2.03 | 2.06 |
 
-| point | main mA sim | predicted | aux mA sim | predicted | product | IIP3 sim dBm | IM3 slope | IIP3 predicted dBm | by harmonic balance |
-|---|---|---|---|---|---|---|---|---|---|
-| removed | 4.246 | 4.260 | 0 | 0 | 915 MHz | 5.10 | 2.91 | 5.84 | 5.84 |
-| removed | | | | | 885 MHz | 5.29 | 2.90 | 5.89 | 5.89 |
-| below | 4.221 | 4.236 | 0.554 | 0.554 | 915 MHz | 5.46 | 2.90 | 5.00 | 5.00 |
-| below | | | | | 885 MHz | 5.52 | 2.85 | 4.93 | 4.93 |
-| sized | 4.185 | 4.200 | 1.399 | 1.400 | 915 MHz | 5.68 | 2.95 | 6.60 | 6.60 |
-| sized | | | | | 885 MHz | 6.00 | 2.90 | 6.33 | 6.33 |
-| above | 4.119 | 4.134 | 3.061 | 3.068 | 915 MHz | 2.15 | 3.01 | 4.80 | 4.80 |
-| above | | | | | 885 MHz | 2.40 | 3.02 | 4.96 | 4.96 |
+Every reading is decided, and every reading of both models is within 3 dB: the Volterra model within
+2.03 dB and the WNL model within 2.20 dB, at both products. The simulated IIP3 is the held-slope fit
+over the decided levels, and the lower one is at 915 MHz at every point. The fundamentals agree within
+0.01 dB and the currents within 0.4 %. Both models sit 0.3 to 0.4 dB under the transients' IIP3 at every
+point, so what is left is common to the two and not a term that one of them lacks. The upper point,
+which the earlier model with node X at AC ground missed by 5.1 to 5.9 dB, is now within 1.18 dB, and
+`benches/twotone_pre_misses.toml` holds no miss.
 
-The simulated IIP3 is the held-slope fit over the decided levels, and at every point the lower one is at
-915 MHz, by 0.06 to 0.32 dB. The fundamentals agree within 0.41 dB and the currents within 0.4 %. Eighteen
-of the 24 IM3 readings are within 3 dB, the sized point's 915 MHz reading at −60 dBm by only 0.01 dB. The
-upper point misses by 5.1 to 5.9 dB at every level and at both products, and both are listed as misses in
-`benches/twotone_pre_misses.toml`, which `make check-predictor` reads. A scratch run on an earlier upper
-point (VBA 0.7071 V) that held node X at AC ground (a 1 µF and 0.1 Ω shunt on X, its current copied into
-OUT) moved its difference at −50 dBm to −2.5 dB but the lower point's to +4.5 dB, so node X explains part of
-the miss and not all of it. The model also leaves out the V_DS terms of both devices, whose source SA
-swings. The weak-nonlinearity model (doc/wnl.md) carries both and is within 1.10 dB of the transient at
-the upper point.
+The same comparison at the study point of the review, the landed design with C_C of 8 units and M_B at
+0.93 mA (`design/studies/cc8.toml`), shows the null (`python -m towline.compare --folder
+build/predict/compare_cc8 design/studies/cc8.toml`, 2026-12-23, VBM 0.8959 V, VBA 0.6269 V):
 
-The g3 fault flips the sign of g3 in the Volterra model. Sign-off runs `make check-predictor LEVELS=-50`
-on a clean and on a patched copy of the project, and both find the transients that `make` left in the
-build. In `signoff run signoff/lna.toml -v` (2026-12-23) the two commands reused all four transients and
-took 7.8 and 7.2 s, and the fault step of all four faults took 121 s. The patched copy reads:
+| point | VBA V | level dBm | product | tone sim dBm | IM3 sim dBm | Volterra | diff dB | WNL | diff dB | floor dBc | decided |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| removed | 0.6269 | −60 | 915 MHz | −47.03 | −176.55 | −176.61 | −0.06 | −176.57 | −0.01 | −192.7 | yes |
+| removed | 0.6269 | −60 | 885 MHz | −47.04 | −177.05 | −177.07 | −0.02 | −177.03 | +0.02 | −192.7 | yes |
+| removed | 0.6269 | −55 | 915 MHz | −42.03 | −162.69 | −161.61 | +1.08 | −161.57 | +1.13 | −145.3 | yes |
+| removed | 0.6269 | −55 | 885 MHz | −42.04 | −162.79 | −162.07 | +0.72 | −162.03 | +0.75 | −145.2 | yes |
+| removed | 0.6269 | −50 | 915 MHz | −37.03 | −147.45 | −146.61 | +0.84 | −146.57 | +0.88 | −146.2 | yes |
+| removed | 0.6269 | −50 | 885 MHz | −37.04 | −148.03 | −147.07 | +0.96 | −147.03 | +1.00 | −146.2 | yes |
+| below | 0.5769 | −60 | 915 MHz | −47.58 | −175.90 | −175.71 | +0.18 | −175.87 | +0.03 | −146.0 | yes |
+| below | 0.5769 | −60 | 885 MHz | −47.58 | −176.50 | −175.98 | +0.53 | −176.11 | +0.39 | −146.0 | yes |
+| below | 0.5769 | −55 | 915 MHz | −42.58 | −159.87 | −160.71 | −0.84 | −160.87 | −0.99 | −136.9 | yes |
+| below | 0.5769 | −55 | 885 MHz | −42.58 | −160.18 | −160.98 | −0.80 | −161.11 | −0.93 | −136.9 | yes |
+| below | 0.5769 | −50 | 915 MHz | −37.58 | −146.64 | −145.71 | +0.93 | −145.87 | +0.77 | −130.6 | yes |
+| below | 0.5769 | −50 | 885 MHz | −37.58 | −147.12 | −145.98 | +1.15 | −146.11 | +1.01 | −130.6 | yes |
+| sized | 0.6269 | −60 | 915 MHz | −47.56 | −193.86 | −193.21 | +0.65 | −194.73 | −0.87 | −141.5 | no |
+| sized | 0.6269 | −60 | 885 MHz | −47.57 | −195.73 | −192.29 | +3.44 | −192.89 | +2.85 | −141.5 | no |
+| sized | 0.6269 | −55 | 915 MHz | −42.56 | −173.25 | −178.21 | −4.96 | −179.73 | −6.48 | −133.0 | no |
+| sized | 0.6269 | −55 | 885 MHz | −42.57 | −172.47 | −177.29 | −4.83 | −177.89 | −5.42 | −132.9 | no |
+| sized | 0.6269 | −50 | 915 MHz | −37.56 | −167.94 | −163.21 | +4.73 | −164.73 | +3.21 | −126.9 | no |
+| sized | 0.6269 | −50 | 885 MHz | −37.57 | −160.98 | −162.29 | −1.31 | −162.89 | −1.90 | −126.9 | no |
+| above | 0.6769 | −60 | 915 MHz | −46.19 | −170.66 | −170.48 | +0.18 | −170.58 | +0.08 | −142.8 | yes |
+| above | 0.6769 | −60 | 885 MHz | −46.24 | −171.24 | −171.04 | +0.20 | −171.16 | +0.08 | −142.7 | yes |
+| above | 0.6769 | −55 | 915 MHz | −41.19 | −156.16 | −155.48 | +0.68 | −155.58 | +0.58 | −135.9 | yes |
+| above | 0.6769 | −55 | 885 MHz | −41.24 | −156.69 | −156.04 | +0.65 | −156.16 | +0.54 | −135.9 | yes |
+| above | 0.6769 | −50 | 915 MHz | −36.19 | −140.68 | −140.48 | +0.20 | −140.58 | +0.09 | −132.0 | yes |
+| above | 0.6769 | −50 | 885 MHz | −36.24 | −141.23 | −141.04 | +0.19 | −141.16 | +0.07 | −132.0 | yes |
+
+| point | product | IIP3 sim dBm | IM3 slope | fit | Volterra | by harmonic balance | WNL |
+|---|---|---|---|---|---|---|---|
+| removed | 915 MHz | 5.10 | 2.91 | 3 levels | 4.79 | 4.79 | 4.77 |
+| removed | 885 MHz | 5.29 | 2.90 | 3 levels | 5.02 | 5.02 | 5.00 |
+| below | 915 MHz | 4.11 | 2.93 | 3 levels | 4.06 | 4.06 | 4.14 |
+| below | 885 MHz | 4.34 | 2.94 | 3 levels | 4.20 | 4.20 | 4.26 |
+| sized | 915 MHz | 11.21 |  | bound from the floor | 12.82 | 12.82 | 13.58 |
+| sized | 885 MHz | 9.47 |  | bound from the floor | 12.36 | 12.36 | 12.66 |
+| above | 915 MHz | 2.32 | 3.00 | 3 levels | 2.15 | 2.15 | 2.20 |
+| above | 885 MHz | 2.58 | 3.00 | 3 levels | 2.40 | 2.40 | 2.46 |
+
+Away from the null every reading is decided and both models are within 1.15 dB. At the sized point the
+IM3 lines lie at −156 to −135 dBc against a floor of −141.5 to −126.9 dBc, so no level is decided. Those
+six readings are not counted as agreement, and the transients give only lower bounds of +11.21 dBm at
+915 MHz and +9.47 dBm at 885 MHz, against +12.36 to +13.58 dBm predicted. The floor that the two-tone
+bench must reach to decide this point is the subject of its own issue (open as `lna:spec:iip3`).
+
+The g3 fault flips the sign of g3 of every device in the Volterra model's mixing currents. Sign-off runs
+`make check-predictor LEVELS=-50` on a clean and on a patched copy of the project, and both find the
+transients that `make` left in the build. A patched copy run that way on 2026-12-23 reused all four
+transients and read, at −50 dBm:
 
 | point | product | difference, clean dB | difference, g3 flipped dB |
 |---|---|---|---|
-| removed | 915 MHz | −1.31 | −3.18 |
-| removed | 885 MHz | −1.04 | −2.94 |
-| below | 915 MHz | +1.39 | +8.67 |
-| below | 885 MHz | +1.85 | +8.93 |
-| sized | 915 MHz | −2.54 | +11.15 |
-| sized | 885 MHz | −1.26 | +11.85 |
-| above | 915 MHz | −5.82, listed | +3.64, listed |
-| above | 885 MHz | −5.85, listed | +3.97, listed |
+| removed | 915 MHz | +0.85 | −1.93 |
+| removed | 885 MHz | +0.97 | −1.84 |
+| below | 915 MHz | +1.38 | +7.44 |
+| below | 885 MHz | +1.75 | +7.64 |
+| sized | 915 MHz | +0.19 | +10.04 |
+| sized | 885 MHz | +0.75 | +10.69 |
+| above | 915 MHz | +0.32 | +1.48 |
+| above | 885 MHz | +0.44 | +1.78 |
 
-A sweep of VBA in 10 mV steps around the predicted null, at −50 dBm only, shows where the two disagree
-(`python -m towline.compare --sweep`, 2026-12-23, read at 915 MHz only, before the 885 MHz product was read).
-The sweeps keep the Volterra null as their middle. The transients put the least IM3 at VBA = 0.6268 V
-(M_B near 0.93 mA), 32 mV under the prediction's least at 0.6590 V (1.6 mA), and the best simulated IIP3
-is +7.06 dBm against a predicted +6.79 dBm at the predicted null.
+so the check fails at the below and sized points and prints "the prediction fails".
 
-| VBA offset from the null | −40 mV | −30 mV | −20 mV | −10 mV | 0 | +10 mV | +20 mV | +30 mV | +40 mV |
+The sweeps of VBA below (`--sweep`, `--dense`) were run with the earlier Volterra model, which held node
+X at AC ground, and read at 915 MHz only. They are kept because they show why node X was added, and they
+were not run again with the present model. The transients put the least IM3 at VBA = 0.6268 V (M_B near
+0.93 mA), 32 mV under that model's least at 0.6590 V (1.6 mA). The present model, with the pin wiring
+in its sources, puts its null at 0.6258 V at tt (`make predict`, below); the schematic sweep was not run
+against it.
+
+| VBA offset from the earlier null | −40 mV | −30 mV | −20 mV | −10 mV | 0 | +10 mV | +20 mV | +30 mV | +40 mV |
 |---|---|---|---|---|---|---|---|---|---|
 | aux mA | 0.773 | 0.932 | 1.117 | 1.330 | 1.575 | 1.855 | 2.173 | 2.532 | 2.934 |
 | IM3 sim dBm | −151.38 | −152.00 | −151.29 | −149.39 | −147.11 | −145.06 | −143.37 | −141.96 | −140.81 |
-| IM3 predicted dBm | −148.88 | −149.53 | −150.30 | −151.07 | −151.56 | −151.34 | −150.23 | −148.58 | −146.83 |
+| IM3 by the earlier model dBm | −148.88 | −149.53 | −150.30 | −151.07 | −151.56 | −151.34 | −150.23 | −148.58 | −146.83 |
 | difference dB | +2.51 | +2.47 | +0.99 | −1.68 | −4.45 | −6.28 | −6.86 | −6.62 | −6.02 |
-| IIP3 sim dBm | 6.76 | 7.06 | 6.72 | 5.80 | 4.73 | 3.80 | 3.07 | 2.51 | 2.09 |
-| IIP3 predicted dBm | 5.36 | 5.67 | 6.06 | 6.48 | 6.79 | 6.78 | 6.35 | 5.68 | 4.99 |
 
-The Volterra model therefore places the aux bias of least IM3 about 30 mV too high on this design, which
-the optimiser cannot take as it is. The difference grows with the aux current, as in the comparison above.
-
-Two things in these runs matter for the two-tone bench. The design point is not at a null: at the
-predicted null the aux IM3 is 1.6 times the main path's and 172° from it, so the predicted IIP3 there is
-only +6.8 dBm against +5.8 dBm with the aux path removed. And the floor of free bins does not bound the
-error at the product bins. At −60 dBm the removed point reads a floor of −192 dBc, while its IM3 slope
-from −60 to −55 dBm is 2.77 and from −55 to −50 dBm is 3.05.
+The floor of free bins does not bound the error at the product bins. At −60 dBm the removed point reads
+a floor of −192 dBc, while its IM3 slope from −60 to −55 dBm is 2.77 and from −55 to −50 dBm is 3.05.
 
 ## Prediction at the design currents
 
-`make predict` (which runs `make extract` first) prints the prediction at the design currents at every
-corner, with the pin wiring in the source resistances, and the Volterra null of VBA within 150 mV of the
-design's. It prints the weak-nonlinearity model (doc/wnl.md) beside the Volterra model. From the run of
-2026-12-23:
+`make predict` (which runs `make extract` first) prints both models at the design currents at every
+corner, with the pin wiring in the source resistances, and the Volterra null of VBA within 100 mV of the
+design's. IIP3 is the lower of the two products, named by its frequency in MHz, and the aux-to-main
+ratio and its phase are at 915 MHz. From the run of 2026-12-23 (59 s with the extraction cached):
 
 | corner | VBM V | VBA V | IIP3 dBm | SB open dBm | aux/main | phase | WNL IIP3 dBm | WNL SB open dBm | WNL aux/main | WNL phase | null VBA V | IIP3 at null dBm |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9077 | 0.6513 | 7.37 | 5.66 | 1.507 | −169.1° | 4.82 | 4.62 | 0.437 | 133.1° | 0.6605 | 7.70 |
-| tt_cold | 0.9170 | 0.7058 | 2.79 | 5.73 | 2.614 | −168.6° | 6.27 | 4.88 | 0.721 | 144.2° | at the edge | |
-| tt_hot | 0.8933 | 0.5819 | 11.42 | 5.68 | 1.010 | −167.5° | 4.35 | 4.48 | 0.326 | 130.9° | 0.5959 | 21.19 |
-| ss_cold | 0.9705 | 0.7450 | 3.75 | 6.38 | 2.497 | −171.5° | 6.31 | 5.20 | 0.734 | 143.0° | at the edge | |
-| ss_hot | 0.9353 | 0.6315 | 9.31 | 5.99 | 1.061 | −159.1° | 4.85 | 4.56 | 0.302 | 153.2° | 0.6514 | 17.98 |
-| ff_cold | 0.8270 | 0.6583 | 0.65 | 4.47 | 3.010 | −168.0° | 0.02 | 1.40 | 0.274 | 85.1° | at the edge | |
-| ff_hot | 0.8380 | 0.5348 | 11.09 | 5.64 | 0.967 | −166.5° | 2.60 | 3.30 | 0.210 | 94.0° | 0.5520 | 21.13 |
+| tt | 0.9077 | 0.6513 | 4.85 at 915 | 4.60 at 915 | 0.426 | 135.0° | 4.82 at 915 | 4.62 at 915 | 0.437 | 133.1° | 0.6258 | 5.92 at 915 |
+| tt_cold | 0.9170 | 0.7058 | 6.27 at 915 | 4.83 at 915 | 0.701 | 145.3° | 6.27 at 915 | 4.88 at 915 | 0.721 | 144.2° | 0.6890 | 9.27 at 915 |
+| tt_hot | 0.8933 | 0.5819 | 4.42 at 915 | 4.48 at 915 | 0.322 | 133.1° | 4.35 at 915 | 4.48 at 915 | 0.326 | 130.9° | 0.5535 | 5.07 at 915 |
+| ss_cold | 0.9705 | 0.7450 | 6.41 at 915 | 5.19 at 915 | 0.723 | 144.3° | 6.31 at 915 | 5.20 at 915 | 0.734 | 143.0° | 0.7273 | 10.38 at 915 |
+| ss_hot | 0.9353 | 0.6315 | 4.91 at 915 | 4.58 at 915 | 0.302 | 155.9° | 4.85 at 915 | 4.56 at 915 | 0.302 | 153.2° | 0.6145 | 5.27 at 915 |
+| ff_cold | 0.8270 | 0.6583 | 0.13 at 915 | 1.41 at 915 | 0.258 | 88.2° | 0.02 at 915 | 1.40 at 915 | 0.274 | 85.1° | 0.6257 | 1.64 at 885 |
+| ff_hot | 0.8380 | 0.5348 | 2.63 at 915 | 3.29 at 915 | 0.197 | 96.2° | 2.60 at 915 | 3.30 at 915 | 0.210 | 94.0° | 0.4908 | 3.13 at 915 |
 
-By the Volterra model the aux IM3 grows from about 1.0 times the main path's when hot to 2.5 to 3.0 times
-when cold at a fixed aux current, because g3 of M_B in weak inversion rises as the temperature falls.
-The weak-nonlinearity model, which agrees with the transients where both were run, gives a different
-picture: the aux IM3 is 0.21 to 0.73 of the main path's and 85 to 153° from it, so the design point
-cancels little at any corner (review row W5). "At the edge" means that the least |H3| lies at the low end
-of the sweep, so there is no Volterra null within 150 mV.
+The two models now agree within 0.11 dB of IIP3 at every corner, with the aux path and without it, and
+within 0.02 and 3.1° on the aux-to-main ratio. The aux IM3 is 0.20 to 0.72 of the main path's and 88 to
+156° from it, so the design point cancels little at any corner (review row W5). Each corner has a null
+within the sweep, but at the design's main bias it gains only 0.4 to 4.0 dB of IIP3 over the design's
+aux bias, because the aux IM3 is not in antiphase. The lower product is at 915 MHz everywhere but at
+ff_cold's null.

@@ -84,53 +84,13 @@ both predictions beside it, at both IM3 products (915 MHz against the 905 MHz to
 895 MHz tone). The WNL model gives the powers at the load from its own network, without the deck's
 transimpedance, and the 885 MHz product from the same solve with the tones swapped. The four points are
 the aux path removed, the sized point (the design's 4.2 and 1.4 mA) and the design's VBA 50 mV either
-side, and every level of every product is decided. From the run of 2026-12-23 (VBM 0.8966 V, the
-design's VBA 0.6500 V):
+side. The readings of both models at the design and at the study point with C_C of 8 units are tabled
+once, in the Volterra note (doc/predictor.md, "First comparison with ngspice"). At the design every
+WNL reading is within 2.20 dB and its IIP3 within 0.50 dB of the transient's, and the network's
+transimpedance from X to the load matches the deck's `.ac` within 0.03 Ω at both products. At the study
+point every decided WNL reading is within 1.13 dB, and the six readings at its null are not decided.
 
-| point | VBA V | level dBm | product | tone sim dBm | WNL | IM3 sim dBm | Volterra | diff dB | WNL | diff dB | floor dBc |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| removed | 0.6500 | −60 | 915 MHz | −47.02 | −47.01 | −176.54 | −178.75 | −2.22 | −176.55 | −0.01 | −192.4 |
-| removed | 0.6500 | −60 | 885 MHz | −47.03 | −47.03 | −177.03 | −179.06 | −2.03 | −177.01 | +0.02 | −192.4 |
-| removed | 0.6500 | −55 | 915 MHz | −42.02 | −42.01 | −162.68 | −163.75 | −1.08 | −161.55 | +1.13 | −145.1 |
-| removed | 0.6500 | −55 | 885 MHz | −42.03 | −42.03 | −162.77 | −164.06 | −1.29 | −162.01 | +0.76 | −145.1 |
-| removed | 0.6500 | −50 | 915 MHz | −37.02 | −37.01 | −147.44 | −148.75 | −1.31 | −146.55 | +0.89 | −145.9 |
-| removed | 0.6500 | −50 | 885 MHz | −37.03 | −37.03 | −148.02 | −149.06 | −1.04 | −147.01 | +1.01 | −145.9 |
-| below | 0.6000 | −60 | 915 MHz | −47.79 | −47.79 | −178.48 | −178.07 | +0.41 | −178.30 | +0.18 | −145.0 |
-| below | 0.6000 | −60 | 885 MHz | −47.79 | −47.79 | −178.45 | −178.12 | +0.33 | −178.36 | +0.09 | −145.0 |
-| below | 0.6000 | −55 | 915 MHz | −42.79 | −42.79 | −163.21 | −163.07 | +0.14 | −163.30 | −0.09 | −135.8 |
-| below | 0.6000 | −55 | 885 MHz | −42.79 | −42.79 | −163.08 | −163.12 | −0.04 | −163.36 | −0.28 | −135.8 |
-| below | 0.6000 | −50 | 915 MHz | −37.79 | −37.79 | −149.46 | −148.07 | +1.39 | −148.30 | +1.16 | −128.4 |
-| below | 0.6000 | −50 | 885 MHz | −37.79 | −37.79 | −149.97 | −148.12 | +1.85 | −148.36 | +1.61 | −128.4 |
-| sized | 0.6500 | −60 | 915 MHz | −47.75 | −47.75 | −178.27 | −181.26 | −2.99 | −178.44 | −0.17 | −142.3 |
-| sized | 0.6500 | −60 | 885 MHz | −47.76 | −47.76 | −178.65 | −180.93 | −2.29 | −178.76 | −0.11 | −142.3 |
-| sized | 0.6500 | −55 | 915 MHz | −42.75 | −42.75 | −165.37 | −166.26 | −0.90 | −163.44 | +1.93 | −133.9 |
-| sized | 0.6500 | −55 | 885 MHz | −42.76 | −42.76 | −165.96 | −165.93 | +0.02 | −163.76 | +2.20 | −133.9 |
-| sized | 0.6500 | −50 | 915 MHz | −37.75 | −37.75 | −148.73 | −151.26 | −2.54 | −148.44 | +0.29 | −126.3 |
-| sized | 0.6500 | −50 | 885 MHz | −37.76 | −37.76 | −149.68 | −150.93 | −1.26 | −148.76 | +0.92 | −126.3 |
-| above | 0.7000 | −60 | 915 MHz | −46.52 | −46.52 | −170.67 | −176.34 | −5.67 | −170.29 | +0.38 | −145.3 |
-| above | 0.7000 | −60 | 885 MHz | −46.57 | −46.57 | −171.23 | −176.91 | −5.68 | −170.70 | +0.53 | −145.3 |
-| above | 0.7000 | −55 | 915 MHz | −41.52 | −41.52 | −156.27 | −161.34 | −5.06 | −155.29 | +0.99 | −138.8 |
-| above | 0.7000 | −55 | 885 MHz | −41.57 | −41.57 | −156.80 | −161.91 | −5.11 | −155.70 | +1.10 | −138.7 |
-| above | 0.7000 | −50 | 915 MHz | −36.52 | −36.52 | −140.52 | −146.34 | −5.82 | −140.29 | +0.23 | −131.7 |
-| above | 0.7000 | −50 | 885 MHz | −36.57 | −36.57 | −141.06 | −146.91 | −5.85 | −140.70 | +0.36 | −131.6 |
-
-| point | product | IIP3 sim dBm | IM3 slope | Volterra | WNL |
-|---|---|---|---|---|---|
-| removed | 915 MHz | 5.10 | 2.91 | 5.84 | 4.77 |
-| removed | 885 MHz | 5.29 | 2.90 | 5.89 | 4.99 |
-| below | 915 MHz | 5.46 | 2.90 | 5.00 | 5.25 |
-| below | 885 MHz | 5.52 | 2.85 | 4.93 | 5.28 |
-| sized | 915 MHz | 5.68 | 2.95 | 6.60 | 5.34 |
-| sized | 885 MHz | 6.00 | 2.90 | 6.33 | 5.50 |
-| above | 915 MHz | 2.15 | 3.01 | 4.80 | 1.88 |
-| above | 885 MHz | 2.40 | 3.02 | 4.96 | 2.06 |
-
-Every WNL reading is within 2.20 dB and its IIP3 within 0.50 dB of the transient's, and the network's
-transimpedance from X to the load matches the deck's `.ac` within 0.03 Ω at both products. The lower
-IIP3 of the transients is at 915 MHz at every point. The Volterra model's listed misses 50 mV over the
-design's VBA are misses of that model alone, so the WNL model has no listed miss.
-
-The same bench at ff_cold, the corner where the two models differ most, was run with
+The same bench at ff_cold, the corner where the earlier models differed most, was run with
 `python -m towline.compare --corner ff_cold --folder build/predict/compare_ff_cold` on 2026-12-23, before
 the 885 MHz product was read, so its figures are at 915 MHz. That corner has no Volterra null, so its
 points sat around the design's VBA of 0.6570 V, as every corner's do now.
@@ -142,49 +102,64 @@ points sat around the design's VBA of 0.6570 V, as every corner's do now.
 | above | −2.30 | 3.03 | 0.99 | −2.38 | +0.35 / +0.13 / +0.04 dB |
 | sized | 0.62 | 3.08 | −0.15 | 0.52 | +0.70 / +0.01 / −0.12 dB |
 
-There the Volterra model is 6.2 to 6.7 dB under the transient with the aux path removed and over the
-null, and the WNL model is within 0.70 dB at every level.
+There the earlier Volterra model, with node X at AC ground, was 6.2 to 6.7 dB under the transient with
+the aux path removed and over the null, and the WNL model is within 0.70 dB at every level. This corner
+was not run again with the present Volterra model, which `make predict` puts within 0.11 dB of the WNL
+model's IIP3 there.
 
 ## Agreement with the Volterra model
 
 `make agree` (`python -m towline.agree --check`) sets the two models side by side at every corner of the
 specification, on the schematic. The aux gate bias is swept over ±50 mV around the Volterra null in
-1 mV steps (101 points), with the bias held as in the Volterra model's own sweep (M_A and M_C at the
-middle point, the aux V_DS held). L_B is swept from 0.5 to 2 times the design's 1.5 nH in 31 steps at
-the middle's bias, its resistance following ωL/Q. Where the Volterra model has no null within 150 mV
-(the cold corners) the design's VBA stands in as the middle. Both models give the complex IM3 current
-drawn from node X, and their difference is put on the scale of the Volterra model's main-path IM3 at
-the same point. A point is near the null when either model cancels more than half of its own main
-path's IM3, and a point away from it whose IIP3 differ by more than 1 dB is a miss.
+1 mV steps (101 points), M_A and M_C held at the middle point and the aux V_DS and V_BS held, and L_B is
+swept from 0.5 to 2 times the design's 1.5 nH in 31 steps at the middle's bias, its resistance following
+ωL/Q. Both models read the same device values at every point, and both give the complex IM3 current
+drawn from node X at 915 and 885 MHz.
 
-From the run of 2026-12-23 (largest is |I_WNL − I_Volterra| / |I_main,Volterra|, main is the WNL
-main-path IM3 over the Volterra model's, least is the VBA or L_B of the least |IM3|):
+Every point is judged, near the null as well as away from it, on
 
-| corner | sweep | middle V | largest | at | main dB | IIP3 Volterra dBm | IIP3 WNL dBm | misses | worst dB | least Volterra | least WNL |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | VBA | 0.6571 | 1.87 | 0.6901 V | +2.1 to +3.3 | 4.31 to 6.82 | 1.63 to 6.40 | 60 of 101 | −3.26 | 0.6574 V | 0.6297 V |
-| tt | L_B | 0.6571 | 1.65 | 1.500 nH | +2.1 to +2.7 | 4.99 to 7.13 | 2.98 to 5.28 | 21 of 31 | −3.32 | 1.832 nH | 0.849 nH |
-| tt_cold | VBA | 0.7045 | 2.78 | 0.7315 V | +1.6 to +2.9 | 2.12 to 3.17 | 1.21 to 12.27 | 42 of 101 | +4.81 | edge | 0.6918 V |
-| tt_cold | L_B | 0.7045 | 2.42 | 1.247 nH | +1.7 to +2.3 | 1.21 to 3.71 | 3.37 to 10.52 | 9 of 31 | +4.63 | edge | 1.003 nH |
-| tt_hot | VBA | 0.5951 | 1.49 | 0.6411 V | +2.5 to +3.6 | 5.34 to 17.14 | 1.71 to 5.20 | 43 of 101 | −5.16 | 0.5955 V | 0.5571 V |
-| tt_hot | L_B | 0.5951 | 1.31 | 1.890 nH | +2.4 to +3.2 | 6.59 to 17.14 | 2.80 to 4.16 | 4 of 31 | −4.55 | 1.514 nH | edge |
-| ss_cold | VBA | 0.7437 | 2.61 | 0.7687 V | +2.4 to +4.4 | 2.79 to 3.29 | 1.40 to 14.01 | 54 of 101 | +4.71 | edge | 0.7304 V |
-| ss_cold | L_B | 0.7437 | 2.32 | 1.723 nH | +2.6 to +3.3 | 1.92 to 4.26 | 3.40 to 11.49 | 8 of 31 | +4.25 | edge | 1.009 nH |
-| ss_hot | VBA | 0.6524 | 1.58 | 0.6934 V | +3.0 to +4.5 | 4.80 to 15.45 | 1.49 to 5.37 | 45 of 101 | −5.33 | 0.6529 V | 0.6181 V |
-| ss_hot | L_B | 0.6524 | 1.42 | 1.890 nH | +3.0 to +3.8 | 6.22 to 15.43 | 2.71 to 4.31 | 9 of 31 | −4.83 | 1.515 nH | 0.789 nH |
-| ff_cold | VBA | 0.6570 | 5.30 | 0.6850 V | +6.1 to +9.6 | −0.15 to 1.47 | −3.19 to 2.08 | 70 of 101 | −4.20 | edge | 0.6335 V |
-| ff_cold | L_B | 0.6570 | 4.56 | 1.191 nH | +6.2 to +7.7 | −1.17 to 2.18 | −0.85 to 1.05 | 22 of 31 | −3.02 | edge | edge |
-| ff_hot | VBA | 0.5504 | 1.97 | 0.5914 V | +4.3 to +4.8 | 5.77 to 21.28 | 0.85 to 3.23 | 34 of 101 | −6.22 | 0.5508 V | 0.5026 V |
-| ff_hot | L_B | 0.5504 | 1.79 | 1.890 nH | +4.0 to +5.0 | 6.76 to 21.28 | 1.65 to 2.37 | 4 of 31 | −5.95 | 1.509 nH | edge |
+    d = |I_WNL − I_Volterra| / |I_main,WNL|
 
-The models do not agree. The WNL model's main-path IM3 is 1.6 to 9.6 dB larger than the Volterra
-model's at every point, and the two put their nulls in different places: 28 mV apart at tt, and the
-WNL model finds a null at each cold corner where the Volterra model has none and none near the Volterra
-model's deep nulls at the hot corners. Every one of the 14 sweeps has misses, and each is listed with
-its figures in `benches/wnl_misses.toml`, which `make agree` reads. It fails on a sweep with misses
-that the list does not hold, and on a listed sweep that agrees everywhere. The points themselves are
-in `build/predict/agreement.txt`. Where the transients have been run (tt and ff_cold above, and the
-dense sweep below) they side with the WNL model, so these misses are the Volterra model's.
+taken at the product where it is larger, with I_main the main path's (M_A and M_C) IM3. Scaled so, d
+stays finite at the null, and it says directly what an error does there. The iip3_gain row asks for 10
+dB of IIP3 over the aux path removed, which is an IM3 of 0.1 of the removed one, about 0.1 of the main
+path's. If the prediction says 0.1 and the truth is 0.1 + d, the gain is off by 10 log((0.1 + d)/0.1) dB
+of IIP3. We hold that to 1 dB, the rule that the models held away from the null before, which gives
+d ≤ 0.026, and we take the limit as d ≤ 0.025. Away from the null the same d moves IM3 by at most
+0.22 dB, so the limit is far tighter there than the 1 dB of IIP3.
+
+A sweep with points over the limit is listed in `benches/wnl_misses.toml` with its recorded worst d,
+and `make agree` fails on a sweep over the limit that is not listed, on a listed sweep that is over its
+recorded worst, and on a listed sweep that is within the limit everywhere. From the run of 2026-12-23
+(largest is d, main is the WNL main-path IM3 over the Volterra model's in dB, IIP3 the lower product's,
+least the VBA or L_B of the least larger product):
+
+| corner | sweep | middle V | largest | at | main dB | IIP3 Volterra dBm | IIP3 WNL dBm | over | least Volterra | least WNL |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | VBA | 0.6323 | 0.0363 | 0.5933 V | −0.06 to −0.02 | 2.65 to 6.45 | 2.65 to 6.45 | 57 of 101 | 0.6313 V | 0.6302 V |
+| tt | L_B | 0.6323 | 0.0368 | 0.750 nH | −0.06 to −0.05 | 4.81 to 6.51 | 4.76 to 6.48 | 19 of 31 | 1.700 nH | 1.670 nH |
+| tt_cold | VBA | 0.6937 | 0.0507 | 0.6527 V | −0.15 to −0.12 | 1.53 to 11.66 | 1.60 to 11.53 | 65 of 101 | 0.6937 V | 0.6930 V |
+| tt_cold | L_B | 0.6937 | 0.0475 | 0.750 nH | −0.14 to −0.12 | 4.59 to 11.66 | 4.58 to 11.51 | 20 of 31 | 1.522 nH | 1.493 nH |
+| tt_hot | VBA | 0.5595 | 0.0314 | 0.5235 V | +0.01 to +0.06 | 3.13 to 5.31 | 3.07 to 5.27 | 67 of 101 | 0.5589 V | 0.5573 V |
+| tt_hot | L_B | 0.5595 | 0.0318 | 0.750 nH | +0.01 to +0.03 | 4.53 to 5.47 | 4.54 to 5.39 | 23 of 31 | 1.909 nH | 1.872 nH |
+| ss_cold | VBA | 0.7319 | 0.0516 | 0.6869 V | −0.04 to +0.05 | 1.85 to 14.09 | 1.85 to 13.75 | 61 of 101 | 0.7319 V | 0.7313 V |
+| ss_cold | L_B | 0.7319 | 0.0449 | 0.750 nH | −0.04 to −0.03 | 4.66 to 14.09 | 4.59 to 13.60 | 23 of 31 | 1.502 nH | 1.480 nH |
+| ss_hot | VBA | 0.6204 | 0.0308 | 0.5714 V | +0.02 to +0.07 | 2.83 to 5.53 | 2.77 to 5.49 | 58 of 101 | 0.6196 V | 0.6183 V |
+| ss_hot | L_B | 0.6204 | 0.0299 | 0.750 nH | +0.01 to +0.04 | 4.46 to 5.63 | 4.49 to 5.57 | 19 of 31 | 1.742 nH | 1.707 nH |
+| ff_cold | VBA | 0.6352 | 0.0530 | 0.6252 V | +0.04 to +0.18 | −2.35 to 1.86 | −2.44 to 1.74 | 101 of 101 | 0.6332 V | 0.6311 V |
+| ff_cold | L_B | 0.6352 | 0.0592 | 0.750 nH | +0.07 to +0.08 | 1.00 to 2.00 | 0.98 to 1.83 | 31 of 31 | 1.800 nH | 1.739 nH |
+| ff_hot | VBA | 0.5036 | 0.0276 | 0.4876 V | −0.02 to +0.01 | 2.07 to 3.18 | 2.03 to 3.15 | 67 of 101 | 0.5014 V | 0.4989 V |
+| ff_hot | L_B | 0.5036 | 0.0302 | 0.750 nH | −0.02 to −0.01 | 2.75 to 3.44 | 2.76 to 3.38 | 20 of 31 | 2.312 nH | 2.266 nH |
+
+Every sweep is over the limit somewhere, with a worst d of 0.028 to 0.059, and all 14 are listed. The
+models differ only by what the Volterra model leaves out by the 0.5 dB rule of its term groups (doc/predictor.md,
+"The circuit"): the charges' nonlinearity, the package and M_C's v_bs terms. With those cut from the WNL
+model as well, the two agree within 1e-6 of the main path's IM3 at the design point at tt
+(`tests/test_wnl.py::test_both_models_on_the_same_terms_agree`), and within 2e-9 over the VBA sweeps at
+tt and ff_cold in a scratch run of the same cut. The charges alone take d from 0.036 to 0.017 at tt and
+from 0.053 to 0.025 at ff_cold in that run. Their nulls lie within 2.5 mV of VBA and 0.07 nH of L_B of
+each other. The pending row `towline:predictor:agreement` stays open while the Volterra model leaves the
+charges out.
 
 ## Which terms carry the main path's IM3
 
@@ -220,7 +195,23 @@ of the main path's IM3:
 | charges | +0.01 dB | +0.01 dB |
 | all of M_C's terms | −0.95 dB | −0.76 dB |
 | node X held at AC ground | −1.94 dB | −2.00 dB |
-| the Volterra model instead | −2.00 dB | −2.29 dB |
+| the bond wires of VDD and VSS shorted | +0.00 dB | −0.01 dB |
+| the Volterra model instead | +0.06 dB | +0.07 dB |
+
+The Volterra model now keeps node X and M_C; before, with X at AC ground, it read −2.00 and −2.29 dB.
+To choose its terms the run also cuts one group of one device at a time and prints the change of that
+device's own path's IM3 (the main path for M_A and M_C, the aux path for M_B):
+
+| device | point | g3 | g2 | v_ds | v_bs | charge |
+|---|---|---|---|---|---|---|
+| M_A | aux path removed | −10.57 dB | −0.75 dB | −0.98 dB | −0.79 dB | +0.01 dB |
+| M_C | aux path removed | −0.74 dB | +1.36 dB | −0.68 dB | +0.04 dB | +0.00 dB |
+| M_A | sized point | −10.08 dB | −0.65 dB | −1.22 dB | −0.74 dB | +0.01 dB |
+| M_B | sized point | +8.26 dB | +5.57 dB | +1.51 dB | −1.70 dB | −0.16 dB |
+| M_C | sized point | −1.23 dB | +1.81 dB | −0.17 dB | +0.06 dB | +0.00 dB |
+
+The groups over 0.5 dB at either point are the ones the Volterra model keeps: every group of M_A and
+M_B but the charges, and g3, g2 and v_ds of M_C.
 
 So the main path's IM3 is M_A's g3 for about 70 %, and the rest comes in with other phases: M_C's own g3
 (14 % at +51°), the second-order terms of both devices mixing through the source and gate impedances at
@@ -240,7 +231,8 @@ bias. Its v_ds terms add 0.60 at −102°.
 
 `python -m towline.compare --dense` runs the two-tone deck at −50 dBm a tone at 101 values of VBA, the
 Volterra null ±50 mV in 1 mV steps, and `benches/dense_models.py` puts both models' sweeps beside it
-(run of 2026-12-23, every level decided). Every fifth point:
+(run of 2026-12-23, every level decided, at 915 MHz only and with the earlier Volterra model that held
+node X at AC ground; not run again since). Every fifth point:
 
 | VBA offset mV | −50 | −40 | −30 | −20 | −10 | 0 | +10 | +20 | +30 | +40 | +50 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -269,7 +261,10 @@ fitted, as the mean of 20, and sets them against the dense sweep's transients (o
 | WNL | 9.20 ms | 4.06 s | 6.7e5 |
 | ngspice | 101 transients, 6201 s on one thread each | | |
 
-Both are well inside 50 ms a sweep, and the bench fails above it. The WNL model's fits are the
+Both are well inside 50 ms a sweep, and the bench fails above it. These figures are of the earlier
+Volterra model, which took its coefficients from one gate sweep; the present one reads the same
+three-terminal fits as the WNL model, from `Predictor.aux_values`, and the bench was not run again
+because it needs the dense sweep's transients. The WNL model's fits are the
 three-terminal grid over the whole sweep and its local fit at every point, plus the admittance and
 charge runs at seven points. The ngspice runs behind them are cached by the extraction, and the fits are
 made again for every sweep.
