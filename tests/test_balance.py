@@ -11,6 +11,8 @@ from towline import balance, lumped
 CASES = "tests/cases/balance"
 F1, F2 = 895e6, 905e6
 POINTS = ("aux_removed", "aux_present", "aux_low_g3")
+# the cascode cases of the Volterra tests, loaded by load_cascode below
+EVERY = POINTS + ("cascode", "cascode_removed", "x_grounded")
 
 
 def load(name):
@@ -18,48 +20,6 @@ def load(name):
         table = tomllib.load(file)
     return lumped.Circuit(**table["circuit"], main=lumped.Device(**table["main"]),
                           aux=lumped.Device(**table["aux"]))
-
-
-def linear_output(circuit, f, emf):
-    """i_out of the linear circuit by modified nodal analysis, with the EMF as a voltage source."""
-    s = 2j * math.pi * f
-    nodes = ["emf", "rfin", "sa", "gb"] + ([] if circuit.sb_open else ["sb"])
-    size = len(nodes) + 1
-    matrix = np.zeros((size, size), dtype=complex)
-    where = {name: index for index, name in enumerate(nodes)}
-
-    def admittance(a, b, y):
-        for p, q, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-            if p is not None and q is not None:
-                matrix[where[p], where[q]] += sign * y
-
-    def transconductance(into, gate, source, g):
-        matrix[where[into], where[gate]] -= g
-        matrix[where[into], where[source]] += g
-
-    zs = circuit.rs + 1 / (s * circuit.cblock) + s * circuit.lg + circuit.rlg
-    admittance("emf", "rfin", 1 / zs)
-    admittance("rfin", None, 1 / circuit.rga + s * circuit.main.cgd)
-    admittance("rfin", "sa", s * (circuit.cex + circuit.main.cgs))
-    admittance("sa", "gb", s * circuit.cc)
-    admittance("sa", None, 1 / (s * circuit.la + circuit.rla))
-    admittance("gb", None, 1 / circuit.rgb + s * circuit.aux.cgd)
-    transconductance("sa", "rfin", "sa", circuit.main.g1)
-    if not circuit.sb_open:
-        admittance("gb", "sb", s * circuit.aux.cgs)
-        admittance("sb", None, 1 / (s * circuit.lb + circuit.rlb))
-        transconductance("sb", "gb", "sb", circuit.aux.g1)
-
-    # EMF branch current is the last unknown
-    matrix[where["emf"], -1] = matrix[-1, where["emf"]] = 1
-    right = np.zeros(size, dtype=complex)
-    right[-1] = emf
-    v = dict(zip(nodes, np.linalg.solve(matrix, right)))
-
-    output = circuit.main.g1 * (v["rfin"] - v["sa"]) - s * (circuit.main.cgd * v["rfin"] + circuit.aux.cgd * v["gb"])
-    if not circuit.sb_open:
-        output += circuit.aux.g1 * (v["gb"] - v["sb"])
-    return output
 
 
 def without_curvature(circuit):
@@ -93,7 +53,7 @@ def test_linear_circuit_gives_the_nodal_solve(name):
     amplitude = balance.amplitude_of(circuit, -40)
     tones = balance.solve(circuit, F1, F2, amplitude)
     for got, f in ((tones.i_f1, F1), (tones.i_f2, F2)):
-        want = linear_output(circuit, f, amplitude)
+        want = full_linear_output(circuit, f, amplitude)
         assert abs(got - want) <= 1e-12 * abs(want)
     assert abs(tones.i_2f2_f1) <= 1e-15 * abs(tones.i_f2)
     assert abs(tones.i_2f1_f2) <= 1e-15 * abs(tones.i_f1)
@@ -103,9 +63,13 @@ def test_linear_circuit_gives_the_nodal_solve(name):
 
 # small-signal behaviour
 
-@pytest.mark.parametrize("name", POINTS)
+def any_case(name):
+    return load(name) if name in POINTS else load_cascode(name)
+
+
+@pytest.mark.parametrize("name", EVERY)
 def test_im3_slope_is_three(name):
-    circuit = load(name)
+    circuit = any_case(name)
     levels = np.array([-70.0, -65.0, -60.0])
     im3, fundamental = [], []
     for pin in levels:
@@ -125,9 +89,9 @@ def test_iip3_is_the_small_signal_intercept(name):
     assert abs(default - lower) < 0.01
 
 
-@pytest.mark.parametrize("name", POINTS)
+@pytest.mark.parametrize("name", EVERY)
 def test_order_and_points_are_converged(name):
-    circuit = load(name)
+    circuit = any_case(name)
     amplitude = balance.amplitude_of(circuit, -60)
     chosen = balance.solve(circuit, F1, F2, amplitude)
     assert chosen.order == 5 and chosen.points == 4096
@@ -138,8 +102,9 @@ def test_order_and_points_are_converged(name):
             assert abs(got - want) <= 1e-9 * abs(want)
 
 
-def test_tones_swapped_swap_the_lines():
-    circuit = load("aux_present")
+@pytest.mark.parametrize("name", ["aux_present", "cascode"])
+def test_tones_swapped_swap_the_lines(name):
+    circuit = any_case(name)
     amplitude = balance.amplitude_of(circuit, -60)
     ahead = balance.solve(circuit, F1, F2, amplitude)
     behind = balance.solve(circuit, F2, F1, amplitude)
@@ -397,42 +362,6 @@ def test_linear_cascode_gives_the_nodal_solve(name):
 def test_output_is_named(name, output):
     circuit = load(name) if name == "aux_present" else load_cascode(name)
     assert balance.solve(circuit, F1, F2, 1e-3).output == output
-
-
-@pytest.mark.parametrize("name", CASCODE)
-def test_cascode_im3_slope_is_three(name):
-    circuit = load_cascode(name)
-    levels = np.array([-70.0, -65.0, -60.0])
-    im3, fundamental = [], []
-    for pin in levels:
-        tones = balance.solve(circuit, F1, F2, balance.amplitude_of(circuit, pin))
-        im3.append(20 * math.log10(abs(tones.i_2f2_f1)))
-        fundamental.append(20 * math.log10(abs(tones.i_f2)))
-    assert np.polyfit(levels, im3, 1)[0] == pytest.approx(3.0, abs=0.01)
-    assert np.polyfit(levels, fundamental, 1)[0] == pytest.approx(1.0, abs=0.001)
-
-
-@pytest.mark.parametrize("name", CASCODE)
-def test_cascode_order_and_points_are_converged(name):
-    circuit = load_cascode(name)
-    amplitude = balance.amplitude_of(circuit, -60)
-    chosen = balance.solve(circuit, F1, F2, amplitude)
-    assert chosen.order == 5 and chosen.points == 4096
-    for other in (balance.solve(circuit, F1, F2, amplitude, order=7),
-                  balance.solve(circuit, F1, F2, amplitude, points=2 * chosen.points)):
-        for field in ("i_f1", "i_f2", "i_2f2_f1", "i_2f1_f2"):
-            want, got = getattr(chosen, field), getattr(other, field)
-            assert abs(got - want) <= 1e-9 * abs(want)
-
-
-def test_cascode_tones_swapped_swap_the_lines():
-    circuit = load_cascode()
-    amplitude = balance.amplitude_of(circuit, -60)
-    ahead = balance.solve(circuit, F1, F2, amplitude)
-    behind = balance.solve(circuit, F2, F1, amplitude)
-    for first, second in (("i_f1", "i_f2"), ("i_2f2_f1", "i_2f1_f2")):
-        assert getattr(behind, first) == pytest.approx(getattr(ahead, second), rel=1e-9)
-        assert getattr(behind, second) == pytest.approx(getattr(ahead, first), rel=1e-9)
 
 
 @pytest.mark.parametrize("name", CASCODE)
