@@ -256,15 +256,32 @@ def _tones(f1, f2):
     return f1, f2
 
 
-def _response(kind, arguments, s, batch):
+def _network_values(kind, arguments, batch):
+    """Arguments of the lambdified network in its order; one circuit is evaluated on plain numbers,
+    about twenty times faster than on arrays of one."""
+    values = [arguments[name] for name in _arguments_of(kind)]
+    return [float(value[0]) for value in values] if batch == 1 else values
+
+
+def _response(kind, values, s, batch):
     """Node voltages per unit drive at s, shaped (batch, nodes, drives)."""
     function, shape = network(kind)
-    entries = function(s, *(arguments[name] for name in _arguments_of(kind)))
-    found = np.stack([np.broadcast_to(np.asarray(entry, complex), (batch,)) for entry in entries], axis=-1)
-    found = found.reshape(batch, *shape)
+    entries = function(s, *values)
+    # rows are filled one by one, since some entries are constants and not arrays
+    found = np.empty((len(entries), batch), complex)
+    for row, entry in enumerate(entries):
+        found[row] = entry
+    found = found.T.reshape(batch, *shape)
     if not np.all(np.isfinite(found)):
         raise VolterraError("the circuit gave a kernel that is not a finite number (a singular node matrix)")
     return found
+
+
+def _scalars(function, batch, *values):
+    """function on arrays over the batch, or on plain numbers for a batch of one, as an array."""
+    if batch == 1:
+        return np.array([function(*(value.item() if isinstance(value, np.ndarray) else value for value in values))])
+    return np.broadcast_to(function(*values), (batch,))
 
 
 def _controls(kind, role, voltages):
@@ -307,33 +324,37 @@ def kernels(circuits, f1, f2):
     f1, f2 = _tones(f1, f2)
     kind, arguments, polynomials, _, batch = _batch(circuits)
     second, third = mixing()
+    values = _network_values(kind, arguments, batch)
     roles = tuple(KINDS[kind]["terminals"])
     tone = (2j * math.pi * f2, 2j * math.pi * f2, -2j * math.pi * f1)
 
     # first order
-    at_f2 = _response(kind, arguments, tone[0], batch)
-    at_f1 = _response(kind, arguments, tone[2], batch)
+    at_f2 = _response(kind, values, tone[0], batch)
+    at_f1 = _response(kind, values, tone[2], batch)
     firsts = [at_f2[:, :, 0], at_f2[:, :, 0], at_f1[:, :, 0]]
     u = [{role: _controls(kind, role, voltages) for role in roles} for voltages in firsts]
 
     # second order at the two tones other than each tone, summed over every device's g2 currents
     w = []
+    responses = {}
     for k in range(3):
         a, b = [other for other in range(3) if other != k]
-        response = _response(kind, arguments, tone[a] + tone[b], batch)
+        if tone[a] + tone[b] not in responses:
+            responses[tone[a] + tone[b]] = _response(kind, values, tone[a] + tone[b], batch)
+        response = responses[tone[a] + tone[b]]
         voltages = 0
         for number, role in enumerate(roles):
-            current = second(*(polynomials[role][key] for key in SECOND), *u[a][role], *u[b][role])
+            current = _scalars(second, batch, *(polynomials[role][key] for key in SECOND), *u[a][role], *u[b][role])
             voltages = voltages + response[:, :, 1 + number] * np.asarray(current)[:, None]
         w.append({role: _controls(kind, role, voltages) for role in roles})
 
     # third order, each device's own currents
     s3 = sum(tone)
-    response = _response(kind, arguments, s3, batch)
+    response = _response(kind, values, s3, batch)
     parts = {}
     for number, role in enumerate(roles):
-        current = np.asarray(third(*(polynomials[role][key] for key in TERMS), *u[0][role], *u[1][role], *u[2][role],
-                                   *w[0][role], *w[1][role], *w[2][role])) / 6
+        current = np.asarray(_scalars(third, batch, *(polynomials[role][key] for key in TERMS), *u[0][role], *u[1][role],
+                                      *u[2][role], *w[0][role], *w[1][role], *w[2][role])) / 6
         voltages = response[:, :, 1 + number] * current[:, None]
         parts[role] = _output(kind, arguments, roles, voltages, s3) + (current if kind == "grounded" else 0)
 
@@ -365,7 +386,7 @@ def h1(circuit, f):
     """Current drawn from node X per volt of EMF at f in hertz, complex, that gives the same output."""
     s = 2j * math.pi * _frequency("f", f)
     kind, arguments, _, _, batch = _batch(circuit)
-    response = _response(kind, arguments, s, batch)
+    response = _response(kind, _network_values(kind, arguments, batch), s, batch)
     first = _output(kind, arguments, tuple(KINDS[kind]["terminals"]), response[:, :, 0], s)
     if kind == "cascode":
         first = first / response[:, _place(kind, "p2"), -1]
