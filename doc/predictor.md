@@ -83,7 +83,7 @@ it agrees with an ngspice operating point of the schematic within 0.5 % in both 
 | the cascode test case, SB closed and open, solved by the weak-nonlinearity model's own nodal analysis (`wnl.from_lumped`) | H1 and every device's part of H3 within 1e-9, both products | `tests/test_volterra.py::test_cascode_kernels_against_the_network_solve` |
 | a cascode of 1000 S with no capacitance or terms, against the same circuit with X on AC ground | within 1e-4 | `test_ideal_cascode_reduces_to_node_x_at_ground` |
 | the design at tt, against the weak-nonlinearity model with the charges, the package and M_C's v_bs terms cut | 1.8e-9 of the main path's IM3 at tt and ff_cold over the 101-point VBA sweep | `tests/test_wnl.py::test_both_models_on_the_same_terms_agree` (1e-6 limit) |
-| one IIP3 evaluation after lambdify | see below | `benches/predictor_speed.py` |
+| one IIP3 evaluation after lambdify, cascode test case | 1.6 ms, mean of 200, against the 1 ms budget; 100 circuits at once 34 ms | `tests/test_volterra.py::test_timing` (5 ms and 250 ms limits) |
 
 The harmonic balance (`towline/balance.py`) solves the same polynomial circuit with its own numpy nodal
 matrix, written apart from the sympy network of the closed form. It takes every circuit that
@@ -114,8 +114,12 @@ is the fifth-order part of the line and not a difference of the models. One `iip
 harmonic balance takes 24 ms with the cascode and 8.8 ms at the aux-present test point, mean of 10
 (`pytest -s tests/test_balance.py -k well_under`, 2026-12-23).
 
-One IIP3 evaluation against one two-tone transient of the schematic (300 ns at 2.5 ps on one thread)
-is 0.0719 ms against 65.0 s, a ratio of 9.0e5 (`benches/predictor_speed.py`, one run on 2026-12-23).
+The timing above is from `pytest -s tests/test_volterra.py -k timing` on 2026-12-23, while a CI run
+shared the machine. One evaluation solves the network's closed form at five frequencies and the mixing
+currents of three devices, so it is over the architecture's 1 ms budget for one IIP3 by about half. A
+sweep costs 0.15 to 0.34 ms a circuit. Before node X was added one evaluation took 0.072 ms against
+65.0 s for one two-tone transient of the schematic (`benches/predictor_speed.py`, one run on
+2026-12-23); that bench was not run again.
 
 ## First comparison with ngspice
 
