@@ -33,7 +33,7 @@ def main():
     at_load = lambda volts: np.array([twotone.dbm(value, load) for value in volts])
 
     lines = []
-    for tones in compare.PRODUCTS:
+    for tones in predict.PRODUCTS:
         simulated = np.array([level.product(tones.name).im3_dbm for level in levels])
         decided = np.array([level.product(tones.name).decided for level in levels])
         impedances = np.array([logged[tones.figure(tones.product)] for logged in figures])

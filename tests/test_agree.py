@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from towline import agree, terms
+from towline import agree, lumped
 
 CASES = "tests/cases/agree"
 
@@ -93,7 +93,7 @@ def test_committed_list_reads():
 @pytest.mark.parametrize("key, name", [((3, 0, 0), "g3"), ((2, 0, 0), "g2"), ((1, 1, 0), "v_ds"), ((0, 3, 0), "v_ds"),
                                        ((1, 1, 1), "v_bs"), ((0, 0, 2), "v_bs"), (("q", 0, 3), "charge")])
 def test_term_groups(key, name):
-    assert terms.group(key) == name
+    assert lumped.term_group(key) == name
 
 
 @pytest.mark.parametrize("order, expected", [(1, "0.6442"), (-1, "0.6558")])

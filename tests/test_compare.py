@@ -59,7 +59,7 @@ def test_missing_raw_fails(tmp_path):
 
 
 def test_products_follow_the_tones():
-    assert [(tones.name, tones.figure(tones.second), tones.figure(tones.product)) for tones in compare.PRODUCTS] == [
+    assert [(tones.name, tones.figure(tones.second), tones.figure(tones.product)) for tones in predict.PRODUCTS] == [
         (UPPER, "zt905", "zt915"), (LOWER, "zt895", "zt885")]
 
 

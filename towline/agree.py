@@ -16,7 +16,6 @@ STEP_V = 1e-3
 LB_SCALES = tuple(float(value) for value in np.geomspace(0.5, 2.0, 31))
 # largest |I_wnl - I_volterra| on the scale of the main path's IM3, reasoned in doc/wnl.md
 LIMIT = 0.025
-PRODUCTS = (("915", predict.F1, predict.F2), ("885", predict.F2, predict.F1))
 MISSES = Path("benches/wnl_misses.toml")
 OUT = Path("build/predict/agreement.txt")
 
@@ -90,7 +89,8 @@ def sweeps(chosen, corner, cache=extract.CACHE):
 def _both(corner, quantity, values, circuits, network):
     found = {"volterra_total": [], "volterra_main": [], "volterra_iip3": [], "wnl_total": [], "wnl_main": [],
              "wnl_iip3": []}
-    for _, f1, f2 in PRODUCTS:
+    for tones in predict.PRODUCTS:
+        f1, f2 = tones.first, tones.second
         main, aux = volterra.im3_parts(circuits, f1, f2)
         model = wnl.x_currents(network, f1, f2)
         found["volterra_total"].append(main + aux)
@@ -190,7 +190,7 @@ def miss_lines(found):
                          f"{sweep.wnl_iip3[product, index]:8.2f} "
                          f"{abs(sweep.volterra_total[product, index] / sweep.volterra_main[product, index]):7.3f} "
                          f"{abs(sweep.wnl_total[product, index] / sweep.wnl_main[product, index]):8.3f} "
-                         f"at {PRODUCTS[product][0]} MHz")
+                         f"at {predict.PRODUCTS[product].name}")
     return lines
 
 

@@ -51,27 +51,7 @@ class Point:
     sb_open: bool
 
 
-@dataclasses.dataclass(frozen=True)
-class Tones:
-    """One IM3 product with the tone order that puts it at 2 f2 - f1 of the models."""
-    first: float
-    second: float
-
-    @property
-    def product(self):
-        return 2 * self.second - self.first
-
-    @property
-    def name(self):
-        return f"{self.product / 1e6:g} MHz"
-
-    def figure(self, frequency):
-        """Name of the deck's transimpedance from X to the load at frequency."""
-        return f"zt{frequency / 1e6:g}"
-
-
-PRODUCTS = (Tones(predict.F1, predict.F2), Tones(predict.F2, predict.F1))
-LOGGED = ["main_a", "aux_a", "vx"] + sorted({tones.figure(frequency) for tones in PRODUCTS
+LOGGED = ["main_a", "aux_a", "vx"] + sorted({tones.figure(frequency) for tones in predict.PRODUCTS
                                             for frequency in (tones.second, tones.product)})
 
 
@@ -127,8 +107,7 @@ def points(predictor):
 def write_run(folder, corner, point, pin_dbm, chosen):
     """A run folder of the design's own netlists, so that a copy of the design runs as it is."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {corner.name} models, written by towline.compare"] + corner.includes(kit.root())
-    (folder / "models.spice").write_text("\n".join(lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]))
+    (folder / "models.spice").write_text(corner.models(kit.root(), "towline.compare"))
     (folder / "cells.spice").write_text(netlist.lna_core(chosen) + netlist.lna(chosen))
     (folder / "design.spice").write_text(netlist.board(chosen))
     shutil.copy(BOARD, folder / BOARD.name)
@@ -230,7 +209,7 @@ def solved_wnl(predictor, bias):
     """The WNL model's network at a DC point, solved for each product, with its |Z| from X to the load there."""
     network = wnl.lna(predictor, predictor.values_at(bias), sb_open=bias.sb_open)
     solved = {}
-    for tones in PRODUCTS:
+    for tones in predict.PRODUCTS:
         referred = wnl.transimpedance(network, wnl.NODES.index("x"), tones.product)
         solved[tones.name] = wnl.solve(network, tones.first, tones.second), float(abs(referred[0]))
     return solved
@@ -284,7 +263,7 @@ def compare(chosen, corner, folder=FOLDER, processes=PROCESSES, offsets=None, ti
         circuit = predictor.circuit(bias)
         if offsets is None and point.name not in solved:
             solved[point.name] = solved_wnl(predictor, bias)
-        for tones in PRODUCTS:
+        for tones in predict.PRODUCTS:
             model = predicted_wnl(predictor, solved[point.name][tones.name], tones, pin) if offsets is None else ()
             readings.append(Reading(point.name, pin, tones.name, level, *predicted(predictor, circuit, tones, pin, figures),
                                     figures["main_a"], figures["aux_a"], bias.main_a, bias.aux_a, *intercepts(circuit, tones),
@@ -343,7 +322,7 @@ def report(chosen_points, middle, readings, sweep=False):
     if wnl_shown:
         lines += ["", "|Z| from X to the load at each product, the deck's .ac against the WNL model's network"]
         for point in chosen_points:
-            for tones in PRODUCTS:
+            for tones in predict.PRODUCTS:
                 first = [reading for reading in readings if reading.point == point.name and reading.product == tones.name][0]
                 lines.append(f"{point.name:8} {tones.name:>8} {first.zt:9.2f} {first.wnl_zt:9.2f} ohm "
                              f"({20 * math.log10(first.wnl_zt / first.zt):+.2f} dB)")
@@ -358,7 +337,7 @@ def least_lines(chosen_points, readings):
     """Aux bias of the least IM3 of each product in the transients and in the Volterra prediction, over a sweep."""
     vbas = [point.vba for point in chosen_points]
     lines = []
-    for tones in PRODUCTS:
+    for tones in predict.PRODUCTS:
         mine = [reading for reading in readings if reading.product == tones.name]
         for name, sizes in (("simulated", [reading.measured.im3_dbm for reading in mine]),
                             ("predicted", [reading.volterra_im3_dbm for reading in mine])):
@@ -381,7 +360,7 @@ def timing_line(timings):
 def listed_misses(path=MISSES):
     """Products of points whose readings are known to miss, as {(model, point, product): reason}."""
     found = {}
-    names = {tones.name for tones in PRODUCTS}
+    names = {tones.name for tones in predict.PRODUCTS}
     for entry in spec.misses(path, ("model", "point", "product", "reason"), CompareError):
         if entry["model"] not in MODELS:
             raise CompareError(f"{path}: model {entry['model']!r} is not volterra or wnl")

@@ -14,6 +14,23 @@ CAPACITANCE_POINTS = 7
 # V_GS, V_DS and V_BS powers of the drain-current terms beyond g2 and g3
 TERM_ORDERS = (2, 3)
 
+# stand-in cgs of M_B with SB open, in farad
+FLOATING_CGS = 1e-12
+
+
+def term_group(key):
+    """Group of a drain-current term (m, n, l) or a charge term ("q", k, m).
+
+    g3 and g2 are G300 and G200, v_ds every other term with n > 0 and l = 0, v_bs every term with l > 0.
+    """
+    if key[0] == "q":
+        return "charge"
+    if key == (3, 0, 0):
+        return "g3"
+    if key == (2, 0, 0):
+        return "g2"
+    return "v_bs" if key[2] else "v_ds"
+
 
 @dataclasses.dataclass(frozen=True)
 class Device:
@@ -55,6 +72,13 @@ class Device:
     def polynomial(self):
         """Every drain-current term of order 2 and 3, g2 and g3 included."""
         return {(2, 0, 0): self.g2, (3, 0, 0): self.g3, **self.terms}
+
+    def floating_capacitances(self):
+        """The capacitances of M_B with SB open; a stand-in cgs keeps SB joined where the device has none."""
+        capacitance = self.capacitances()
+        if not np.any(capacitance[2]) and not np.any(capacitance[:, 2]):
+            capacitance = capacitance + np.array([[1, 0, -1], [0, 0, 0], [-1, 0, 1]]) * FLOATING_CGS
+        return capacitance
 
 
 @dataclasses.dataclass(frozen=True)

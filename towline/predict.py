@@ -23,6 +23,29 @@ NULL_STEP_V = 0.5e-3
 PASSIVE_CORNER = {"typical": "nom", "high": "high", "low": "low"}
 ROLES = ("main", "aux", "cascode")
 
+
+@dataclasses.dataclass(frozen=True)
+class Tones:
+    """One IM3 product with the tone order that puts it at 2 f2 - f1 of the models."""
+    first: float
+    second: float
+
+    @property
+    def product(self):
+        return 2 * self.second - self.first
+
+    @property
+    def name(self):
+        return f"{self.product / 1e6:g} MHz"
+
+    def figure(self, frequency):
+        """Name of the two-tone deck's transimpedance from X to the load at frequency."""
+        return f"zt{frequency / 1e6:g}"
+
+
+# IM3 at 915 and 885 MHz
+PRODUCTS = (Tones(F1, F2), Tones(F2, F1))
+
 # Term groups that the Volterra model keeps beside each device's gm, gds, gmb and capacitances:
 # those that move their path's IM3 by more than 0.5 dB in the term study at tt (doc/wnl.md).
 GROUPS = {"main": ("g2", "g3", "v_ds", "v_bs"), "aux": ("g2", "g3", "v_ds", "v_bs"), "cascode": ("g2", "g3", "v_ds")}
@@ -265,9 +288,8 @@ class Predictor:
 
 def larger_product(circuits):
     """The larger of the two IM3 products over the fundamental nearer to it, per circuit."""
-    upper = np.abs(volterra.h3(circuits, F1, F2) / volterra.h1(circuits, F2))
-    lower = np.abs(volterra.h3(circuits, F2, F1) / volterra.h1(circuits, F1))
-    return np.maximum(upper, lower)
+    return np.max([np.abs(volterra.h3(circuits, tones.first, tones.second) / volterra.h1(circuits, tones.second))
+                   for tones in PRODUCTS], axis=0)
 
 
 # device values
@@ -312,15 +334,6 @@ def spread(values, batch):
             for role, found in values.items()}
 
 
-def term_group(key):
-    """Group of a drain-current term (m, n, l): g2, g3, v_ds (n > 0, l = 0) or v_bs (l > 0)."""
-    if key == (3, 0, 0):
-        return "g3"
-    if key == (2, 0, 0):
-        return "g2"
-    return "v_bs" if key[2] else "v_ds"
-
-
 def lumped_device(values, pick, groups):
     """The Volterra model's device from one point of the values, with g1 to g3 and the named term groups."""
     conductance, capacitance = pick(values.conductance), pick(values.capacitance)
@@ -328,8 +341,8 @@ def lumped_device(values, pick, groups):
     gm, gds = float(conductance[1, 0]), float(conductance[1, 1])
     gmb = -float(conductance[1, 2]) - gm - gds
     terms = {key: value for key, value in taylor.items()
-             if key not in ((2, 0, 0), (3, 0, 0)) and term_group(key) in groups}
-    own = lambda key: taylor.get(key, 0.0) if term_group(key) in groups else 0.0
+             if key not in ((2, 0, 0), (3, 0, 0)) and lumped.term_group(key) in groups}
+    own = lambda key: taylor.get(key, 0.0) if lumped.term_group(key) in groups else 0.0
     return lumped.Device(g1=gm, g2=own((2, 0, 0)), g3=own((3, 0, 0)), cgs=-float(capacitance[0, 2]), cgd=-float(capacitance[0, 1]),
                          gds=gds, gmb=gmb, capacitance=np.array(capacitance, float), terms=terms)
 
@@ -356,18 +369,15 @@ def _root(function, low, high, what):
         raise PredictError(f"{what}: no solution between {low:.4g} and {high:.4g} V") from None
 
 
-PRODUCTS = ((F1, F2, "915"), (F2, F1, "885"))
-
-
 def lower(intercepts):
-    """The lower of the two products' IIP3 as text, with the product's frequency in MHz."""
-    value, name = min(zip(intercepts, ("915", "885")))
-    return f"{value:6.2f}@{name}"
+    """The lower of the products' IIP3, in the order of PRODUCTS, as text with its frequency in MHz."""
+    value, tones = min(zip(intercepts, PRODUCTS), key=lambda pair: pair[0])
+    return f"{value:6.2f}@{tones.product / 1e6:g}"
 
 
 def wnl_iip3(predictor, values, sb_open=False):
     network = wnl.lna(predictor, values, sb_open=sb_open)
-    return [float(wnl.x_currents(network, a, b).iip3_dbm[0]) for a, b, _ in PRODUCTS]
+    return [float(wnl.x_currents(network, tones.first, tones.second).iip3_dbm[0]) for tones in PRODUCTS]
 
 
 def row(chosen, corner):

@@ -8,20 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from . import design as designs
-from . import extract, predict, volterra, wnl
+from . import extract, lumped, predict, volterra, wnl
 
 OUT = Path("build/predict/terms.txt")
-
-
-def group(key):
-    """Name of the group of a drain-current term (m, n, l) or a charge term ("q", k, m)."""
-    if key[0] == "q":
-        return "charge"
-    if key == (3, 0, 0):
-        return "g3"
-    if key == (2, 0, 0):
-        return "g2"
-    return "v_bs" if key[2] else "v_ds"
 
 
 GROUPS = ("g3", "g2", "v_ds", "v_bs", "charge")
@@ -32,7 +21,7 @@ def split(result, index=0):
     """Output IM3 of one point by (device, group, path), each a complex number."""
     found = {}
     for (device, key, path), value in result.contributions.items():
-        name = (device, group(key), path)
+        name = (device, lumped.term_group(key), path)
         found[name] = found.get(name, 0) + complex(value[index])
     return found
 
@@ -73,7 +62,7 @@ def device_cut_lines(network, full, devices):
         reference = getattr(full, PATH_OF[device])[0]
         cells = []
         for name in GROUPS:
-            changed = wnl.x_currents(without(network, (device,), lambda key, name=name: group(key) != name),
+            changed = wnl.x_currents(without(network, (device,), lambda key, name=name: lumped.term_group(key) != name),
                                      predict.F1, predict.F2)
             cells.append(f"{_db(getattr(changed, PATH_OF[device])[0], reference):+8.2f}")
         lines.append(f"{device:8} " + " ".join(cells))
@@ -115,7 +104,7 @@ def study(chosen, corner, cache=extract.CACHE):
         # each group cut from the main path, everywhere in the solve
         lines += ["", "main path's IM3 with one group cut, against the full model",
                   f"{'cut':28} {'change dB':>9} {'IIP3 dBm':>9}"]
-        cuts = [(f"{name} of M_A and M_C", without(network, ("main", "cascode"), lambda key, name=name: group(key) != name))
+        cuts = [(f"{name} of M_A and M_C", without(network, ("main", "cascode"), lambda key, name=name: lumped.term_group(key) != name))
                 for name in GROUPS]
         cuts.append(("all of M_C", without(network, ("cascode",), lambda key: False)))
         for label, changed in cuts:

@@ -29,11 +29,10 @@ def write_run(folder, corner, cells=CELLS, standin=STANDIN, wiring=0, root="."):
     root, folder = Path(root), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        includes = corner.includes(kit.root())
+        models = corner.models(kit.root(), "towline.transient")
     except kit.KitError as problem:
         raise TransientError(str(problem)) from None
-    lines = [f"* {corner.name} models, written by towline.transient"] + includes
-    (folder / "models.spice").write_text("\n".join(lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]))
+    (folder / "models.spice").write_text(models)
     (folder / "cells.spice").write_text("".join((root / name).read_text() for name in cells))
     for name in BOARD:
         shutil.copy(root / name, folder / Path(name).name)

@@ -29,9 +29,6 @@ KINDS = {
                 "terminals": {"main": ("rfin", "x", "sa"), "aux": ("gb", "x", "sb"), "cascode": (None, "out", "x")}},
 }
 
-# stand-in aux cgs with SB open, in farad
-FLOATING_CGS = 1e-12
-
 
 class VolterraError(ValueError):
     pass
@@ -205,12 +202,10 @@ def _values(circuit):
     for role in KINDS[kind]["terminals"]:
         device, capacitance, polynomial = _device(role, getattr(circuit, role), role == "aux" and circuit.sb_open)
         if role == "aux" and circuit.sb_open:
-            # SB floats and M_B carries no current. Its capacitances still load GB and X, and a stand-in
-            # cgs keeps the SB row from being empty where the device has none.
+            # SB floats and M_B carries no current, while its capacitances still load GB and X
             device = dict(device, g1=0.0, gds=0.0, gmb=0.0)
             polynomial = {key: 0.0 for key in polynomial}
-            if not np.any(capacitance[2]) and not np.any(capacitance[:, 2]):
-                capacitance = capacitance + np.array([[1, 0, -1], [0, 0, 0], [-1, 0, 1]]) * FLOATING_CGS
+            capacitance = getattr(circuit, role).floating_capacitances()
         values.update({f"{role}_{name}": device[name] for name in LINEAR})
         values.update({f"{role}_c{row}{column}": float(capacitance[row, column]) for row in range(3) for column in range(3)})
         polynomials[role] = polynomial

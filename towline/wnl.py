@@ -461,11 +461,8 @@ def from_lumped(circuit):
     elements += [Element(a, b, c=value) for a, b, value in ((rfin, sa, circuit.cex), (sa, gb, circuit.cc)) if value]
     aux = circuit.aux
     if circuit.sb_open:
-        # SB floats and M_B carries nothing; a stand-in cgs keeps SB joined where the device has no capacitance
-        capacitance = aux.capacitances()
-        if not np.any(capacitance[2]) and not np.any(capacitance[:, 2]):
-            capacitance = capacitance + np.array([[1, 0, -1], [0, 0, 0], [-1, 0, 1]]) * volterra.FLOATING_CGS
-        aux = lumped.Device(g1=0.0, g2=0.0, g3=0.0, cgs=aux.cgs, cgd=aux.cgd, capacitance=capacitance)
+        # SB floats and M_B carries nothing
+        aux = lumped.Device(g1=0.0, g2=0.0, g3=0.0, cgs=aux.cgs, cgd=aux.cgd, capacitance=aux.floating_capacitances())
     else:
         elements.append(Element(sb, GROUND, r=circuit.rlb, l=circuit.lb))
     devices = [_lumped_device("main", circuit.main, rfin, x, sa), _lumped_device("aux", aux, gb, x, sb)]

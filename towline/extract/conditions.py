@@ -74,6 +74,11 @@ class Corner:
                                                                 ("process_mc_factor", 1), ("mismatch_factor", 1))]
         return lines + [f".include {combined / name}" for name in files]
 
+    def models(self, root, writer):
+        """The text of a run folder's models include: this corner's models, temperature and supply."""
+        lines = [f"* {self.name} models, written by {writer}"] + self.includes(root)
+        return "\n".join(lines + [f".temp {self.temp:g}", f".param vdd={self.vdd:g}", ""])
+
 
 def _corner(table, where):
     known = {field.name for field in dataclasses.fields(Corner)}
