@@ -1,0 +1,537 @@
+"""Sizing of the LNA on the predictors: the main path for match and noise, then the aux path and output match."""
+
+import argparse
+import dataclasses
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import currents as biases
+from . import design as designs
+from . import extract, kit, linear, lumped, predict, spec, volterra
+from .extract import tables
+
+LIMITS = "signoff/lna.limits.toml"
+SPEC = "specs/lna900.toml"
+OUT = "build/optimise/design.toml"
+TYPICAL = "tt"
+
+# required margin of each row over its limit (review finding D5), in the row's unit
+MARGINS = {"s11": 1.0, "s21": 1.0, "nf": 1.0, "idd": 0.3, "iip3": 2.0, "iip3_gain": 3.0, "iip3_mismatch": 2.0}
+ROWS = tuple(MARGINS)
+
+# finger widths that the search may pick, each a table of its own at every corner
+MAIN_WIDTHS_UM = (3.0, 5.0)
+AUX_WIDTHS_UM = (5.0, 10.0)
+LENGTH_UM = 0.15
+
+# Parts that the search does not size, as the first point has them. The pin wiring was read off
+# the first point's extracted lna (make wiring), and a new layout moves it a little.
+C_EX_UNIT_UM = 18.6
+C_C_UNIT_UM = 22.0
+FIXED = {
+    "c_dec": designs.Capacitor(units=4, width_um=23.0, length_um=27.0),
+    "r_ga": designs.Resistor(width_um=0.69, length_um=6.4),
+    "r_gb": designs.Resistor(width_um=0.69, length_um=12.8),
+}
+C_BLOCK_PF = 100.0
+MAIN_WIRING_OHM = 2.50
+AUX_WIRING_OHM = 0.88
+
+# the tables' drain and bulk voltages: V_X of a reference cascode finger at each corner
+REFERENCE_FINGER = extract.Device(5.0, LENGTH_UM)
+REFERENCE_DENSITY_A_PER_UM = 56e-6
+MAIN_SOURCE_V = 0.014
+
+# Stage 1 holds M_B at the study point of the predictor review (60 fingers, C_C of 8 units), and
+# stage 2 sizes it. The counts are fixed, so a run always costs the same.
+STAGE1_AUX = {"fingers": 60, "width": 1, "aux_ma": 0.9, "l_b_nh": 1.5, "c_c_units": 8}
+SEED = 1
+POPULATION = 8
+GENERATIONS = {"main": 12, "aux": 16}
+# rounds of stand-in currents: search, run the op bench, search again on its corner currents
+ROUNDS = 2
+
+# the grids that the variables are rounded to, so that a rerun writes the same file
+STEPS = {"main_ma": 0.01, "aux_ma": 0.005, "l_g_nh": 0.1, "l_a_nh": 0.1, "l_b_nh": 0.05, "l_d_nh": 0.1, "c_out_pf": 0.05}
+
+# stands in for a figure that the models cannot give (no bias point, no intercept)
+FAILED = -1e3
+
+
+class OptimiseError(RuntimeError):
+    pass
+
+
+# the specification's rows
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    name: str
+    limit: float
+    sense: str
+    corners: tuple
+    margin: float
+
+    def slack(self, value):
+        return value - self.limit if self.sense == "min" else self.limit - value
+
+    def meets(self, value):
+        return self.slack(value) >= 0
+
+
+def rows(path=LIMITS):
+    """The binding rows that the search holds, from the locked specification."""
+    table = spec.load(path, "specification", OptimiseError)
+    corners = tuple(entry["name"] for entry in table.get("corner", []))
+    found = {}
+    for entry in table.get("spec", []):
+        name = entry.get("name")
+        if name not in MARGINS or entry.get("stretch"):
+            continue
+        senses = [sense for sense in ("min", "max") if sense in entry]
+        if len(senses) != 1:
+            raise OptimiseError(f"{path}: row {name} needs exactly one of min and max")
+        found[name] = Row(name, float(entry[senses[0]]), senses[0], tuple(entry.get("corners", corners)), MARGINS[name])
+    if missing := [name for name in ROWS if name not in found]:
+        raise OptimiseError(f"{path}: no row {missing[0]}")
+    return found
+
+
+# mismatch of M_B
+
+def threshold_sigma_v(transistor, root=None):
+    """Standard deviation of V_TH of a whole device from the kit's mismatch terms, fingers independent."""
+    base = Path(root) if root else kit.root()
+    combined = base / "libs.tech/combined/continuous"
+    found = re.search(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*([-+0-9.eE]+)", (combined / "models_global.spice").read_text())
+    text = (combined / "models_fet.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt\s+sky130_fd_pr__nfet_01v8\s.*?^\.ends", text)
+    if not found or not body:
+        raise OptimiseError("the kit has no V_TH mismatch term of nfet_01v8")
+    shaped = re.search(r"delvto\s*=\s*\{swx_vth\*([^}]*)\}", body[0])
+    if not shaped or not re.fullmatch(r"[-+*/().0-9 lw]+", shaped[1]):
+        raise OptimiseError("the kit's delvto of nfet_01v8 is not the product that this reads")
+    width, length = transistor.finger_width_um, transistor.length_um
+    factor = eval(shaped[1], {"__builtins__": {}}, {"l": length, "w": width})
+    finger = float(found[1]) / math.sqrt(length * width) * factor
+    return finger / math.sqrt(transistor.fingers)
+
+
+def shift_sigma_v(transistor, root=None):
+    """V_TH mismatch of M_B against its replica, one finger of the same size."""
+    finger = dataclasses.replace(transistor, fingers=1)
+    return math.hypot(threshold_sigma_v(transistor, root), threshold_sigma_v(finger, root))
+
+
+# candidates
+
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    main_fingers: int
+    main_width: int
+    main_ma: float
+    c_ex_units: int
+    l_g_nh: float
+    l_a_nh: float
+    l_d_nh: float
+    c_out_pf: float
+    aux_fingers: int
+    aux_width: int
+    aux_ma: float
+    l_b_nh: float
+    c_c_units: int
+
+    def rounded(self):
+        values = dataclasses.asdict(self)
+        for name, step in STEPS.items():
+            values[name] = round(round(values[name] / step) * step, 6)
+        return Candidate(**values)
+
+
+MAIN = ("main_fingers", "main_width", "main_ma", "c_ex_units", "l_g_nh", "l_a_nh", "l_d_nh", "c_out_pf")
+AUX = ("aux_fingers", "aux_width", "aux_ma", "l_b_nh", "c_c_units", "l_d_nh", "c_out_pf")
+INTEGERS = {"main_fingers", "main_width", "c_ex_units", "aux_fingers", "aux_width", "c_c_units"}
+
+
+def bounds(chosen_spec):
+    """Search range of each variable, within the input's largest inductance and capacitance."""
+    largest_l, largest_c = chosen_spec.max_inductance_nh, chosen_spec.max_capacitance_pf
+    most_fingers = math.floor(1 / designs.LVS_FINGER_SHARE)
+    return {
+        "main_fingers": (10, 40), "main_width": (0, len(MAIN_WIDTHS_UM) - 1), "main_ma": (2.5, 4.8),
+        "c_ex_units": (1, 8), "l_g_nh": (1.0, largest_l - 0.5), "l_a_nh": (0.5, min(10.0, largest_l - 1.0)),
+        "l_d_nh": (5.0, largest_l), "c_out_pf": (0.3, min(5.0, largest_c)),
+        "aux_fingers": (20, most_fingers), "aux_width": (0, len(AUX_WIDTHS_UM) - 1), "aux_ma": (0.2, 1.6),
+        "l_b_nh": (0.5, min(6.0, largest_l)), "c_c_units": (2, 16),
+    }
+
+
+def design_of(chosen_spec, candidate, path=""):
+    """The design file's parts for one candidate; design.check raises where it breaks a rule."""
+    main = designs.Transistor(candidate.main_fingers, MAIN_WIDTHS_UM[candidate.main_width], LENGTH_UM)
+    aux = designs.Transistor(candidate.aux_fingers, AUX_WIDTHS_UM[candidate.aux_width], LENGTH_UM)
+    return designs.check(designs.Design(
+        spec=chosen_spec, main=main, cascode=main, aux=aux,
+        c_ex=designs.Capacitor(candidate.c_ex_units, C_EX_UNIT_UM, C_EX_UNIT_UM),
+        c_c=designs.Capacitor(candidate.c_c_units, C_C_UNIT_UM, C_C_UNIT_UM),
+        board=designs.Board(l_g_nh=candidate.l_g_nh, l_a_nh=candidate.l_a_nh, l_b_nh=candidate.l_b_nh,
+                            l_d_nh=candidate.l_d_nh, c_out_pf=candidate.c_out_pf, c_block_pf=C_BLOCK_PF),
+        bias=designs.Bias(main_ma=candidate.main_ma, aux_ma=candidate.aux_ma, main_wiring_ohm=MAIN_WIRING_OHM,
+                          aux_wiring_ohm=AUX_WIRING_OHM),
+        path=path, **FIXED))
+
+
+# device tables
+
+class Devices:
+    """Tables of every finger the search may pick, at every corner, built once and cached by extract."""
+
+    def __init__(self, corners, frequency, cache=extract.CACHE):
+        self.corners, self.frequency, self.cache = corners, frequency, cache
+        self._tables = {}
+
+    def bias_voltages(self, corner):
+        """(V_DS, V_BS) of the main and aux tables and of the cascode table at one corner."""
+        vx = extract.cascode_vx(corner, REFERENCE_FINGER, REFERENCE_DENSITY_A_PER_UM * REFERENCE_FINGER.finger_width_um,
+                                corner.vdd, cache=self.cache)
+        return {"main": (vx - MAIN_SOURCE_V, -MAIN_SOURCE_V), "aux": (vx, 0.0), "cascode": (corner.vdd - vx, -vx)}
+
+    def table(self, corner, role, width_um):
+        key = (corner.name, role, width_um)
+        if key not in self._tables:
+            device = extract.Device(width_um, LENGTH_UM)
+            vds, vbs = self.bias_voltages(corner)[role]
+            noise = lambda gates: extract.drain_noise(corner, device, list(gates), vds, vbs,
+                                                      frequency=self.frequency, cache=self.cache)
+            self._tables[key] = tables.table(corner, device, role, vds, vbs, noise, cache=self.cache)
+        return self._tables[key]
+
+    def build(self):
+        """Every table, three corners at a time."""
+        jobs = [(corner, role, width) for corner in self.corners for role, widths in
+                (("main", MAIN_WIDTHS_UM), ("cascode", MAIN_WIDTHS_UM), ("aux", AUX_WIDTHS_UM)) for width in widths]
+        extract.across(jobs, lambda job: self.table(*job))
+
+
+def values_of(table, vgs, fingers):
+    """predict.Values of a whole device at vgs from its finger table."""
+    taylor, capacitance, noise = table.at(vgs)
+    return predict.Values(conductance=fingers * predict.linear_conductance(taylor), capacitance=fingers * capacitance,
+                          taylor={key: fingers * value for key, value in taylor.items() if sum(key) in (2, 3)},
+                          charge=np.zeros((3, 3)), noise=fingers * noise)
+
+
+# evaluation
+
+@dataclasses.dataclass
+class Evaluation:
+    """Figures of one candidate by row and corner, the margins, and what stopped the models if anything."""
+    candidate: Candidate
+    figures: dict
+    problem: str = ""
+
+    def margin(self, table):
+        """Smallest margin over the rows, each in units of its required margin; 0 means just met."""
+        if self.problem:
+            return FAILED
+        worst = math.inf
+        for name, by_corner in self.figures.items():
+            row = table[name]
+            for value in by_corner.values():
+                worst = min(worst, (row.slack(value) - row.margin) / row.margin)
+        return worst
+
+    def binding(self, table, count=3):
+        """The rows of least margin, with corner and figure."""
+        found = []
+        for name, by_corner in self.figures.items():
+            row = table[name]
+            corner, value = min(by_corner.items(), key=lambda pair: row.slack(pair[1]))
+            found.append(((row.slack(value) - row.margin) / row.margin, name, corner, value))
+        return sorted(found)[:count]
+
+
+class Search:
+    """The predictors on one specification, with the corner currents of the bias."""
+
+    def __init__(self, chosen_spec, limits=LIMITS, cache=extract.CACHE):
+        self.spec = chosen_spec
+        self.rows = rows(limits)
+        self.corners = list(extract.corners(limits).values())
+        self.devices = Devices(self.corners, chosen_spec.band_centre_mhz * 1e6, cache)
+        self.cache = cache
+        # corner currents over design currents, from the stand-in; one until it has run
+        self.ratios = {corner.name: (1.0, 1.0, 1.0) for corner in self.corners}
+        self.evaluations = []
+
+    def take_currents(self, chosen, found):
+        """Corner currents of the bias, as ratios to the design's, for the next round."""
+        supply = chosen.supply_ma()
+        self.ratios = {name: (value.main_ma / chosen.bias.main_ma, value.aux_ma / chosen.bias.aux_ma,
+                              value.idd_ma / supply) for name, value in found.items()}
+
+    def evaluate(self, candidate, stage="aux"):
+        figures = {name: {} for name in ROWS}
+        try:
+            chosen = design_of(self.spec, candidate)
+        except designs.DesignError as error:
+            return Evaluation(candidate, figures, f"design: {error}")
+        try:
+            self._figures(chosen, figures, stage)
+        except (extract.ExtractError, predict.PredictError, volterra.VolterraError, linear.LinearError, ValueError) as error:
+            return Evaluation(candidate, figures, str(error))
+        return Evaluation(candidate, figures)
+
+    def _figures(self, chosen, figures, stage):
+        circuits, places = [], []
+        for corner in self.corners:
+            main_ratio, aux_ratio, supply_ratio = self.ratios[corner.name]
+            main_a, aux_a = chosen.bias.main_ma * 1e-3 * main_ratio, chosen.bias.aux_ma * 1e-3 * aux_ratio
+            width_main, width_aux = chosen.main.finger_width_um, chosen.aux.finger_width_um
+            main_table = self.devices.table(corner, "main", width_main)
+            cascode_table = self.devices.table(corner, "cascode", width_main)
+            aux_table = self.devices.table(corner, "aux", width_aux)
+            main_vgs = main_table.gate_for(main_a / chosen.main.fingers)
+            aux_vgs = aux_table.gate_for(aux_a / chosen.aux.fingers)
+            cascode_vgs = cascode_table.gate_for((main_a + aux_a) / chosen.cascode.fingers)
+            values = {"main": values_of(main_table, main_vgs, chosen.main.fingers),
+                      "cascode": values_of(cascode_table, cascode_vgs, chosen.cascode.fingers),
+                      "aux": values_of(aux_table, aux_vgs, chosen.aux.fingers)}
+            predictor = predict.Predictor(chosen, corner, wiring=True, cache=self.cache)
+
+            found = linear.figures(predictor, values, layout=True)
+            figures["s11"][corner.name] = found.s11_db
+            figures["s21"][corner.name] = found.s21_db
+            figures["nf"][corner.name] = found.nf_db
+            figures["idd"][corner.name] = chosen.supply_ma() * supply_ratio
+            if stage == "main":
+                continue
+
+            circuits.append(predictor.circuits(values))
+            places.append(("iip3", corner.name))
+            if corner.name == TYPICAL:
+                removed = dict(values, aux=values_of(aux_table, aux_table.vgs[0], chosen.aux.fingers))
+                circuits.append(predictor.circuits(removed, sb_open=True))
+                places.append(("removed", corner.name))
+                shift = 3 * shift_sigma_v(chosen.aux)
+                for sign in (-1, 1):
+                    shifted = dict(values, aux=values_of(aux_table, aux_vgs + sign * shift, chosen.aux.fingers))
+                    circuits.append(predictor.circuits(shifted))
+                    places.append(("iip3_mismatch", f"{corner.name}{'-+'[sign > 0]}3sigma"))
+        if stage == "main":
+            for name in ("iip3", "iip3_gain", "iip3_mismatch"):
+                del figures[name]
+            return
+
+        lower = np.minimum(*volterra.both_iip3_dbm(circuits, predict.F1, predict.F2))
+        removed = None
+        for (name, where), value in zip(places, lower):
+            if name == "removed":
+                removed = float(value)
+            else:
+                figures[name][where] = float(value)
+        figures["iip3_gain"][TYPICAL] = figures["iip3"][TYPICAL] - removed
+
+
+# search
+
+def _vector_to_candidate(vector, names, base):
+    values = dataclasses.asdict(base) if base else {}
+    for name, value in zip(names, vector):
+        values[name] = int(round(value)) if name in INTEGERS else float(value)
+    return Candidate(**values).rounded()
+
+
+def stage(search, base, names, stage_name, generations, log):
+    """Differential evolution over the named variables, the others held at base; the best candidate."""
+    limits = bounds(search.spec)
+    box = [limits[name] for name in names]
+    integrality = [name in INTEGERS for name in names]
+    seen = {}
+
+    def score(vector):
+        candidate = _vector_to_candidate(vector, names, base)
+        if candidate not in seen:
+            evaluation = search.evaluate(candidate, stage_name)
+            seen[candidate] = evaluation
+            search.evaluations.append((stage_name, evaluation))
+        return -seen[candidate].margin(search.rows)
+
+    start = time.monotonic()
+    found = optimize.differential_evolution(score, box, integrality=integrality, seed=SEED, popsize=POPULATION,
+                                            maxiter=generations, tol=0, atol=0, polish=False, init="sobol",
+                                            updating="deferred", workers=1)
+    best = _vector_to_candidate(found.x, names, base)
+    log(f"stage {stage_name}: {len(seen)} candidates in {found.nfev} evaluations, {time.monotonic() - start:.1f} s; "
+        f"smallest margin {seen[best].margin(search.rows):+.3f}")
+    return best
+
+
+def least_current(chosen_spec):
+    """Supply current of the least currents of the search, replicas and bias allowance included."""
+    limits = bounds(chosen_spec)
+    main, aux = limits["main_ma"][0], limits["aux_ma"][0]
+    most_main, most_aux = limits["main_fingers"][1], limits["aux_fingers"][1]
+    return main + aux + main / most_main + aux / most_aux + designs.BIAS_BLOCK_ALLOWANCE_MA
+
+
+def run(chosen_spec, limits=LIMITS, cache=extract.CACHE, log=print, folder=biases.FOLDER):
+    """The sized candidate and its evaluation; OptimiseError where no candidate fits the input."""
+    needed = least_current(chosen_spec)
+    if needed > chosen_spec.current_budget_ma:
+        raise OptimiseError(f"infeasible: the least currents of the search need {needed:.3g} mA with the replicas and "
+                            f"the {designs.BIAS_BLOCK_ALLOWANCE_MA:g} mA bias allowance, over the budget of "
+                            f"{chosen_spec.current_budget_ma:g} mA")
+    search = Search(chosen_spec, limits, cache)
+    start = time.monotonic()
+    search.devices.build()
+    log(f"tables of {len(search.devices._tables)} fingers in {time.monotonic() - start:.1f} s")
+
+    limits_of = bounds(chosen_spec)
+    middle = {name: (low + high) / 2 for name, (low, high) in limits_of.items()}
+    middle.update(aux_fingers=STAGE1_AUX["fingers"], aux_width=STAGE1_AUX["width"], aux_ma=STAGE1_AUX["aux_ma"],
+                  l_b_nh=STAGE1_AUX["l_b_nh"], c_c_units=STAGE1_AUX["c_c_units"])
+    names = [field.name for field in dataclasses.fields(Candidate)]
+    base = _vector_to_candidate([middle[name] for name in names], names, None)
+    found = {}
+    for round_number in range(1, ROUNDS + 1):
+        main = stage(search, base, MAIN, "main", GENERATIONS["main"], log)
+        best = stage(search, main, AUX, "aux", GENERATIONS["aux"], log)
+        chosen = design_of(chosen_spec, best)
+        found = biases.at_corners(chosen, search.corners, folder=folder)
+        search.take_currents(chosen, found)
+        log(f"round {round_number}: stand-in currents at {', '.join(found)}; idd "
+            f"{min(value.idd_ma for value in found.values()):.3f} to {max(value.idd_ma for value in found.values()):.3f} mA")
+        base = best
+    evaluation = search.evaluate(best)
+    if evaluation.problem:
+        raise OptimiseError(f"infeasible: the best candidate has no figures ({evaluation.problem})")
+    return search, evaluation, found
+
+
+# the chosen point on the full predictors
+
+def confirm(search, chosen, found):
+    """Figures of the chosen design from the predictors at its own biases, with the corner currents found."""
+    figures = {name: {} for name in ROWS}
+    shift = 3 * shift_sigma_v(chosen.aux)
+    for corner in search.corners:
+        currents = found[corner.name]
+        predictor = predict.Predictor(chosen, corner, wiring=True, cache=search.cache)
+        bias = predictor.bias_for(currents.main_ma * 1e-3, currents.aux_ma * 1e-3)
+        values = predictor.values_at(bias)
+        linear_figures = linear.figures(predictor, values, layout=True)
+        figures["s11"][corner.name] = linear_figures.s11_db
+        figures["s21"][corner.name] = linear_figures.s21_db
+        figures["nf"][corner.name] = linear_figures.nf_db
+        figures["idd"][corner.name] = currents.idd_ma
+        lower = lambda circuit: float(min(volterra.both_iip3_dbm(circuit, predict.F1, predict.F2)))
+        figures["iip3"][corner.name] = lower(predictor.circuits(values))
+        if corner.name != TYPICAL:
+            continue
+        removed = dataclasses.replace(bias, sb_open=True, aux_a=0.0)
+        figures["iip3_gain"][corner.name] = figures["iip3"][corner.name] - lower(
+            predictor.circuits(predictor.values_at(removed), sb_open=True))
+        # a threshold higher by dV is the gate lower by dV, the replica holding VBA
+        for sign, name in ((1, "-3sigma"), (-1, "+3sigma")):
+            shifted = predictor.bias(bias.vbm, bias.vba - sign * shift)
+            figures["iip3_mismatch"][corner.name + name] = lower(predictor.circuits(predictor.values_at(shifted)))
+    return Evaluation(None, figures)
+
+
+# the design file
+
+def _number(value):
+    return f"{value:.6g}" if isinstance(value, float) else str(value)
+
+
+def text_of(chosen, evaluation, table, found, command):
+    """The design file of the chosen point, with its predicted figures and margins."""
+    main, aux, board, bias = chosen.main, chosen.aux, chosen.board, chosen.bias
+    lines = [f"# Design point of {chosen.spec.path}, written by {command}; do not edit.",
+             "# The predicted figures are the Volterra model's IIP3 and the linear model's S11, S21 and NF with",
+             "# the layout's gate and pin wiring. The corner currents are those of the benches' bias stand-in,",
+             "# since lna_bias is not built yet.",
+             f'spec = "{chosen.spec.path}"', ""]
+
+    def section(name, pairs):
+        lines.append(f"[{name}]")
+        lines.extend(f"{key} = {_number(value)}" for key, value in pairs)
+        lines.append("")
+
+    for name, device in (("main", main), ("cascode", chosen.cascode), ("aux", aux)):
+        section(name, [("fingers", device.fingers), ("finger_width_um", device.finger_width_um), ("length_um", device.length_um)])
+    for name in ("c_ex", "c_c", "c_dec"):
+        part = getattr(chosen, name)
+        section(name, [("units", part.units), ("width_um", part.width_um), ("length_um", part.length_um)])
+    for name in ("r_ga", "r_gb"):
+        part = getattr(chosen, name)
+        section(name, [("width_um", part.width_um), ("length_um", part.length_um)])
+    section("board", [(field.name, getattr(board, field.name)) for field in dataclasses.fields(board)])
+    section("bias", [(field.name, getattr(bias, field.name)) for field in dataclasses.fields(bias)])
+
+    # predicted figures, each row's worst corner and its margin over the required one
+    lines.append("[predicted]")
+    for name in ROWS:
+        row = table[name]
+        for where, value in evaluation.figures[name].items():
+            lines.append(f'{name}.{where.replace("+", "plus").replace("-", "minus")} = {value:.4f}')
+    lines.append("")
+    lines.append("[margin]")
+    for name in ROWS:
+        row = table[name]
+        where, value = min(evaluation.figures[name].items(), key=lambda pair: row.slack(pair[1]))
+        lines.append(f'{name} = {{ corner = "{where}", figure = {value:.4f}, limit = {row.limit:g}, '
+                     f'required = {row.margin:g}, margin = {row.slack(value) - row.margin:.4f} }}')
+    lines.append("")
+    return "\n".join(lines)
+
+
+def report(evaluation, table):
+    lines = [f"{'row':14} {'worst corner':16} {'figure':>9} {'limit':>7} {'margin':>8} {'required':>8}  met"]
+    for name in ROWS:
+        row = table[name]
+        where, value = min(evaluation.figures[name].items(), key=lambda pair: row.slack(pair[1]))
+        slack = row.slack(value)
+        verdict = "yes" if slack >= row.margin else ("row only" if slack >= 0 else "no")
+        lines.append(f"{name:14} {where:16} {value:9.3f} {row.limit:7g} {slack - row.margin:+8.3f} {row.margin:8g}  {verdict}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m towline.optimise")
+    parser.add_argument("spec", nargs="?", default=SPEC)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--out", default=OUT)
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    command = f"python -m towline.optimise {args.spec}"
+    try:
+        chosen_spec = spec.read(args.spec)
+        search, evaluation, found = run(chosen_spec, args.limits)
+        chosen = design_of(chosen_spec, evaluation.candidate, str(out))
+        confirmed = confirm(search, chosen, found)
+    except (OptimiseError, spec.SpecError, designs.DesignError, extract.ExtractError, predict.PredictError,
+            biases.CurrentsError, linear.LinearError, volterra.VolterraError) as error:
+        print(f"error: {error}; no design file written", file=sys.stderr)
+        return 1
+
+    table = search.rows
+    print(report(confirmed, table))
+    short = [name for name in ROWS if any(not table[name].meets(value) for value in confirmed.figures[name].values())]
+    if short:
+        print(f"no point of the search meets every row: {', '.join(short)} miss their limits at the chosen point")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text_of(chosen, confirmed, table, found, command))
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
