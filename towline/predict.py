@@ -97,6 +97,7 @@ class Predictor:
 
         # The cascode's drain sits below the supply by its design current in L_D's resistance.
         self.drain_v = corner.vdd - (bias.main_ma + bias.aux_ma) * 1e-3 * series(board.l_d_nh)
+        self.frequency = chosen.spec.band_centre_mhz * 1e6
         self._grids = {}
 
     def series_ohm(self, henry):
@@ -190,15 +191,15 @@ class Predictor:
         found = {}
         for role, (vgs, vds, vbs) in self.terminal_biases(bias).items():
             finger, fingers = self.fingers_of(role)
-            found[role] = finger_values(self.corner, finger, fingers, vgs, vds, vbs, self.cache)
+            found[role] = finger_values(self.corner, finger, fingers, vgs, vds, vbs, self.cache, self.frequency)
         return found
 
     def aux_values(self, vbm, vbas):
         """Values of the three devices over aux gate voltages, batched, and the aux V_GS of each.
 
         M_A and M_C stay at the middle point's bias, and the aux V_DS and V_BS are held there. The aux
-        Taylor terms are fitted at every point on one grid, and its capacitances and charges are
-        interpolated between CAPACITANCE_POINTS operating points, so that a sweep costs a few ngspice runs.
+        Taylor terms are fitted at every point on one grid, and its capacitances, charges and drain noise
+        are interpolated between CAPACITANCE_POINTS operating points, so that a sweep costs a few ngspice runs.
         """
         corner, cache = self.corner, self.cache
         first, gates = self.aux_gates(vbm, vbas)
@@ -220,6 +221,7 @@ class Predictor:
         capacitances = np.array([extract.admittance(corner, finger, float(v), vds, vbs, cache=cache).capacitance
                                  for v in knots])
         charges = np.array([extract.charge_taylor(corner, finger, float(v), vds, vbs, cache=cache) for v in knots])
+        noise = extract.drain_noise(corner, finger, knots, vds, vbs, frequency=self.frequency, cache=cache)
 
         def between(table):
             flat = table.reshape(len(knots), -1)
@@ -229,7 +231,7 @@ class Predictor:
         values = spread(values, len(gates))
         values["aux"] = Values(conductance=linear_conductance(taylor), capacitance=between(capacitances),
                                taylor={key: value for key, value in taylor.items() if sum(key) in (2, 3)},
-                               charge=between(charges))
+                               charge=between(charges), noise=fingers * np.interp(gates, knots, noise))
         return first, gates, values
 
     def circuits(self, values, sb_open=False, lb=None, rlb=None):
@@ -301,6 +303,8 @@ class Values:
     capacitance: object
     taylor: dict
     charge: object
+    # drain current noise in A^2/Hz at the band centre
+    noise: object = None
 
 
 def linear_conductance(taylor):
@@ -312,17 +316,19 @@ def linear_conductance(taylor):
     return matrix
 
 
-def finger_values(corner, finger, fingers, vgs, vds, vbs, cache):
+def finger_values(corner, finger, fingers, vgs, vds, vbs, cache, frequency=extract.NOISE_HZ):
     """Values of a device of that many fingers, from the extraction of one finger at its bias.
 
-    The conductances are the first-order Taylor terms, the capacitances and charges ngspice's.
+    The conductances are the first-order Taylor terms, the capacitances, charges and drain noise
+    (at frequency) ngspice's.
     """
     taylor = extract.terminal_taylor(corner, finger, vgs, vds, vbs, cache=cache)
     admittance = extract.admittance(corner, finger, vgs, vds, vbs, cache=cache)
     charge = extract.charge_taylor(corner, finger, vgs, vds, vbs, cache=cache)
+    noise = extract.drain_noise(corner, finger, vgs, vds, vbs, frequency=frequency, cache=cache)
     return Values(conductance=fingers * linear_conductance(taylor), capacitance=fingers * admittance.capacitance,
                   taylor={key: fingers * value for key, value in taylor.items() if sum(key) in (2, 3)},
-                  charge=fingers * np.asarray(charge))
+                  charge=fingers * np.asarray(charge), noise=fingers * noise)
 
 
 def spread(values, batch):
@@ -330,7 +336,8 @@ def spread(values, batch):
     return {role: Values(conductance=np.broadcast_to(found.conductance, (batch, 3, 3)),
                          capacitance=np.broadcast_to(found.capacitance, (batch, 3, 3)),
                          taylor={key: np.full(batch, value) for key, value in found.taylor.items()},
-                         charge=np.broadcast_to(found.charge, (batch, 3, 3)))
+                         charge=np.broadcast_to(found.charge, (batch, 3, 3)),
+                         noise=None if found.noise is None else np.full(batch, found.noise))
             for role, found in values.items()}
 
 

@@ -32,6 +32,7 @@ class Element:
     r: object = 0.0
     l: object = 0.0
     c: object = None
+    name: str = ""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -411,6 +412,22 @@ def transimpedance(network, node, f):
     return np.sum(_pick(prepared, network, size) * solution, axis=1)
 
 
+def responses(network, f):
+    """Node voltages per volt of EMF, and the output per ampere injected into each node, at f.
+
+    Both are arrays (batch, nodes) without ground. The second comes from one solve of the
+    transposed matrix, so it gives the transfer from every node at once.
+    """
+    prepared, rs = _prepare(network)
+    size = prepared.count + len(prepared.ammeters)
+    matrix = _matrix_at(prepared, rs, network.drive, 2j * math.pi * _frequency("f", f))
+    drive = np.zeros((prepared.batch, size), complex)
+    drive[:, network.drive] = 1 / rs
+    voltages = _solve(matrix, drive)
+    transfer = _solve(np.swapaxes(matrix, 1, 2), _pick(prepared, network, size))
+    return voltages[:, :prepared.count], transfer[:, :prepared.count]
+
+
 def _pick(prepared, network, size):
     """Row that reads the output from the unknowns.
 
@@ -510,13 +527,18 @@ def package(path=BOARD):
 
 ROLES = ("main", "aux", "cascode")
 NODES = ("p1", "rfin", "sa", "gb", "sb", "x", "out", "p2", "vddpin", "vsspin")
+# the devices' own gate nodes, behind their gate resistances
+GATE_NODES = {"main": "gate_main", "aux": "gate_aux", "cascode": "gate_cascode"}
 
 
-def lna(predictor, values, sb_open=False, lb=None, rlb=None):
+def lna(predictor, values, sb_open=False, lb=None, rlb=None, gates=None):
     """The core on the schematic two-tone bench, output at p2 across the load.
 
     The bias inputs VBM and VBA are ideal sources there, so R_GA and R_GB end on AC ground, and so
-    does the board supply. lb and rlb replace L_B and its resistance (floats or arrays).
+    does the board supply. lb and rlb replace L_B and its resistance (floats or arrays). gates maps
+    a role to the gate resistance of that device, which then sits between the gate's net (RFIN,
+    GB or the VDD pin) and a gate node of its own, so that C_EX, R_GA, C_C and R_GB stay on the
+    net's side.
     """
     chosen, board = predictor.design, predictor.design.board
     spec = chosen.spec
@@ -525,25 +547,33 @@ def lna(predictor, values, sb_open=False, lb=None, rlb=None):
     p1, rfin, sa, gb, sb, x, out, p2, vddpin, vsspin = range(len(NODES))
     lb = value["lb"] if lb is None else lb
     rlb = value["rlb"] if rlb is None else rlb
-    elements = (
-        Element(p1, rfin, r=value["rlg"], l=value["lg"], c=value["cblock"]),
-        Element(rfin, GROUND, r=value["rga"]),
-        Element(rfin, sa, c=value["cex"]),
-        Element(sa, GROUND, r=value["rla"], l=value["la"]),
-        Element(sa, gb, c=value["cc"]),
-        Element(gb, GROUND, r=value["rgb"]),
-        Element(sb, GROUND, r=OPEN_OHM if sb_open else rlb, l=lb),
-        Element(out, GROUND, r=predictor.series_ohm(board.l_d_nh * 1e-9), l=board.l_d_nh * 1e-9),
-        Element(out, p2, c=board.c_out_pf * 1e-12),
-        Element(p2, GROUND, r=spec.load_ohm),
-        Element(vddpin, GROUND, r=rpkg, l=lpkg),
-        Element(vsspin, GROUND, r=rpkg, l=lpkg),
-        Element(vddpin, vsspin, c=predictor.decoupling),
-    )
-    terminals = {"main": (rfin, x, sa), "aux": (gb, x, sb), "cascode": (vddpin, out, x)}
+    elements = [
+        Element(p1, rfin, r=value["rlg"], l=value["lg"], c=value["cblock"], name="l_g"),
+        Element(rfin, GROUND, r=value["rga"], name="r_ga"),
+        Element(rfin, sa, c=value["cex"], name="c_ex"),
+        Element(sa, GROUND, r=value["rla"], l=value["la"], name="l_a"),
+        Element(sa, gb, c=value["cc"], name="c_c"),
+        Element(gb, GROUND, r=value["rgb"], name="r_gb"),
+        Element(sb, GROUND, r=OPEN_OHM if sb_open else rlb, l=lb, name="l_b"),
+        Element(out, GROUND, r=predictor.series_ohm(board.l_d_nh * 1e-9), l=board.l_d_nh * 1e-9, name="l_d"),
+        Element(out, p2, c=board.c_out_pf * 1e-12, name="c_out"),
+        Element(p2, GROUND, r=spec.load_ohm, name="load"),
+        Element(vddpin, GROUND, r=rpkg, l=lpkg, name="package_vdd"),
+        Element(vsspin, GROUND, r=rpkg, l=lpkg, name="package_vss"),
+        Element(vddpin, vsspin, c=predictor.decoupling, name="c_dec"),
+    ]
+    nodes = list(NODES)
+    terminals = {"main": [rfin, x, sa], "aux": [gb, x, sb], "cascode": [vddpin, out, x]}
+    for role, ohm in (gates or {}).items():
+        if role not in terminals:
+            raise ModelError(f"gate resistance of {role!r}, which is not one of {', '.join(ROLES)}")
+        nodes.append(GATE_NODES[role])
+        elements.append(Element(terminals[role][0], len(nodes) - 1, r=ohm, name=GATE_NODES[role]))
+        terminals[role][0] = len(nodes) - 1
     devices = tuple(Device(role, *terminals[role], vsspin, values[role].conductance, values[role].capacitance,
                            values[role].taylor, values[role].charge) for role in ROLES)
-    return Network(nodes=NODES, elements=elements, devices=devices, drive=p1, rs=spec.source_ohm, output=p2)
+    return Network(nodes=tuple(nodes), elements=tuple(elements), devices=devices, drive=p1, rs=spec.source_ohm,
+                   output=p2)
 
 
 @dataclasses.dataclass(frozen=True)

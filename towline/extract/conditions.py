@@ -34,6 +34,8 @@ SWEEP_STEP_V = 0.5e-3
 GRID_STEP_V = 0.01
 LOCAL_POINTS = 10
 AC_HZ = 1e6
+# frequency of the drain noise when none is given, the default specification's band centre
+NOISE_HZ = 900e6
 
 # V_DS of the study and the gm check
 STUDY_VDS_V = 0.78

@@ -5,7 +5,8 @@ import math
 
 import numpy as np
 
-from .conditions import AC_HZ, CACHE, CHARGE_POINTS, CHARGE_WINDOW_V, GRID_STEP_V, NFET, SWEEP_STEP_V, ExtractError, Span
+from .conditions import (AC_HZ, CACHE, CHARGE_POINTS, CHARGE_WINDOW_V, GRID_STEP_V, NFET, NOISE_HZ, SWEEP_STEP_V,
+                         ExtractError, Span)
 from .ngspice import build_deck, run, vector
 
 # the BSIM4 instance inside the kit subcircuit of finger X1
@@ -337,3 +338,52 @@ def gate_column(corner, device, vgs, vds, vbs, window=CHARGE_WINDOW_V, points=CH
     outputs = [f"{kind}{index}.raw" for index in range(len(voltages)) for kind in ("bias", "charge")]
     tables = run("charge", corner, device.line(), settings, deck, outputs, cache)
     return gate_column_from_tables(tables, voltages, vds, vbs, f"gate column at {corner.name}")
+
+
+# drain noise
+
+def drain_noise_from_tables(tables, voltages, vds, vbs, where="drain noise"):
+    """Drain current noise in A^2/Hz at each gate voltage, from the bias and noise tables of each."""
+    found = []
+    for index, gate in enumerate(voltages):
+        for output in (f"bias{index}.raw", f"noise{index}.raw"):
+            if output not in tables:
+                raise ExtractError(f"{where}: no {output}")
+        _check_bias(tables[f"bias{index}.raw"], gate, vds, vbs, where)
+        density = vector(tables[f"noise{index}.raw"], "onoise_spectrum", where)
+        if density.size != 1 or np.iscomplexobj(density):
+            raise ExtractError(f"{where}: noise{index}.raw holds {density.size} {density.dtype} points of "
+                               f"onoise_spectrum, not one real point")
+        value = float(density[0])
+        if not math.isfinite(value) or value < 0:
+            raise ExtractError(f"{where}: the noise density at V_GS {gate:.6g} V is {value!r}")
+        found.append(value ** 2)
+    return np.array(found)
+
+
+def drain_noise(corner, device, vgs, vds, vbs, frequency=NOISE_HZ, cache=CACHE):
+    """Short-circuit drain current noise of one finger in A^2/Hz at frequency, at one or more gate voltages.
+
+    Every terminal sits on a voltage source, so the noise is the current through the drain source,
+    which a CCVS of 1 ohm turns into the output voltage of ngspice's .noise.
+    """
+    single = np.ndim(vgs) == 0
+    voltages = [float(vgs)] if single else [float(value) for value in vgs]
+    if not voltages:
+        raise ExtractError("drain noise: no gate voltages")
+    if isinstance(frequency, bool) or not isinstance(frequency, (int, float)) or not 0 < frequency < math.inf:
+        raise ExtractError(f"drain noise: {frequency!r} is not a positive frequency")
+    settings = {"vgs": voltages, "vds": vds, "vbs": vbs, "frequency": frequency}
+
+    # .noise needs an input source with an AC value, though only the output density is read
+    analysis = []
+    for index, gate in enumerate(voltages):
+        analysis += [f"alter vg dc={gate:.15g}", "op", f"write bias{index}.raw v(g) v(d) v(s) v(b)",
+                     f"noise v(sense) vg dec 1 {frequency:.12g} {frequency:.12g}", f"write noise{index}.raw onoise_spectrum"]
+    deck = build_deck(f"towline.extract drain noise at {corner.name}", corner, device.line(),
+                      [f"Vd d 0 {vds:.15g}", f"Vg g 0 {voltages[0]:.15g} ac 1", "Vs s 0 0", f"Vb b 0 {vbs:.15g}",
+                       "Hsense sense 0 Vd 1"], analysis)
+    outputs = [f"{kind}{index}.raw" for index in range(len(voltages)) for kind in ("bias", "noise")]
+    tables = run("noise", corner, device.line(), settings, deck, outputs, cache)
+    found = drain_noise_from_tables(tables, voltages, vds, vbs, f"drain noise at {corner.name}")
+    return float(found[0]) if single else found
