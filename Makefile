@@ -23,7 +23,7 @@ LEVELS ?=
 SPICE_JOBS ?= 4
 COMPARE := $(PYTHON) -m towline.compare -j $(SPICE_JOBS) $(if $(LEVELS),--levels=$(LEVELS))
 
-.PHONY: all venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor test signoff lock clean
+.PHONY: all venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise test signoff lock clean
 
 # The -50 dBm comparison also fills build/predict/compare, whose transients the fault
 # g3_sign_flipped reuses on its copies of the project.
@@ -87,6 +87,11 @@ compare: extract
 # the same, failing on a miss that benches/twotone_pre_misses.toml does not list
 check-predictor: extract
 	$(COMPARE) --check $(DESIGN)
+
+# the noise bench's source and figure on a matched 10 dB pad at -40, 27 and 125 C, against
+# 1 + (L - 1) T/290, in build/noise
+check-noise: $(VENV)/.installed
+	$(PYTHON) -m towline.noisefigure
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
