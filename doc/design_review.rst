@@ -144,7 +144,9 @@ shortest calculation or run that shows it, and that run is named with the case.
        F = 1 + (L − 1)·T/290. Note that in ngspice 45 the noise temperature comes out as TNOM plus
        the instance value, so ``temp=16.85`` gives 317 K, and ``temp=-10.15`` gives 290 K only while
        TNOM stays at its default of 27 °C.
-     - Not built. The rule stands in the ``lna:spec:nf`` row. The pad figures come from an ngspice
+     - The noise bench, with a noiseless source in place of the instance temperature (N1), and
+       ``make check-noise``, which checks a 10 dB pad at −40, 27 and 125 °C and catches the planted
+       fault ``source_at_corner_temperature`` at all three. The pad figures come from an ngspice
        ``.noise`` run of a 50 Ω pi pad at 125 °C with a noiseless source and the source noise added
        at 290 K and at 398 K. The instance temperature comes from ``.noise`` runs at 900 MHz of a
        lone 50 Ω resistor with ``temp=16.85``, ``temp=-10.15`` and no instance temperature, each at
@@ -233,7 +235,9 @@ two-tone bench. The figures in the last column come from ``signoff run signoff/l
      - high
      - The optimiser's NF model holds the gate and SA wiring resistance, and the noise bench joins
        sign-off.
-     - Open as ``lna:spec:nf`` and with the optimiser.
+     - The noise bench reads 8.09 dB extracted and 5.74 dB on the schematic at tt at the repaired
+       currents, and 8.38 and 6.04 dB with the replicas set back to the review's currents (the noise
+       note, 2026-12-23). Open as ``lna:spec:nf`` and with the optimiser.
    * - E7
      - R2's fix named an instance temperature of 16.85 °C, which gives 317 K on this ngspice.
      - medium
@@ -559,3 +563,32 @@ from a reading of the landed code. The runs named in the last column are of 2026
      - Errors exit 2 with ``error:`` and their own message, and the phrase is printed only for
        readings that miss.
      - ``tests/test_compare.py::test_predictor_error_under_check_exits_2_without_the_phrase``.
+
+Noise bench
+-----------
+
+This came up while the noise bench was built, and is described in the noise note (sections Source and
+load and Attenuator check).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - N1
+     - R2's ``temp=-10.15`` holds the source at 290 K only while TNOM stays at 27 °C (293 K at a TNOM
+       of 30 °C, 0.04 dB on the 10 dB pad at 27 °C by the formula), and ``dtemp`` adds to the corner
+       temperature. A ``dtemp`` written with ``temper`` left the resistor with no noise at all.
+     - medium
+     - The source resistor is noiseless (``noisy=0``), and the figure adds its noise at 290 K as
+       4kTR over the input-referred noise. The load is noiseless too, since the output termination's
+       noise is no part of a two-port's noise figure.
+     - ``make check-noise`` (the pad within 3e-6 dB of 1 + (L − 1)·T/290 at all three temperatures,
+       against a tolerance of 0.001 dB), ``tests/test_noisefigure.py``, and
+       ``python -m towline.noisefigure --second`` on the extracted tt run (8.094713 dB both ways).
+       The lone-resistor runs are those of R2, with TNOM, ``dtemp`` and ``noisy=0`` added
+       (``ngspice -b``, ngspice 45, 2026-12-23).

@@ -30,6 +30,7 @@ sets the two models against each other (`make agree`).
 | `make terms` | the terms that carry the main path's IM3 at tt, into `build/predict/terms.txt` |
 | `make compare` | both predictions of IM3 at 915 and 885 MHz of `DESIGN` (its own netlists) against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient (12 transients in about 5 minutes with `SPICE_JOBS=2`) |
 | `make check-predictor` | the same, failing on a miss that `benches/twotone_pre_misses.toml` does not list; `make` runs it with `LEVELS=-50` |
+| `make check-noise` | the noise bench's source and figure on a matched 10 dB pad at −40, 27 and 125 °C, failing when the pad is over 0.001 dB from 1 + (L − 1)·T/290 (doc/noise.md), in `build/noise` |
 
 ## Sign-off
 
@@ -62,8 +63,14 @@ These come from `signoff run signoff/lna.toml -v` on 2026-12-23 (build/signoff/l
 with the bias stand-in that draws the 0.1 mA allowance of the bias block. The worst corner is ss_hot,
 with −14.1 dB, 9.61 dB and μ of 1.0071 above 0.5 GHz, and the current peaks at 6.08 mA at ff_cold, over
 the row, which is pending until the optimiser sizes the currents with the allowance. The benches hold the
-currents with a stand-in for the bias block, which is not built yet, and neither are the noise and
-two-tone benches and the optimiser. The open rows are in `signoff/pending`.
+currents with a stand-in for the bias block, which is not built yet, and neither are the two-tone
+benches and the optimiser. The open rows are in `signoff/pending`.
+
+The noise figure comes from the noise bench, which holds the 50 Ω source at 290 K at every corner with a
+noiseless source resistor and its 4kTR added in the figure (doc/noise.md). It reads 8.09 dB extracted
+and 5.74 dB on the schematic at tt, and 6.10 to 10.73 dB extracted over the corners (worst at ss_hot),
+from `signoff sim signoff/lna.toml noise` on 2026-12-23. The row is pending until the optimiser sizes the
+block against it.
 
 Both predictors hold node X, the cascode and the output match. At tt on the schematic, at the aux
 path removed, the design's VBA and 50 mV either side, every reading at 915 and 885 MHz is decided, and
@@ -86,10 +93,10 @@ sign-off's extracted netlist.
 |---|---|
 | `specs/` | input specifications |
 | `design/lna900/design.toml` | the design point (sizes, bias, off-tile parts) |
-| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum, short transient of the board |
+| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, the noise bench's attenuator check, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum, short transient of the board |
 | `towline/extract/` | coefficient extraction, one module per step: corners, ngspice runs and cache, sweeps, fits, checks, studies, command line |
 | `cells/` | schematic netlists, written by `towline netlist` |
-| `benches/` | ngspice decks, the board they share (`board.spice`), the bias stand-in (`standin.spice`), their post scripts, and the predictors' speed and sweep scripts |
+| `benches/` | ngspice decks (op, sp, noise and its attenuator check), the board they share (`board.spice`), the bias stand-in (`standin.spice`), the noise bench's source and figure (`noisefigure.spice`), their post scripts, and the predictors' speed and sweep scripts |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list |
 | `doc/` | design notes and the design review table (`design_review.rst`) |
 | `tests/` | pytest tests, own inputs in `cases/`, files copied from elsewhere in `fixtures/`, fault patches in `faults/` |
