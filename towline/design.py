@@ -90,6 +90,8 @@ class Design:
     board: Board
     bias: Bias
     path: str = ""
+    # figures and margins that the optimiser predicted, as it wrote them; nothing reads them back
+    predicted: dict = dataclasses.field(default_factory=dict, compare=False)
 
     def replica_ma(self):
         """Current of the two unit-finger replicas, one finger's share of each device."""
@@ -174,10 +176,15 @@ def parse(table, where="design", root="."):
         raise DesignError(f"{where}: missing key 'spec', the path of the input specification")
     sections = {"main": Transistor, "cascode": Transistor, "aux": Transistor, "c_ex": Capacitor, "c_c": Capacitor,
                 "c_dec": Capacitor, "r_ga": Resistor, "r_gb": Resistor, "board": Board, "bias": Bias}
-    if unknown := sorted(set(table) - set(sections) - {"spec"}):
+    reports = ("predicted", "margin")
+    if unknown := sorted(set(table) - set(sections) - {"spec", *reports}):
         raise DesignError(f"{where}: unknown section [{unknown[0]}]")
+    for name in reports:
+        if not isinstance(table.get(name, {}), dict):
+            raise DesignError(f"{where}: [{name}] must be a table")
     parts = {name: _section(table, name, kind, where) for name, kind in sections.items()}
-    return check(Design(spec=spec.read(Path(root) / table["spec"]), path=where, **parts))
+    predicted = {name: table[name] for name in reports if name in table}
+    return check(Design(spec=spec.read(Path(root) / table["spec"]), path=where, predicted=predicted, **parts))
 
 
 def read(path, root="."):

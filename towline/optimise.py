@@ -52,13 +52,19 @@ MAIN_SOURCE_V = 0.014
 # stage 2 sizes it. The counts are fixed, so a run always costs the same.
 STAGE1_AUX = {"fingers": 60, "width": 1, "aux_ma": 0.9, "l_b_nh": 1.5, "c_c_units": 8}
 SEED = 1
-POPULATION = 8
+POPULATION = 6
 GENERATIONS = {"main": 12, "aux": 16}
-# rounds of stand-in currents: search, run the op bench, search again on its corner currents
-ROUNDS = 2
 
 # the grids that the variables are rounded to, so that a rerun writes the same file
 STEPS = {"main_ma": 0.01, "aux_ma": 0.005, "l_g_nh": 0.1, "l_a_nh": 0.1, "l_b_nh": 0.05, "l_d_nh": 0.1, "c_out_pf": 0.05}
+
+# M_B's gate 3 sigma below or above its replica's, that is a threshold 3 sigma higher or lower
+SHIFTS = {-1: "vth_plus_3sigma", 1: "vth_minus_3sigma"}
+
+# aux currents of each candidate: a sweep over the search range, then a finer one around its best
+AUX_POINTS = 16
+REFINE_POINTS = 7
+REFINE_SHARE = 0.03
 
 # stands in for a figure that the models cannot give (no bias point, no intercept)
 FAILED = -1e3
@@ -155,7 +161,7 @@ class Candidate:
 
 
 MAIN = ("main_fingers", "main_width", "main_ma", "c_ex_units", "l_g_nh", "l_a_nh", "l_d_nh", "c_out_pf")
-AUX = ("aux_fingers", "aux_width", "aux_ma", "l_b_nh", "c_c_units", "l_d_nh", "c_out_pf")
+AUX = ("aux_fingers", "aux_width", "l_b_nh", "c_c_units", "l_d_nh", "c_out_pf")
 INTEGERS = {"main_fingers", "main_width", "c_ex_units", "aux_fingers", "aux_width", "c_c_units"}
 
 
@@ -207,9 +213,7 @@ class Devices:
         if key not in self._tables:
             device = extract.Device(width_um, LENGTH_UM)
             vds, vbs = self.bias_voltages(corner)[role]
-            noise = lambda gates: extract.drain_noise(corner, device, list(gates), vds, vbs,
-                                                      frequency=self.frequency, cache=self.cache)
-            self._tables[key] = tables.table(corner, device, role, vds, vbs, noise, cache=self.cache)
+            self._tables[key] = tables.table(corner, device, role, vds, vbs, self.frequency, cache=self.cache)
         return self._tables[key]
 
     def build(self):
@@ -219,19 +223,20 @@ class Devices:
         extract.across(jobs, lambda job: self.table(*job))
 
 
-def values_of(table, vgs, fingers):
-    """predict.Values of a whole device at vgs from its finger table."""
-    taylor, capacitance, noise = table.at(vgs)
-    return predict.Values(conductance=fingers * predict.linear_conductance(taylor), capacitance=fingers * capacitance,
-                          taylor={key: fingers * value for key, value in taylor.items() if sum(key) in (2, 3)},
-                          charge=np.zeros((3, 3)), noise=fingers * noise)
+def values_of(table, gates, fingers):
+    """predict.Values of a whole device from its finger table, over an array of gate voltages."""
+    taylor, capacitance, noise = table.at(np.asarray(gates, float))
+    taylor = {key: fingers * value for key, value in taylor.items() if sum(key) in (1, 2, 3)}
+    linear_terms = {key: taylor.pop(key) for key in ((1, 0, 0), (0, 1, 0), (0, 0, 1))}
+    return predict.Values(conductance=predict.linear_conductance(linear_terms), capacitance=fingers * capacitance,
+                          taylor=taylor, charge=np.zeros(np.shape(capacitance)), noise=fingers * noise)
 
 
 # evaluation
 
 @dataclasses.dataclass
 class Evaluation:
-    """Figures of one candidate by row and corner, the margins, and what stopped the models if anything."""
+    """Figures of one candidate by row and corner, and what stopped the models if anything."""
     candidate: Candidate
     figures: dict
     problem: str = ""
@@ -240,12 +245,7 @@ class Evaluation:
         """Smallest margin over the rows, each in units of its required margin; 0 means just met."""
         if self.problem:
             return FAILED
-        worst = math.inf
-        for name, by_corner in self.figures.items():
-            row = table[name]
-            for value in by_corner.values():
-                worst = min(worst, (row.slack(value) - row.margin) / row.margin)
-        return worst
+        return float(np.min(margins(self.figures, table)))
 
     def binding(self, table, count=3):
         """The rows of least margin, with corner and figure."""
@@ -255,6 +255,19 @@ class Evaluation:
             corner, value = min(by_corner.items(), key=lambda pair: row.slack(pair[1]))
             found.append(((row.slack(value) - row.margin) / row.margin, name, corner, value))
         return sorted(found)[:count]
+
+
+def margins(figures, table):
+    """Smallest margin of every row and corner, in units of the rows' required margins, per point."""
+    found = [(table[name].slack(np.asarray(value, float)) - table[name].margin) / table[name].margin
+             for name, by_corner in figures.items() for value in by_corner.values()]
+    if not found:
+        raise OptimiseError("no figures to take a margin from")
+    return np.min(found, axis=0)
+
+
+def aux_grid(low, high, count):
+    return np.unique(np.round(np.geomspace(low, high, count) / STEPS["aux_ma"]) * STEPS["aux_ma"])
 
 
 class Search:
@@ -271,28 +284,50 @@ class Search:
         self.evaluations = []
 
     def take_currents(self, chosen, found):
-        """Corner currents of the bias, as ratios to the design's, for the next round."""
+        """Corner currents of the bias, as ratios to the design's, for the search."""
         supply = chosen.supply_ma()
         self.ratios = {name: (value.main_ma / chosen.bias.main_ma, value.aux_ma / chosen.bias.aux_ma,
                               value.idd_ma / supply) for name, value in found.items()}
 
-    def evaluate(self, candidate, stage="aux"):
-        figures = {name: {} for name in ROWS}
+    def evaluate(self, candidate):
+        """The candidate at the aux current of its largest smallest margin, from a sweep and a finer one."""
+        low, high = bounds(self.spec)["aux_ma"]
         try:
-            chosen = design_of(self.spec, candidate)
+            design_of(self.spec, dataclasses.replace(candidate, aux_ma=low))
         except designs.DesignError as error:
-            return Evaluation(candidate, figures, f"design: {error}")
+            return Evaluation(candidate, {}, f"design: {error}")
         try:
-            self._figures(chosen, figures, stage)
-        except (extract.ExtractError, predict.PredictError, volterra.VolterraError, linear.LinearError, ValueError) as error:
-            return Evaluation(candidate, figures, str(error))
-        return Evaluation(candidate, figures)
+            best, figures = self._best(candidate, aux_grid(low, high, AUX_POINTS))
+            step = STEPS["aux_ma"] * max(1, round(best * REFINE_SHARE / STEPS["aux_ma"]))
+            fine = best + step * np.arange(-(REFINE_POINTS // 2), REFINE_POINTS // 2 + 1)
+            best, figures = self._best(candidate, np.round(fine[(fine >= low) & (fine <= high)] / STEPS["aux_ma"]) * STEPS["aux_ma"])
+        except (extract.ExtractError, predict.PredictError, volterra.VolterraError, linear.LinearError, OptimiseError,
+                ValueError) as error:
+            return Evaluation(candidate, {}, str(error))
+        return Evaluation(dataclasses.replace(candidate, aux_ma=round(float(best), 6)), figures)
 
-    def _figures(self, chosen, figures, stage):
+    def _best(self, candidate, currents):
+        """The aux current of the largest smallest margin among currents within the budget, and its figures."""
+        chosen = design_of(self.spec, dataclasses.replace(candidate, aux_ma=float(currents[0])))
+        supply = np.array([dataclasses.replace(chosen, bias=dataclasses.replace(chosen.bias, aux_ma=float(current))).supply_ma()
+                           for current in currents])
+        currents = np.asarray(currents, float)[supply <= self.spec.current_budget_ma]
+        if currents.size == 0:
+            raise OptimiseError("no aux current of the sweep fits the budget")
+        figures = self.sweep(chosen, currents)
+        index = int(np.argmax(margins(figures, self.rows)))
+        return currents[index], {name: {where: float(value[index]) for where, value in by_corner.items()}
+                                 for name, by_corner in figures.items()}
+
+    def sweep(self, chosen, currents):
+        """Figures of every row over aux currents in mA, arrays by row and corner."""
+        count = len(currents)
+        figures = {name: {} for name in ROWS}
         circuits, places = [], []
         for corner in self.corners:
             main_ratio, aux_ratio, supply_ratio = self.ratios[corner.name]
-            main_a, aux_a = chosen.bias.main_ma * 1e-3 * main_ratio, chosen.bias.aux_ma * 1e-3 * aux_ratio
+            main_a = chosen.bias.main_ma * 1e-3 * main_ratio
+            aux_a = np.asarray(currents) * 1e-3 * aux_ratio
             width_main, width_aux = chosen.main.finger_width_um, chosen.aux.finger_width_um
             main_table = self.devices.table(corner, "main", width_main)
             cascode_table = self.devices.table(corner, "cascode", width_main)
@@ -300,43 +335,46 @@ class Search:
             main_vgs = main_table.gate_for(main_a / chosen.main.fingers)
             aux_vgs = aux_table.gate_for(aux_a / chosen.aux.fingers)
             cascode_vgs = cascode_table.gate_for((main_a + aux_a) / chosen.cascode.fingers)
-            values = {"main": values_of(main_table, main_vgs, chosen.main.fingers),
+            values = {"main": values_of(main_table, np.full(count, main_vgs), chosen.main.fingers),
                       "cascode": values_of(cascode_table, cascode_vgs, chosen.cascode.fingers),
                       "aux": values_of(aux_table, aux_vgs, chosen.aux.fingers)}
             predictor = predict.Predictor(chosen, corner, wiring=True, cache=self.cache)
 
             found = linear.figures(predictor, values, layout=True)
-            figures["s11"][corner.name] = found.s11_db
-            figures["s21"][corner.name] = found.s21_db
-            figures["nf"][corner.name] = found.nf_db
-            figures["idd"][corner.name] = chosen.supply_ma() * supply_ratio
-            if stage == "main":
-                continue
+            figures["s11"][corner.name] = np.broadcast_to(found.s11_db, (count,))
+            figures["s21"][corner.name] = np.broadcast_to(found.s21_db, (count,))
+            figures["nf"][corner.name] = np.broadcast_to(found.nf_db, (count,))
+            base = chosen.supply_ma() - chosen.bias.aux_ma * (1 + 1 / chosen.aux.fingers)
+            figures["idd"][corner.name] = (base + np.asarray(currents) * (1 + 1 / chosen.aux.fingers)) * supply_ratio
 
-            circuits.append(predictor.circuits(values))
-            places.append(("iip3", corner.name))
-            if corner.name == TYPICAL:
-                removed = dict(values, aux=values_of(aux_table, aux_table.vgs[0], chosen.aux.fingers))
-                circuits.append(predictor.circuits(removed, sb_open=True))
-                places.append(("removed", corner.name))
-                shift = 3 * shift_sigma_v(chosen.aux)
-                for sign in (-1, 1):
-                    shifted = dict(values, aux=values_of(aux_table, aux_vgs + sign * shift, chosen.aux.fingers))
-                    circuits.append(predictor.circuits(shifted))
-                    places.append(("iip3_mismatch", f"{corner.name}{'-+'[sign > 0]}3sigma"))
-        if stage == "main":
-            for name in ("iip3", "iip3_gain", "iip3_mismatch"):
-                del figures[name]
-            return
+            circuits += predictor.circuits(values)
+            places.append(("iip3", corner.name, count))
+            if corner.name != TYPICAL:
+                continue
+            off = values_of(aux_table, [aux_table.vgs[0]], chosen.aux.fingers)
+            alone = values_of(cascode_table, [cascode_table.gate_for(main_a / chosen.cascode.fingers)], chosen.cascode.fingers)
+            first = lambda found: predict.Values(found.conductance[:1], found.capacitance[:1],
+                                                 {key: value[:1] for key, value in found.taylor.items()},
+                                                 found.charge[:1], found.noise[:1])
+            circuits += predictor.circuits({"main": first(values["main"]), "cascode": alone, "aux": off}, sb_open=True)
+            places.append(("removed", corner.name, 1))
+            shift = 3 * shift_sigma_v(chosen.aux)
+            for sign in (-1, 1):
+                shifted = dict(values, aux=values_of(aux_table, aux_vgs + sign * shift, chosen.aux.fingers))
+                circuits += predictor.circuits(shifted)
+                places.append(("iip3_mismatch", f"{corner.name}_{SHIFTS[sign]}", count))
 
         lower = np.minimum(*volterra.both_iip3_dbm(circuits, predict.F1, predict.F2))
-        removed = None
-        for (name, where), value in zip(places, lower):
+        at, removed = 0, None
+        for name, where, size in places:
+            part = np.asarray(lower[at:at + size], float)
+            at += size
             if name == "removed":
-                removed = float(value)
+                removed = float(part[0])
             else:
-                figures[name][where] = float(value)
+                figures[name][where] = part
         figures["iip3_gain"][TYPICAL] = figures["iip3"][TYPICAL] - removed
+        return figures
 
 
 # search
@@ -349,7 +387,7 @@ def _vector_to_candidate(vector, names, base):
 
 
 def stage(search, base, names, stage_name, generations, log):
-    """Differential evolution over the named variables, the others held at base; the best candidate."""
+    """Differential evolution over the named variables, the others held at base; the best evaluation."""
     limits = bounds(search.spec)
     box = [limits[name] for name in names]
     integrality = [name in INTEGERS for name in names]
@@ -358,18 +396,17 @@ def stage(search, base, names, stage_name, generations, log):
     def score(vector):
         candidate = _vector_to_candidate(vector, names, base)
         if candidate not in seen:
-            evaluation = search.evaluate(candidate, stage_name)
-            seen[candidate] = evaluation
-            search.evaluations.append((stage_name, evaluation))
+            seen[candidate] = search.evaluate(candidate)
+            search.evaluations.append((stage_name, seen[candidate]))
         return -seen[candidate].margin(search.rows)
 
     start = time.monotonic()
     found = optimize.differential_evolution(score, box, integrality=integrality, seed=SEED, popsize=POPULATION,
-                                            maxiter=generations, tol=0, atol=0, polish=False, init="sobol",
+                                            maxiter=generations, tol=0, atol=0, polish=False, init="latinhypercube",
                                             updating="deferred", workers=1)
-    best = _vector_to_candidate(found.x, names, base)
+    best = seen[_vector_to_candidate(found.x, names, base)]
     log(f"stage {stage_name}: {len(seen)} candidates in {found.nfev} evaluations, {time.monotonic() - start:.1f} s; "
-        f"smallest margin {seen[best].margin(search.rows):+.3f}")
+        f"smallest margin {best.margin(search.rows):+.3f} at aux {best.candidate.aux_ma:g} mA")
     return best
 
 
@@ -381,8 +418,17 @@ def least_current(chosen_spec):
     return main + aux + main / most_main + aux / most_aux + designs.BIAS_BLOCK_ALLOWANCE_MA
 
 
+def seed_candidate(chosen_spec):
+    """Middle of the search range, M_B at the stage-1 point: the stand-in's currents are run on it."""
+    middle = {name: (low + high) / 2 for name, (low, high) in bounds(chosen_spec).items()}
+    middle.update(aux_fingers=STAGE1_AUX["fingers"], aux_width=STAGE1_AUX["width"], aux_ma=STAGE1_AUX["aux_ma"],
+                  l_b_nh=STAGE1_AUX["l_b_nh"], c_c_units=STAGE1_AUX["c_c_units"])
+    names = [field.name for field in dataclasses.fields(Candidate)]
+    return _vector_to_candidate([middle[name] for name in names], names, None)
+
+
 def run(chosen_spec, limits=LIMITS, cache=extract.CACHE, log=print, folder=biases.FOLDER):
-    """The sized candidate and its evaluation; OptimiseError where no candidate fits the input."""
+    """The sized candidate's evaluation, its search and its corner currents; OptimiseError where none fits."""
     needed = least_current(chosen_spec)
     if needed > chosen_spec.current_budget_ma:
         raise OptimiseError(f"infeasible: the least currents of the search need {needed:.3g} mA with the replicas and "
@@ -393,26 +439,20 @@ def run(chosen_spec, limits=LIMITS, cache=extract.CACHE, log=print, folder=biase
     search.devices.build()
     log(f"tables of {len(search.devices._tables)} fingers in {time.monotonic() - start:.1f} s")
 
-    limits_of = bounds(chosen_spec)
-    middle = {name: (low + high) / 2 for name, (low, high) in limits_of.items()}
-    middle.update(aux_fingers=STAGE1_AUX["fingers"], aux_width=STAGE1_AUX["width"], aux_ma=STAGE1_AUX["aux_ma"],
-                  l_b_nh=STAGE1_AUX["l_b_nh"], c_c_units=STAGE1_AUX["c_c_units"])
-    names = [field.name for field in dataclasses.fields(Candidate)]
-    base = _vector_to_candidate([middle[name] for name in names], names, None)
-    found = {}
-    for round_number in range(1, ROUNDS + 1):
-        main = stage(search, base, MAIN, "main", GENERATIONS["main"], log)
-        best = stage(search, main, AUX, "aux", GENERATIONS["aux"], log)
-        chosen = design_of(chosen_spec, best)
-        found = biases.at_corners(chosen, search.corners, folder=folder)
-        search.take_currents(chosen, found)
-        log(f"round {round_number}: stand-in currents at {', '.join(found)}; idd "
-            f"{min(value.idd_ma for value in found.values()):.3f} to {max(value.idd_ma for value in found.values()):.3f} mA")
-        base = best
-    evaluation = search.evaluate(best)
-    if evaluation.problem:
-        raise OptimiseError(f"infeasible: the best candidate has no figures ({evaluation.problem})")
-    return search, evaluation, found
+    # the stand-in's corner currents, as ratios to the design's, from the seed
+    base = seed_candidate(chosen_spec)
+    seed = design_of(chosen_spec, base)
+    search.take_currents(seed, biases.at_corners(seed, search.corners, folder=folder / "seed"))
+
+    main = stage(search, base, MAIN, "main", GENERATIONS["main"], log)
+    best = stage(search, main.candidate, AUX, "aux", GENERATIONS["aux"], log)
+    if best.problem:
+        raise OptimiseError(f"infeasible: no candidate has figures ({best.problem})")
+    chosen = design_of(chosen_spec, best.candidate)
+    found = biases.at_corners(chosen, search.corners, folder=folder / "chosen")
+    log(f"stand-in currents of the chosen point: idd {min(value.idd_ma for value in found.values()):.3f} to "
+        f"{max(value.idd_ma for value in found.values()):.3f} mA")
+    return search, best, found
 
 
 # the chosen point on the full predictors
@@ -439,9 +479,9 @@ def confirm(search, chosen, found):
         figures["iip3_gain"][corner.name] = figures["iip3"][corner.name] - lower(
             predictor.circuits(predictor.values_at(removed), sb_open=True))
         # a threshold higher by dV is the gate lower by dV, the replica holding VBA
-        for sign, name in ((1, "-3sigma"), (-1, "+3sigma")):
-            shifted = predictor.bias(bias.vbm, bias.vba - sign * shift)
-            figures["iip3_mismatch"][corner.name + name] = lower(predictor.circuits(predictor.values_at(shifted)))
+        for sign in (-1, 1):
+            shifted = predictor.bias(bias.vbm, bias.vba + sign * shift)
+            figures["iip3_mismatch"][f"{corner.name}_{SHIFTS[sign]}"] = lower(predictor.circuits(predictor.values_at(shifted)))
     return Evaluation(None, figures)
 
 
@@ -481,7 +521,7 @@ def text_of(chosen, evaluation, table, found, command):
     for name in ROWS:
         row = table[name]
         for where, value in evaluation.figures[name].items():
-            lines.append(f'{name}.{where.replace("+", "plus").replace("-", "minus")} = {value:.4f}')
+            lines.append(f"{name}.{where} = {value:.4f}")
     lines.append("")
     lines.append("[margin]")
     for name in ROWS:

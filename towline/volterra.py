@@ -217,8 +217,24 @@ def _values(circuit):
     return kind, values, polynomials
 
 
+@dataclasses.dataclass(frozen=True)
+class Batch:
+    """Circuits turned into arrays once, for functions called on the same circuits more than once."""
+    kind: str
+    arguments: dict
+    polynomials: dict
+    single: bool
+    size: int
+
+
+def batch(circuits):
+    return Batch(*_batch(circuits))
+
+
 def _batch(circuits):
     """Kind, arguments as arrays and Taylor terms as arrays, of one circuit or a sequence of them."""
+    if isinstance(circuits, Batch):
+        return circuits.kind, circuits.arguments, circuits.polynomials, circuits.single, circuits.size
     single = isinstance(circuits, lumped.Circuit)
     if not single and (isinstance(circuits, (str, bytes, Mapping)) or not hasattr(circuits, "__iter__")):
         raise VolterraError(f"expected a lumped.Circuit or a sequence of them, got {type(circuits).__name__}")
@@ -367,7 +383,8 @@ def _output(kind, arguments, roles, voltages, s):
 
 
 def _single(found, circuits):
-    return found[0] if isinstance(circuits, lumped.Circuit) else found
+    single = circuits.single if isinstance(circuits, Batch) else isinstance(circuits, lumped.Circuit)
+    return found[0] if single else found
 
 
 def _referred(found):
@@ -439,4 +456,5 @@ def im3_dbc(circuit, f1, f2, pin_dbm):
 
 def both_iip3_dbm(circuit, f1, f2):
     """IIP3 of the IM3 at 2 f2 - f1 and at 2 f1 - f2, in that order."""
-    return iip3_dbm(circuit, f1, f2), iip3_dbm(circuit, f2, f1)
+    batched = batch(circuit)
+    return iip3_dbm(batched, f1, f2), iip3_dbm(batched, f2, f1)
