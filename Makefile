@@ -23,11 +23,12 @@ LEVELS ?=
 SPICE_JOBS ?= 4
 COMPARE := $(PYTHON) -m towline.compare -j $(SPICE_JOBS) $(if $(LEVELS),--levels=$(LEVELS))
 
-.PHONY: all venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise test signoff lock clean
+.PHONY: all sized design confirm venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise test signoff lock clean
 
-# The -50 dBm comparison also fills build/predict/compare, whose transients the fault
-# g3_sign_flipped reuses on its copies of the project.
-all: netlists layout predict agree
+# The optimiser sizes the default specification, and its file must equal the committed design.
+# The -50 dBm comparison is the two-tone sweep of the sized point, and it also fills
+# build/predict/compare, whose transients the fault g3_sign_flipped reuses on its copies.
+all: sized netlists layout predict agree confirm
 	$(MAKE) check-predictor LEVELS=-50
 
 venv: $(VENV)/.installed
@@ -37,6 +38,21 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
+
+# the optimiser on the specification, into build/optimise; make design writes the committed file
+OPTIMISED := build/optimise/design.toml
+
+sized: $(VENV)/.installed
+	$(PYTHON) -m towline.optimise $(SPEC) --out $(OPTIMISED)
+	@cmp -s $(OPTIMISED) $(DESIGN) || { echo "error: $(OPTIMISED) differs from $(DESIGN); make design writes it"; \
+		diff $(DESIGN) $(OPTIMISED) | head -20; exit 1; }
+
+design: $(VENV)/.installed
+	$(PYTHON) -m towline.optimise $(SPEC) --out $(DESIGN)
+
+# op, sp and noise of the design on its schematic at tt, against the linear model
+confirm: $(VENV)/.installed
+	$(PYTHON) -m towline.confirm $(DESIGN)
 
 netlists: $(NETLISTS)
 

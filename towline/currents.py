@@ -2,14 +2,11 @@
 
 import concurrent.futures
 import dataclasses
-import subprocess
 from pathlib import Path
 
-from . import extract, kit, netlist, runlog
+from . import benchrun
 
 DECK = Path("benches/op.sp")
-BOARD = Path("benches/board.spice")
-STANDIN = Path("benches/standin.spice")
 FOLDER = Path("build/optimise/op")
 NAMES = ("idd_ma", "main_ma", "aux_ma")
 SOURCES = ("standin", "lna_bias")
@@ -29,43 +26,11 @@ class Currents:
     source: str
 
 
-def _deck(root):
-    """The op bench with the replicas' pin wiring taken out, since the schematic has none."""
-    lines = (Path(root) / DECK).read_text().splitlines()
-    include = ".include standin.spice"
-    if include not in lines:
-        raise CurrentsError(f"{DECK}: no line {include!r} to follow with the schematic's wiring")
-    at = lines.index(include) + 1
-    return "\n".join(lines[:at] + [".param wiring=0"] + lines[at:]) + "\n"
-
-
 def _standin_at(chosen, corner, folder, root):
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        models = corner.models(kit.root(), "towline.currents")
-    except kit.KitError as problem:
-        raise CurrentsError(str(problem)) from None
-
-    # cells and bench parameters of this design, the board and stand-in as committed
-    cells = netlist.lna_core(chosen) + netlist.lna(chosen)
-    (folder / "run.sp").write_text(_deck(root).replace(".include design.spice", ".include models.spice\n"
-                                                       ".include cells.spice\n.include design.spice", 1))
-    (folder / "models.spice").write_text(models)
-    (folder / "cells.spice").write_text(cells)
-    (folder / "design.spice").write_text(netlist.board(chosen))
-    (folder / "board.spice").write_text((Path(root) / BOARD).read_text())
-    (folder / "standin.spice").write_text((Path(root) / STANDIN).read_text())
-    (folder / ".spiceinit").write_text(extract.SPICEINIT)
-    (folder / "run.log").unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(done.stdout)
-    try:
-        extract.check_log(folder / "run.log")
-        values = runlog.logged(folder / "run.log", NAMES)
-    except (extract.ExtractError, runlog.LogError) as error:
-        raise CurrentsError(f"{corner.name}: {error}") from None
-    if done.returncode != 0:
-        raise CurrentsError(f"{folder}: ngspice exited with {done.returncode}")
+        values = benchrun.run(chosen, corner, DECK, folder, NAMES, root)
+    except benchrun.BenchError as error:
+        raise CurrentsError(str(error)) from None
     return Currents(corner.name, values["idd_ma"], values["main_ma"], values["aux_ma"], "standin")
 
 

@@ -23,7 +23,12 @@ TYPICAL = "tt"
 
 # required margin of each row over its limit (review finding D5), in the row's unit
 MARGINS = {"s11": 1.0, "s21": 1.0, "nf": 1.0, "idd": 0.3, "iip3": 2.0, "iip3_gain": 3.0, "iip3_mismatch": 2.0}
-ROWS = tuple(MARGINS)
+
+# The design's own rule: M_A's current density over the density where its g3 crosses zero, at every
+# corner (review finding D1). At the crossing M_A's IM3 turns with V_DS and M_B has nothing to cancel.
+DENSITY = "main_density"
+DENSITY_MARGIN = 0.2
+ROWS = tuple(MARGINS) + (DENSITY,)
 
 # finger widths that the search may pick, each a table of its own at every corner
 MAIN_WIDTHS_UM = (3.0, 5.0)
@@ -104,8 +109,9 @@ def rows(path=LIMITS):
         if len(senses) != 1:
             raise OptimiseError(f"{path}: row {name} needs exactly one of min and max")
         found[name] = Row(name, float(entry[senses[0]]), senses[0], tuple(entry.get("corners", corners)), MARGINS[name])
-    if missing := [name for name in ROWS if name not in found]:
+    if missing := [name for name in MARGINS if name not in found]:
         raise OptimiseError(f"{path}: no row {missing[0]}")
+    found[DENSITY] = Row(DENSITY, 1.0, "min", corners, DENSITY_MARGIN)
     return found
 
 
@@ -347,6 +353,9 @@ class Search:
             base = chosen.supply_ma() - chosen.bias.aux_ma * (1 + 1 / chosen.aux.fingers)
             figures["idd"][corner.name] = (base + np.asarray(currents) * (1 + 1 / chosen.aux.fingers)) * supply_ratio
 
+            crossing = main_table.crossing()
+            figures[DENSITY][corner.name] = np.full(count, main_a / chosen.main.fingers / crossing)
+
             circuits += predictor.circuits(values)
             places.append(("iip3", corner.name, count))
             if corner.name != TYPICAL:
@@ -471,6 +480,8 @@ def confirm(search, chosen, found):
         figures["s21"][corner.name] = linear_figures.s21_db
         figures["nf"][corner.name] = linear_figures.nf_db
         figures["idd"][corner.name] = currents.idd_ma
+        crossing = search.devices.table(corner, "main", chosen.main.finger_width_um).crossing()
+        figures[DENSITY][corner.name] = bias.main_a / chosen.main.fingers / crossing
         lower = lambda circuit: float(min(volterra.both_iip3_dbm(circuit, predict.F1, predict.F2)))
         figures["iip3"][corner.name] = lower(predictor.circuits(values))
         if corner.name != TYPICAL:
@@ -564,6 +575,11 @@ def main(argv=None):
 
     table = search.rows
     print(report(confirmed, table))
+    print("the search's tables against the predictors at the chosen point, worst corner of each row:")
+    for name in ROWS:
+        row = table[name]
+        where, value = min(confirmed.figures[name].items(), key=lambda pair: row.slack(pair[1]))
+        print(f"  {name:14} {where:20} tables {evaluation.figures[name][where]:9.3f}  predictors {value:9.3f}")
     short = [name for name in ROWS if any(not table[name].meets(value) for value in confirmed.figures[name].values())]
     if short:
         print(f"no point of the search meets every row: {', '.join(short)} miss their limits at the chosen point")

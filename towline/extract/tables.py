@@ -68,6 +68,17 @@ class Table:
         found = np.interp(np.log(wanted), np.log(currents), dense)
         return float(found) if np.ndim(current) == 0 else found
 
+    def crossing(self):
+        """Finger current where G300 turns from positive (weak inversion) to negative, the lowest such."""
+        g3 = self.taylor[(3, 0, 0)]
+        turns = np.nonzero((g3[:-1] > 0) & (g3[1:] <= 0))[0]
+        if turns.size == 0:
+            raise ExtractError("g3 does not cross zero within the table")
+        index = int(turns[0])
+        share = g3[index] / (g3[index] - g3[index + 1])
+        gate = self.vgs[index] + share * (self.vgs[index + 1] - self.vgs[index])
+        return float(self.at([gate])[0][(0, 0, 0)][0])
+
     def at(self, gates):
         """Taylor terms, capacitance and noise of one finger at an array of gate voltages, interpolated."""
         gates = np.asarray(gates, float)

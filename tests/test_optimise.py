@@ -1,0 +1,145 @@
+import dataclasses
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from towline import benchrun, currents, design, extract, optimise, spec
+
+CASES = Path("tests/cases/optimise")
+TABLE = optimise.rows()
+
+
+def figures(**rows):
+    """Figures of every row at one corner, each just meeting its required margin unless given."""
+    found = {}
+    for name, row in TABLE.items():
+        edge = row.limit + row.margin if row.sense == "min" else row.limit - row.margin
+        found[name] = {"tt": rows.get(name, edge)}
+    return found
+
+
+# rows of the lock
+
+def test_rows_come_from_the_lock():
+    assert (TABLE["s11"].limit, TABLE["s11"].sense) == (-10, "max")
+    assert (TABLE["iip3_gain"].limit, TABLE["iip3_gain"].corners) == (10, ("tt",))
+    assert TABLE["idd"].margin == 0.3
+
+
+def test_a_limits_file_without_a_row_fails():
+    with pytest.raises(optimise.OptimiseError, match="no row s21"):
+        optimise.rows(CASES / "limits_no_nf.toml")
+
+
+# margins
+
+def test_every_row_at_its_margin_scores_zero():
+    assert optimise.margins(figures(), TABLE) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("name, past", [("s11", -10.99), ("s21", 8.99), ("nf", 3.01), ("idd", 5.71), ("iip3", 6.99),
+                                        ("iip3_gain", 12.99), ("iip3_mismatch", 6.99)])
+def test_a_row_just_past_its_margin_scores_below_zero(name, past):
+    assert optimise.margins(figures(**{name: past}), TABLE) < 0
+    assert optimise.Evaluation(None, figures(**{name: past})).binding(TABLE, 1)[0][1] == name
+
+
+def test_margins_are_in_units_of_each_required_margin():
+    # NF 1 dB past its margin and IIP3 2 dB past its margin weigh the same
+    assert optimise.margins(figures(nf=4.0), TABLE) == pytest.approx(-1)
+    assert optimise.margins(figures(iip3=5.0), TABLE) == pytest.approx(-1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_binding_row_is_the_least_margin_in_either_order(order):
+    pairs = [("nf", 3.6), ("s21", 8.5)][::order]
+    binding = optimise.Evaluation(None, figures(**dict(pairs))).binding(TABLE, 2)
+    assert [entry[1] for entry in binding] == ["nf", "s21"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_sweep_keeps_the_aux_current_of_the_largest_smallest_margin(monkeypatch, order):
+    search = optimise.Search.__new__(optimise.Search)
+    search.spec, search.rows = spec.read("specs/lna900.toml"), TABLE
+    currents = np.array([0.4, 0.6, 0.8])[::order]
+    gains = np.array([11.0, 14.0, 12.5])[::order]
+
+    def sweep(chosen, swept):
+        found = {name: {"tt": np.full(len(swept), value["tt"])} for name, value in figures(iip3_gain=20.0).items()}
+        found["iip3_gain"]["tt"] = gains[:len(swept)]
+        return found
+
+    monkeypatch.setattr(search, "sweep", sweep, raising=False)
+    candidate = optimise.Candidate(20, 1, 4.2, 4, 9.3, 3.9, 20.0, 1.5, 60, 1, 0.9, 1.5, 8)
+    best, found = search._best(candidate, currents)
+    assert best == 0.6 and found["iip3_gain"]["tt"] == 14.0
+
+
+def test_a_failed_candidate_scores_below_every_real_one():
+    assert optimise.Evaluation(None, {}, "no bias").margin(TABLE) == optimise.FAILED
+
+
+# mismatch of M_B
+
+def test_threshold_sigma_against_a_hand_calculation():
+    # 3.356 mV um over sqrt(W L), times the geometric factor of the kit's delvto, for 10/0.15 um
+    factor = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 10 + 0.965) * (0.001 * 56 / 1.5 + 0.999)
+    finger = 3.356e-3 / math.sqrt(1.5) * factor
+    device = design.Transistor(60, 10.0, 0.15)
+    assert optimise.threshold_sigma_v(device) == pytest.approx(finger / math.sqrt(60), rel=1e-9)
+    assert optimise.shift_sigma_v(device) == pytest.approx(finger * math.sqrt(1 + 1 / 60), rel=1e-9)
+
+
+# infeasible input
+
+def test_a_one_milliamp_budget_is_infeasible_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "design.toml"
+    assert optimise.main([str(CASES / "budget_1ma.toml"), "--out", str(out)]) == 1
+    assert "infeasible" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_the_least_current_of_the_search():
+    chosen = spec.read("specs/lna900.toml")
+    low = optimise.bounds(chosen)
+    expected = 2.5 + 0.2 + 2.5 / 40 + 0.2 / 66 + 0.1
+    assert (low["main_ma"][0], low["aux_ma"][0]) == (2.5, 0.2)
+    assert optimise.least_current(chosen) == pytest.approx(expected)
+
+
+# candidates
+
+def test_a_candidate_is_rounded_to_its_grids():
+    found = optimise.Candidate(20, 1, 4.2049, 4, 9.33, 3.87, 20.04, 1.52, 60, 1, 0.9013, 1.51, 8).rounded()
+    assert (found.main_ma, found.l_g_nh, found.c_out_pf, found.aux_ma, found.l_b_nh) == (4.2, 9.3, 1.5, 0.9, 1.5)
+
+
+def test_a_candidate_over_the_largest_inductance_is_refused():
+    chosen = spec.read("specs/lna900.toml")
+    with pytest.raises(design.DesignError, match="L_G \\+ L_A"):
+        optimise.design_of(chosen, optimise.Candidate(20, 1, 4.2, 4, 30.0, 10.5, 20.0, 1.5, 60, 1, 0.9, 1.5, 8))
+
+
+# corner currents
+
+def test_a_garbled_op_log_fails(tmp_path):
+    shutil.copy(CASES / "op_garbled.log", tmp_path / "run.log")
+    from towline import runlog
+    with pytest.raises(runlog.LogError, match="main_ma"):
+        runlog.logged(tmp_path / "run.log", currents.NAMES)
+
+
+def test_lna_bias_is_not_built_yet():
+    with pytest.raises(currents.CurrentsError, match="not built"):
+        currents.at_corners(design.read("design/lna900/design.toml"), [], source="lna_bias")
+
+
+def test_a_deck_without_the_stand_in_is_refused(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include design.spice\n.end\n")
+    with pytest.raises(benchrun.BenchError, match="standin"):
+        benchrun.deck_text(deck)

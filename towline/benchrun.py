@@ -1,0 +1,56 @@
+"""A bench deck of the project on the schematic of one design at one corner, in its own run folder."""
+
+import subprocess
+from pathlib import Path
+
+from . import extract, kit, netlist, runlog
+
+BOARD = Path("benches/board.spice")
+STANDIN = Path("benches/standin.spice")
+SHARED = (Path("benches/noisefigure.spice"),)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck_text(deck, root="."):
+    """The deck with the models and cells included first, and the replicas' pin wiring taken out,
+    since the schematic has none."""
+    lines = (Path(root) / deck).read_text().splitlines()
+    for include in (".include design.spice", ".include standin.spice"):
+        if include not in lines:
+            raise BenchError(f"{deck}: no line {include!r}")
+    at = lines.index(".include design.spice")
+    lines[at:at] = [".include models.spice", ".include cells.spice"]
+    at = lines.index(".include standin.spice") + 1
+    lines[at:at] = [".param wiring=0"]
+    return "\n".join(lines) + "\n"
+
+
+def run(chosen, corner, deck, folder, names, root="."):
+    """Figures that the deck printed as 'name = number', from one ngspice run on the design's schematic."""
+    root, folder = Path(root), Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        models = corner.models(kit.root(), "towline.benchrun")
+    except kit.KitError as problem:
+        raise BenchError(str(problem)) from None
+    (folder / "run.sp").write_text(deck_text(deck, root))
+    (folder / "models.spice").write_text(models)
+    (folder / "cells.spice").write_text(netlist.lna_core(chosen) + netlist.lna(chosen))
+    (folder / "design.spice").write_text(netlist.board(chosen))
+    for part in (BOARD, STANDIN) + SHARED:
+        (folder / part.name).write_text((root / part).read_text())
+    (folder / ".spiceinit").write_text(extract.SPICEINIT)
+    (folder / "run.log").unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(done.stdout)
+    try:
+        extract.check_log(folder / "run.log")
+        values = runlog.logged(folder / "run.log", names)
+    except (extract.ExtractError, runlog.LogError) as error:
+        raise BenchError(f"{corner.name}: {error}") from None
+    if done.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exited with {done.returncode}")
+    return values
