@@ -1,21 +1,25 @@
 """S11, S21 and NF of the LNA at the band centre, from the weak-nonlinearity model's linear network."""
 
 import dataclasses
+import functools
 import math
 
+import klayout.db as db
 import numpy as np
 
 from . import kit, predict, wnl
+from .layout import layers, mos
 
 BOLTZMANN = 1.380649e-23
 # standard noise temperature of the source
 SOURCE_K = 290.0
 KELVIN = 273.15
 
-# Both ends of every gate are contacted (the poly heads above and below the row), so a finger's
-# distributed gate is R_sheet W / L / 12; from one end it would be / 3.
-ENDS_DIVISOR = {2: 12.0, 1: 3.0}
-GATE_ENDS = {"main": 2, "aux": 2, "cascode": 2}
+# A finger's gate poly, contacted at both ends, is a distributed line of R_sheet W / L, which
+# acts as a lumped resistance of a twelfth of that (a third from one end). Magic's extraction puts
+# each device's gate node in the middle of the finger, so the extracted netlist holds a quarter
+# (a half from one end).
+CHANNEL_DIVISOR = {"distributed": {2: 12.0, 1: 3.0}, "extracted": {2: 4.0, 1: 2.0}}
 
 
 class LinearError(ValueError):
@@ -40,17 +44,79 @@ def poly_sheet_ohm(corner):
     return kit.parameter("sw_rp1", "res", predict.PASSIVE_CORNER[corner.res])
 
 
-def gate_ohm(transistor, corner, ends=2):
-    """Gate resistance of a whole device, its fingers in parallel, each a distributed poly line."""
-    if ends not in ENDS_DIVISOR:
-        raise LinearError(f"a gate is contacted at one end or at two, not {ends!r}")
-    finger = poly_sheet_ohm(corner) * transistor.finger_width_um / transistor.length_um / ENDS_DIVISOR[ends]
-    return finger / transistor.fingers
+def poly_contact_ohm(corner):
+    """Resistance of one licon on poly at the corner's resistor corner, from the kit."""
+    return kit.parameter("sw_rcp1", "res", predict.PASSIVE_CORNER[corner.res])
 
 
-def gate_resistances(predictor):
-    chosen = predictor.design
-    return {role: gate_ohm(getattr(chosen, role), predictor.corner, GATE_ENDS[role]) for role in wnl.ROLES}
+@dataclasses.dataclass(frozen=True)
+class Heads:
+    """Gate contacting as the layout generator draws it."""
+    ends: int
+    contacts_per_end: float
+    extension_um: float
+
+
+@functools.lru_cache(maxsize=256)
+def drawn_heads(stacked, fingers, width_um, length_um):
+    """Heads of the M_A and M_C stack (stacked) or of a plain nfet, counted on the drawn cell.
+
+    contacts_per_end is the poly licons of one end over the gates, and extension_um the narrow poly
+    from the diffusion to the head, the mean of both ends.
+    """
+    layout = db.Layout()
+    layout.dbu = layers.DBU
+    if stacked:
+        drawn = mos.cascode_stack(layout, "heads", fingers, width_um, length_um)
+    else:
+        drawn = mos.nfet(layout, "heads", fingers, width_um, length_um)
+    region = lambda layer: db.Region(drawn.cell.begin_shapes_rec(layout.layer(*layer)))
+    poly, diffusion, licon = region(layers.POLY), region(layers.DIFF), region(layers.LICON)
+    gates = (poly & diffusion).count()
+    contacts = licon.interacting(poly) - licon.interacting(diffusion)
+    box = diffusion.bbox()
+    above = [shape.bbox() for shape in contacts.each() if shape.bbox().bottom >= box.top]
+    below = [shape.bbox() for shape in contacts.each() if shape.bbox().top <= box.bottom]
+    ends = (len(above) > 0) + (len(below) > 0)
+    if not gates or not ends:
+        raise LinearError(f"the drawn {'stack' if stacked else 'nfet'} has no gate or no contacted head")
+
+    # the head begins where the poly grows wider than a gate
+    half = round(length_um / layers.DBU / 2) + 1
+    heads = poly.sized(-half).sized(half)
+    gaps = []
+    if above:
+        gaps.append(min(shape.bbox().bottom for shape in heads.each() if shape.bbox().bottom >= box.top) - box.top)
+    if below:
+        gaps.append(box.bottom - max(shape.bbox().top for shape in heads.each() if shape.bbox().top <= box.bottom))
+    return Heads(ends=ends, contacts_per_end=contacts.count() / ends / gates,
+                 extension_um=sum(gaps) / len(gaps) * layers.DBU)
+
+
+def gate_ohm(transistor, corner, heads=None, channel="distributed"):
+    """Gate resistance of a whole device, its fingers in parallel.
+
+    Each finger is its channel poly (CHANNEL_DIVISOR) and, with heads, the narrow poly up to each
+    head and the head's licons on it, the ends in parallel. The met1 and met2 bars and the route to
+    the pin are left out.
+    """
+    heads = heads or Heads(ends=2, contacts_per_end=math.inf, extension_um=0.0)
+    if channel not in CHANNEL_DIVISOR or heads.ends not in CHANNEL_DIVISOR[channel]:
+        raise LinearError(f"no gate model {channel!r} for {heads.ends} contacted ends")
+    sheet = poly_sheet_ohm(corner)
+    finger = sheet * transistor.finger_width_um / transistor.length_um / CHANNEL_DIVISOR[channel][heads.ends]
+    end = sheet * heads.extension_um / transistor.length_um + poly_contact_ohm(corner) / heads.contacts_per_end
+    return (finger + end / heads.ends) / transistor.fingers
+
+
+def gate_resistances(predictor, channel="distributed"):
+    chosen, corner = predictor.design, predictor.corner
+    found = {}
+    for role in wnl.ROLES:
+        transistor = getattr(chosen, role)
+        heads = drawn_heads(role != "aux", transistor.fingers, transistor.finger_width_um, transistor.length_um)
+        found[role] = gate_ohm(transistor, corner, heads, channel)
+    return found
 
 
 def _noise_of(values, role):
@@ -64,9 +130,30 @@ def _noise_of(values, role):
     return noise
 
 
-def network(predictor, values, layout=True, sb_open=False):
-    """The LNA on the sp and noise benches, with the gate resistances of the layout if asked."""
-    return wnl.lna(predictor, values, sb_open=sb_open, gates=gate_resistances(predictor) if layout else None)
+def source_wiring(predictor):
+    """The SA and SB wiring to the device sources, which a predictor with wiring holds in R_LA and R_LB."""
+    bias = predictor.design.bias
+    return {"main": bias.main_wiring_ohm, "aux": bias.aux_wiring_ohm}
+
+
+def network(predictor, values, layout=True, sb_open=False, channel="distributed", c_ex_ohm=0.0):
+    """The LNA on the sp and noise benches, with the gate resistances and wiring of the layout if asked.
+
+    The layout's wiring needs a predictor with wiring=True, whose DC solution holds the source wiring.
+    c_ex_ohm is the RFIN wiring from the pin to C_EX, in series with C_EX.
+    """
+    if not layout:
+        return wnl.lna(predictor, values, sb_open=sb_open)
+    if not predictor.wiring:
+        raise LinearError("the layout's figures need a predictor with wiring=True")
+    if not c_ex_ohm >= 0:
+        raise LinearError(f"the C_EX wiring of {c_ex_ohm!r} ohm is not a resistance")
+    sources = source_wiring(predictor)
+    if sb_open:
+        sources.pop("aux")
+    net = wnl.lna(predictor, values, sb_open=sb_open, gates=gate_resistances(predictor, channel), sources=sources)
+    return dataclasses.replace(net, elements=tuple(dataclasses.replace(element, r=c_ex_ohm) if element.name == "c_ex"
+                                                   else element for element in net.elements))
 
 
 def _transfer(transfer, a, b):
@@ -99,34 +186,25 @@ def noise_powers(net, noise, frequency, kelvin, source_kelvin=SOURCE_K, quiet=("
     return powers, voltages
 
 
-def _split(powers, name, parts):
-    """Share a series R's noise among its parts, {name: ohm}, which add up to the element's R."""
-    total = sum(parts.values())
-    whole = powers.pop(name)
-    for part, ohm in parts.items():
-        if ohm:
-            powers[part] = whole * ohm / total
-
-
-def figures(predictor, values, layout=True, sb_open=False):
+def figures(predictor, values, layout=True, sb_open=False, channel="distributed", c_ex_ohm=0.0):
     """S11, S21 and NF at the band centre, and each contributor's share of the output noise.
 
     values are those of Predictor.values_at, with drain noise. The load's own noise is left out,
     which gives the noise figure of the two-port between 50 ohm terminations, and the source is
-    at 290 K while every other resistor is at the corner's temperature.
+    at 290 K while every other resistor is at the corner's temperature. With layout, channel
+    "extracted" takes the gate poly as Magic's extraction holds it, and c_ex_ohm puts wiring in
+    series with C_EX.
     """
     noise = {role: _noise_of(values, role) for role in wnl.ROLES}
-    net = network(predictor, values, layout, sb_open)
+    net = network(predictor, values, layout, sb_open, channel, c_ex_ohm)
     spec = predictor.design.spec
     frequency = spec.band_centre_mhz * 1e6
     powers, voltages = noise_powers(net, noise, frequency, predictor.corner.temp + KELVIN)
 
-    # the SA and SB wiring sit in series with L_A's and L_B's own R
-    value = predictor.values
-    _split(powers, "l_a", {"l_a": predictor.series_ohm(value["la"]), "sa_wiring": value["rla"] - predictor.series_ohm(value["la"])})
-    if not sb_open:
-        _split(powers, "l_b", {"l_b": predictor.series_ohm(value["lb"]), "sb_wiring": value["rlb"] - predictor.series_ohm(value["lb"])})
     powers["package"] = powers.pop("package_vdd") + powers.pop("package_vss")
+    for role, node in wnl.SOURCE_NODES.items():
+        if node in powers:
+            powers[("sa_wiring", "sb_wiring")[role == "aux"]] = powers.pop(node)
 
     total = sum(powers.values())
     nodes = wnl.NODES

@@ -74,7 +74,7 @@ class Predictor:
     """One design at one corner, on the schematic (wiring=False) or with the pin wiring in series."""
 
     def __init__(self, chosen, corner, wiring=False, cache=extract.CACHE):
-        self.design, self.corner, self.cache = chosen, corner, cache
+        self.design, self.corner, self.cache, self.wiring = chosen, corner, cache, wiring
         self.main = extract.Device.of(chosen.main)
         self.aux = extract.Device.of(chosen.aux)
         self.cascode = extract.Device.of(chosen.cascode)

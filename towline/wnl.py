@@ -529,16 +529,20 @@ ROLES = ("main", "aux", "cascode")
 NODES = ("p1", "rfin", "sa", "gb", "sb", "x", "out", "p2", "vddpin", "vsspin")
 # the devices' own gate nodes, behind their gate resistances
 GATE_NODES = {"main": "gate_main", "aux": "gate_aux", "cascode": "gate_cascode"}
+# and their source nodes, behind the SA and SB wiring
+SOURCE_NODES = {"main": "source_main", "aux": "source_aux"}
 
 
-def lna(predictor, values, sb_open=False, lb=None, rlb=None, gates=None):
+def lna(predictor, values, sb_open=False, lb=None, rlb=None, gates=None, sources=None):
     """The core on the schematic two-tone bench, output at p2 across the load.
 
     The bias inputs VBM and VBA are ideal sources there, so R_GA and R_GB end on AC ground, and so
     does the board supply. lb and rlb replace L_B and its resistance (floats or arrays). gates maps
     a role to the gate resistance of that device, which then sits between the gate's net (RFIN,
     GB or the VDD pin) and a gate node of its own, so that C_EX, R_GA, C_C and R_GB stay on the
-    net's side.
+    net's side. sources maps main or aux to the wiring from the SA or SB pin to the device's sources,
+    which then moves out of R_LA or R_LB (where a predictor with wiring holds it) to sit between the
+    pin and a source node of the device's own, C_EX and C_C staying on the pin.
     """
     chosen, board = predictor.design, predictor.design.board
     spec = chosen.spec
@@ -547,11 +551,18 @@ def lna(predictor, values, sb_open=False, lb=None, rlb=None, gates=None):
     p1, rfin, sa, gb, sb, x, out, p2, vddpin, vsspin = range(len(NODES))
     lb = value["lb"] if lb is None else lb
     rlb = value["rlb"] if rlb is None else rlb
+    sources = sources or {}
+    if unknown := set(sources) - set(SOURCE_NODES):
+        raise ModelError(f"source wiring of {sorted(unknown)[0]!r}, which is not main or aux")
+    rla = value["rla"] - sources.get("main", 0.0)
+    rlb = rlb - sources.get("aux", 0.0)
+    if np.any(np.asarray(rla) < 0) or np.any(np.asarray(rlb) < 0):
+        raise ModelError("the source wiring is more than R_LA or R_LB holds")
     elements = [
         Element(p1, rfin, r=value["rlg"], l=value["lg"], c=value["cblock"], name="l_g"),
         Element(rfin, GROUND, r=value["rga"], name="r_ga"),
         Element(rfin, sa, c=value["cex"], name="c_ex"),
-        Element(sa, GROUND, r=value["rla"], l=value["la"], name="l_a"),
+        Element(sa, GROUND, r=rla, l=value["la"], name="l_a"),
         Element(sa, gb, c=value["cc"], name="c_c"),
         Element(gb, GROUND, r=value["rgb"], name="r_gb"),
         Element(sb, GROUND, r=OPEN_OHM if sb_open else rlb, l=lb, name="l_b"),
@@ -570,6 +581,10 @@ def lna(predictor, values, sb_open=False, lb=None, rlb=None, gates=None):
         nodes.append(GATE_NODES[role])
         elements.append(Element(terminals[role][0], len(nodes) - 1, r=ohm, name=GATE_NODES[role]))
         terminals[role][0] = len(nodes) - 1
+    for role, ohm in sources.items():
+        nodes.append(SOURCE_NODES[role])
+        elements.append(Element(terminals[role][2], len(nodes) - 1, r=ohm, name=SOURCE_NODES[role]))
+        terminals[role][2] = len(nodes) - 1
     devices = tuple(Device(role, *terminals[role], vsspin, values[role].conductance, values[role].capacitance,
                            values[role].taylor, values[role].charge) for role in ROLES)
     return Network(nodes=tuple(nodes), elements=tuple(elements), devices=devices, drive=p1, rs=spec.source_ohm,
