@@ -11,7 +11,9 @@ import sys
 from pathlib import Path
 
 from . import design as designs
-from . import extract, kit, linear, netlist, predict, rawfile, runlog
+import numpy as np
+
+from . import extract, kit, linear, netlist, predict, rawfile, runlog, wiring
 
 DECK = Path("benches/noise_pre.sp")
 BOARD = Path("benches/board.spice")
@@ -19,7 +21,7 @@ FOLDER = Path("build/linear/check")
 LOGGED = ("main_a", "aux_a", "s11_db", "s21_db", "onoise_spectrum")
 
 # nets of the extracted lna by the name before Magic's "__" suffix, and the contributor of their wiring
-WIRING = {"RFIN": "gate_main", "xcore_gb": "gate_aux", "VDD": "gate_cascode", "SA": "sa_wiring", "SB": "sb_wiring",
+WIRING = {"RFIN": "rfin_wiring", "xcore_gb": "gate_aux", "VDD": "vdd_wiring", "SA": "sa_wiring", "SB": "sb_wiring",
           "xcore_x": "x_wiring", "OUT": "out_wiring", "VSS": "vss_wiring", "VBM": "vbm_wiring", "VBA": "vba_wiring"}
 # board resistors of the deck
 BOARD_PARTS = {"rsource": "source", "rlg": "l_g", "rla": "l_a", "rlb": "l_b", "rld": "l_d", "rpkgdd": "package",
@@ -139,6 +141,51 @@ def contributor(vector, parts=None):
     return parts[instance]
 
 
+def common_resistance(circuit, start, terminals):
+    """Resistance from node start to terminals that draw equal currents, over the resistors of start's net."""
+    name = wiring.net(start)
+    edges = [(a, b, ohms) for a, b, ohms in circuit.resistors if wiring.net(a) == name and wiring.net(b) == name]
+    nodes = sorted({node for a, b, _ in edges for node in (a, b)} | set(terminals) | {start})
+    index = {node: number for number, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohms in edges:
+        for here, there in ((index[a], index[b]), (index[b], index[a])):
+            conductance[here, here] += 1 / ohms
+            conductance[here, there] -= 1 / ohms
+    keep = [index[node] for node in nodes if node != start]
+    current = np.zeros(len(nodes))
+    for node in terminals:
+        current[index[node]] += 1 / len(terminals)
+    voltage = np.zeros(len(nodes))
+    try:
+        voltage[keep] = np.linalg.solve(conductance[np.ix_(keep, keep)], current[keep])
+    except np.linalg.LinAlgError:
+        raise CheckError(f"the net of {start} does not join every terminal") from None
+    return float(np.mean([voltage[index[node]] for node in terminals]))
+
+
+def extracted_wiring(path):
+    """Wiring of an extracted lna that the layout model may be given: RFIN to C_EX, and each gate net to its gates.
+
+    The gates of M_B are taken from the C_C plate that comes first in the netlist.
+    """
+    try:
+        circuit = wiring.read(path)
+    except wiring.WiringError as error:
+        raise CheckError(str(error)) from None
+    fets = [nodes for _, nodes, model in circuit.devices if "fet" in model]
+    mims = [nodes for _, nodes, model in circuit.devices if "cap_mim" in model]
+    gates = lambda source: [nodes[1] for nodes in fets if source in {wiring.net(nodes[0]), wiring.net(nodes[2])}]
+    c_ex = [nodes[0] for nodes in mims if wiring.net(nodes[0]) == "RFIN" and wiring.net(nodes[1]) == "SA"]
+    c_c = [nodes[0] for nodes in mims if wiring.net(nodes[1]) == "SA" and wiring.net(nodes[0]) != "RFIN"]
+    if not (c_ex and c_c and gates("SA") and gates("SB") and gates("OUT")):
+        raise CheckError(f"{path}: no C_EX, C_C, M_A, M_B or M_C found")
+    return {"c_ex": common_resistance(circuit, "RFIN", c_ex),
+            "gate_main": common_resistance(circuit, "RFIN", gates("SA")),
+            "gate_aux": common_resistance(circuit, c_c[0], gates("SB")),
+            "gate_cascode": common_resistance(circuit, "VDD", gates("OUT"))}
+
+
 def read(folder, extracted=None):
     folder = Path(folder)
     logged = runlog.logged(folder / "run.log", LOGGED)
@@ -163,17 +210,19 @@ def read(folder, extracted=None):
                      nf_db=10 * math.log10(total / powers["source"]), powers=dict(powers), total=total)
 
 
-def compare(chosen, corner, extracted=None, sb_open=False, folder=FOLDER):
-    """(model figures, simulated figures) at the design currents, layout=True with an extracted netlist."""
+def compare(chosen, corner, extracted=None, sb_open=False, folder=FOLDER, channel="distributed", c_ex_ohm=0.0):
+    """(model figures, simulated figures, bias) at the design currents, layout=True with an extracted netlist."""
     layout = extracted is not None
     predictor = predict.Predictor(chosen, corner, wiring=layout)
     bias = predictor.design_bias()
     if sb_open:
-        bias = dataclasses.replace(bias, sb_open=True, aux_a=0.0)
+        bias = predictor.bias(bias.vbm, bias.vba, sb_open=True)
     run_folder = Path(folder) / f"{corner.name}_{'extracted' if layout else 'schematic'}{'_sb_open' if sb_open else ''}"
     write_run(run_folder, chosen, corner, bias, extracted)
     run(run_folder)
-    model = linear.figures(predictor, predictor.values_at(bias), layout=layout, sb_open=sb_open)
+    values = predictor.values_at(bias)
+    options = {"channel": channel, "c_ex_ohm": c_ex_ohm} if layout else {}
+    model = linear.figures(predictor, values, layout=layout, sb_open=sb_open, **options)
     return model, read(run_folder, extracted), bias
 
 
@@ -184,9 +233,15 @@ def report(model, simulated):
         lines.append(f"{name:14} {ours:9.3f} {theirs:9.3f} {ours - theirs:+7.3f}")
     lines.append(f"{'share %':14} {'model':>9} {'ngspice':>9} {'diff':>7}")
     shares = simulated.shares
-    for name in sorted(set(model.shares) | set(shares), key=lambda key: -max(model.shares.get(key, 0), shares.get(key, 0))):
-        ours, theirs = 100 * model.shares.get(name, 0.0), 100 * shares.get(name, 0.0)
-        lines.append(f"{name:14} {ours:9.3f} {theirs:9.3f} {ours - theirs:+7.3f}")
+    ours = dict(model.shares)
+    # the extracted RFIN net holds the gates of M_A and the route to C_EX, the VDD net the gates of M_C
+    if "rfin_wiring" in shares:
+        ours["rfin_wiring"] = ours.pop("gate_main", 0.0) + ours.pop("c_ex", 0.0)
+    if "vdd_wiring" in shares:
+        ours["vdd_wiring"] = ours.pop("gate_cascode", 0.0)
+    for name in sorted(set(ours) | set(shares), key=lambda key: -max(ours.get(key, 0), shares.get(key, 0))):
+        ours_share, theirs = 100 * ours.get(name, 0.0), 100 * shares.get(name, 0.0)
+        lines.append(f"{name:14} {ours_share:9.3f} {theirs:9.3f} {ours_share - theirs:+7.3f}")
     return "\n".join(lines)
 
 
@@ -196,12 +251,20 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--extracted", help="an extracted lna netlist; the model then takes the layout's gate resistances")
     parser.add_argument("--sb-open", action="store_true")
+    parser.add_argument("--channel", choices=sorted(linear.CHANNEL_DIVISOR), default="distributed",
+                        help="gate poly of the layout model, as the silicon has it or as Magic extracts it")
+    parser.add_argument("--c-ex-wiring", action="store_true",
+                        help="give the layout model the RFIN wiring to C_EX of the extracted netlist")
     parser.add_argument("--folder", default=str(FOLDER))
     args = parser.parse_args(argv)
     try:
         chosen = designs.read(args.design)
         corner = extract.corner(args.corner)
-        model, simulated, bias = compare(chosen, corner, args.extracted, args.sb_open, args.folder)
+        found = extracted_wiring(args.extracted) if args.extracted else {}
+        c_ex_ohm = found["c_ex"] if args.c_ex_wiring else 0.0
+        model, simulated, bias = compare(chosen, corner, args.extracted, args.sb_open, args.folder, args.channel, c_ex_ohm)
+        predictor = predict.Predictor(chosen, corner, wiring=True)
+        ours = linear.gate_resistances(predictor, args.channel)
     except (designs.DesignError, extract.ExtractError, predict.PredictError, linear.LinearError, CheckError,
             runlog.LogError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -210,6 +273,9 @@ def main(argv=None):
           f"{', SB open' if args.sb_open else ''}; VBM {bias.vbm:.4f} V, VBA {bias.vba:.4f} V")
     print(f"currents: model {bias.main_a * 1e3:.3f} and {bias.aux_a * 1e3:.3f} mA, "
           f"ngspice {simulated.main_a * 1e3:.3f} and {simulated.aux_a * 1e3:.3f} mA")
+    if found:
+        print(f"wiring in ohm, extracted (model, channel {args.channel}): RFIN to C_EX {found['c_ex']:.2f} ({c_ex_ohm:.2f}), "
+              + ", ".join(f"{name} {found[name]:.2f} ({ours[name[5:]]:.2f})" for name in ("gate_main", "gate_aux", "gate_cascode")))
     print(report(model, simulated))
     return 0
 
