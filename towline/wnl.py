@@ -582,6 +582,8 @@ def lna(predictor, values, sb_open=False, lb=None, rlb=None, gates=None, sources
         elements.append(Element(terminals[role][0], len(nodes) - 1, r=ohm, name=GATE_NODES[role]))
         terminals[role][0] = len(nodes) - 1
     for role, ohm in sources.items():
+        if np.all(np.asarray(ohm) == 0):
+            continue
         nodes.append(SOURCE_NODES[role])
         elements.append(Element(terminals[role][2], len(nodes) - 1, r=ohm, name=SOURCE_NODES[role]))
         terminals[role][2] = len(nodes) - 1
