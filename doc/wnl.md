@@ -49,6 +49,11 @@ open, M_B is taken as off at v_gs = 0 with its source at V_BA.
 | bond wires | VDD pin, VSS pin | ground | lpkg and rpkg read from `benches/board.spice` (1 nH, 0.1 Ω) |
 | C_DEC | VDD pin | VSS pin | cap_mim_m3_1 at the corner |
 
+`lna` can also put a gate resistance between each device's gate net and a gate node of its own, and the
+SA or SB wiring between the pin and the device sources, which the linear model of S11, S21 and NF uses
+for the layout (*Linear model: S11, S21 and noise figure*, "What the layout adds"). Every element
+carries a name, which the noise shares use.
+
 Our own modified nodal analysis builds the matrix at any complex frequency, batched over a sweep with
 numpy. The solve follows the paper's loop of figure 3, cut to the products that 2f2 − f1 needs:
 
