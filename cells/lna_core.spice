@@ -20,6 +20,16 @@ XMA17 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMA18 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMA19 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMA20 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA21 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA22 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA23 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA24 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA25 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA26 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA27 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA28 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA29 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA30 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC1 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC2 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC3 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
@@ -40,6 +50,16 @@ XMC17 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC18 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC19 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC20 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC21 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC22 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC23 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC24 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC25 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC26 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC27 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC28 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC29 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC30 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMB1 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB2 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB3 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
@@ -100,12 +120,30 @@ XMB57 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB58 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB59 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB60 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
+XMB61 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
+XMB62 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
+XMB63 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
+XMB64 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
+XMB65 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
+XMB66 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XCEX1 RFIN SA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 XCEX2 RFIN SA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
-XCEX3 RFIN SA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
-XCEX4 RFIN SA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 XCC1 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCC2 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC3 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC4 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC5 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC6 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC7 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC8 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC9 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC10 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC11 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC12 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC13 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC14 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC15 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCC16 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCD1 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27
 XCD2 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27
 XCD3 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27

@@ -5,7 +5,7 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import benchrun, extract, linear, predict
+from . import benchrun, extract, linear, optimise, predict
 from . import design as designs
 
 FOLDER = Path("build/confirm")
@@ -34,7 +34,7 @@ def predicted(chosen, corner, currents):
     for layout in (False, True):
         predictor = predict.Predictor(chosen, corner, wiring=layout)
         bias = predictor.bias_for(currents["main_ma"] * 1e-3, currents["aux_ma"] * 1e-3)
-        figures = linear.figures(predictor, predictor.values_at(bias), layout=layout)
+        figures = linear.figures(predictor, predictor.values_at(bias), layout=layout, **(optimise.LAYOUT if layout else {}))
         found["layout" if layout else "schematic"] = {"s11_db": figures.s11_db, "s21_db": figures.s21_db,
                                                       "nf_db": figures.nf_db}
     return found

@@ -45,6 +45,11 @@ FIXED = {
     "r_gb": designs.Resistor(width_um=0.69, length_um=12.8),
 }
 C_BLOCK_PF = 100.0
+
+# Noise as sign-off measures it: Magic puts each gate's node at the middle of its finger (R/4 of the
+# poly, not the distributed R/12), and the RFIN route to C_EX was 8.6 ohm in the first point's
+# extracted lna (python -m towline.linearcheck, doc/linear.md).
+LAYOUT = {"channel": "extracted", "c_ex_ohm": 8.6}
 MAIN_WIRING_OHM = 2.50
 AUX_WIRING_OHM = 0.88
 
@@ -346,7 +351,7 @@ class Search:
                       "aux": values_of(aux_table, aux_vgs, chosen.aux.fingers)}
             predictor = predict.Predictor(chosen, corner, wiring=True, cache=self.cache)
 
-            found = linear.figures(predictor, values, layout=True)
+            found = linear.figures(predictor, values, layout=True, **LAYOUT)
             figures["s11"][corner.name] = np.broadcast_to(found.s11_db, (count,))
             figures["s21"][corner.name] = np.broadcast_to(found.s21_db, (count,))
             figures["nf"][corner.name] = np.broadcast_to(found.nf_db, (count,))
@@ -475,7 +480,7 @@ def confirm(search, chosen, found):
         predictor = predict.Predictor(chosen, corner, wiring=True, cache=search.cache)
         bias = predictor.bias_for(currents.main_ma * 1e-3, currents.aux_ma * 1e-3)
         values = predictor.values_at(bias)
-        linear_figures = linear.figures(predictor, values, layout=True)
+        linear_figures = linear.figures(predictor, values, layout=True, **LAYOUT)
         figures["s11"][corner.name] = linear_figures.s11_db
         figures["s21"][corner.name] = linear_figures.s21_db
         figures["nf"][corner.name] = linear_figures.nf_db
@@ -582,7 +587,7 @@ def main(argv=None):
         print(f"  {name:14} {where:20} tables {evaluation.figures[name][where]:9.3f}  predictors {value:9.3f}")
     short = [name for name in ROWS if any(not table[name].meets(value) for value in confirmed.figures[name].values())]
     if short:
-        print(f"no point of the search meets every row: {', '.join(short)} miss their limits at the chosen point")
+        print(f"no point of the search meets every row; the chosen point misses the limit of {', '.join(short)}")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text_of(chosen, confirmed, table, found, command))
     print(f"wrote {out}")
