@@ -109,8 +109,10 @@ check-predictor: extract
 check-noise: $(VENV)/.installed
 	$(PYTHON) -m towline.noisefigure
 
+# TESTS narrows the run, such as TESTS=tests/test_wnl.py
+TESTS ?=
 test: $(VENV)/.installed
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q $(TESTS)
 
 signoff: all
 	signoff run signoff/lna.toml

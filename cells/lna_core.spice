@@ -30,6 +30,13 @@ XMA27 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMA28 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMA29 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMA30 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA31 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA32 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA33 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA34 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA35 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA36 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMA37 X RFIN SA VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC1 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC2 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC3 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
@@ -60,6 +67,13 @@ XMC27 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC28 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC29 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMC30 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC31 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC32 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC33 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC34 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC35 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC36 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XMC37 OUT VDD X VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15
 XMB1 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB2 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB3 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
@@ -124,8 +138,6 @@ XMB61 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB62 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB63 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XMB64 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
-XMB65 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
-XMB66 X GB SB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 XCEX1 RFIN SA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 XCEX2 RFIN SA sky130_fd_pr__cap_mim_m3_1 W=18.6 L=18.6
 XCC1 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -141,9 +153,6 @@ XCC10 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCC11 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCC12 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCC13 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCC14 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCC15 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCC16 GB SA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCD1 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27
 XCD2 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27
 XCD3 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=27

@@ -25,8 +25,8 @@ First review
      - An on-tile C_EX from the gate of M_A to SA.
      - C_EX is in the design file and the netlist (``tests/test_netlist.py::test_ports_and_plates``).
        L_G + L_A is held to the largest off-tile inductance (``test_gate_inductors_within_largest``),
-       and S11 at every corner comes from the sp bench in sign-off. The current-density constraint
-       waits for the optimiser.
+       and S11 at every corner comes from the sp bench in sign-off. The current-density constraint is
+       the optimiser's row ``main_density`` (O2).
    * - D2
      - A plain beta-multiplier on res_xhigh_po spreads the main current from 0.6 to 1.9 times typical
        over the corners.
@@ -49,7 +49,9 @@ First review
      - Maximising the worst-corner IIP3 settles at 8.9 dB of cancellation at tt.
      - high
      - Every binding row is a constraint with a margin.
-     - Open until the optimiser (a later part).
+     - The optimiser's rows (*Sizing the LNA*, Rows and margins), with the cancellation gain at tt and
+       IIP3 under a 3σ threshold shift of M_B, and ``tests/test_optimise.py`` (a case just past each
+       margin). Stability stays out of the search (O3).
    * - D6
      - Uncontacted X islands leave the drain of M_B floating, and LVS fails.
      - high
@@ -65,7 +67,9 @@ First review
      - Every bench at every corner in ``make`` takes 14 minutes and doubles the corners in CI.
      - medium
      - ``make`` runs benches at tt only, and the corners run in sign-off.
-     - ``make`` runs no bench yet, and the corners run only in sign-off.
+     - ``make`` runs op, sp and noise on the schematic at tt (``make confirm``) and the −50 dBm two-tone
+       comparison of the sized point (``make check-predictor LEVELS=-50``); the corners run only in
+       sign-off.
    * - D9
      - One missing finger of a 100-finger M_B changes its width by under 1 %, and LVS passes.
      - medium
@@ -592,3 +596,68 @@ load and Attenuator check).
        ``python -m towline.noisefigure --second`` on the extracted tt run (8.094713 dB both ways).
        The lone-resistor runs are those of R2, with TNOM, ``dtemp`` and ``noisy=0`` added
        (``ngspice -b``, ngspice 45, 2026-12-23).
+
+Sizing
+------
+
+These came up while the optimiser was built and first run (*Sizing the LNA*). Figures named by a run
+are from ``python -m towline.optimise`` and ``signoff run signoff/lna.toml -v`` on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - O1
+     - The linear model with the distributed gate (R/12 of each finger's poly) read 6.41 dB against
+       8.11 dB for the extracted first point at tt. Magic puts each gate's node at the middle of the
+       finger, so the extracted netlist holds R/4, and the RFIN route to C_EX adds 8.6 Ω in series
+       with C_EX.
+     - high
+     - The search sizes against the extracted convention (``channel="extracted"``) with the C_EX route
+       of the first point's extraction.
+     - ``python -m towline.linearcheck --extracted`` (7.63 dB against 8.11 dB on the first point, the
+       linear-model note), and the NF row of sign-off on the sized point against the design file's
+       prediction (the optimiser note).
+   * - O2
+     - Without a density rule the first search settled M_A at 0.85 of its g3 zero crossing at
+       tt_hot, where the search's tables at a fixed V_DS gave M_A's G300 as −0.005 and the predictors
+       at the device's own V_DS as +0.011.
+     - high
+     - The row ``main_density`` (D1's current-density constraint) holds M_A's density 20 % over the
+       crossing at every corner.
+     - ``tests/test_optimise.py::test_a_row_just_past_its_margin_scores_below_zero`` and the run's
+       table of the search's tables against the predictors.
+   * - O3
+     - The first sized point read least μ of 0.938 (ss_cold, 6 GHz) in sign-off, where the first
+       point had read 1.0003. The issue's list of rows left stability out. Searched on, μ bound every
+       run and no point reached 1 (0.985 with a margin of 0.02 and 0.961 without), at the cost of
+       S11, NF and IIP3.
+     - high
+     - Stability is figured at the chosen point and printed, and stays open. It needs a change to the
+       circuit rather than to its sizes.
+     - Open as ``lna:spec:stability`` in ``signoff/pending``.
+   * - O4
+     - With stability searched, the least margin tied over the whole aux sweep, and the sweep kept its
+       first current, so a candidate lost its null (IIP3 gain 1.2 dB).
+     - medium
+     - Ties go to the next least margin (``leximin``).
+     - ``tests/test_optimise.py::test_a_tie_on_the_least_margin_goes_to_the_next_least``, both orders.
+   * - O5
+     - The replicas copied the first point's SA wiring of 2.50 Ω into a sized layout with 1.61 Ω, and
+       the op bench's main current came out 3.51 % over the design at tt, outside its 3 % check.
+     - medium
+     - The optimiser takes the wiring of the sized layout (``make wiring``).
+     - The op bench of sign-off on the sized point.
+   * - O6
+     - Two runs of the search on the same input but other wiring ended at least margins of −1.29 and
+       −1.78, the second with M_A under its crossing, because the main stage fixes the main path
+       before M_B is sized.
+     - medium
+     - The study point joins the first population of each stage, and a joint stage over every
+       variable follows the two.
+     - The optimiser's run log (each stage's least margin).

@@ -71,8 +71,7 @@ def test_guard_ring_encloses_every_gate(built):
 def test_gate_count(built):
     chosen, core, _ = built
     gates = flat(core.cell, layers.POLY) & flat(core.cell, layers.DIFF)
-    assert chosen.main.fingers + chosen.cascode.fingers + chosen.aux.fingers == 100
-    assert gates.count() == 100
+    assert gates.count() == chosen.main.fingers + chosen.cascode.fingers + chosen.aux.fingers
 
 
 def test_write(tmp_path):

@@ -8,7 +8,8 @@ import pytest
 
 from towline import design, extract, linear, linearcheck, predict, wnl
 
-DESIGN = "design/lna900/design.toml"
+# hand values are of the first point
+DESIGN = "tests/cases/design_first_point.toml"
 ROOM_K = 300.15
 
 

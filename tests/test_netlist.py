@@ -6,7 +6,8 @@ import pytest
 from towline import __main__ as cli
 from towline import design, netlist
 
-DEFAULT = "design/lna900/design.toml"
+# hand values are of the first point
+DEFAULT = "tests/cases/design_first_point.toml"
 
 
 def table():

@@ -42,7 +42,8 @@ def test_every_row_at_its_margin_scores_zero():
 
 
 @pytest.mark.parametrize("name, past", [("s11", -10.99), ("s21", 8.99), ("nf", 3.01), ("idd", 5.71), ("iip3", 6.99),
-                                        ("iip3_gain", 12.99), ("iip3_mismatch", 6.99)])
+                                        ("iip3_gain", 12.99), ("iip3_mismatch", 6.99), ("stability", 0.999),
+                                        ("main_density", 1.19)])
 def test_a_row_just_past_its_margin_scores_below_zero(name, past):
     assert optimise.margins(figures(**{name: past}), TABLE) < 0
     assert optimise.Evaluation(None, figures(**{name: past})).binding(TABLE, 1)[0][1] == name
@@ -143,3 +144,23 @@ def test_a_deck_without_the_stand_in_is_refused(tmp_path):
     deck.write_text("title\n.include design.spice\n.end\n")
     with pytest.raises(benchrun.BenchError, match="standin"):
         benchrun.deck_text(deck)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_tie_on_the_least_margin_goes_to_the_next_least(order):
+    # stability binds at both points alike; the second point has the better iip3_gain
+    found = figures(stability=0.95)
+    found["stability"]["tt"] = np.array([0.95, 0.95])
+    found["iip3_gain"]["tt"] = np.array([11.0, 12.0])[::order]
+    for name in found:
+        if name not in ("stability", "iip3_gain"):
+            found[name]["tt"] = np.full(2, found[name]["tt"])
+    assert optimise.leximin(found, TABLE) == (1 if order == 1 else 0)
+
+
+# the committed design
+
+def test_the_optimiser_reproduces_the_design_file(tmp_path):
+    out = tmp_path / "design.toml"
+    assert optimise.main(["specs/lna900.toml", "--out", str(out)]) == 0
+    assert out.read_text() == Path("design/lna900/design.toml").read_text()

@@ -8,7 +8,8 @@ import pytest
 
 from towline import compare, design, extract, predict, volterra
 
-DESIGN = "design/lna900/design.toml"
+# hand values are of the first point
+DESIGN = "tests/cases/design_first_point.toml"
 
 
 @pytest.fixture(scope="module")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from towline import extract, runlog, transient
+from towline import design, extract, runlog, transient
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -60,15 +60,18 @@ def op_currents(folder, standin):
     return runlog.logged(folder / "run.log", ("idd_ma", "main_ma", "aux_ma"))
 
 
-# idd less the core's main and aux currents and the replicas' 0.21 mA and 23.3 uA
+# idd less the core's main and aux currents and the replicas' shares of them
 @pytest.mark.parametrize("standin, drawn_ma", [(ROOT / "benches/standin.spice", 0.1), (NO_POLE, 0.0)],
                          ids=["standin", "without_allowance"])
 def test_op_counts_the_allowance(tmp_path, standin, drawn_ma):
     currents = op_currents(tmp_path, standin)
-    rest = currents["idd_ma"] - currents["main_ma"] - currents["aux_ma"] - 0.21 - 0.07 / 3
+    chosen = design.read(ROOT / "design/lna900/design.toml", root=ROOT)
+    bias = chosen.bias
+    replicas = bias.main_ma / chosen.main.fingers + bias.aux_ma / chosen.aux.fingers
+    rest = currents["idd_ma"] - currents["main_ma"] - currents["aux_ma"] - replicas
     assert rest == pytest.approx(drawn_ma, abs=1e-4)
-    assert currents["main_ma"] == pytest.approx(4.2, rel=0.03)
-    assert currents["aux_ma"] == pytest.approx(1.4, rel=0.03)
+    assert currents["main_ma"] == pytest.approx(bias.main_ma, rel=0.03)
+    assert currents["aux_ma"] == pytest.approx(bias.aux_ma, rel=0.03)
 
 
 # the run check on written folders

@@ -214,3 +214,14 @@ def figures(predictor, values, layout=True, sb_open=False, channel="distributed"
     return Figures(s11_db=single(20 * np.log10(np.abs(s11))), s21_db=single(20 * np.log10(np.abs(s21))),
                    nf_db=single(10 * np.log10(total / powers["source"])),
                    shares={name: single(np.broadcast_to(power / total, total.shape)) for name, power in powers.items()})
+
+
+def s_parameters(predictor, values, frequencies, layout=True, sb_open=False, channel="distributed", c_ex_ohm=0.0):
+    """S matrices at each frequency between the 50 ohm ports, (frequencies, batch, 2, 2)."""
+    spec = predictor.design.spec
+    if spec.source_ohm != spec.load_ohm:
+        raise LinearError("the S matrix here takes one reference resistance for both ports")
+    net = network(predictor, values, layout, sb_open, channel, c_ex_ohm)
+    ports = (wnl.NODES.index("p1"), wnl.NODES.index("p2"))
+    impedance = wnl.port_impedances(net, [float(frequency) for frequency in np.atleast_1d(frequencies)], ports)
+    return 2 * impedance / spec.source_ohm - np.eye(2)

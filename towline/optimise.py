@@ -13,7 +13,7 @@ from scipy import optimize
 
 from . import currents as biases
 from . import design as designs
-from . import extract, kit, linear, lumped, predict, spec, volterra
+from . import extract, kit, linear, lumped, predict, spec, twoport, volterra
 from .extract import tables
 
 LIMITS = "signoff/lna.limits.toml"
@@ -22,7 +22,19 @@ OUT = "build/optimise/design.toml"
 TYPICAL = "tt"
 
 # required margin of each row over its limit (review finding D5), in the row's unit
-MARGINS = {"s11": 1.0, "s21": 1.0, "nf": 1.0, "idd": 0.3, "iip3": 2.0, "iip3_gain": 3.0, "iip3_mismatch": 2.0}
+MARGINS = {"s11": 1.0, "s21": 1.0, "nf": 1.0, "idd": 0.3, "iip3": 2.0, "iip3_gain": 3.0, "iip3_mismatch": 2.0,
+           "stability": 0.0}
+
+# Least mu of the linear model over these frequencies. Its mu sat 0.02 to 0.035 under sign-off's on
+# the first point and within 0.001 of it on the first sized point (ss_cold, 6 GHz), so the row takes
+# no margin, and a shortfall counts in units of 0.02.
+STABILITY_HZ = (0.5e9, 1e9, 2e9, 3e9, 4e9, 5e9, 6e9)
+SCALES = {"stability": 0.02}
+
+# Stability is figured at the chosen point but not searched on. Searched on, it bound every run and
+# no point reached mu of 1 (best 0.985 with a margin of 0.02 and 0.961 without, at the cost of S11,
+# NF and IIP3; doc/optimiser.md), so it needs a change to the circuit rather than to its sizes.
+UNSEARCHED = ("stability",)
 
 # The design's own rule: M_A's current density over the density where its g3 crosses zero, at every
 # corner (review finding D1). At the crossing M_A's IM3 turns with V_DS and M_B has nothing to cancel.
@@ -35,8 +47,9 @@ MAIN_WIDTHS_UM = (3.0, 5.0)
 AUX_WIDTHS_UM = (5.0, 10.0)
 LENGTH_UM = 0.15
 
-# Parts that the search does not size, as the first point has them. The pin wiring was read off
-# the first point's extracted lna (make wiring), and a new layout moves it a little.
+# Parts that the search does not size, as the first point has them. The pin wiring is the mean of
+# make wiring on the extracted lna of the first sized point (30 M_A and 66 M_B fingers), and a new
+# layout moves it a little.
 C_EX_UNIT_UM = 18.6
 C_C_UNIT_UM = 22.0
 FIXED = {
@@ -50,8 +63,8 @@ C_BLOCK_PF = 100.0
 # poly, not the distributed R/12), and the RFIN route to C_EX was 8.6 ohm in the first point's
 # extracted lna (python -m towline.linearcheck, doc/linear.md).
 LAYOUT = {"channel": "extracted", "c_ex_ohm": 8.6}
-MAIN_WIRING_OHM = 2.50
-AUX_WIRING_OHM = 0.88
+MAIN_WIRING_OHM = 1.61
+AUX_WIRING_OHM = 0.86
 
 # the tables' drain and bulk voltages: V_X of a reference cascode finger at each corner
 REFERENCE_FINGER = extract.Device(5.0, LENGTH_UM)
@@ -63,7 +76,7 @@ MAIN_SOURCE_V = 0.014
 STAGE1_AUX = {"fingers": 60, "width": 1, "aux_ma": 0.9, "l_b_nh": 1.5, "c_c_units": 8}
 SEED = 1
 POPULATION = 6
-GENERATIONS = {"main": 12, "aux": 16}
+GENERATIONS = {"main": 12, "aux": 16, "joint": 6}
 
 # the grids that the variables are rounded to, so that a rerun writes the same file
 STEPS = {"main_ma": 0.01, "aux_ma": 0.005, "l_g_nh": 0.1, "l_a_nh": 0.1, "l_b_nh": 0.05, "l_d_nh": 0.1, "c_out_pf": 0.05}
@@ -93,6 +106,11 @@ class Row:
     sense: str
     corners: tuple
     margin: float
+
+    @property
+    def scale(self):
+        """What a margin is counted in: the required margin, or the row's own scale where it has none."""
+        return self.margin or SCALES[self.name]
 
     def slack(self, value):
         return value - self.limit if self.sense == "min" else self.limit - value
@@ -170,6 +188,11 @@ class Candidate:
             values[name] = round(round(values[name] / step) * step, 6)
         return Candidate(**values)
 
+
+# The study point of the predictor review (the first point with C_C of 8 units and M_B at 0.93 mA)
+# joins the first population of each stage.
+STUDY_POINT = Candidate(main_fingers=20, main_width=1, main_ma=4.2, c_ex_units=4, l_g_nh=9.3, l_a_nh=3.9, l_d_nh=20.0,
+                        c_out_pf=1.5, aux_fingers=60, aux_width=1, aux_ma=0.93, l_b_nh=1.5, c_c_units=8)
 
 MAIN = ("main_fingers", "main_width", "main_ma", "c_ex_units", "l_g_nh", "l_a_nh", "l_d_nh", "c_out_pf")
 AUX = ("aux_fingers", "aux_width", "l_b_nh", "c_c_units", "l_d_nh", "c_out_pf")
@@ -264,17 +287,42 @@ class Evaluation:
         for name, by_corner in self.figures.items():
             row = table[name]
             corner, value = min(by_corner.items(), key=lambda pair: row.slack(pair[1]))
-            found.append(((row.slack(value) - row.margin) / row.margin, name, corner, value))
+            found.append(((row.slack(value) - row.margin) / row.scale, name, corner, value))
         return sorted(found)[:count]
 
 
 def margins(figures, table):
     """Smallest margin of every row and corner, in units of the rows' required margins, per point."""
-    found = [(table[name].slack(np.asarray(value, float)) - table[name].margin) / table[name].margin
+    found = [(table[name].slack(np.asarray(value, float)) - table[name].margin) / table[name].scale
              for name, by_corner in figures.items() for value in by_corner.values()]
     if not found:
         raise OptimiseError("no figures to take a margin from")
     return np.min(found, axis=0)
+
+
+def leximin(figures, table):
+    """The point whose margins, sorted from the least, are the largest in order (the first on a tie).
+
+    The least margin alone leaves a tie wherever a row that the point does not move binds, such as
+    stability over the aux current, and the next least then decides.
+    """
+    found = np.array([(table[name].slack(np.asarray(value, float)) - table[name].margin) / table[name].scale
+                      for name, by_corner in figures.items() for value in by_corner.values()])
+    ordered = np.sort(found, axis=0)
+    best = 0
+    for index in range(1, ordered.shape[1]):
+        difference = ordered[:, index] - ordered[:, best]
+        moved = np.nonzero(np.abs(difference) > 1e-12)[0]
+        if moved.size and difference[moved[0]] > 0:
+            best = index
+    return best
+
+
+def _pick(values, index):
+    """One point of batched predict.Values, kept as a batch of one."""
+    return predict.Values(values.conductance[index:index + 1], values.capacitance[index:index + 1],
+                          {key: value[index:index + 1] for key, value in values.taylor.items()},
+                          values.charge[index:index + 1], values.noise[index:index + 1])
 
 
 def aux_grid(low, high, count):
@@ -326,14 +374,14 @@ class Search:
         if currents.size == 0:
             raise OptimiseError("no aux current of the sweep fits the budget")
         figures = self.sweep(chosen, currents)
-        index = int(np.argmax(margins(figures, self.rows)))
+        index = leximin(figures, self.rows)
         return currents[index], {name: {where: float(value[index]) for where, value in by_corner.items()}
                                  for name, by_corner in figures.items()}
 
     def sweep(self, chosen, currents):
-        """Figures of every row over aux currents in mA, arrays by row and corner."""
+        """Figures of every searched row over aux currents in mA, arrays by row and corner."""
         count = len(currents)
-        figures = {name: {} for name in ROWS}
+        figures = {name: {} for name in ROWS if name not in UNSEARCHED}
         circuits, places = [], []
         for corner in self.corners:
             main_ratio, aux_ratio, supply_ratio = self.ratios[corner.name]
@@ -367,10 +415,7 @@ class Search:
                 continue
             off = values_of(aux_table, [aux_table.vgs[0]], chosen.aux.fingers)
             alone = values_of(cascode_table, [cascode_table.gate_for(main_a / chosen.cascode.fingers)], chosen.cascode.fingers)
-            first = lambda found: predict.Values(found.conductance[:1], found.capacitance[:1],
-                                                 {key: value[:1] for key, value in found.taylor.items()},
-                                                 found.charge[:1], found.noise[:1])
-            circuits += predictor.circuits({"main": first(values["main"]), "cascode": alone, "aux": off}, sb_open=True)
+            circuits += predictor.circuits({"main": _pick(values["main"], 0), "cascode": alone, "aux": off}, sb_open=True)
             places.append(("removed", corner.name, 1))
             shift = 3 * shift_sigma_v(chosen.aux)
             for sign in (-1, 1):
@@ -400,8 +445,11 @@ def _vector_to_candidate(vector, names, base):
     return Candidate(**values).rounded()
 
 
-def stage(search, base, names, stage_name, generations, log):
-    """Differential evolution over the named variables, the others held at base; the best evaluation."""
+def stage(search, base, names, stage_name, generations, log, start_point=None):
+    """Differential evolution over the named variables, the others held at base; the best evaluation.
+
+    start_point, a candidate, joins the first population.
+    """
     limits = bounds(search.spec)
     box = [limits[name] for name in names]
     integrality = [name in INTEGERS for name in names]
@@ -415,9 +463,10 @@ def stage(search, base, names, stage_name, generations, log):
         return -seen[candidate].margin(search.rows)
 
     start = time.monotonic()
+    x0 = None if start_point is None else [getattr(start_point, name) for name in names]
     found = optimize.differential_evolution(score, box, integrality=integrality, seed=SEED, popsize=POPULATION,
                                             maxiter=generations, tol=0, atol=0, polish=False, init="latinhypercube",
-                                            updating="deferred", workers=1)
+                                            updating="deferred", workers=1, x0=x0)
     best = seen[_vector_to_candidate(found.x, names, base)]
     log(f"stage {stage_name}: {len(seen)} candidates in {found.nfev} evaluations, {time.monotonic() - start:.1f} s; "
         f"smallest margin {best.margin(search.rows):+.3f} at aux {best.candidate.aux_ma:g} mA")
@@ -458,8 +507,11 @@ def run(chosen_spec, limits=LIMITS, cache=extract.CACHE, log=print, folder=biase
     seed = design_of(chosen_spec, base)
     search.take_currents(seed, biases.at_corners(seed, search.corners, folder=folder / "seed"))
 
-    main = stage(search, base, MAIN, "main", GENERATIONS["main"], log)
-    best = stage(search, main.candidate, AUX, "aux", GENERATIONS["aux"], log)
+    main = stage(search, base, MAIN, "main", GENERATIONS["main"], log, STUDY_POINT)
+    start = dataclasses.replace(STUDY_POINT, l_d_nh=main.candidate.l_d_nh, c_out_pf=main.candidate.c_out_pf)
+    aux = stage(search, main.candidate, AUX, "aux", GENERATIONS["aux"], log, start)
+    # every variable together, from the aux stage's best, since a row of the main path can bind there
+    best = stage(search, aux.candidate, MAIN + AUX[:-2], "joint", GENERATIONS["joint"], log, aux.candidate)
     if best.problem:
         raise OptimiseError(f"infeasible: no candidate has figures ({best.problem})")
     chosen = design_of(chosen_spec, best.candidate)
@@ -484,6 +536,8 @@ def confirm(search, chosen, found):
         figures["s11"][corner.name] = linear_figures.s11_db
         figures["s21"][corner.name] = linear_figures.s21_db
         figures["nf"][corner.name] = linear_figures.nf_db
+        figures["stability"][corner.name] = float(np.min(twoport.mu(linear.s_parameters(
+            predictor, values, STABILITY_HZ, layout=True, **LAYOUT))))
         figures["idd"][corner.name] = currents.idd_ma
         crossing = search.devices.table(corner, "main", chosen.main.finger_width_um).crossing()
         figures[DENSITY][corner.name] = bias.main_a / chosen.main.fingers / crossing
@@ -584,7 +638,9 @@ def main(argv=None):
     for name in ROWS:
         row = table[name]
         where, value = min(confirmed.figures[name].items(), key=lambda pair: row.slack(pair[1]))
-        print(f"  {name:14} {where:20} tables {evaluation.figures[name][where]:9.3f}  predictors {value:9.3f}")
+        searched = evaluation.figures.get(name, {}).get(where)
+        print(f"  {name:14} {where:20} tables {'not searched' if searched is None else f'{searched:9.3f}':>12}  "
+              f"predictors {value:9.3f}")
     short = [name for name in ROWS if any(not table[name].meets(value) for value in confirmed.figures[name].values())]
     if short:
         print(f"no point of the search meets every row; the chosen point misses the limit of {', '.join(short)}")

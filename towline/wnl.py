@@ -428,6 +428,28 @@ def responses(network, f):
     return voltages[:, :prepared.count], transfer[:, :prepared.count]
 
 
+def port_impedances(network, frequencies, ports):
+    """V at each port per ampere injected into each port, (frequencies, batch, ports, ports), with the
+    network's own terminations in place (the drive's rs included)."""
+    prepared, rs = _prepare(network)
+    size = prepared.count + len(prepared.ammeters)
+    places = [_node(network, port, "a port") for port in ports]
+    if GROUND in places:
+        raise ModelError("a port sits on ground")
+    drive = np.zeros((prepared.batch, size, len(places)), complex)
+    for column, port in enumerate(places):
+        drive[:, port, column] = 1
+    found = []
+    for f in frequencies:
+        matrix = _matrix_at(prepared, rs, network.drive, 2j * math.pi * _frequency("f", f))
+        try:
+            voltages = np.linalg.solve(matrix, drive)
+        except np.linalg.LinAlgError:
+            raise ModelError("the nodal matrix is singular") from None
+        found.append(voltages[:, places, :])
+    return np.array(found)
+
+
 def _pick(prepared, network, size):
     """Row that reads the output from the unknowns.
 
