@@ -12,25 +12,36 @@ The design is described in doc/ and in the project's architecture.
 On a fresh machine these two commands set everything up:
 
 ```
-make        # .venv, netlists and layouts of the default design (specs/lna900.toml)
+make        # .venv, the sized design of specs/lna900.toml, its netlists, layouts and checks
 make test   # the tests of our own code
 ```
 
-`make` reads `design/lna900/design.toml` and writes `cells/lna_core.spice`, `cells/lna.spice`,
-`benches/design.spice`, `build/gds/lna_core.gds` and `build/gds/lna.gds`. It then extracts the
-coefficients of one finger of M_A and of M_B at every corner (`make extract`, doc/extraction.md), prints
-both predictions of the design at every corner (`make predict`, doc/predictor.md and doc/wnl.md) and
-sets the two models against each other (`make agree`).
+`make` first sizes the default specification (`make sized`, doc/optimiser.md) into
+`build/optimise/design.toml` and fails where that file differs from the committed
+`design/lna900/design.toml`; `make design` writes the committed file and `make views` its netlists. It
+then writes `cells/lna_core.spice`, `cells/lna.spice`, `benches/design.spice`, `build/gds/lna_core.gds`
+and `build/gds/lna.gds`, extracts the coefficients of one finger of M_A and of M_B at every corner
+(`make extract`, doc/extraction.md), prints both predictions of the design at every corner
+(`make predict`, doc/predictor.md and doc/wnl.md), sets the two models against each other
+(`make agree`), runs the op, sp and noise benches on the schematic at tt against the linear model
+(`make confirm`), and runs the −50 dBm two-tone comparison (`make check-predictor LEVELS=-50`). On
+this machine with 8 cores `make` took TIME_MAKE from a fresh clone, of which the optimiser took
+TIME_OPT with its finger tables built.
 
 | target | does |
 |---|---|
+| `make sized` | the optimiser on `SPEC` into `build/optimise/design.toml`, compared with the committed design |
+| `make design` | the optimiser on `SPEC` into `DESIGN`; `make views` then renews the committed netlists |
+| `make confirm` | op, sp and noise of `DESIGN` on its schematic at tt, against the linear model (doc/linear.md) |
 | `make extract` | ngspice sweeps and fits of the unit fingers, cached under `build/extract` |
 | `make predict` | IIP3 (the lower of the two IM3 products) and the aux-to-main IM3 ratio by both models, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |
 | `make agree` | the weak-nonlinearity model against the Volterra model over aux bias and L_B at every corner, every point judged on the complex IM3 difference over the main path's IM3, failing on a sweep over 0.025 that `benches/wnl_misses.toml` does not list or that is over its recorded worst |
 | `make terms` | the terms that carry the main path's IM3 at tt, into `build/predict/terms.txt` |
-| `make compare` | both predictions of IM3 at 915 and 885 MHz of `DESIGN` (its own netlists) against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient (12 transients in about 5 minutes with `SPICE_JOBS=2`) |
+| `make compare` | both predictions of IM3 at 915 and 885 MHz of `DESIGN` (its own netlists) against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient |
 | `make check-predictor` | the same, failing on a miss that `benches/twotone_pre_misses.toml` does not list; `make` runs it with `LEVELS=-50` |
 | `make check-noise` | the noise bench's source and figure on a matched 10 dB pad at −40, 27 and 125 °C, failing when the pad is over 0.001 dB from 1 + (L − 1)·T/290 (doc/noise.md), in `build/noise` |
+| `make trade` | the plot of NF against the cancellation gain at tt over input Q and aux current, `doc/trade.svg` |
+| `make wiring` | the pin wiring that the bias replicas copy, read off the last sign-off's extracted lna |
 
 ## Sign-off
 
@@ -47,53 +58,50 @@ in `signoff/pending`, and a run with open rows ends `SIGNOFF OPEN`.
 
 ## Results
 
-The first design point is taken from the cancelled point of the architecture's first exploration,
-with the board parts set on the schematic and the currents cut to 4.2 and 1.4 mA so that the bias
-replicas fit the budget (doc/first-point.md). Every bench bonds VDD and VSS through 1 nH and 0.1 Ω,
-and a 5 pF MIM on the tile bridges the two. After layout and rc extraction it gives, at tt:
+The committed design is the optimiser's for `specs/lna900.toml`: M_A and M_C of 37 fingers of 5 µm at
+4.49 mA, C_EX of 2 units, L_G 17.9 nH and L_A 2.5 nH, M_B of 64 fingers of 10 µm at 0.32 mA in weak
+inversion with L_B 2.55 nH and C_C of 13 units, and an output match of 12.8 nH and 3.65 pF. Every bench
+bonds VDD and VSS through 1 nH and 0.1 Ω, and the benches hold the currents with a stand-in for the bias
+block, which is not built yet. At tt:
 
-| figure | value | specification |
-|---|---|---|
-| S11 at 900 MHz | −20.8 dB | below −10 dB |
-| S21 at 900 MHz into 50 Ω | 11.11 dB | at least 8 dB |
-| least μ, 0.1 to 6 GHz | 1.0003 (1.0156 above 0.5 GHz) | at least 1 |
-| supply current | 5.93 mA | at most 6 mA |
+| figure | predicted | schematic | extracted | specification |
+|---|---|---|---|---|
+| S11 at 900 MHz | −14.53 dB | −14.85 dB | −15.53 dB | below −10 dB |
+| S21 at 900 MHz into 50 Ω | 13.34 dB | 14.10 dB | 13.26 dB | at least 8 dB |
+| NF at 900 MHz | 2.49 dB | 1.50 dB | 2.75 dB | at most 4 dB |
+| IIP3, lower product | +10.26 dBm | at least +10.54 dBm (not decided) | not run | at least +5 dBm |
+| IIP3 with SB open | +2.48 dBm | +3.18 dBm | not run | |
+| supply current | 5.04 mA | 5.04 mA | 5.12 mA | at most 6 mA |
 
-These come from `signoff run signoff/lna.toml -v` on 2026-12-23 (build/signoff/lna/spec/values.csv),
-with the bias stand-in that draws the 0.1 mA allowance of the bias block. The worst corner is ss_hot,
-with −14.1 dB, 9.61 dB and μ of 1.0071 above 0.5 GHz, and the current peaks at 6.08 mA at ff_cold, over
-the row, which is pending until the optimiser sizes the currents with the allowance. The benches hold the
-currents with a stand-in for the bias block, which is not built yet, and neither are the two-tone
-benches and the optimiser. The open rows are in `signoff/pending`.
+The predicted column is the design file's (`python -m towline.optimise`, the Volterra model and the
+linear model with the layout's gates and wiring), the schematic column `make confirm` and
+`make check-predictor LEVELS=-50` (a two-tone transient at −50 dBm a tone, whose IM3 at the sized
+point lies within 10 dB of the floor, so that it gives only a bound), and the extracted column
+`signoff run signoff/lna.toml -v`, all on 2026-12-23. The two-tone bench is not in sign-off yet, so no
+IIP3 is measured on the extracted block.
 
-The noise figure comes from the noise bench, which holds the 50 Ω source at 290 K at every corner with a
-noiseless source resistor and its 4kTR added in the figure (doc/noise.md). It reads 8.09 dB extracted
-and 5.74 dB on the schematic at tt, and 6.10 to 10.73 dB extracted over the corners (worst at ss_hot),
-from `signoff sim signoff/lna.toml noise` on 2026-12-23. The row is pending until the optimiser sizes the
-block against it.
+Over the corners, sign-off reads S11 of −10.24 dB at worst (ff_cold), S21 of 12.09 dB (ss_hot), NF of
+1.82 to 4.06 dB, over the row at ss_hot only, and a current of 5.06 to 5.22 mA. Least μ is 0.927 to
+0.992 at 6 GHz, under the row at every corner, and it stays open, since the search could not reach 1
+(doc/optimiser.md). The optimiser's own binding rows are S11 at ff_cold (−9.26 dB predicted), the
+cancellation gain at tt (7.78 dB predicted) and stability. The open rows are in `signoff/pending`.
 
-Both predictors hold node X, the cascode and the output match. At tt on the schematic, at the aux
-path removed, the design's VBA and 50 mV either side, every reading at 915 and 885 MHz is decided, and
-the Volterra model is within 2.03 dB and the weak-nonlinearity model within 2.20 dB of the transients
-(`python -m towline.compare`, 2026-12-23, in doc/predictor.md). At the review's study point with C_C of
-8 units both are within 1.15 dB away from the null, while the readings at the null are not decided on
-the transients' floor. The two models differ by up to 0.028 to 0.059 of the main path's IM3 over the
-sweeps of `make agree` at every corner, over the 0.025 that the 10 dB cancel row allows, because the
-Volterra model leaves out the charges, the package and M_C's v_bs terms (doc/wnl.md). The design point
-cancels little: the transient's IIP3 at tt is 5.68 dBm with the aux path against 5.10 dBm without it,
-and 0.62 dBm at ff_cold (review row W5).
+The noise bench holds the 50 Ω source at 290 K at every corner with a noiseless source resistor and its
+4kTR added in the figure (doc/noise.md). The predictors are described in doc/predictor.md and doc/wnl.md,
+and the linear model of S11, S21 and NF in doc/linear.md. The two Volterra and weak-nonlinearity models
+differ by up to 0.042 to 0.073 of the main path's IM3 over the sweeps of `make agree` at the sized
+point, over the 0.025 that the 10 dB cancel row allows (doc/wnl.md).
 
 Runs on the schematic (`signoff sim ... --schematic`) take `--at wiring=0`, because the bias replicas
-copy pin wiring that only the extracted block has. `make wiring` reads that wiring off the last
-sign-off's extracted netlist.
+copy pin wiring that only the extracted block has.
 
 ## Files
 
 | path | holds |
 |---|---|
 | `specs/` | input specifications |
-| `design/lna900/design.toml` | the design point (sizes, bias, off-tile parts) |
-| `towline/` | the Python package: spec and design readers, netlist writer, layout generators, guard-ring check, bench posts' checks, the noise bench's attenuator check, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum, short transient of the board |
+| `design/lna900/design.toml` | the design point (sizes, bias, off-tile parts, predicted figures and margins), written by the optimiser |
+| `towline/` | the Python package: spec and design readers, the optimiser and its finger tables, the linear model of S11, S21 and NF, netlist writer, layout generators, guard-ring check, bench posts' checks, the noise bench's attenuator check, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum, short transient of the board |
 | `towline/extract/` | coefficient extraction, one module per step: corners, ngspice runs and cache, sweeps, fits, checks, studies, command line |
 | `cells/` | schematic netlists, written by `towline netlist` |
 | `benches/` | ngspice decks (op, sp, noise and its attenuator check), the board they share (`board.spice`), the bias stand-in (`standin.spice`), the noise bench's source and figure (`noisefigure.spice`), their post scripts, and the predictors' speed and sweep scripts |
