@@ -34,7 +34,9 @@ First review
      - A reference held within about ±15 %, and corner currents taken from an operating point of
        ``lna_bias``.
      - Open as ``towline:cell:lna_bias`` in ``signoff/pending``. Until then the benches hold the
-       design currents with ideal sources into unit-finger replicas (E2).
+       design currents with ideal sources into unit-finger replicas (E2), and the optimiser takes each
+       corner's currents from the op bench on that stand-in, with ``currents.at_corners(...,
+       source="lna_bias")`` refusing until the block exists (``tests/test_optimise.py``).
    * - D3
      - The planned floor bound prints +15 dBm for a true +11 dBm.
      - high
@@ -237,11 +239,13 @@ two-tone bench. The figures in the last column come from ``signoff run signoff/l
      - NF reads 8.4 dB on the extracted first point against 6.0 dB on the schematic. RFIN wiring
        carries 17 % of the output noise.
      - high
-     - The optimiser's NF model holds the gate and SA wiring resistance, and the noise bench joins
-       sign-off.
-     - The noise bench reads 8.09 dB extracted and 5.74 dB on the schematic at tt at the repaired
-       currents, and 8.38 and 6.04 dB with the replicas set back to the review's currents (the noise
-       note, 2026-12-23). Open as ``lna:spec:nf`` and with the optimiser.
+     - The optimiser's NF model holds the gate and SA wiring resistance as the extraction has them
+       (O1), and the noise bench joins sign-off.
+     - The noise bench reads 8.09 dB extracted and 5.74 dB on the schematic at tt on the first point
+       (the noise note, 2026-12-23). On the sized point sign-off reads 2.75 dB at tt against 2.49 dB
+       predicted and 4.06 dB at ss_hot against 3.75 dB (``signoff run signoff/lna.toml -v``,
+       2026-12-23), within the 0.5 dB that the optimiser's check allows. Open as ``lna:spec:nf`` at
+       ss_hot.
    * - E7
      - R2's fix named an instance temperature of 16.85 °C, which gives 317 K on this ngspice.
      - medium
@@ -485,11 +489,13 @@ from a reading of the landed code. The runs named in the last column are of 2026
      - At the landed point (C_C of 2 units) nothing is cancelled after extraction, and a scan of the
        weak-nonlinearity model finds the null only with C_C near 8 units.
      - high
-     - Open for the optimiser, which searches C_C over its whole range. The study point with C_C of
-       8 units and M_B at 0.93 mA is kept as ``design/studies/cc8.toml``, and both predictors agree with
-       the transients there within 1.15 dB away from the null.
+     - The optimiser searches C_C from 2 to 16 units and sets the aux current of every candidate by a
+       sweep. The sized point has 13 units and a predicted cancellation gain of 7.78 dB at tt, under
+       the row. The study point with C_C of 8 units and M_B at 0.93 mA is kept as
+       ``design/studies/cc8.toml``.
      - ``python -m towline.compare --folder build/predict/compare_cc8 design/studies/cc8.toml``, in
-       the Volterra note. Open as ``lna:spec:iip3_gain`` and ``towline:predictor:null``.
+       the Volterra note, and the sized point's design file. Open as ``lna:spec:iip3_gain`` and
+       ``towline:predictor:null``.
    * - E12
      - The Volterra model held node X at AC ground and left out M_C. At the study point it predicted
        +2.1 dBm and missed the transient by 16 to 26 dB, and at the landed point it was 5.1 to 5.9 dB

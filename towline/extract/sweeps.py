@@ -271,19 +271,26 @@ def admittance_from_tables(tables, vgs, vds, vbs, where="admittance"):
     return Admittance(vgs, vds, vbs, matrix.real.copy(), matrix.imag / (2 * math.pi * AC_HZ))
 
 
-def admittance(corner, device, vgs, vds, vbs, cache=CACHE):
-    """The 3x3 admittance of one finger at AC_HZ, from three .ac runs that drive gate, drain and source in turn."""
-    settings = {"vgs": vgs, "vds": vds, "vbs": vbs, "ac": AC_HZ}
-    sources = {"gate": "vg", "drain": "vd", "source": "vs"}
-    analysis = ["op", "write op.raw v(g) v(d) v(s) v(b)"]
-    previous = None
+ADMITTANCE_SOURCES = {"gate": "vg", "drain": "vd", "source": "vs"}
+
+
+def admittance_analysis(suffix=""):
+    """Three .ac runs that drive gate, drain and source in turn, the gate's drive on at the start."""
+    sources, analysis, previous = ADMITTANCE_SOURCES, [], None
     for driven in TERMINALS:
         if previous:
             analysis += [f"alter {sources[previous]} acmag=0", f"alter {sources[driven]} acmag=1"]
         analysis += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
         analysis += [f"let into_{terminal} = -i({sources[terminal]})" for terminal in TERMINALS]
-        analysis += [f"write {driven}.raw " + " ".join(f"into_{terminal}" for terminal in TERMINALS)]
+        analysis += [f"write {driven}{suffix}.raw " + " ".join(f"into_{terminal}" for terminal in TERMINALS)]
         previous = driven
+    return analysis
+
+
+def admittance(corner, device, vgs, vds, vbs, cache=CACHE):
+    """The 3x3 admittance of one finger at AC_HZ, from three .ac runs that drive gate, drain and source in turn."""
+    settings = {"vgs": vgs, "vds": vds, "vbs": vbs, "ac": AC_HZ}
+    analysis = ["op", "write op.raw v(g) v(d) v(s) v(b)"] + admittance_analysis()
     deck = build_deck(f"towline.extract admittance at {corner.name}", corner, device.line(),
                       [f"Vd d 0 {vds:.15g} ac 0", f"Vg g 0 {vgs:.15g} ac 1", "Vs s 0 0 ac 0", f"Vb b 0 {vbs:.15g}"], analysis)
     outputs = ["op.raw", *(f"{terminal}.raw" for terminal in TERMINALS)]

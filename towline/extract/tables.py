@@ -10,7 +10,7 @@ from .conditions import (AC_HZ, BULK_WINDOW_V, CACHE, DRAIN_WINDOW_V, LOCAL_POIN
 from .fits import local_fit_3d
 from . import sweeps
 from .ngspice import build_deck, cache_key, run
-from .sweeps import TERMINALS, admittance_from_tables, terminal_grid
+from .sweeps import TERMINALS, admittance_analysis, admittance_from_tables, terminal_grid
 
 # fits every 5 mV, capacitances and noise every 25 mV
 FIT_STEP_V = 5e-3
@@ -97,21 +97,11 @@ def _knots(start, stop, step):
 
 def admittances(corner, device, gates, vds, vbs, cache=CACHE):
     """The 3x3 capacitance of one finger at each gate voltage, from one ngspice run of three .ac each."""
-    sources = {"gate": "vg", "drain": "vd", "source": "vs"}
     analysis, outputs = [], []
     for index, gate in enumerate(gates):
         analysis += [f"alter vg dc={gate:.15g}", "alter vd acmag=0", "alter vs acmag=0", "alter vg acmag=1",
-                     "op", f"write op{index}.raw v(g) v(d) v(s) v(b)"]
-        outputs.append(f"op{index}.raw")
-        previous = None
-        for driven in TERMINALS:
-            if previous:
-                analysis += [f"alter {sources[previous]} acmag=0", f"alter {sources[driven]} acmag=1"]
-            analysis += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
-            analysis += [f"let into_{terminal} = -i({sources[terminal]})" for terminal in TERMINALS]
-            analysis += [f"write {driven}{index}.raw " + " ".join(f"into_{terminal}" for terminal in TERMINALS)]
-            outputs.append(f"{driven}{index}.raw")
-            previous = driven
+                     "op", f"write op{index}.raw v(g) v(d) v(s) v(b)"] + admittance_analysis(str(index))
+        outputs += [f"op{index}.raw"] + [f"{driven}{index}.raw" for driven in TERMINALS]
     settings = {"gates": list(gates), "vds": vds, "vbs": vbs, "ac": AC_HZ}
     deck = build_deck(f"towline.extract admittance table at {corner.name}", corner, device.line(),
                       [f"Vd d 0 {vds:.15g} ac 0", f"Vg g 0 {gates[0]:.15g} ac 1", "Vs s 0 0 ac 0", f"Vb b 0 {vbs:.15g}"],
