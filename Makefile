@@ -23,7 +23,7 @@ LEVELS ?=
 SPICE_JOBS ?= 4
 COMPARE := $(PYTHON) -m towline.compare -j $(SPICE_JOBS) $(if $(LEVELS),--levels=$(LEVELS))
 
-.PHONY: all venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise test signoff lock clean
+.PHONY: all venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise trade test signoff lock clean
 
 # The -50 dBm comparison also fills build/predict/compare, whose transients the fault
 # g3_sign_flipped reuses on its copies of the project.
@@ -92,6 +92,12 @@ check-predictor: extract
 # 1 + (L - 1) T/290, in build/noise
 check-noise: $(VENV)/.installed
 	$(PYTHON) -m towline.noisefigure
+
+# NF against cancellation gain at tt over C_EX and the aux current, in doc/trade.svg and doc/trade.csv;
+# TRADE_FLAGS can add the extracted check (--extracted NF_DB --extracted-gain DB --extracted-run TEXT)
+TRADE_FLAGS ?=
+trade: $(VENV)/.installed
+	$(PYTHON) -m towline.trade $(DESIGN) --out doc/trade.svg $(TRADE_FLAGS)
 
 test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
