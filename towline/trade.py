@@ -322,6 +322,7 @@ class Mark:
     nf_db: float
     gain_db: float
     label: str
+    gain_3sigma_db: float = None
 
 
 def commit():
@@ -343,12 +344,13 @@ def marks_of(chosen, writer, own, extracted):
     found = []
     predicted = chosen.predicted.get("predicted", {})
     try:
-        nf, gain = float(predicted["nf"][CORNER]), float(predicted["iip3_gain"][CORNER])
-    except (KeyError, TypeError, ValueError):
+        nf, gain, iip3 = (float(predicted[row][CORNER]) for row in ("nf", "iip3_gain", "iip3"))
+        shifted = min(float(value) for key, value in predicted["iip3_mismatch"].items() if key.startswith(CORNER))
+    except (KeyError, TypeError, ValueError, AttributeError):
         pass
     else:
-        found.append(Mark(nf, gain, f"{name} as predicted there ({made}, stand-in currents)"))
-    found.append(Mark(own.nf_db, own.gain_db, f"{name} on this run's models ({made}, design currents)"))
+        found.append(Mark(nf, gain, f"{name} as predicted there ({made}, stand-in currents)", shifted - (iip3 - gain)))
+    found.append(Mark(own.nf_db, own.gain_db, f"{name} on this run's models ({made}, design currents)", own.gain_3sigma_db))
     if extracted:
         found.append(Mark(*extracted))
     return found
@@ -360,28 +362,36 @@ def draw(points, marks, limits, out, generator):
     from matplotlib import pyplot
 
     pyplot.rcParams.update({"svg.fonttype": "none", "svg.hashsalt": "towline.trade", "font.size": 9})
-    figure, axes = pyplot.subplots(figsize=(7.5, 5.6))
-    for units in sorted({point.c_ex_units for point in points}):
-        found = sorted((point for point in points if point.c_ex_units == units), key=lambda point: point.aux_ma)
-        label = f"C_EX {units} units ({found[0].c_ex_pf:.2f} pF), input Q {found[0].input_q:.2f}"
-        line, = axes.plot([p.gain_db for p in found], [p.nf_db for p in found], "o-", markersize=4, label=label)
-        for point in found:
-            axes.annotate(f"{point.aux_ma:g}", (point.gain_db, point.nf_db), textcoords="offset points", xytext=(4, -9),
-                          fontsize=7, color=line.get_color())
-    for mark, style in zip(marks, ("*", "P", "X")):
-        axes.plot([mark.gain_db], [mark.nf_db], style, color="black", markersize=11 if style == "*" else 8,
-                  markerfacecolor="none" if style == "P" else "black", linestyle="none", label=mark.label)
-    axes.axhline(limits["nf"].limit, color="grey", linestyle="--", linewidth=0.8)
-    axes.axvline(limits["iip3_gain"].limit, color="grey", linestyle="--", linewidth=0.8)
-    axes.annotate("specification's limits", (limits["iip3_gain"].limit, limits["nf"].limit), textcoords="offset points",
-                  xytext=(4, 4), fontsize=7, color="grey")
-    axes.set_xlabel(f"cancellation gain at {CORNER}: IIP3 over IIP3 with SB open, Volterra model (dB)")
-    axes.set_ylabel(f"NF at {CORNER}, linear model with the layout's gate and pin wiring (dB)")
-    axes.set_title("Largest cancellation gain at each aux current (mA, beside each point) over L_A, L_B and C_C", fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper left")
-    figure.text(0.01, 0.005, generator, fontsize=6, color="grey")
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure, panels = pyplot.subplots(1, 2, figsize=(11, 6.2), sharey=True)
+    for axes, shifted in zip(panels, (False, True)):
+        gain = (lambda item: item.gain_3sigma_db) if shifted else (lambda item: item.gain_db)
+        for units in sorted({point.c_ex_units for point in points}):
+            found = sorted((point for point in points if point.c_ex_units == units), key=lambda point: point.aux_ma)
+            label = f"C_EX {units} units ({found[0].c_ex_pf:.2f} pF), input Q {found[0].input_q:.2f}"
+            line, = axes.plot([gain(p) for p in found], [p.nf_db for p in found], "o-", markersize=4, label=label)
+            for point in found:
+                axes.annotate(f"{point.aux_ma:g}", (gain(point), point.nf_db), textcoords="offset points",
+                              xytext=(4, -9), fontsize=7, color=line.get_color())
+        for mark, style in zip(marks, ("*", "P", "X")):
+            if gain(mark) is None:
+                continue
+            axes.plot([gain(mark)], [mark.nf_db], style, color="black", markersize=11 if style == "*" else 8,
+                      markerfacecolor="none" if style == "P" else "black", linestyle="none", label=mark.label)
+        axes.axhline(limits["nf"].limit, color="grey", linestyle="--", linewidth=0.8)
+        axes.axvline(limits["iip3_gain"].limit, color="grey", linestyle="--", linewidth=0.8)
+        axes.annotate("specification's limits", (limits["iip3_gain"].limit, limits["nf"].limit),
+                      textcoords="offset points", xytext=(4, 4), fontsize=7, color="grey")
+        axes.grid(True, linewidth=0.3)
+    panels[0].set_xlabel(f"cancellation gain at {CORNER}: IIP3 over IIP3 with SB open (dB)")
+    panels[1].set_xlabel(f"the same with M_B's threshold 3 sigma off its replica's, the lower sign (dB)")
+    panels[0].set_ylabel(f"NF at {CORNER} (dB)")
+    panels[0].set_title("Largest gain at each aux current (mA, beside each point) over L_A, L_B and C_C", fontsize=9)
+    panels[1].set_title("The same points under M_B's threshold mismatch", fontsize=9)
+    handles, labels = panels[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower left", bbox_to_anchor=(0.06, 0.035), fontsize=7, ncol=2, frameon=False)
+    figure.text(0.01, 0.005, f"{generator}. NF from the linear model with the layout's gate and pin wiring, IIP3 "
+                f"from the Volterra model, on the optimiser's finger tables.", fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.17, 1, 1))
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, metadata={"Creator": generator, "Date": None, "Title": "NF against cancellation gain"})
     pyplot.close(figure)
