@@ -160,5 +160,8 @@ def test_the_design_point_against_the_predictors():
     lower = lambda circuit: float(min(volterra.both_iip3_dbm(circuit, predict.F1, predict.F2)))
     removed = dataclasses.replace(bias, sb_open=True, aux_a=0.0)
     gain = lower(predictor.circuits(values)) - lower(predictor.circuits(predictor.values_at(removed), sb_open=True))
-    assert own.nf_db == pytest.approx(linear.figures(predictor, values, layout=True).nf_db, abs=0.2)
+    assert own.nf_db == pytest.approx(linear.figures(predictor, values, layout=True, **optimise.LAYOUT).nf_db, abs=0.2)
     assert own.gain_db == pytest.approx(gain, abs=1.5)
+
+    # the match's own S11 is the sweep's
+    assert trade.reflected_db(search, chosen) == pytest.approx(own.s11_db, abs=0.01)

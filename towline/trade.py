@@ -138,7 +138,8 @@ def linear_values(search, chosen):
 def reflection(search, chosen):
     """Complex S11 at tt, the predictor and the values."""
     predictor, values = linear_values(search, chosen)
-    voltages, _ = wnl.responses(linear.network(predictor, values, layout=True), chosen.spec.band_centre_mhz * 1e6)
+    network = linear.network(predictor, values, layout=True, **optimise.LAYOUT)
+    voltages, _ = wnl.responses(network, chosen.spec.band_centre_mhz * 1e6)
     return complex(2 * voltages[0, wnl.NODES.index("p1")] - 1), predictor, values
 
 
