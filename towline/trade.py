@@ -54,7 +54,7 @@ class Point:
     """One point of the trade at tt.
 
     gain_3sigma_db is the lower gain with M_B's threshold 3 sigma off its replica's, and edge names
-    L_A, L_B or C_C where it sits on an end of its range.
+    L_G, L_A, L_B or C_C where it sits on an end of its range.
     """
     c_ex_units: int
     c_ex_pf: float
@@ -246,7 +246,7 @@ def points_of(search, matched, q, currents, l_b_nh, c_c_units, unmatched=False):
     shifted = np.min([value for value in figures["iip3_mismatch"].values()], axis=0)
     row = search.rows["s11"]
     limits = optimise.bounds(matched.spec)
-    ends = {"l_a_nh": (limits["l_a_nh"], matched.board.l_a_nh), "l_b_nh": (limits["l_b_nh"], l_b_nh),
+    ends = {"l_g_nh": (limits["l_g_nh"], matched.board.l_g_nh), "l_a_nh": (limits["l_a_nh"], matched.board.l_a_nh), "l_b_nh": (limits["l_b_nh"], l_b_nh),
             "c_c_units": ((C_C_LEAST_UNITS, limits["c_c_units"][1]), c_c_units)}
     edges = [f"{name} {end}" for name, (span, value) in ends.items() for end, limit in zip(("low", "high"), span)
              if abs(value - limit) < 1e-9]
@@ -381,7 +381,7 @@ def draw(points, marks, limits, out, generator):
         axes.axhline(limits["nf"].limit, color="grey", linestyle="--", linewidth=0.8)
         axes.axvline(limits["iip3_gain"].limit, color="grey", linestyle="--", linewidth=0.8)
         axes.annotate("specification's limits", (limits["iip3_gain"].limit, limits["nf"].limit),
-                      textcoords="offset points", xytext=(4, 4), fontsize=7, color="grey")
+                      textcoords="offset points", xytext=(-4, 4), ha="right", fontsize=7, color="grey")
         axes.grid(True, linewidth=0.3)
     panels[0].set_xlabel(f"cancellation gain at {CORNER}: IIP3 over IIP3 with SB open (dB)")
     panels[1].set_xlabel(f"the same with M_B's threshold 3 sigma off its replica's, the lower sign (dB)")
