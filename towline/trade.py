@@ -246,8 +246,8 @@ def points_of(search, matched, q, currents, l_b_nh, c_c_units, unmatched=False):
     shifted = np.min([value for value in figures["iip3_mismatch"].values()], axis=0)
     row = search.rows["s11"]
     limits = optimise.bounds(matched.spec)
-    ends = {"l_g_nh": (limits["l_g_nh"], matched.board.l_g_nh), "l_a_nh": (limits["l_a_nh"], matched.board.l_a_nh), "l_b_nh": (limits["l_b_nh"], l_b_nh),
-            "c_c_units": ((C_C_LEAST_UNITS, limits["c_c_units"][1]), c_c_units)}
+    ends = {"l_g_nh": (limits["l_g_nh"], matched.board.l_g_nh), "l_a_nh": (limits["l_a_nh"], matched.board.l_a_nh),
+            "l_b_nh": (limits["l_b_nh"], l_b_nh), "c_c_units": ((C_C_LEAST_UNITS, limits["c_c_units"][1]), c_c_units)}
     edges = [f"{name} {end}" for name, (span, value) in ends.items() for end, limit in zip(("low", "high"), span)
              if abs(value - limit) < 1e-9]
     found = []
