@@ -23,7 +23,7 @@ LEVELS ?=
 SPICE_JOBS ?= 4
 COMPARE := $(PYTHON) -m towline.compare -j $(SPICE_JOBS) $(if $(LEVELS),--levels=$(LEVELS))
 
-.PHONY: all sized design confirm venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise test signoff lock clean
+.PHONY: all sized design confirm venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise trade test signoff lock clean
 
 # The optimiser sizes the default specification, and its file must equal the committed design.
 # The -50 dBm comparison is the two-tone sweep of the sized point, and it also fills
@@ -108,6 +108,12 @@ check-predictor: extract
 # 1 + (L - 1) T/290, in build/noise
 check-noise: $(VENV)/.installed
 	$(PYTHON) -m towline.noisefigure
+
+# NF against cancellation gain at tt over C_EX and the aux current, in doc/trade.svg and doc/trade.csv;
+# TRADE_FLAGS can add the extracted check (--extracted NF_DB --extracted-gain DB --extracted-run TEXT)
+TRADE_FLAGS ?=
+trade: $(VENV)/.installed
+	$(PYTHON) -m towline.trade $(DESIGN) --out doc/trade.svg $(TRADE_FLAGS)
 
 # TESTS narrows the run, such as TESTS=tests/test_wnl.py
 TESTS ?=
