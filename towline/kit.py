@@ -1,5 +1,6 @@
 """Facts read from the sky130 PDK under PDK_ROOT."""
 
+import functools
 import os
 import re
 from pathlib import Path
@@ -27,10 +28,15 @@ def models(kit="sky130"):
     return root(kit) / "libs.tech/combined/sky130.lib.spice"
 
 
+@functools.lru_cache(maxsize=None)
+def _text(path):
+    return Path(path).read_text()
+
+
 def parameter(name, part, corner="nom", kit="sky130"):
     """The corner value of one kit parameter, without its Monte Carlo term."""
     path = root(kit) / f"libs.tech/combined/continuous/parameters_{part}_{corner}.spice"
-    match = re.search(rf"(?m)^\.param\s+{re.escape(name)}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", path.read_text())
+    match = re.search(rf"(?m)^\.param\s+{re.escape(name)}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", _text(path))
     if not match:
         raise KitError(f"{path.name} has no parameter {name}")
     return float(match[1]) + float(match[2])

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import functools
 import math
 import re
 import sys
@@ -140,6 +141,7 @@ def rows(path=LIMITS):
 
 # mismatch of M_B
 
+@functools.lru_cache(maxsize=None)
 def threshold_sigma_v(transistor, root=None):
     """Standard deviation of V_TH of a whole device from the kit's mismatch terms, fingers independent."""
     base = Path(root) if root else kit.root()
