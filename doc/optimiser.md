@@ -97,7 +97,7 @@ its budget (a 1 mA budget, for example) is refused as infeasible, and no file is
 
 The optimiser has to trade the noise figure against the cancellation gain, and the input Q is what sets the
 terms of that trade. The plot below shows it at tt for the sized point in design/lna900/design.toml
-(M_A and M_C 30 × 5 µm at 3.57 mA, M_B 66 × 10 µm, L_D 36.7 nH, C_OUT 3.95 pF). Each of these stays fixed,
+(M_A and M_C 37 × 5 µm at 4.49 mA, M_B 64 × 10 µm, L_D 12.8 nH, C_OUT 3.65 pF). Each of these stays fixed,
 and C_EX sets the input Q.
 
 ![NF against cancellation gain at tt](trade.svg)
@@ -125,27 +125,27 @@ presents 49.9 Ω, which gives Q = 1 / (2π · 900 MHz · 1.525 pF · 99.9 Ω) = 
 
 | C_EX | input Q | NF | gain | gain at 3σ |
 |---|---|---|---|---|
-| 2 units (1.41 pF) | 1.16 | 2.73 to 3.97 dB | 4.65 to 12.68 dB | 2.91 to 6.96 dB |
-| 4 units (2.81 pF) | 0.61 | 4.88 to 7.31 dB | 5.76 to 13.94 dB | 3.40 to 5.31 dB |
-| 6 units (4.22 pF) | 0.41 | 6.85 to 9.67 dB | 2.07 to 13.86 dB | 0.82 to 2.74 dB |
-| 8 units (5.63 pF) | 0.31 | 8.44 to 10.64 dB | 0.48 to 14.00 dB | −0.16 to 1.60 dB |
+| 2 units (1.41 pF) | 1.14 | 2.43 to 3.18 dB | 7.21 to 11.93 dB | 4.93 to 6.84 dB |
+| 4 units (2.81 pF) | 0.60 | 4.42 to 5.77 dB | 8.62 to 13.76 dB | 3.95 to 5.29 dB |
+| 6 units (4.22 pF) | 0.41 | 6.11 to 8.00 dB | 2.79 to 12.96 dB | 1.56 to 3.44 dB |
+| 8 units (5.63 pF) | 0.31 | 7.62 to 9.46 dB | 0.93 to 11.71 dB | 0.43 to 2.30 dB |
 
 What the input Q buys is NF. Only the 2-unit curve stays under the 4 dB row, and every halving of Q costs
-2 to 4 dB more. A lower Q does not buy a deeper null, since the largest gain rises only from 12.7 to
-14.0 dB.
-It does make the null narrower in M_B's bias, so that under 3σ of mismatch the best points keep 3 to 7 dB
-at Q 1.16 and under 3 dB at Q 0.41 and below.
+2 to 4 dB more. A lower Q does not buy a deeper null, since the largest gain stays between 11.7 and
+13.8 dB. It does make the null narrower in M_B's bias, so that under 3σ of mismatch the best points keep
+5 to 7 dB at Q 1.14 and under 3.5 dB at Q 0.41 and below.
 
-The sized point is marked twice. The star gives the figures that its generator (`python -m towline.optimise
-specs/lna900.toml`) wrote into the file at the stand-in's currents (NF 2.85 dB, gain 11.52 dB). The cross
-gives this run's models at the design currents (NF 2.85 dB, gain 11.33 dB). Its own L_A of 2.8 nH lies
-above the least-S11 match, so its input Q is 0.97 rather than 1.16. No extracted check is marked, because
-no sign-off run has measured this point's noise figure after extraction yet. `make trade TRADE_FLAGS='--extracted
-NF_DB --extracted-gain DB --extracted-run "RUN"'` adds one.
+The sized point is marked three times. The star gives the figures that its generator (`python -m
+towline.optimise specs/lna900.toml`) wrote into the file at the stand-in's currents (NF 2.49 dB, gain
+7.78 dB), and the cross this run's models at the design currents. The filled cross is the extracted check:
+NF of 2.75 dB from `signoff run signoff/lna.toml -v` at tt (2026-12-23), drawn at the predicted gain,
+because the cancel bench is not built and no gain is measured after extraction. The sized point lies
+under the 2-unit curve's gain, since its C_C, L_B and aux current were chosen for the least margin over
+every row and corner and not for the gain at tt alone.
 
 The plot and its points (doc/trade.csv, with the L_G, L_A, L_B and C_C of every point and the ends of the
 ranges that it reached) were made by `make trade`, that is `python -m towline.trade design/lna900/design.toml
---out doc/trade.svg`, at commit 77fecac on one process in 1 min 52 s. As a check of the search's steps, a
+--out doc/trade.svg` with the extracted check's flags, at commit bf0c328 on one process in 55 s. As a check of the search's steps, a
 scratch run on an earlier optimiser point at 4 units used 0.1 nH steps of L_B and every C_C from 1 to 16
 units, in four times the time. It found the same best at seven of the eight currents and 0.5 dB more at
 the eighth. That run was not kept.
