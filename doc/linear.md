@@ -188,3 +188,5 @@ So the sign-off's NF follows the extracted gate (R/4), while the silicon's follo
 | `test_wiring_of_a_micro_ohm_leaves_the_schematic_figures` | the layout network reduces to the schematic's |
 | `test_schematic_against_ngspice` | the comparison above, live, with SB closed and open |
 | `test_ngspice_resistor_noise_temperature` | the source's temp=-10.15 |
+
+The figures of this note were made on the first point (now `tests/cases/design_first_point.toml`), before the optimiser wrote the design file, unless a run names the sized point.

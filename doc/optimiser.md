@@ -93,6 +93,24 @@ The design file names its generator, holds every predicted figure by row and cor
 prints the same table and names each row that misses its limit. An input whose least currents do not fit
 its budget (a 1 mA budget, for example) is refused as infeasible, and no file is written.
 
+## The sized point
+
+The committed design is the run of 2026-12-23 (`python -m towline.optimise`, 5 min 5 s on one process
+with the finger tables cached). Its least margin is −1.60 of a required margin, and it misses the limits
+of S11 at ff_cold (−9.26 dB predicted), of the cancellation gain at tt (7.78 dB) and of stability (0.91).
+The search's tables and the predictors at the chosen point agree within 0.14 dB on S11, S21 and NF and
+within 0.75 dB on IIP3 and the gain.
+
+Its NF was checked once against the extracted block (`signoff run signoff/lna.toml -v`, 2026-12-23):
+
+| corner | predicted | extracted | difference |
+|---|---|---|---|
+| tt | 2.49 dB | 2.75 dB | 0.25 dB |
+| ss_hot | 3.75 dB | 4.06 dB | 0.31 dB |
+
+Both are within the 0.5 dB allowed, so there is no listed miss. Sign-off reads S11 of −10.24 dB at
+ff_cold where the model gives −9.26 dB, and least μ of 0.927 to 0.992 where the model gives 0.91 to 0.95.
+
 ## The trade
 
 The optimiser has to trade the noise figure against the cancellation gain, and the input Q is what sets the

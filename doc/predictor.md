@@ -317,3 +317,5 @@ within 0.02 and 3.1° on the aux-to-main ratio. The aux IM3 is 0.20 to 0.72 of t
 within the sweep, but at the design's main bias it gains only 0.4 to 4.0 dB of IIP3 over the design's
 aux bias, because the aux IM3 is not in antiphase. The lower product is at 915 MHz everywhere but at
 ff_cold's null.
+
+The figures of this note were made on the first point (now `tests/cases/design_first_point.toml`), before the optimiser wrote the design file, unless a run names the sized point.

@@ -273,3 +273,5 @@ because it needs the dense sweep's transients. The WNL model's fits are the
 three-terminal grid over the whole sweep and its local fit at every point, plus the admittance and
 charge runs at seven points. The ngspice runs behind them are cached by the extraction, and the fits are
 made again for every sweep.
+
+The figures of this note were made on the first point (now `tests/cases/design_first_point.toml`), before the optimiser wrote the design file, unless a run names the sized point.
