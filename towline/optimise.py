@@ -236,10 +236,15 @@ class Devices:
 
     def __init__(self, corners, frequency, cache=extract.CACHE):
         self.corners, self.frequency, self.cache = corners, frequency, cache
-        self._tables = {}
+        self._tables, self._voltages = {}, {}
 
     def bias_voltages(self, corner):
         """(V_DS, V_BS) of the main and aux tables and of the cascode table at one corner."""
+        if corner.name not in self._voltages:
+            self._voltages[corner.name] = self._bias_voltages(corner)
+        return self._voltages[corner.name]
+
+    def _bias_voltages(self, corner):
         vx = extract.cascode_vx(corner, REFERENCE_FINGER, REFERENCE_DENSITY_A_PER_UM * REFERENCE_FINGER.finger_width_um,
                                 corner.vdd, cache=self.cache)
         return {"main": (vx - MAIN_SOURCE_V, -MAIN_SOURCE_V), "aux": (vx, 0.0), "cascode": (corner.vdd - vx, -vx)}
@@ -254,6 +259,9 @@ class Devices:
 
     def build(self):
         """Every table, three corners at a time."""
+        # every corner's voltages first, since the tables of one corner share its cascode sweep
+        for corner in self.corners:
+            self.bias_voltages(corner)
         jobs = [(corner, role, width) for corner in self.corners for role, widths in
                 (("main", MAIN_WIDTHS_UM), ("cascode", MAIN_WIDTHS_UM), ("aux", AUX_WIDTHS_UM)) for width in widths]
         extract.across(jobs, lambda job: self.table(*job))
