@@ -667,3 +667,9 @@ are from ``python -m towline.optimise`` and ``signoff run signoff/lna.toml -v`` 
      - The study point joins the first population of each stage, and a joint stage over every
        variable follows the two.
      - The optimiser's run log (each stage's least margin).
+   * - O7
+     - On a fresh clone the search's tables of one corner ran side by side and raced to create the
+       same cascode sweep's run folder (``FileExistsError`` in ``make test``).
+     - medium
+     - Each corner's cascode sweep runs before its tables.
+     - ``.ci/run`` on a fresh clone with an empty cache.
