@@ -25,8 +25,8 @@ and `build/gds/lna.gds`, extracts the coefficients of one finger of M_A and of M
 (`make predict`, doc/predictor.md and doc/wnl.md), sets the two models against each other
 (`make agree`), runs the op, sp and noise benches on the schematic at tt against the linear model
 (`make confirm`), and runs the −50 dBm two-tone comparison (`make check-predictor LEVELS=-50`). On
-this machine with 8 cores `make` took TIME_MAKE from a fresh clone, of which the optimiser took
-TIME_OPT with its finger tables built.
+this machine with 8 cores the optimiser took 5.6 minutes of a fresh clone's `make` (130 s to build its
+finger tables and 202 s of search, 2026-12-23, beside a CI run), and 5 minutes with the tables cached.
 
 | target | does |
 |---|---|
