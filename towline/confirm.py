@@ -5,11 +5,11 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import benchrun, extract, linear, optimise, predict
+from . import benchrun, currents, extract, linear, optimise, predict
 from . import design as designs
 
 FOLDER = Path("build/confirm")
-BENCHES = {"op": ("benches/op.sp", ("idd_ma", "main_ma", "aux_ma")),
+BENCHES = {"op": (currents.DECK, currents.NAMES),
            "sp": ("benches/sp.sp", ("s11_db", "s21_db")),
            "noise": ("benches/noise.sp", ("nf_db",))}
 
@@ -28,12 +28,12 @@ def simulated(chosen, corner, folder=FOLDER, root="."):
     return found
 
 
-def predicted(chosen, corner, currents):
+def predicted(chosen, corner, found):
     """S11, S21 and NF of the linear model on the schematic and with the layout, at the simulated currents."""
     found = {}
     for layout in (False, True):
         predictor = predict.Predictor(chosen, corner, wiring=layout)
-        bias = predictor.bias_for(currents["main_ma"] * 1e-3, currents["aux_ma"] * 1e-3)
+        bias = predictor.bias_for(found["main_ma"] * 1e-3, found["aux_ma"] * 1e-3)
         figures = linear.figures(predictor, predictor.values_at(bias), layout=layout, **(optimise.LAYOUT if layout else {}))
         found["layout" if layout else "schematic"] = {"s11_db": figures.s11_db, "s21_db": figures.s21_db,
                                                       "nf_db": figures.nf_db}

@@ -72,9 +72,7 @@ REFERENCE_FINGER = extract.Device(5.0, LENGTH_UM)
 REFERENCE_DENSITY_A_PER_UM = 56e-6
 MAIN_SOURCE_V = 0.014
 
-# Stage 1 holds M_B at the study point of the predictor review (60 fingers, C_C of 8 units), and
-# stage 2 sizes it. The counts are fixed, so a run always costs the same.
-STAGE1_AUX = {"fingers": 60, "width": 1, "aux_ma": 0.9, "l_b_nh": 1.5, "c_c_units": 8}
+# The counts are fixed, so a run always costs the same.
 SEED = 1
 POPULATION = 6
 GENERATIONS = {"main": 12, "aux": 16, "joint": 6}
@@ -118,6 +116,10 @@ class Row:
 
     def meets(self, value):
         return self.slack(value) >= 0
+
+    def worst(self, by_corner):
+        """(corner, figure) of the least slack."""
+        return min(by_corner.items(), key=lambda pair: self.slack(pair[1]))
 
 
 def rows(path=LIMITS):
@@ -192,9 +194,11 @@ class Candidate:
 
 
 # The study point of the predictor review (the first point with C_C of 8 units and M_B at 0.93 mA)
-# joins the first population of each stage.
+# joins the first population of each stage, and the seed of the stand-in's currents takes its M_B at
+# 0.9 mA.
 STUDY_POINT = Candidate(main_fingers=20, main_width=1, main_ma=4.2, c_ex_units=4, l_g_nh=9.3, l_a_nh=3.9, l_d_nh=20.0,
                         c_out_pf=1.5, aux_fingers=60, aux_width=1, aux_ma=0.93, l_b_nh=1.5, c_c_units=8)
+SEED_AUX_MA = 0.9
 
 MAIN = ("main_fingers", "main_width", "main_ma", "c_ex_units", "l_g_nh", "l_a_nh", "l_d_nh", "c_out_pf")
 AUX = ("aux_fingers", "aux_width", "l_b_nh", "c_c_units", "l_d_nh", "c_out_pf")
@@ -257,8 +261,11 @@ class Devices:
             self._tables[key] = tables.table(corner, device, role, vds, vbs, self.frequency, cache=self.cache)
         return self._tables[key]
 
+    def __len__(self):
+        return len(self._tables)
+
     def build(self):
-        """Every table, three corners at a time."""
+        """Every table, extract.PROCESSES at a time."""
         # every corner's voltages first, since the tables of one corner share its cascode sweep
         for corner in self.corners:
             self.bias_voltages(corner)
@@ -296,18 +303,23 @@ class Evaluation:
         found = []
         for name, by_corner in self.figures.items():
             row = table[name]
-            corner, value = min(by_corner.items(), key=lambda pair: row.slack(pair[1]))
+            corner, value = row.worst(by_corner)
             found.append(((row.slack(value) - row.margin) / row.scale, name, corner, value))
         return sorted(found)[:count]
 
 
-def margins(figures, table):
-    """Smallest margin of every row and corner, in units of the rows' required margins, per point."""
+def _normalised(figures, table):
+    """Margin of every row and corner in units of its required margin, (rows and corners, points)."""
     found = [(table[name].slack(np.asarray(value, float)) - table[name].margin) / table[name].scale
              for name, by_corner in figures.items() for value in by_corner.values()]
     if not found:
         raise OptimiseError("no figures to take a margin from")
-    return np.min(found, axis=0)
+    return np.array(found)
+
+
+def margins(figures, table):
+    """Smallest margin of every row and corner, in units of the rows' required margins, per point."""
+    return np.min(_normalised(figures, table), axis=0)
 
 
 def leximin(figures, table):
@@ -316,9 +328,7 @@ def leximin(figures, table):
     The least margin alone leaves a tie wherever a row that the point does not move binds, such as
     stability over the aux current, and the next least then decides.
     """
-    found = np.array([(table[name].slack(np.asarray(value, float)) - table[name].margin) / table[name].scale
-                      for name, by_corner in figures.items() for value in by_corner.values()])
-    ordered = np.sort(found, axis=0)
+    ordered = np.sort(_normalised(figures, table), axis=0)
     best = 0
     for index in range(1, ordered.shape[1]):
         difference = ordered[:, index] - ordered[:, best]
@@ -333,6 +343,12 @@ def _pick(values, index):
     return predict.Values(values.conductance[index:index + 1], values.capacitance[index:index + 1],
                           {key: value[index:index + 1] for key, value in values.taylor.items()},
                           values.charge[index:index + 1], values.noise[index:index + 1])
+
+
+def supplies(chosen, currents):
+    """The design's supply current at each aux current in mA, replicas and allowance included."""
+    return np.array([dataclasses.replace(chosen, bias=dataclasses.replace(chosen.bias, aux_ma=float(current))).supply_ma()
+                     for current in currents])
 
 
 def aux_grid(low, high, count):
@@ -350,7 +366,6 @@ class Search:
         self.cache = cache
         # corner currents over design currents, from the stand-in; one until it has run
         self.ratios = {corner.name: (1.0, 1.0, 1.0) for corner in self.corners}
-        self.evaluations = []
 
     def take_currents(self, chosen, found):
         """Corner currents of the bias, as ratios to the design's, for the search."""
@@ -378,9 +393,7 @@ class Search:
     def _best(self, candidate, currents):
         """The aux current of the largest smallest margin among currents within the budget, and its figures."""
         chosen = design_of(self.spec, dataclasses.replace(candidate, aux_ma=float(currents[0])))
-        supply = np.array([dataclasses.replace(chosen, bias=dataclasses.replace(chosen.bias, aux_ma=float(current))).supply_ma()
-                           for current in currents])
-        currents = np.asarray(currents, float)[supply <= self.spec.current_budget_ma]
+        currents = np.asarray(currents, float)[supplies(chosen, currents) <= self.spec.current_budget_ma]
         if currents.size == 0:
             raise OptimiseError("no aux current of the sweep fits the budget")
         figures = self.sweep(chosen, currents)
@@ -413,8 +426,7 @@ class Search:
             figures["s11"][corner.name] = np.broadcast_to(found.s11_db, (count,))
             figures["s21"][corner.name] = np.broadcast_to(found.s21_db, (count,))
             figures["nf"][corner.name] = np.broadcast_to(found.nf_db, (count,))
-            base = chosen.supply_ma() - chosen.bias.aux_ma * (1 + 1 / chosen.aux.fingers)
-            figures["idd"][corner.name] = (base + np.asarray(currents) * (1 + 1 / chosen.aux.fingers)) * supply_ratio
+            figures["idd"][corner.name] = supplies(chosen, currents) * supply_ratio
 
             crossing = main_table.crossing()
             figures[DENSITY][corner.name] = np.full(count, main_a / chosen.main.fingers / crossing)
@@ -469,7 +481,6 @@ def stage(search, base, names, stage_name, generations, log, start_point=None):
         candidate = _vector_to_candidate(vector, names, base)
         if candidate not in seen:
             seen[candidate] = search.evaluate(candidate)
-            search.evaluations.append((stage_name, seen[candidate]))
         return -seen[candidate].margin(search.rows)
 
     start = time.monotonic()
@@ -492,10 +503,10 @@ def least_current(chosen_spec):
 
 
 def seed_candidate(chosen_spec):
-    """Middle of the search range, M_B at the stage-1 point: the stand-in's currents are run on it."""
+    """Middle of the search range with the study point's M_B: the stand-in's currents are run on it."""
     middle = {name: (low + high) / 2 for name, (low, high) in bounds(chosen_spec).items()}
-    middle.update(aux_fingers=STAGE1_AUX["fingers"], aux_width=STAGE1_AUX["width"], aux_ma=STAGE1_AUX["aux_ma"],
-                  l_b_nh=STAGE1_AUX["l_b_nh"], c_c_units=STAGE1_AUX["c_c_units"])
+    middle.update({name: getattr(STUDY_POINT, name) for name in ("aux_fingers", "aux_width", "l_b_nh", "c_c_units")},
+                  aux_ma=SEED_AUX_MA)
     names = [field.name for field in dataclasses.fields(Candidate)]
     return _vector_to_candidate([middle[name] for name in names], names, None)
 
@@ -510,7 +521,7 @@ def run(chosen_spec, limits=LIMITS, cache=extract.CACHE, log=print, folder=biase
     search = Search(chosen_spec, limits, cache)
     start = time.monotonic()
     search.devices.build()
-    log(f"tables of {len(search.devices._tables)} fingers in {time.monotonic() - start:.1f} s")
+    log(f"tables of {len(search.devices)} fingers in {time.monotonic() - start:.1f} s")
 
     # the stand-in's corner currents, as ratios to the design's, from the seed
     base = seed_candidate(chosen_spec)
@@ -571,7 +582,7 @@ def _number(value):
     return f"{value:.6g}" if isinstance(value, float) else str(value)
 
 
-def text_of(chosen, evaluation, table, found, command):
+def text_of(chosen, evaluation, table, command):
     """The design file of the chosen point, with its predicted figures and margins."""
     main, aux, board, bias = chosen.main, chosen.aux, chosen.board, chosen.bias
     lines = [f"# Design point of {chosen.spec.path}, written by {command}; do not edit.",
@@ -599,14 +610,13 @@ def text_of(chosen, evaluation, table, found, command):
     # predicted figures, each row's worst corner and its margin over the required one
     lines.append("[predicted]")
     for name in ROWS:
-        row = table[name]
         for where, value in evaluation.figures[name].items():
             lines.append(f"{name}.{where} = {value:.4f}")
     lines.append("")
     lines.append("[margin]")
     for name in ROWS:
         row = table[name]
-        where, value = min(evaluation.figures[name].items(), key=lambda pair: row.slack(pair[1]))
+        where, value = row.worst(evaluation.figures[name])
         lines.append(f'{name} = {{ corner = "{where}", figure = {value:.4f}, limit = {row.limit:g}, '
                      f'required = {row.margin:g}, margin = {row.slack(value) - row.margin:.4f} }}')
     lines.append("")
@@ -617,7 +627,7 @@ def report(evaluation, table):
     lines = [f"{'row':14} {'worst corner':16} {'figure':>9} {'limit':>7} {'margin':>8} {'required':>8}  met"]
     for name in ROWS:
         row = table[name]
-        where, value = min(evaluation.figures[name].items(), key=lambda pair: row.slack(pair[1]))
+        where, value = row.worst(evaluation.figures[name])
         slack = row.slack(value)
         verdict = "yes" if slack >= row.margin else ("row only" if slack >= 0 else "no")
         lines.append(f"{name:14} {where:16} {value:9.3f} {row.limit:7g} {slack - row.margin:+8.3f} {row.margin:8g}  {verdict}")
@@ -646,8 +656,7 @@ def main(argv=None):
     print(report(confirmed, table))
     print("the search's tables against the predictors at the chosen point, worst corner of each row:")
     for name in ROWS:
-        row = table[name]
-        where, value = min(confirmed.figures[name].items(), key=lambda pair: row.slack(pair[1]))
+        where, value = table[name].worst(confirmed.figures[name])
         searched = evaluation.figures.get(name, {}).get(where)
         print(f"  {name:14} {where:20} tables {'not searched' if searched is None else f'{searched:9.3f}':>12}  "
               f"predictors {value:9.3f}")
@@ -655,7 +664,7 @@ def main(argv=None):
     if short:
         print(f"no point of the search meets every row; the chosen point misses the limit of {', '.join(short)}")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text_of(chosen, confirmed, table, found, command))
+    out.write_text(text_of(chosen, confirmed, table, command))
     print(f"wrote {out}")
     return 0
 

@@ -90,7 +90,7 @@ def impedance_of(s11, reference_ohm):
 # the design
 
 def read(path):
-    """The design and the command that wrote it, or an empty string for a file set by hand."""
+    """The design and the command that wrote it, or an empty string for a file that names none."""
     chosen = designs.read(path)
     first = Path(path).read_text().splitlines()[0]
     found = re.match(r"#.*written by (.+?);", first)
@@ -338,10 +338,14 @@ def commit():
     return f"commit {head}" + (" with uncommitted changes" if changed else "")
 
 
+def _made(writer):
+    return f"written by {writer}" if writer else "no generator named"
+
+
 def marks_of(chosen, writer, own, extracted):
     """The design file's point as its generator predicted it and as this run's models give it, and the extracted check."""
     name = chosen.path
-    made = f"written by {writer}" if writer else "set by hand"
+    made = _made(writer)
     found = []
     predicted = chosen.predicted.get("predicted", {})
     try:
@@ -401,7 +405,7 @@ def draw(points, marks, limits, out, generator):
 def held(chosen, writer):
     """The parts that every point keeps from the design file."""
     main, aux, board = chosen.main, chosen.aux, chosen.board
-    made = f"written by {writer}" if writer else "set by hand"
+    made = _made(writer)
     return (f"held from {chosen.path} ({made}): M_A and M_C {main.fingers} x {main.finger_width_um:g} um at "
             f"{chosen.bias.main_ma:g} mA, M_B {aux.fingers} x {aux.finger_width_um:g} um, L_D {board.l_d_nh:g} nH, "
             f"C_OUT {board.c_out_pf:g} pF")
