@@ -164,3 +164,12 @@ def test_the_optimiser_reproduces_the_design_file(tmp_path):
     out = tmp_path / "design.toml"
     assert optimise.main(["specs/lna900.toml", "--out", str(out)]) == 0
     assert out.read_text() == Path("design/lna900/design.toml").read_text()
+
+
+def test_confirm_predicts_at_the_simulated_currents():
+    from towline import confirm
+    chosen = design.read("tests/cases/design_first_point.toml")
+    found = confirm.predicted(chosen, extract.corner("tt"), {"main_ma": 4.2, "aux_ma": 1.4})
+    # the layout's gate and pin wiring add noise and take gain
+    assert found["layout"]["nf_db"] > found["schematic"]["nf_db"]
+    assert found["layout"]["s21_db"] < found["schematic"]["s21_db"]

@@ -28,12 +28,12 @@ def simulated(chosen, corner, folder=FOLDER, root="."):
     return found
 
 
-def predicted(chosen, corner, found):
+def predicted(chosen, corner, simulated):
     """S11, S21 and NF of the linear model on the schematic and with the layout, at the simulated currents."""
     found = {}
     for layout in (False, True):
         predictor = predict.Predictor(chosen, corner, wiring=layout)
-        bias = predictor.bias_for(found["main_ma"] * 1e-3, found["aux_ma"] * 1e-3)
+        bias = predictor.bias_for(simulated["main_ma"] * 1e-3, simulated["aux_ma"] * 1e-3)
         figures = linear.figures(predictor, predictor.values_at(bias), layout=layout, **(optimise.LAYOUT if layout else {}))
         found["layout" if layout else "schematic"] = {"s11_db": figures.s11_db, "s21_db": figures.s21_db,
                                                       "nf_db": figures.nf_db}
