@@ -23,12 +23,12 @@ LEVELS ?=
 SPICE_JOBS ?= 4
 COMPARE := $(PYTHON) -m towline.compare -j $(SPICE_JOBS) $(if $(LEVELS),--levels=$(LEVELS))
 
-.PHONY: all sized design confirm venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise trade test signoff lock clean
+.PHONY: all sized design confirm check-twotone twotone-study venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise trade test signoff lock clean
 
 # The optimiser sizes the default specification, and its file must equal the committed design.
 # The -50 dBm comparison is the two-tone sweep of the sized point, and it also fills
 # build/predict/compare, whose transients the fault g3_sign_flipped reuses on its copies.
-all: sized netlists layout predict agree confirm
+all: sized netlists layout predict agree confirm check-twotone
 	$(MAKE) check-predictor LEVELS=-50
 
 venv: $(VENV)/.installed
@@ -53,6 +53,15 @@ design: $(VENV)/.installed
 # op, sp and noise of the design on its schematic at tt, against the linear model
 confirm: $(VENV)/.installed
 	$(PYTHON) -m towline.confirm $(DESIGN)
+
+# the two-tone bench on the schematic at tt against both predictors, in build/twotonecheck
+check-twotone: $(VENV)/.installed
+	$(PYTHON) -m towline.twotonecheck $(DESIGN)
+
+# cost of the two-tone deck on sign-off's extracted tt netlist (doc/twotone.md), in build/twotone_study
+twotone-study: $(VENV)/.installed
+	signoff sim signoff/lna.toml twotone --corner tt --samples 0
+	$(PYTHON) benches/twotone_study.py
 
 netlists: $(NETLISTS)
 

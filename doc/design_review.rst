@@ -41,12 +41,20 @@ First review
      - The planned floor bound prints +15 dBm for a true +11 dBm.
      - high
      - The bound adds the IM3 line and the floor as amplitudes, and is flagged.
-     - Open as ``lna:spec:iip3``, the two-tone bench.
+     - The two-tone post prints a bound as ``iip3_<product>_dbm_at_least``, never as ``iip3_dbm``, and
+       fails when the lower figure is a bound. The cancel post prints a bound of the gain and fails
+       (``tests/test_twotone_post.py::test_bound_under_the_other_product_fails``,
+       ``test_cancel_gain_is_a_bound_when_the_aux_run_is_not_decided``,
+       ``tests/test_twotone.py::test_undecided_bound_takes_the_highest_level_in_both_orders``).
    * - D4
      - A −130 dBc floor cannot decide the cancelled design.
      - high
      - A floor study that reaches −150 dBc, a rule for one decided level, and an extended sweep.
-     - Open as ``lna:spec:iip3``.
+     - The cost study on the extracted tt block (*Two-tone and cancel benches*, 2026-12-24) reaches
+       −203 dBc at −60 dBm and −171 dBc at −50 dBm at the bench's settings. One decided level is fitted
+       with the slope held at 3 and printed with ``iip3_<product>_levels = 1``
+       (``tests/test_twotone.py::test_intercept_one_decided_level_assumes_the_slope``). The extended
+       sweep at −40 and −30 dBm is not built.
    * - D5
      - Maximising the worst-corner IIP3 settles at 8.9 dB of cancellation at tt.
      - high
@@ -64,7 +72,10 @@ First review
      - About 140 two-tone runs take 2 hours on 2 cores.
      - high
      - 25 s a run from the floor study, and the halved-width fault at tt only.
-     - Open as ``lna:spec:iip3``.
+     - Not met as planned. No step over 2.5 ps keeps the readings (T3), so a run of one level takes
+       about 5 minutes on the extracted block with eight side by side. Sign-off runs 37 two-tone runs
+       and one cancel run of two transients, and the study, the run count and the sign-off time are in
+       *Two-tone and cancel benches*. The halved-width fault is not built (``towline:fault:aux_width_halved``).
    * - D8
      - Every bench at every corner in ``make`` takes 14 minutes and doubles the corners in CI.
      - medium
@@ -257,7 +268,8 @@ two-tone bench. The figures in the last column come from ``signoff run signoff/l
      - high
      - The floor study is made on the extracted netlist, and the run count and length keep CI within
        60 minutes.
-     - Open as ``lna:spec:iip3``.
+     - The cost study and the budget of *Two-tone and cancel benches*. KLU takes a fifth of Sparse's
+       time on this netlist, and the run is 300 ns at 2.5 ps.
    * - E9
      - Random edits of the built ``lna.gds`` in that review. 8 single cuts deleted from mcon, licon,
        via1 and via2 arrays, and 2 met1 or met2 bridges within one net, passed DRC, LVS and
@@ -484,7 +496,9 @@ from a reading of the landed code. The runs named in the last column are of 2026
        at 2.8 to 3.6 MHz with about 90° (scratch ``.ac`` runs, not kept).
      - ``tests/test_standin.py::test_board_runs_two_nanoseconds`` (2 ns of the board at tt, fails on
        an aborted run) and ``test_servo_without_a_pole_stops_the_run`` (the old stand-in must stop).
-       Both stand-ins on the extracted tt block with ``python -m towline.transient``.
+       Both stand-ins on the extracted tt block with ``python -m towline.transient``. The two-tone and
+       cancel benches run 300 ns on the sign-off board with this stand-in at every corner and on 30
+       mismatch samples (``signoff run signoff/lna.toml``, 2026-12-24).
    * - E11
      - At the landed point (C_C of 2 units) nothing is cancelled after extraction, and a scan of the
        weak-nonlinearity model finds the null only with C_C near 8 units.
@@ -494,8 +508,9 @@ from a reading of the landed code. The runs named in the last column are of 2026
        the row. The study point with C_C of 8 units and M_B at 0.93 mA is kept as
        ``design/studies/cc8.toml``.
      - ``python -m towline.compare --folder build/predict/compare_cc8 design/studies/cc8.toml``, in
-       the Volterra note, and the sized point's design file. Open as ``lna:spec:iip3_gain`` and
-       ``towline:predictor:null``.
+       the Volterra note, and the sized point's design file. The cancel bench reads 3.82 dB at tt on
+       the extracted sized point (``signoff run signoff/lna.toml``, 2026-12-24). Open as
+       ``lna:spec:iip3_gain`` and ``towline:predictor:null``.
    * - E12
      - The Volterra model held node X at AC ground and left out M_C. At the study point it predicted
        +2.1 dBm and missed the transient by 16 to 26 dB, and at the landed point it was 5.1 to 5.9 dB
@@ -516,9 +531,10 @@ from a reading of the landed code. The runs named in the last column are of 2026
      - One extracted two-tone run of 300 ns at 2.5 ps takes 33 minutes, and the locked rows need over
        100 of them.
      - high
-     - Not in this repair. The cost study of the two-tone bench sets the deck on the extracted
-       netlist before the bench joins sign-off.
-     - Open as ``lna:spec:iip3``, ``lna:spec:iip3_gain`` and ``lna:spec:iip3_mismatch``.
+     - The cost study of the two-tone bench set the deck on the extracted netlist before the bench
+       joined sign-off: KLU, 2.5 ps, reltol 1e-5, and one level in sign-off.
+     - ``make twotone-study`` (the study's table, 2026-12-24), ``benches/twotone_speed.py``, and
+       the sign-off time in *Two-tone and cancel benches*.
    * - F1
      - The spectrum and the null search read 2f2 − f1 only, while the iip3 row names both products.
        At the earlier Volterra null at tt_hot the products gave +21.19 and +15.74 dBm.
@@ -673,3 +689,61 @@ are from ``python -m towline.optimise`` and ``signoff run signoff/lna.toml -v`` 
      - medium
      - Each corner's cascode sweep runs before its tables.
      - ``.ci/run`` on a fresh clone with an empty cache.
+
+Two-tone bench
+--------------
+
+These came up while the two-tone and cancel benches were built and studied (*Two-tone and cancel
+benches*). The study's figures are from ``python benches/twotone_study.py --jobs 7`` and the corners'
+from ``signoff run signoff/lna.toml -v``, both of 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - T1
+     - Through a rectangular window the gate bias, still settling from the tones' ramp, read as
+       leakage beside the tones that grew 2 dB a dB of level, −133 dBc at −50 dBm on the extracted tt
+       block at every tolerance, over the −150 dBc that a +20 dBm IIP3 needs. It moved the IM3 readings
+       by 0.36 to 0.42 dB.
+     - high
+     - The post takes the window through a periodic Hann taper and leaves the main lobe of every
+       product of order seven or below out of the floor. The floor at −60 dBm is −203 dBc.
+     - ``tests/test_twotone.py::test_hann_takes_the_leakage_of_a_drifting_tone_off_the_floor``,
+       ``test_hann_floor_leaves_out_the_main_lobes_of_products``, and the study's table.
+   * - T2
+     - The share of window points off the simulator's grid read 0.878 on a run whose steps were never
+       cut, because a point a hair under its grid point was compared with the next one.
+     - low
+     - Each grid point is compared with the nearer saved point on either side, and the window starts
+       at the first saved point, so an uncut run needs no interpolation.
+     - ``tests/test_twotone.py::test_points_a_hair_off_the_grid_count_as_landed`` (both signs) and
+       ``test_one_point_off_the_grid_is_counted``.
+   * - T3
+     - Every step over 2.5 ps missed the reference on the extracted block, by 2 to 5 dB at 5 ps and
+       12 to 29 dB at 10 and 20 ps, with trap or Gear and with LTE's cuts held off.
+     - high
+     - The bench keeps 2.5 ps, and sign-off's two-tone runs take one level (−60 dBm) to fit CI's
+       60 minutes.
+     - The study's table, and ``tests/test_twotone_study.py`` (the study's bench setting is the
+       committed deck's).
+   * - T4
+     - At the sized point the IM3 line of the schematic bends by −50 dBm (885 MHz reads +8.87 dBm at
+       −60 dBm and +10.38 dBm at −50 dBm), so the third-order models cannot be held to a fit over both
+       levels.
+     - medium
+     - ``make check-twotone`` holds each product's IIP3 at its lowest decided level to both models.
+     - ``tests/test_twotonecheck.py::test_lowest_decided_level_in_both_orders`` and
+       ``make check-twotone``.
+   * - T5
+     - The optimiser's Volterra figure with the layout's wiring put the sized point at +10.26 dBm at tt,
+       and the extracted block reads +6.66 dBm. The iip3 row misses at ss_hot and ff_hot.
+     - high
+     - None in this issue. The schematic reads within 0.72 dB of both models, so the loss comes with
+       the layout, beyond the pin wiring that the search holds.
+     - Open as ``lna:spec:iip3``.

@@ -72,6 +72,21 @@ def test_off_grid_points_are_splined():
     assert found.product(UPPER).floor_dbc == pytest.approx(-140.0, abs=0.1)
 
 
+@pytest.mark.parametrize("shift", [-1e-19, 1e-19])
+def test_points_a_hair_off_the_grid_count_as_landed(shift):
+    # ngspice's sums of its steps drift by about 1e-19 s over a window
+    time, value = signal(tones(-80.0))
+    found = twotone.level(-50, time + shift, value, F1, F2, START, WINDOW, STEP, LOAD)
+    assert found.off_grid == 0
+
+
+def test_one_point_off_the_grid_is_counted():
+    time, value = signal(tones(-80.0))
+    time[1000] += 0.3 * STEP
+    found = twotone.level(-50, time, value, F1, F2, START, WINDOW, STEP, LOAD)
+    assert found.off_grid == pytest.approx(1 / round(WINDOW / STEP))
+
+
 @pytest.mark.parametrize("margin, decided", [(10.01, True), (9.99, False)])
 def test_decided_just_either_side_of_ten_db(margin, decided):
     found = read(tones(-100.0, floor_dbc=-100.0 - margin, low_dbc=-90.0))
@@ -276,3 +291,39 @@ def test_level_twice_fails():
 def test_no_level_fails():
     with pytest.raises(twotone.TwoToneError):
         twotone.intercept([])
+
+
+# Hann taper
+
+def test_hann_reads_the_rectangular_figures_of_lines_on_bins():
+    lines = tones(-80.0, floor_dbc=-120.0, floor_at=850e6)
+    time, value = signal(lines)
+    for taper in ("rectangular", "hann"):
+        found = twotone.level(-50, time, value, F1, F2, START, WINDOW, STEP, LOAD, taper)
+        assert found.product(UPPER).tone_dbm == pytest.approx(-30.0, abs=1e-6)
+        assert found.product(UPPER).im3_dbc == pytest.approx(-80.0, abs=1e-4)
+        assert found.product(UPPER).floor_dbc == pytest.approx(-120.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("frequency, counted", [(855e6, True), (860e6, False), (940e6, False), (945e6, True)])
+def test_hann_floor_leaves_out_the_main_lobes_of_products(frequency, counted):
+    time, value = signal(tones(-80.0, floor_dbc=-110.0, floor_at=frequency))
+    found = twotone.level(-50, time, value, F1, F2, START, WINDOW, STEP, LOAD, "hann")
+    # a line left out still reaches its free neighbour at -6 dB
+    assert found.product(UPPER).floor_dbc == pytest.approx(-110.0 if counted else -116.02, abs=0.01)
+
+
+def test_hann_takes_the_leakage_of_a_drifting_tone_off_the_floor():
+    # tones whose amplitude drifts by 1e-4 over the window, as the gate bias does after the ramp
+    time, value = signal(tones(-80.0))
+    value = value * (1 + 1e-4 * (time - START) / WINDOW)
+    rectangular = twotone.level(-50, time, value, F1, F2, START, WINDOW, STEP, LOAD, "rectangular")
+    hann = twotone.level(-50, time, value, F1, F2, START, WINDOW, STEP, LOAD, "hann")
+    assert rectangular.product(UPPER).floor_dbc > -130.0
+    assert hann.product(UPPER).floor_dbc < rectangular.product(UPPER).floor_dbc - 40.0
+
+
+def test_unknown_taper_fails():
+    time, value = signal(tones(-80.0))
+    with pytest.raises(twotone.TwoToneError, match="unknown window"):
+        twotone.level(-50, time, value, F1, F2, START, WINDOW, STEP, LOAD, "blackman")

@@ -7,7 +7,7 @@ from . import extract, kit, netlist, runlog
 
 BOARD = Path("benches/board.spice")
 STANDIN = Path("benches/standin.spice")
-SHARED = (Path("benches/noisefigure.spice"),)
+SHARED = (Path("benches/noisefigure.spice"), Path("benches/tones.spice"))
 
 
 class BenchError(RuntimeError):

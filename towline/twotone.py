@@ -2,6 +2,8 @@
 
 import dataclasses
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 from scipy import interpolate
@@ -40,15 +42,27 @@ def uniform(time, value, start, step, count):
     grid = start + step * np.arange(count)
     if grid[0] < time[0] or grid[-1] > time[-1]:
         raise TwoToneError(f"window {grid[0]:.6g} to {grid[-1]:.6g} s is outside the run, {time[0]:.6g} to {time[-1]:.6g} s")
-    index = np.clip(np.searchsorted(time, grid), 0, time.size - 1)
-    landed = np.abs(time[index] - grid) <= step / 1000
+    # nearest saved point on either side, since one may sit a hair under its grid point
+    index = np.clip(np.searchsorted(time, grid), 1, time.size - 1)
+    nearest = np.minimum(np.abs(time[index] - grid), np.abs(time[index - 1] - grid))
+    landed = nearest <= step / 1000
     samples = interpolate.CubicSpline(time, value)(grid)
     return samples, 1 - landed.mean()
 
 
-def lines(samples, step):
-    """Complex amplitude of each FFT bin, so a cosine of amplitude a reads a."""
-    spectrum = np.fft.rfft(samples) * 2 / samples.size
+def weights(count, window):
+    if window == "rectangular":
+        return np.ones(count)
+    if window == "hann":
+        # periodic: a line on a bin reaches its two neighbours at -6 dB and no other bin
+        return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    raise TwoToneError(f"unknown window {window!r}")
+
+
+def lines(samples, step, window="rectangular"):
+    """Complex amplitude of each FFT bin, so a cosine of amplitude a on a bin reads a."""
+    taper = weights(samples.size, window)
+    spectrum = np.fft.rfft(samples * taper) * 2 / taper.sum()
     spectrum[0] /= 2
     return np.fft.rfftfreq(samples.size, step), spectrum
 
@@ -62,12 +76,17 @@ def product_frequencies(f1, f2, order=FLOOR_ORDER):
     return found
 
 
-def floor_bins(frequencies, f1, f2, low=700e6, high=1100e6, order=FLOOR_ORDER):
-    """Bins between low and high where no product of order seven or below falls."""
+# bins either side of a line that its window's main lobe reaches
+LOBE_BINS = {"rectangular": 0, "hann": 1}
+
+
+def floor_bins(frequencies, f1, f2, low=700e6, high=1100e6, order=FLOOR_ORDER, window="rectangular"):
+    """Bins between low and high that neither a product of order seven or below nor its main lobe reaches."""
     resolution = frequencies[1] - frequencies[0]
     products = product_frequencies(f1, f2, order)
+    reach = (LOBE_BINS[window] + 0.5) * resolution
     chosen = [index for index, frequency in enumerate(frequencies)
-              if low <= frequency <= high and all(abs(frequency - p) > resolution / 2 for p in products)]
+              if low <= frequency <= high and all(abs(frequency - p) > reach for p in products)]
     if not chosen:
         raise TwoToneError("no bin is free of products for the floor")
     return np.array(chosen)
@@ -113,13 +132,13 @@ class Level:
         raise TwoToneError(f"the level at {self.pin_dbm:g} dBm holds no product at {name}")
 
 
-def level(pin_dbm, time, value, f1, f2, start, window, step, load_ohm):
-    """Tones, both IM3 products and the floor at the load, for one level."""
+def level(pin_dbm, time, value, f1, f2, start, window, step, load_ohm, taper="rectangular"):
+    """Tones, both IM3 products and the floor at the load, for one level, through the window taper."""
     count = round(window / step)
     if abs(count * step - window) > step / 1000:
         raise TwoToneError(f"window {window:g} s is not a whole number of {step:g} s steps")
     samples, off_grid = uniform(time, value, start, step, count)
-    frequencies, spectrum = lines(samples, step)
+    frequencies, spectrum = lines(samples, step, taper)
     resolution = frequencies[1]
     for frequency in (f1, f2):
         if abs(frequency / resolution - round(frequency / resolution)) > 1e-6:
@@ -128,7 +147,7 @@ def level(pin_dbm, time, value, f1, f2, start, window, step, load_ohm):
     def at(frequency):
         return abs(spectrum[round(frequency / resolution)])
 
-    floor = np.max(np.abs(spectrum[floor_bins(frequencies, f1, f2)]))
+    floor = np.max(np.abs(spectrum[floor_bins(frequencies, f1, f2, window=taper)]))
     products = []
     # each product in dBc of its nearer tone, 2 f2 - f1 of f2 and 2 f1 - f2 of f1
     for tone, product in ((f2, 2 * f2 - f1), (f1, 2 * f1 - f2)):
@@ -192,3 +211,130 @@ def intercept(levels):
     the lower IIP3 for certain.
     """
     return min(fits(levels), key=lambda one: (one.iip3_dbm, one.floor_limited))
+
+
+# run folders of the two-tone and cancel benches
+
+# The bench's taper. The rectangular window reads the slow gate-bias drift after the ramp as leakage
+# of 2 dB a dB of level, -133 dBc at -50 dBm beside the tones on the extracted block (doc/twotone.md).
+BENCH_WINDOW = "hann"
+SETUP = re.compile(r"^twotone_setup: f1 (\S+) f2 (\S+) load (\S+) start (\S+) window (\S+) step (\S+)$")
+LEVEL = re.compile(r"^twotone_level: pin (\S+) sbopen ([01]) raw (\S+)$")
+
+
+@dataclasses.dataclass(frozen=True)
+class Setup:
+    f1: float
+    f2: float
+    load_ohm: float
+    start_s: float
+    window_s: float
+    step_s: float
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TwoToneError(f"{what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TwoToneError(f"{what} {text!r} is not a finite number")
+    return value
+
+
+def setup_of(text):
+    """The deck's tones, load and window, from its one setup line."""
+    lines = [line.strip() for line in text.splitlines() if line.startswith("twotone_setup:")]
+    if len(lines) != 1:
+        raise TwoToneError(f"the log holds {len(lines)} twotone_setup lines, not one")
+    match = SETUP.match(lines[0])
+    if not match:
+        raise TwoToneError(f"unparsed line {lines[0]!r}")
+    fields = ("f1", "f2", "load_ohm", "start_s", "window_s", "step_s")
+    values = [number(value, name) for name, value in zip(fields, match.groups())]
+    if not all(value > 0 for value in values):
+        raise TwoToneError(f"a setup figure is not positive: {lines[0]!r}")
+    return Setup(*values)
+
+
+def level_lines(text):
+    """(pin dBm, SB open, raw file name) of each level line, in the order the deck ran them."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("twotone_level:"):
+            continue
+        match = LEVEL.match(line.strip())
+        if not match:
+            raise TwoToneError(f"unparsed line {line.strip()!r}")
+        found.append((number(match[1], "level"), match[2] == "1", match[3]))
+    if not found:
+        raise TwoToneError("the log holds no twotone_level line")
+    return found
+
+
+def sweeps(folder, log="run.log", taper=BENCH_WINDOW):
+    """Levels of a run folder, by whether SB was open. Each window starts at the first saved point
+    at or after the deck's start, so that a run whose steps never cut needs no interpolation."""
+    folder = Path(folder)
+    if not (folder / log).is_file():
+        raise TwoToneError(f"{folder / log}: no such log")
+    text = (folder / log).read_text(errors="replace")
+    setup = setup_of(text)
+    found = {}
+    for pin_dbm, sbopen, name in level_lines(text):
+        raw = read_raw(folder / name)
+        if "time" not in raw or "v(p2)" not in raw:
+            raise TwoToneError(f"{folder / name}: no time or v(p2)")
+        time = raw["time"]
+        after = np.flatnonzero(time >= setup.start_s * (1 - 1e-12))
+        if after.size == 0:
+            raise TwoToneError(f"{folder / name}: the run ends before the window's start")
+        start = float(time[after[0]])
+        found.setdefault(sbopen, []).append(
+            level(pin_dbm, time, raw["v(p2)"], setup.f1, setup.f2, start, setup.window_s, setup.step_s, setup.load_ohm,
+                  taper))
+    return found
+
+
+def lower(levels, need_one=True):
+    """The lower IIP3 of the two products, and whether it is decided.
+
+    No decided level at all is an error unless need_one is false. When the lowest figure is a floor
+    bound, the lower IIP3 lies between that bound and the other product's figure, so it is not decided.
+    """
+    found = fits(levels)
+    if need_one and all(one.floor_limited for one in found):
+        raise TwoToneError("no level is decided for either product")
+    lowest = min(found, key=lambda one: (one.iip3_dbm, one.floor_limited))
+    return lowest, not lowest.floor_limited
+
+
+def level_report(levels):
+    """A line for each product at each level, saying whether it is decided."""
+    lines = []
+    for one in levels:
+        for product in one.products:
+            state = "decided" if product.decided else "not decided"
+            lines.append(f"level {one.pin_dbm:g} dBm, {product.name}: tone {product.tone_dbm:.2f} dBm, "
+                         f"IM3 {product.im3_dbm:.2f} dBm, {product.im3_dbc:.2f} dBc, floor {product.floor_dbc:.2f} dBc, {state}")
+    return lines
+
+
+def printed(levels, prefix="iip3"):
+    """The level lines and each product's figures, as a post prints them."""
+    return level_report(levels) + [f"{name} = {value:.6g}" for name, value in figures(levels, prefix).items()]
+
+
+def figures(levels, prefix="iip3"):
+    """Each product's IIP3, or its floor bound, and the free slope where two levels are decided."""
+    values = {}
+    for one in fits(levels):
+        mhz = one.product.split()[0]
+        if one.floor_limited:
+            values[f"{prefix}_{mhz}_dbm_at_least"] = one.iip3_dbm
+            continue
+        values[f"{prefix}_{mhz}_dbm"] = one.iip3_dbm
+        values[f"{prefix}_{mhz}_levels"] = one.decided
+        if not one.slope_assumed:
+            values[f"{prefix}_{mhz}_free_slope"] = one.slope
+    return values

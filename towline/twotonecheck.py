@@ -1,0 +1,168 @@
+"""Second readings of the two-tone figure: the post's IIP3 from its own printed tone and product
+levels by hand, and the two-tone bench on the design's schematic at tt against both predictors."""
+
+import argparse
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+from . import benchrun, extract, predict, twotone, volterra
+from . import design as designs
+
+DECK = Path("benches/twotone.sp")
+FOLDER = Path("build/twotonecheck")
+# both levels here, since sign-off runs -60 dBm alone
+SWEEP = "foreach level -60 -50"
+# At the sized point a product swap puts a reading 1.2 to 1.5 dB off both models and a wrong slope tens
+# of dB off. The readings lie within 0.72 dB (make check-twotone, 2026-12-24).
+TOLERANCE_DB = 0.9
+HAND_DB = 0.01
+
+LEVEL_LINE = re.compile(r"^level (\S+) dBm, (\d+) MHz: tone (\S+) dBm, IM3 (\S+) dBm, (\S+) dBc, "
+                        r"floor (\S+) dBc, (decided|not decided)$")
+FIGURE_LINE = re.compile(r"^iip3_(\d+)_dbm = (\S+)$")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def number(text, what):
+    try:
+        return twotone.number(text, what)
+    except twotone.TwoToneError as error:
+        raise CheckError(str(error)) from None
+
+
+def hand(text):
+    """{product MHz: (printed IIP3, IIP3 by hand)}: Pin + (tone - IM3) / 2 over the decided levels."""
+    levels, printed = {}, {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("level "):
+            match = LEVEL_LINE.match(line)
+            if not match:
+                raise CheckError(f"unparsed line {line!r}")
+            pin, product, tone, im3 = (number(match[index], "a level figure") for index in (1, 2, 3, 4))
+            if match[7] == "decided":
+                levels.setdefault(int(product), []).append(pin + (tone - im3) / 2)
+        elif match := FIGURE_LINE.match(line):
+            printed[int(match[1])] = number(match[2], f"iip3_{match[1]}_dbm")
+    if not printed:
+        raise CheckError("the post printed no product's IIP3")
+    found = {}
+    for product, value in printed.items():
+        if product not in levels:
+            raise CheckError(f"iip3_{product}_dbm is printed with no decided level of {product} MHz")
+        found[product] = (value, sum(levels[product]) / len(levels[product]))
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Reading:
+    product: int
+    measured: float
+    volterra: float
+    wnl: float
+
+    def missed(self):
+        return [name for name, value in (("Volterra", self.volterra), ("WNL", self.wnl))
+                if not abs(value - self.measured) <= TOLERANCE_DB]
+
+
+def predicted(chosen, corner):
+    """{product MHz: (Volterra, WNL)} at the design currents on the schematic."""
+    predictor = predict.Predictor(chosen, corner, wiring=False)
+    values = predictor.values_at(predictor.design_bias())
+    models = zip(volterra.both_iip3_dbm(predictor.circuits(values), predict.F1, predict.F2),
+                 predict.wnl_iip3(predictor, values))
+    return {round(tones.product / 1e6): (float(first), float(second)) for tones, (first, second) in zip(predict.PRODUCTS, models)}
+
+
+def lowest_decided(levels):
+    """Each product's IIP3 at its lowest decided level, where the third order that the models hold
+    rules. Near the null the fifth order bends the IM3 line by -50 dBm."""
+    found = {}
+    for name in ("915 MHz", "885 MHz"):
+        decided = sorted((one for one in levels if one.product(name).decided), key=lambda one: one.pin_dbm)
+        if not decided:
+            raise CheckError(f"{name} is not decided at any level")
+        found[int(name.split()[0])] = twotone.fit(decided[:1], name)
+    return found
+
+
+def schematic(chosen, corner, folder=FOLDER, root="."):
+    """The bench on the schematic: each product's IIP3 at its lowest decided level against both predictors."""
+    folder = Path(folder)
+    deck = folder / "twotone_sweep.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (Path(root) / DECK).read_text()
+    if text.count("\nforeach level ") != 1:
+        raise CheckError(f"{DECK} holds no single foreach line of levels")
+    deck.write_text(re.sub(r"(?m)^foreach level .*$", SWEEP, text))
+    try:
+        benchrun.run(chosen, corner, deck.resolve(), folder, (), root)
+        levels = twotone.sweeps(folder)[False]
+        lowest = lowest_decided(levels)
+    except (benchrun.BenchError, twotone.TwoToneError, KeyError) as error:
+        raise CheckError(f"{corner.name}: {error}") from None
+    models = predicted(chosen, corner)
+    readings = [Reading(product, fit.iip3_dbm, *models[product]) for product, fit in lowest.items()]
+    return levels, readings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m towline.twotonecheck")
+    parser.add_argument("design", nargs="?", default=extract.DESIGN)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--hand", type=Path, metavar="LOG", help="a two-tone post's output, its IIP3 worked again by hand")
+    args = parser.parse_args(argv)
+
+    if args.hand:
+        try:
+            found = hand(args.hand.read_text())
+        except (CheckError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        missed = 0
+        for product, (printed, worked) in sorted(found.items()):
+            ok = abs(printed - worked) <= HAND_DB
+            missed += not ok
+            print(f"{product} MHz: printed {printed:.4f} dBm, by hand {worked:.4f} dBm, "
+                  f"{'within' if ok else 'over'} {HAND_DB:g} dB")
+        return 1 if missed else 0
+
+    try:
+        chosen = designs.read(args.design)
+        corner = extract.corner(args.corner)
+        levels, readings = schematic(chosen, corner, args.folder / corner.name)
+        fitted = twotone.fits(levels)
+    except (designs.DesignError, extract.ExtractError, predict.PredictError, CheckError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for line in twotone.level_report(levels):
+        print(line)
+    print(f"IIP3 at each product's lowest decided level, against both models at the design currents")
+    print(f"{'product':8} {'schematic dBm':>14} {'Volterra':>9} {'diff':>6} {'WNL':>7} {'diff':>6}")
+    missed = 0
+    for one in readings:
+        print(f"{one.product:4d} MHz {one.measured:14.2f} {one.volterra:9.2f} {one.volterra - one.measured:+6.2f} "
+              f"{one.wnl:7.2f} {one.wnl - one.measured:+6.2f}")
+        missed += bool(one.missed())
+    for fit in fitted:
+        if fit.floor_limited:
+            print(f"{fit.product}: at least {fit.iip3_dbm:.2f} dBm from the floor, as the post fits it")
+        else:
+            print(f"{fit.product}: {fit.iip3_dbm:.2f} dBm over {fit.decided} decided levels with the slope held at 3, "
+                  f"as the post fits it")
+    if missed:
+        print(f"check-twotone: the schematic and a predictor differ by over {TOLERANCE_DB:g} dB")
+        return 1
+    print(f"check-twotone: both predictors lie within {TOLERANCE_DB:g} dB of the schematic's IIP3 for both products")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,200 @@
+# Two-tone and cancel benches
+
+The two-tone bench (`benches/twotone.sp`) drives `lna` on the sign-off board with two tones at 895 and
+905 MHz from the 50 Ω port and reads both third-order products at the 50 Ω load, 885 MHz (2f1 − f2) and
+915 MHz (2f2 − f1). Sign-off runs it on the extracted block at every corner and on the 30 mismatch
+samples, and its post (`benches/twotone_post.py`) prints `iip3_dbm`, the figure of the `iip3`,
+`iip3_mismatch` and `iip3_target` rows. The cancel bench (`benches/cancel.sp`) runs the same tones at tt
+with SB connected and with SB open, and its post prints `iip3_gain_db` for the `iip3_gain` row. Both
+decks include `benches/tones.spice`, which holds the tones, the load, the window and the simulator
+settings, so the two benches cannot drift apart.
+
+## The deck
+
+Each tone is `pin` dBm available from the source, and both are raised over the first 50 ns with a raised
+cosine. A tone switched on at once kicks the gate-bias network (R_GA with C_BLOCK, about 2 µs), and that
+slow settling is what sets the floor of a plain window (below). The deck saves the load voltage from
+100 ns, and the post takes a window of 200 ns, which holds 179 periods of 895 MHz and 181 of 905 MHz, so
+both tones and every product fall on the 5 MHz bins. ngspice's first saved point falls just after its
+`tstart`, so the run saves from 0.1 ns early and the window starts at the first saved point at or after
+100 ns. When ngspice never cuts a step in the window, as at the bench's settings, the samples are the
+simulator's own points and no interpolation enters. Cut steps are put back on the grid by a cubic spline.
+
+| setting | value | reason |
+|---|---|---|
+| time step | 2.5 ps maximum, trapezoidal | longer steps missed the readings by 1 to 29 dB, with trap and with Gear |
+| reltol, abstol, vntol | 1e-5, 1e-12, 1e-9 | the cheapest setting that met the study's rule |
+| solver | KLU | 5.6 times faster than Sparse 1.3 on the extracted netlist |
+| settling | 100 ns, tones ramped over 50 ns | 50 or 70 ns moved a reading by 0.26 to 0.33 dB |
+| window | 200 ns, Hann, from 100 ns | coherent for both tones |
+| levels | −60 dBm in sign-off, −60 and −50 dBm in `make check-twotone` | sign-off's time (Budget) |
+
+## Reading a level
+
+The spectrum is taken through a periodic Hann taper and scaled so that a line on a bin reads its
+amplitude. A line on a bin reaches only its two neighbours under this taper, so the products at 885 and
+915 MHz, two bins from the tones, see no leakage of a steady tone, while the slow drift of the bias
+after the ramp falls off as the taper's side lobes (`tests/test_twotone.py` shows it on a tone that drifts
+by 1e-4 over the window). A rectangular window reads that drift as leakage
+that grows 2 dB a dB of level, −133 dBc at −50 dBm beside the tones on the extracted block, and it moved
+the IM3 readings by about 0.4 dB against the Hann ones (study below).
+
+Each product is read in dBc of its nearer tone. The floor of a level is the largest line between 700 and
+1100 MHz on a bin that no product of order seven or below reaches, main lobe included, so the floor
+bins run from 700 to 855 MHz and from 945 to 1100 MHz. A product is decided when it stands 10 dB or more
+over the floor.
+
+## Fitting
+
+Each product is fitted on its own over its decided levels with the IM3 slope held at 3, which is the
+mean of `pin − dBc/2` over those levels. Where two levels are decided the post prints the free slope
+beside it as a diagnostic. A level that is not decided is printed as such and left out of the fit. The
+lower of the two IIP3s is printed as `iip3_dbm` with its product (`iip3_product_mhz`).
+
+A product with no decided level gets only a bound, from the IM3 line and the floor added as amplitudes
+at the highest level, printed as `iip3_<product>_dbm_at_least` and never used as a measured figure. The
+post fails when neither product has a decided level, and when the lower figure is a bound, because the
+lower IIP3 then lies somewhere between the bound and the other product's figure.
+
+The cancel post reads both runs the same way and prints `iip3_gain_db`, the lower IIP3 with the aux path
+less the lower IIP3 with SB open. When the aux run is not decided it prints the gain that the floor allows
+as `iip3_gain_db_at_least` and fails, so the row is not counted as met. A run with SB open that is not
+decided fails too.
+
+| printed | meaning |
+|---|---|
+| `level ... decided` or `not decided` | tone, IM3 and floor of each product at each level |
+| `iip3_915_dbm`, `iip3_885_dbm` | each product's held-slope IIP3 |
+| `iip3_<product>_levels`, `iip3_<product>_free_slope` | decided levels, and the free slope over two or more |
+| `iip3_<product>_dbm_at_least` | a bound, for a product with no decided level |
+| `iip3_dbm`, `iip3_product_mhz` | the lower IIP3 and its product |
+| `iip3_aux_dbm`, `iip3_open_dbm`, `iip3_gain_db` | the cancel bench |
+
+## Cost study
+
+`make twotone-study` has sign-off write the bench's deck on the extracted tt netlist of the committed
+design (`signoff sim signoff/lna.toml twotone --corner tt --samples 0`), and `benches/twotone_study.py`
+then runs that deck at −60 and −50 dBm under each setting, each level as its own ngspice process with one
+thread, seven side by side. Every reading is held to the reference, which is the deck at 2.5 ps with
+reltol 1e-6. A setting serves when both products at both levels read within 0.2 dB of the reference
+through the Hann window, and when its Hann floor stands 10 dB under the IM3 of a +20 dBm IIP3 at each
+level, which is −170 dBc at −60 dBm and −150 dBc at −50 dBm. The time is the sum of both levels' wall
+times, and "off grid" is the share of window points that ngspice did not land on.
+
+Run of 2026-12-24 (`python benches/twotone_study.py --jobs 7`, beside one sign-off simulation). The
+rows "ramp 25 ns, start 50 ns, reltol 1e-5" and "start 70 ns, reltol 1e-5" were added after it and ran in
+a second call on the same day, four runs side by side, so their times are a little short of the others':
+
+| setting | s, all levels | floor dBc rect -60 | floor dBc rect -50 | floor dBc hann -60 | floor dBc hann -50 | 915 dBc -60 | 885 dBc -60 | 915 dBc -50 | 885 dBc -50 | worst dB rect | worst dB hann | off grid | serves |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| reference | 621 | -152.9 | -133.2 | -202.7 | -148.3 | -133.31 | -134.68 | -113.27 | -114.53 | 0.00 | 0.00 | 0.000 | no |
+| reltol 1e-5 | 595 | -152.9 | -133.0 | -202.9 | -171.4 | -133.31 | -134.68 | -113.28 | -114.65 | 0.10 | 0.11 | 0.000 | yes |
+| reltol 1e-4 | 614 | -152.9 | -133.0 | -202.9 | -181.8 | -133.31 | -134.68 | -113.31 | -114.68 | 0.14 | 0.15 | 0.000 | yes |
+| abstol 1e-14 | 835 | -133.1 | -134.3 | -129.7 | -131.5 | -137.73 | -130.89 | -113.64 | -113.93 | 5.36 | 4.43 | 0.980 | no |
+| start 70 ns | 560 | -150.3 | -130.6 | -206.9 | -148.3 | -133.29 | -134.89 | -113.25 | -114.74 | 0.71 | 0.21 | 0.000 | no |
+| start 70 ns, reltol 1e-4 | 553 | -150.3 | -130.4 | -206.6 | -185.5 | -133.29 | -134.89 | -113.30 | -114.89 | 0.71 | 0.36 | 0.000 | no |
+| ramp 25 ns, start 50 ns | 533 | -148.9 | -129.1 | -205.1 | -148.1 | -133.17 | -134.82 | -113.14 | -114.69 | 0.47 | 0.15 | 0.000 | no |
+| ramp 25 ns, start 50 ns, reltol 1e-5 | 499 | -148.9 | -129.0 | -205.5 | -170.2 | -133.17 | -134.82 | -113.15 | -114.79 | 0.46 | 0.26 | 0.000 | no |
+| start 70 ns, reltol 1e-5 | 530 | -150.3 | -130.4 | -206.4 | -171.4 | -133.29 | -134.89 | -113.27 | -114.86 | 0.71 | 0.33 | 0.000 | no |
+| step 5 ps | 373 | -146.8 | -134.7 | -199.9 | -134.8 | -133.50 | -134.44 | -115.77 | -119.28 | 4.29 | 4.74 | 1.000 | no |
+| step 10 ps | 217 | -113.0 | -124.6 | -113.0 | -124.5 | -105.92 | -106.24 | -115.57 | -118.30 | 28.73 | 28.44 | 1.000 | no |
+| step 20 ps | 204 | -103.8 | -106.1 | -102.0 | -102.9 | -105.94 | -108.79 | -107.11 | -109.29 | 28.95 | 27.37 | 0.998 | no |
+| step 5 ps, trtol 100 | 381 | -146.8 | -135.9 | -199.9 | -135.7 | -133.50 | -134.44 | -114.30 | -117.23 | 2.21 | 2.69 | 0.000 | no |
+| step 5 ps, trtol 100, reltol 1e-4 | 357 | -146.8 | -128.9 | -199.4 | -141.7 | -133.50 | -134.44 | -114.87 | -116.84 | 2.48 | 2.31 | 0.000 | no |
+| step 10 ps, trtol 100 | 215 | -144.3 | -135.9 | -143.0 | -135.9 | -121.56 | -122.12 | -113.21 | -115.12 | 13.35 | 12.56 | 0.000 | no |
+| gear | 636 | -155.9 | -135.9 | -200.8 | -162.3 | -133.25 | -134.74 | -113.00 | -114.53 | 0.16 | 0.26 | 0.000 | no |
+| gear, step 5 ps, trtol 100 | 346 | -149.3 | -143.1 | -197.8 | -143.2 | -133.38 | -134.55 | -113.71 | -116.23 | 1.31 | 1.70 | 0.000 | no |
+| sparse, step 10 ps | 1218 | -112.9 | -124.6 | -112.9 | -123.7 | -106.18 | -106.52 | -115.71 | -117.80 | 28.59 | 28.15 | 0.999 | no |
+
+The cheapest setting that serves is reltol 1e-5, and the bench uses it. Our findings from the table:
+
+* **Time step.** Every step over 2.5 ps misses. At 5 ps the −60 dBm readings stay within 0.24 dB, but at
+  −50 dBm they are off by 2 to 5 dB and the floor rises to −135 dBc. LTE cuts most steps at 5 ps and
+  longer, and raising trtol to 100 keeps the steps whole without mending the readings, so the error is the
+  integration itself. Gear was no better than trap at 5 ps. A run costs about 2.5 ms a step, so the step
+  sets the time.
+* **Tolerances.** reltol 1e-5 and 1e-4 lowered the Hann floor at −50 dBm from −148 to −171 and −182 dBc at
+  the same cost, while abstol 1e-14 put the readings 4.4 dB off and took a third longer.
+* **Settling.** Starting the window at 70 or 50 ns saves 10 to 16 % and moves a reading by 0.15 to 0.36 dB,
+  over the rule with the bench's reltol.
+* **Window.** The rectangular floor is −153 dBc at −60 dBm and −133 dBc at −50 dBm at every tolerance. It
+  rises 2 dB a dB of level, as a bias still settling from the ramp would make it, and it puts the
+  reference's readings 0.36 to 0.42 dB from the Hann ones. Through the Hann taper the floor at −60 dBm is
+  −203 dBc.
+* **Solver.** KLU took 217 s where Sparse 1.3 took 1218 s for the same deck at 10 ps.
+
+No setting shortens a 300 ns run at 2.5 ps on this netlist, so the budget is met by the number of
+levels (below).
+
+## Budget
+
+Sign-off runs the two-tone deck once at each of the seven corners and once for each of the 30 mismatch
+samples of the `iip3_mismatch` row, and the cancel deck once at tt, eight runs side by side. Each run of
+the two-tone deck holds one transient and the cancel run two, so sign-off makes 39 extracted transients of
+about 5 minutes each. Two levels would double that and put CI over its 60 minutes, so sign-off's short
+form takes −60 dBm alone, where the sized point's IM3 stands 59 to 80 dB over the floor in every run.
+Each product is then fitted with the slope held at 3 from one level, and the free slope is read on the
+schematic by `make check-twotone`, at −60 and −50 dBm.
+
+`benches/twotone_speed.py` runs the deck once on sign-off's extracted tt netlist and once on the schematic,
+side by side, and counts sign-off's transients. Its run of 2026-12-24 took 279 s extracted and 65 s on the
+schematic, 4.3 times, and put the 39 transients at 181 CPU minutes, at least 23 minutes with eight side by
+side. In sign-off each run took about 5.3 minutes with eight side by side, and the 39 runs fill five
+rounds of eight, which is why its spec check took longer.
+
+| run of 2026-12-24 | wall time |
+|---|---|
+| `signoff run signoff/lna.toml -v`, whole | 36 min 22 s |
+| its spec check (op, sp, noise, two-tone and cancel benches) | 32 min 20 s |
+| `make check-twotone`, two levels on the schematic | 2 min 19 s |
+
+The CI run of the closing note adds the tests and `make` before sign-off.
+
+## Results on the extracted block
+
+`signoff run signoff/lna.toml -v`, 2026-12-24, −60 dBm a tone:
+
+| corner | IIP3 at 915 MHz | IIP3 at 885 MHz | lower IIP3 | floor |
+|---|---|---|---|---|
+| tt | +6.66 dBm | +7.34 dBm | +6.66 dBm | −201.1 dBc |
+| tt_cold | +8.81 dBm | +10.92 dBm | +8.81 dBm | −200.6 dBc |
+| tt_hot | +7.01 dBm | +7.55 dBm | +7.01 dBm | −206.2 dBc |
+| ss_cold | +6.47 dBm | +7.35 dBm | +6.47 dBm | −203.3 dBc |
+| ss_hot | +4.85 dBm | +5.17 dBm | +4.85 dBm | −206.2 dBc |
+| ff_cold | +5.20 dBm | +5.13 dBm | +5.13 dBm | −197.6 dBc |
+| ff_hot | +4.17 dBm | +4.33 dBm | +4.17 dBm | −201.1 dBc |
+
+The `iip3` row (at least +5 dBm) misses at ss_hot and ff_hot and stays in `signoff/pending`. The 30
+mismatch samples at tt read +6.05 to +7.40 dBm (mean +6.66 dBm, standard deviation 0.34 dB), so the
+`iip3_mismatch` row is met. The stretch target of +15 dBm at tt is missed.
+
+The cancel bench reads +6.66 dBm with the aux path and +2.84 dBm with SB open at tt, a gain of 3.82 dB
+against the row's 10 dB. The optimiser predicted +10.26 dBm and 7.78 dB with the layout's pin wiring, and
+the schematic reads +8.87 dBm and 5.81 dB (below), so most of the loss comes with the extracted layout.
+Every reading of this run is decided.
+
+## Second readings
+
+**By hand.** `python -m towline.twotonecheck --hand POST_LOG` works each product's IIP3 again from the
+post's own printed lines, as `pin + (tone − IM3)/2` in dBm over the decided levels, and fails over 0.01 dB.
+On sign-off's tt run (`build/signoff/lna/spec/twotone/tt/post.log`, 2026-12-24) it gives +6.660 and
++7.340 dBm against the printed +6.658 and +7.341 dBm.
+`tests/test_twotonecheck.py` holds the same on a committed post output, and a figure off by the factor of
+the slope fails it.
+
+**Against the predictors.** `make check-twotone` runs the two-tone deck on the design's schematic at tt
+at −60 and −50 dBm and holds each product's IIP3 at its lowest decided level to both models at the design
+currents, within 0.9 dB. The models are third-order, and near the null the fifth order bends the IM3 line
+by −50 dBm, so a fit over both levels would not be a fair test (review T4). The run of 2026-12-24:
+
+| product | schematic, −60 dBm | Volterra | difference | WNL | difference | post's fit over −60 and −50 dBm |
+|---|---|---|---|---|---|---|
+| 915 MHz | +9.63 dBm | +10.35 dBm | +0.72 dB | +10.06 dBm | +0.43 dB | +11.97 dBm |
+| 885 MHz | +8.87 dBm | +8.58 dBm | −0.29 dB | +8.62 dBm | −0.26 dB | +9.62 dBm |
+
+On the schematic the floor at −50 dBm is −138.6 dBc, so the 915 MHz line there is decided by only
+0.03 dB and its free slope of 2.06 says little. Swapping the products puts a reading 1.19 to 1.48 dB off
+each model, and a slope of 2 in place of 3 moves a figure by tens of dB, so both are caught. The cancel deck on the schematic at tt read +8.87 dBm with
+the aux path and +3.06 dBm with SB open, 5.81 dB of gain, against 5.42 dB from the Volterra model
+(scratch run of `benches/cancel.sp` through `towline.benchrun`, 2026-12-24, not kept). An earlier
+scratch run at reltol 1e-4 read the same within 0.001 dB.
