@@ -155,15 +155,15 @@ What the input Q buys is NF. Only the 2-unit curve stays under the 4 dB row, and
 
 The sized point is marked three times. The star gives the figures that its generator (`python -m
 towline.optimise specs/lna900.toml`) wrote into the file at the stand-in's currents (NF 2.49 dB, gain
-7.78 dB), and the cross this run's models at the design currents. The filled cross is the extracted check:
-NF of 2.75 dB from `signoff run signoff/lna.toml -v` at tt (2026-12-23), drawn at the predicted gain,
-because the cancel bench is not built and no gain is measured after extraction. The sized point lies
+7.78 dB), and the cross this run's models at the design currents. The filled cross is the extracted check
+at tt from `signoff run signoff/lna.toml -v`, NF of 2.75 dB (2026-12-23) and a cancellation gain of 3.82 dB
+from the cancel bench (2026-12-24, doc/twotone.md), well under the prediction. The sized point lies
 under the 2-unit curve's gain, since its C_C, L_B and aux current were chosen for the least margin over
 every row and corner and not for the gain at tt alone.
 
 The plot and its points (doc/trade.csv, with the L_G, L_A, L_B and C_C of every point and the ends of the
 ranges that it reached) were made by `make trade`, that is `python -m towline.trade design/lna900/design.toml
---out doc/trade.svg` with the extracted check's flags, at commit bf0c328 on one process in 55 s. As a check of the search's steps, a
+--out doc/trade.svg` with the extracted check's flags, at commit ac382dd on one process in 59 s. As a check of the search's steps, a
 scratch run on an earlier optimiser point at 4 units used 0.1 nH steps of L_B and every C_C from 1 to 16
 units, in four times the time. It found the same best at seven of the eight currents and 0.5 dB more at
 the eighth. That run was not kept.
