@@ -147,8 +147,12 @@ rounds of eight, which is why its spec check took longer.
 | `signoff run signoff/lna.toml -v`, whole | 36 min 22 s |
 | its spec check (op, sp, noise, two-tone and cancel benches) | 32 min 20 s |
 | `make check-twotone`, two levels on the schematic | 2 min 19 s |
+| `.ci/run` on a fresh clone of commit dcc5de1 with an empty HOME, whole | 49 min 27 s |
+| its `make test` | 7 min 52 s |
+| its sign-off spec check | 27 min 43 s |
+| its sign-off faults check | 2 min 56 s |
 
-The CI run of the closing note adds the tests and `make` before sign-off.
+CI thus keeps about 10 minutes in hand under its 60 on this machine.
 
 ## Results on the extracted block
 
