@@ -28,8 +28,6 @@ BASE = Path("build/signoff/lna.sim.twotone/spec/twotone/tt")
 SPICEINIT = Path("build/signoff/lna.sim.twotone/spice/.spiceinit")
 FOLDER = Path("build/twotone_study")
 LEVELS = (-60, -50)
-F1, F2 = 895e6, 905e6
-LOAD_OHM = 50.0
 WINDOW_S = 200e-9
 JOBS = 8
 
@@ -147,16 +145,15 @@ def run(folder):
     return seconds
 
 
-def reading(folder, setting, level):
-    """Level of one run through each window, which starts at the first saved point at or after its start."""
-    raw = twotone.read_raw(folder / f"twotone{level:g}.raw")
-    if "time" not in raw or "v(p2)" not in raw:
-        raise StudyError(f"{folder}: the raw file holds no time or v(p2)")
-    time_s, value = raw["time"], raw["v(p2)"]
-    nominal = setting.start_ns * 1e-9
-    start = float(time_s[time_s >= nominal * (1 - 1e-12)][0])
-    return {window: twotone.level(level, time_s, value, F1, F2, start, WINDOW_S, setting.step_ps * 1e-12, LOAD_OHM, window)
-            for window in WINDOWS}
+def reading(folder):
+    """The run's one level through each window, read as the bench's post reads it."""
+    found = {}
+    for window in WINDOWS:
+        levels = twotone.sweeps(folder, taper=window).get(False, [])
+        if len(levels) != 1:
+            raise StudyError(f"{folder}: {len(levels)} levels with the aux path, not one")
+        found[window] = levels[0]
+    return found
 
 
 WINDOWS = ("rectangular", "hann")
@@ -237,7 +234,7 @@ def main(argv=None):
         folders = {(one.name, level): write_run(one, level) for one in chosen for level in LEVELS}
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
             seconds = dict(zip(folders, pool.map(run, folders.values())))
-        results = {one.name: {level: (seconds[one.name, level], reading(folders[one.name, level], one, level))
+        results = {one.name: {level: (seconds[one.name, level], reading(folders[one.name, level]))
                               for level in LEVELS} for one in chosen}
     except (StudyError, ngspice.ExtractError, twotone.TwoToneError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -54,7 +54,7 @@ First review
        −203 dBc at −60 dBm and −171 dBc at −50 dBm at the bench's settings. One decided level is fitted
        with the slope held at 3 and printed with ``iip3_<product>_levels = 1``
        (``tests/test_twotone.py::test_intercept_one_decided_level_assumes_the_slope``). The extended
-       sweep at −40 and −30 dBm is not built.
+       sweep at −40 and −30 dBm is not built (``towline:bench:twotone_extended``).
    * - D5
      - Maximising the worst-corner IIP3 settles at 8.9 dB of cancellation at tt.
      - high

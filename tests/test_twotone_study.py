@@ -87,3 +87,19 @@ def test_deck_without_a_loop_fails():
 def test_runs_of_sign_off():
     # seven corners and 30 samples of the two-tone bench, the cancel bench at tt
     assert twotone_speed.runs(ROOT / "signoff" / "lna.toml") == {"twotone": 37, "cancel": 1}
+
+
+def test_runs_without_a_row_of_the_bench_fail(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    limits = (ROOT / "signoff" / "lna.limits.toml").read_text().replace('figure = "cancel.iip3_gain_db"', 'figure = "sp.s21_db"')
+    (tmp_path / "signoff" / "lna.limits.toml").write_text(limits)
+    (tmp_path / "signoff" / "lna.toml").write_text('include = "signoff/lna.limits.toml"\n')
+    with pytest.raises(twotone_speed.SpeedError, match="cancel"):
+        twotone_speed.runs(tmp_path / "signoff" / "lna.toml")
+
+
+def test_runs_of_a_garbled_configuration_fail(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "lna.toml").write_text('include = "signoff/lna.limits.toml\n')
+    with pytest.raises(twotone_speed.tomllib.TOMLDecodeError):
+        twotone_speed.runs(tmp_path / "signoff" / "lna.toml")

@@ -10,21 +10,21 @@ F1, F2 = 895e6, 905e6
 
 
 @pytest.mark.parametrize("name", ["twotone_post_schematic_tt.txt", "twotone_post_extracted_tt.txt"])
-def test_hand_figures_of_a_real_post_output(name):
-    found = twotonecheck.hand((CASES / name).read_text())
+def test_recomputed_figures_of_a_real_post_output(name):
+    found = twotonecheck.recomputed((CASES / name).read_text())
     assert set(found) == {915, 885}
     for printed, worked in found.values():
-        assert worked == pytest.approx(printed, abs=twotonecheck.HAND_DB)
+        assert worked == pytest.approx(printed, abs=twotonecheck.RECOMPUTED_DB)
 
 
-def test_hand_catches_a_figure_off_by_a_factor_of_two(tmp_path):
+def test_recomputing_catches_a_figure_off_by_a_factor_of_two(tmp_path):
     # a slope of 3 read as 2 puts IIP3 at pin - dBc, tens of dB off
     text = POST.read_text()
-    printed = twotonecheck.hand(text)[915][0]
+    printed = twotonecheck.recomputed(text)[915][0]
     wrong = tmp_path / "post.txt"
     wrong.write_text(text.replace(f"iip3_915_dbm = {printed:g}", f"iip3_915_dbm = {-60 + 139.26:g}"))
-    assert twotonecheck.main(["--hand", str(wrong)]) == 1
-    assert twotonecheck.main(["--hand", str(POST)]) == 0
+    assert twotonecheck.main(["--printed", str(wrong)]) == 1
+    assert twotonecheck.main(["--printed", str(POST)]) == 0
 
 
 @pytest.mark.parametrize("text, message", [
@@ -34,9 +34,9 @@ def test_hand_catches_a_figure_off_by_a_factor_of_two(tmp_path):
      "iip3_915_dbm = 9.6\n", "no decided level"),
     ("nothing here\n", "no product's IIP3"),
 ])
-def test_hand_fails_on_garbled_output(text, message):
+def test_recomputing_fails_on_garbled_output(text, message):
     with pytest.raises(twotonecheck.CheckError, match=message):
-        twotonecheck.hand(text)
+        twotonecheck.recomputed(text)
 
 
 def level(pin, upper_dbc, lower_dbc, floor_dbc=-200.0):

@@ -210,7 +210,12 @@ def intercept(levels):
     result is that bound, still flagged, and when a measured figure lies under it the measured one is
     the lower IIP3 for certain.
     """
-    return min(fits(levels), key=lambda one: (one.iip3_dbm, one.floor_limited))
+    return lowest(fits(levels))
+
+
+def lowest(found):
+    """The lowest of the products' fits; a bound loses a tie to a measured figure."""
+    return min(found, key=lambda one: (one.iip3_dbm, one.floor_limited))
 
 
 # run folders of the two-tone and cancel benches
@@ -305,8 +310,8 @@ def lower(levels, need_one=True):
     found = fits(levels)
     if need_one and all(one.floor_limited for one in found):
         raise TwoToneError("no level is decided for either product")
-    lowest = min(found, key=lambda one: (one.iip3_dbm, one.floor_limited))
-    return lowest, not lowest.floor_limited
+    least = lowest(found)
+    return least, not least.floor_limited
 
 
 def level_report(levels):

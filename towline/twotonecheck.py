@@ -1,5 +1,5 @@
-"""Second readings of the two-tone figure: the post's IIP3 from its own printed tone and product
-levels by hand, and the two-tone bench on the design's schematic at tt against both predictors."""
+"""Second readings of the two-tone figure: the post's IIP3 recomputed from its own printed tone and
+product levels, and the two-tone bench on the design's schematic at tt against both predictors."""
 
 import argparse
 import dataclasses
@@ -17,7 +17,7 @@ SWEEP = "foreach level -60 -50"
 # At the sized point a product swap puts a reading 1.2 to 1.5 dB off both models and a wrong slope tens
 # of dB off. The readings lie within 0.72 dB (make check-twotone, 2026-12-24).
 TOLERANCE_DB = 0.9
-HAND_DB = 0.01
+RECOMPUTED_DB = 0.01
 
 LEVEL_LINE = re.compile(r"^level (\S+) dBm, (\d+) MHz: tone (\S+) dBm, IM3 (\S+) dBm, (\S+) dBc, "
                         r"floor (\S+) dBc, (decided|not decided)$")
@@ -35,8 +35,8 @@ def number(text, what):
         raise CheckError(str(error)) from None
 
 
-def hand(text):
-    """{product MHz: (printed IIP3, IIP3 by hand)}: Pin + (tone - IM3) / 2 over the decided levels."""
+def recomputed(text):
+    """{product MHz: (printed IIP3, recomputed IIP3)}: Pin + (tone - IM3) / 2 over the decided levels."""
     levels, printed = {}, {}
     for line in text.splitlines():
         line = line.strip()
@@ -117,21 +117,21 @@ def main(argv=None):
     parser.add_argument("design", nargs="?", default=extract.DESIGN)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path, default=FOLDER)
-    parser.add_argument("--hand", type=Path, metavar="LOG", help="a two-tone post's output, its IIP3 worked again by hand")
+    parser.add_argument("--printed", type=Path, metavar="LOG", help="a two-tone post's output, its IIP3 recomputed from its levels")
     args = parser.parse_args(argv)
 
-    if args.hand:
+    if args.printed:
         try:
-            found = hand(args.hand.read_text())
+            found = recomputed(args.printed.read_text())
         except (CheckError, OSError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
         missed = 0
         for product, (printed, worked) in sorted(found.items()):
-            ok = abs(printed - worked) <= HAND_DB
+            ok = abs(printed - worked) <= RECOMPUTED_DB
             missed += not ok
-            print(f"{product} MHz: printed {printed:.4f} dBm, by hand {worked:.4f} dBm, "
-                  f"{'within' if ok else 'over'} {HAND_DB:g} dB")
+            print(f"{product} MHz: printed {printed:.4f} dBm, recomputed {worked:.4f} dBm, "
+                  f"{'within' if ok else 'over'} {RECOMPUTED_DB:g} dB")
         return 1 if missed else 0
 
     try:

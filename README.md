@@ -34,7 +34,7 @@ finger tables and 202 s of search, 2026-12-23, beside a CI run), and 5 minutes w
 | `make sized` | the optimiser on `SPEC` into `build/optimise/design.toml`, compared with the committed design |
 | `make design` | the optimiser on `SPEC` into `DESIGN`; `make views` then renews the committed netlists |
 | `make confirm` | op, sp and noise of `DESIGN` on its schematic at tt, against the linear model (doc/linear.md) |
-| `make check-twotone` | the two-tone bench on the schematic of `DESIGN` at tt at −60 and −50 dBm, each product's IIP3 at its lowest decided level against both predictors, failing over 0.9 dB (doc/twotone.md), in `build/twotonecheck`; `python -m towline.twotonecheck --hand POST_LOG` works a post's IIP3 again from its printed levels |
+| `make check-twotone` | the two-tone bench on the schematic of `DESIGN` at tt at −60 and −50 dBm, each product's IIP3 at its lowest decided level against both predictors, failing over 0.9 dB (doc/twotone.md), in `build/twotonecheck`; `python -m towline.twotonecheck --printed POST_LOG` recomputes a post's IIP3 from its printed levels |
 | `make twotone-study` | the cost study of the two-tone deck on sign-off's extracted tt netlist, in `build/twotone_study` (doc/twotone.md) |
 | `make extract` | ngspice sweeps and fits of the unit fingers, cached under `build/extract` |
 | `make predict` | IIP3 (the lower of the two IM3 products) and the aux-to-main IM3 ratio by both models, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |

@@ -179,8 +179,9 @@ Every reading of this run is decided.
 
 ## Second readings
 
-**By hand.** `python -m towline.twotonecheck --hand POST_LOG` works each product's IIP3 again from the
-post's own printed lines, as `pin + (tone − IM3)/2` in dBm over the decided levels, and fails over 0.01 dB.
+**Recomputed from the printed levels.** `python -m towline.twotonecheck --printed POST_LOG` computes each
+product's IIP3 again from the post's own printed lines with the hand formula `pin + (tone − IM3)/2` in dBm,
+averaged over the decided levels, and fails over 0.01 dB.
 On sign-off's tt run (`build/signoff/lna/spec/twotone/tt/post.log`, 2026-12-24) it gives +6.660 and
 +7.340 dBm against the printed +6.658 and +7.341 dBm.
 `tests/test_twotonecheck.py` holds the same on a committed post output, and a figure off by the factor of
