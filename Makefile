@@ -23,7 +23,7 @@ LEVELS ?=
 SPICE_JOBS ?= 4
 COMPARE := $(PYTHON) -m towline.compare -j $(SPICE_JOBS) $(if $(LEVELS),--levels=$(LEVELS))
 
-.PHONY: all sized design confirm check-twotone twotone-study venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise trade test signoff lock clean
+.PHONY: all sized design confirm check-twotone twotone-study mismatch-study venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise trade test signoff lock clean
 
 # The optimiser sizes the default specification, and its file must equal the committed design.
 # The -50 dBm comparison is the two-tone sweep of the sized point, and it also fills
@@ -62,6 +62,13 @@ check-twotone: $(VENV)/.installed
 twotone-study: $(VENV)/.installed
 	signoff sim signoff/lna.toml twotone --corner tt --samples 0
 	$(PYTHON) benches/twotone_study.py
+
+# IIP3 and aux current over 30 samples with M_B's threshold mismatch alone, on sign-off's extracted
+# tt netlist, in build/mismatch_study; MISMATCH_FLAGS can add --signoff FOLDER, sign-off's two-tone runs
+MISMATCH_FLAGS ?=
+mismatch-study: $(VENV)/.installed
+	signoff sim signoff/lna.toml twotone --corner tt --samples 0
+	$(PYTHON) benches/mismatch_study.py $(MISMATCH_FLAGS)
 
 netlists: $(NETLISTS)
 

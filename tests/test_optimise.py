@@ -2,6 +2,7 @@ import dataclasses
 import math
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -78,6 +79,33 @@ def test_the_sweep_keeps_the_aux_current_of_the_largest_smallest_margin(monkeypa
     candidate = optimise.Candidate(20, 1, 4.2, 4, 9.3, 3.9, 20.0, 1.5, 60, 1, 0.9, 1.5, 8)
     best, found = search._best(candidate, currents)
     assert best == 0.6 and found["iip3_gain"]["tt"] == 14.0
+
+
+class Slow(optimise.Search):
+    """Evaluations that finish out of order, and one that fails."""
+
+    def __init__(self):
+        pass
+
+    def evaluate(self, candidate):
+        time.sleep(0.05 * (candidate.main_fingers % 3))
+        problem = "" if candidate.main_fingers % 4 else "no bias"
+        return optimise.Evaluation(candidate, {"s21": {"tt": float(candidate.main_fingers)}}, problem)
+
+
+def test_forked_evaluations_keep_the_order_of_their_candidates():
+    candidates = [optimise.Candidate(fingers, 1, 4.2, 4, 9.3, 3.9, 20.0, 1.5, 60, 1, 0.9, 1.5, 8)
+                  for fingers in (23, 21, 22, 20, 24)]
+    search = Slow()
+    try:
+        forked = search.evaluate_all(candidates, jobs=3)
+        again = search.evaluate_all(candidates[::-1], jobs=3)
+    finally:
+        search.close()
+    assert forked == Slow().evaluate_all(candidates, jobs=1)
+    assert [one.candidate.main_fingers for one in forked] == [23, 21, 22, 20, 24]
+    assert [one.problem for one in forked] == ["", "", "", "no bias", "no bias"]
+    assert again == forked[::-1]
 
 
 def test_a_failed_candidate_scores_below_every_real_one():

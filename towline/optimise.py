@@ -4,6 +4,8 @@ import argparse
 import dataclasses
 import functools
 import math
+import multiprocessing
+import os
 import re
 import sys
 import time
@@ -75,6 +77,8 @@ MAIN_SOURCE_V = 0.014
 # The counts are fixed, so a run always costs the same.
 SEED = 1
 POPULATION = 6
+# processes that evaluate a generation; the result does not depend on the count
+JOBS = min(4, len(os.sched_getaffinity(0)))
 GENERATIONS = {"main": 12, "aux": 16, "joint": 6}
 
 # the grids that the variables are rounded to, so that a rerun writes the same file
@@ -355,6 +359,14 @@ def aux_grid(low, high, count):
     return np.unique(np.round(np.geomspace(low, high, count) / STEPS["aux_ma"]) * STEPS["aux_ma"])
 
 
+# the search that forked workers evaluate on
+_SHARED = None
+
+
+def _evaluate_shared(candidate):
+    return _SHARED.evaluate(candidate)
+
+
 class Search:
     """The predictors on one specification, with the corner currents of the bias."""
 
@@ -369,6 +381,7 @@ class Search:
 
     def take_currents(self, chosen, found):
         """Corner currents of the bias, as ratios to the design's, for the search."""
+        self.close()
         supply = chosen.supply_ma()
         self.ratios = {name: (value.main_ma / chosen.bias.main_ma, value.aux_ma / chosen.bias.aux_ma,
                               value.idd_ma / supply) for name, value in found.items()}
@@ -389,6 +402,34 @@ class Search:
                 ValueError) as error:
             return Evaluation(candidate, {}, str(error))
         return Evaluation(dataclasses.replace(candidate, aux_ma=round(float(best), 6)), figures)
+
+    def evaluate_all(self, candidates, jobs=None):
+        """Each candidate's evaluation, in order, by forked workers that share this search."""
+        jobs = min(JOBS if jobs is None else jobs, len(candidates))
+        if jobs <= 1:
+            return [self.evaluate(candidate) for candidate in candidates]
+        return self._workers(jobs).map(_evaluate_shared, candidates, chunksize=1)
+
+    def _workers(self, jobs):
+        # The workers are kept, because each one's first evaluation sets up the models (sympy's
+        # lambdify among it) for seconds. They hold the search as it was at the fork, so a change
+        # of currents closes them.
+        if getattr(self, "_pool", None) is None or self._pool_jobs != jobs:
+            self.close()
+            global _SHARED
+            _SHARED = self
+            try:
+                self._pool = multiprocessing.get_context("fork").Pool(jobs)
+            finally:
+                _SHARED = None
+            self._pool_jobs = jobs
+        return self._pool
+
+    def close(self):
+        if getattr(self, "_pool", None) is not None:
+            self._pool.terminate()
+            self._pool.join()
+        self._pool = None
 
     def _best(self, candidate, currents):
         """The aux current of the largest smallest margin among currents within the budget, and its figures."""
@@ -476,20 +517,22 @@ def stage(search, base, names, stage_name, generations, log, start_point=None):
     box = [limits[name] for name in names]
     integrality = [name in INTEGERS for name in names]
     seen = {}
+    scored = []
 
-    def score(vector):
-        candidate = _vector_to_candidate(vector, names, base)
-        if candidate not in seen:
-            seen[candidate] = search.evaluate(candidate)
-        return -seen[candidate].margin(search.rows)
+    def score(vectors):
+        candidates = [_vector_to_candidate(vector, names, base) for vector in np.asarray(vectors).T]
+        scored.append(len(candidates))
+        fresh = list(dict.fromkeys(candidate for candidate in candidates if candidate not in seen))
+        seen.update(zip(fresh, search.evaluate_all(fresh)))
+        return np.array([-seen[candidate].margin(search.rows) for candidate in candidates])
 
     start = time.monotonic()
     x0 = None if start_point is None else [getattr(start_point, name) for name in names]
     found = optimize.differential_evolution(score, box, integrality=integrality, seed=SEED, popsize=POPULATION,
                                             maxiter=generations, tol=0, atol=0, polish=False, init="latinhypercube",
-                                            updating="deferred", workers=1, x0=x0)
+                                            updating="deferred", vectorized=True, x0=x0)
     best = seen[_vector_to_candidate(found.x, names, base)]
-    log(f"stage {stage_name}: {len(seen)} candidates in {found.nfev} evaluations, {time.monotonic() - start:.1f} s; "
+    log(f"stage {stage_name}: {len(seen)} candidates in {sum(scored)} evaluations, {time.monotonic() - start:.1f} s; "
         f"smallest margin {best.margin(search.rows):+.3f} at aux {best.candidate.aux_ma:g} mA")
     return best
 
@@ -528,11 +571,14 @@ def run(chosen_spec, limits=LIMITS, cache=extract.CACHE, log=print, folder=biase
     seed = design_of(chosen_spec, base)
     search.take_currents(seed, biases.at_corners(seed, search.corners, folder=folder / "seed"))
 
-    main = stage(search, base, MAIN, "main", GENERATIONS["main"], log, STUDY_POINT)
-    start = dataclasses.replace(STUDY_POINT, l_d_nh=main.candidate.l_d_nh, c_out_pf=main.candidate.c_out_pf)
-    aux = stage(search, main.candidate, AUX, "aux", GENERATIONS["aux"], log, start)
-    # every variable together, from the aux stage's best, since a row of the main path can bind there
-    best = stage(search, aux.candidate, MAIN + AUX[:-2], "joint", GENERATIONS["joint"], log, aux.candidate)
+    try:
+        main = stage(search, base, MAIN, "main", GENERATIONS["main"], log, STUDY_POINT)
+        start = dataclasses.replace(STUDY_POINT, l_d_nh=main.candidate.l_d_nh, c_out_pf=main.candidate.c_out_pf)
+        aux = stage(search, main.candidate, AUX, "aux", GENERATIONS["aux"], log, start)
+        # every variable together, from the aux stage's best, since a row of the main path can bind there
+        best = stage(search, aux.candidate, MAIN + AUX[:-2], "joint", GENERATIONS["joint"], log, aux.candidate)
+    finally:
+        search.close()
     if best.problem:
         raise OptimiseError(f"infeasible: no candidate has figures ({best.problem})")
     chosen = design_of(chosen_spec, best.candidate)

@@ -4,6 +4,7 @@ import concurrent.futures
 import dataclasses
 import hashlib
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -17,7 +18,8 @@ from .conditions import ExtractError
 
 FORMAT = 1
 
-PROCESSES = 3
+# ngspice runs side by side, one thread each; the cache keys do not depend on the count
+PROCESSES = min(6, len(os.sched_getaffinity(0)))
 _slots = threading.BoundedSemaphore(PROCESSES)
 
 
