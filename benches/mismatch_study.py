@@ -1,6 +1,7 @@
-"""IIP3 and aux current over 30 fixed-seed samples with M_B's threshold mismatch alone, on the extracted tt block.
+"""IIP3 and aux current over 30 fixed-seed samples with M_B's threshold mismatch alone, on a tt run of sign-off.
 
-The base is sign-off's own run of the two-tone bench at tt, so the netlist, models and header are sign-off's:
+The base is sign-off's own run of the two-tone bench at tt, so the netlist, models and header are sign-off's
+(--base takes another, such as a run on the schematic):
 
     signoff sim signoff/lna.toml twotone --corner tt --samples 0
     .venv/bin/python benches/mismatch_study.py
@@ -98,16 +99,19 @@ def line(label, spread, unit):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/mismatch_study.py")
     parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--base", type=Path, default=BASE, help="a run folder of signoff sim of the two-tone bench at tt")
+    parser.add_argument("--out", type=Path, default=FOLDER)
     parser.add_argument("--signoff", help="sign-off's two-tone run folders, for the spread with every device's mismatch")
     args = parser.parse_args(argv)
     try:
-        for needed in (BASE / "run.sp", BASE / "cells.spice", SPICEINIT):
+        spiceinit = args.base.parents[2] / "spice" / ".spiceinit"
+        for needed in (args.base / "run.sp", args.base / "cells.spice", spiceinit):
             if not needed.is_file():
                 raise StudyError(f"{needed} is missing; run signoff sim signoff/lna.toml twotone --corner tt --samples 0 first")
         aux = designs.read(DESIGN).aux
         sigma_v = finger_sigma_v(aux)
-        cells = (BASE / "cells.spice").read_text()
-        folders = [write_run(sample, cells, aux, sigma_v) for sample in range(1, SAMPLES + 1)]
+        cells = (args.base / "cells.spice").read_text()
+        folders = [write_run(sample, cells, aux, sigma_v, args.base, spiceinit, args.out) for sample in range(1, SAMPLES + 1)]
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
             list(pool.map(run, folders))
         readings = {folder.name: reading(folder) for folder in folders}
@@ -135,7 +139,7 @@ def main(argv=None):
     lines += ["", "| sample | IIP3 dBm | aux mA |", "|---|---|---|"]
     lines += [f"| {name} | {value[0]:.3f} | {value[1]:.5f} |" for name, value in readings.items()]
     text = "\n".join(lines)
-    (FOLDER / "study.md").write_text(text + "\n")
+    (args.out / "study.md").write_text(text + "\n")
     print(text)
     return 0
 

@@ -33,6 +33,12 @@ values from 0.2 to 1.6 mA and then 7 values 3 % apart around the best, and the c
 of its best margins, since the null is too narrow for the evolution to find by itself. Where the least
 margin ties (a row that the aux current does not move binds), the next least decides.
 
+A generation's new candidates are evaluated together by four forked worker processes (fewer on a
+smaller machine), which keep the models set up between generations. The candidates, their order and the
+chosen point do not depend on the number of workers. The run of 2026-12-24 wrote the committed design
+file again byte for byte, and in the fresh-clone CI run of that day its three stages took 86 s against
+202 s on one process before.
+
 The parts that are not searched keep the first point's values: C_DEC, R_GA and R_GB, C_block and the
 lengths. The pin wiring that the bias replicas copy (1.61 Ω on SA and 0.86 Ω on SB) is the mean that
 `make wiring` read off the extracted lna of the first sized point, and the RFIN route to C_EX (8.6 Ω) is
