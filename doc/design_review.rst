@@ -75,7 +75,7 @@ First review
      - Not met as planned. No step over 2.5 ps keeps the readings (T3), so a run of one level takes
        about 5 minutes on the extracted block with eight side by side. Sign-off runs 37 two-tone runs
        and one cancel run of two transients, and the study, the run count and the sign-off time are in
-       *Two-tone and cancel benches*. The halved-width fault is not built (``towline:fault:aux_width_halved``).
+       *Two-tone and cancel benches*. The halved-width fault is planted at a release only (H1).
    * - D8
      - Every bench at every corner in ``make`` takes 14 minutes and doubles the corners in CI.
      - medium
@@ -747,3 +747,73 @@ from ``signoff run signoff/lna.toml -v``, both of 2026-12-24.
      - None in this issue. The schematic reads within 0.72 dB of both models, so the loss comes with
        the layout, beyond the pin wiring that the search holds.
      - Open as ``lna:spec:iip3``.
+
+Mismatch, compression and the halved-width fault
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - C1
+     - The rule for a memoryless cubic device, P1dB = IIP3 − 9.6 dB, puts the sized point's input P1dB
+       at −2.9 dBm from its extracted IIP3 of +6.66 dBm at tt. The p1db bench reads −3.70 dBm, and on
+       the schematic the two figures lie 12.4 dB apart.
+     - low
+     - P1dB is read by its own bench at every corner and never taken from IIP3. The main path's gate
+       and drain swing set it, and the aux path buys 0.5 dB of P1dB against 5.8 dB of IIP3
+       (*Input 1 dB compression*).
+     - The ``ip1db`` row in ``signoff run signoff/lna.toml``, and
+       ``tests/test_compression.py::test_cubic_hand_figure`` (9.64 dB under IIP3 for a cubic device).
+   * - C2
+     - The deck prints its window with six digits, so 5 periods of 900 MHz read 5.000004, and a
+       fixed rule of 1e-6 refused the deck's own setup line.
+     - low
+     - A window within 1e-5 of a whole number of periods, taken relative to the count, is whole.
+     - ``tests/test_compression.py::test_window_just_either_side_of_whole_periods`` and
+       ``test_setup_of_the_committed_deck``.
+   * - M1
+     - ngspice keeps the kit's own ``swx_vth`` of nfet_01v8: an instance given ``swx_vth=0.05``
+       reads the same drain current as a nominal one, so the mismatch of M_B alone cannot be set on
+       its instances.
+     - medium
+     - Each finger of M_B gets its threshold offset as a DC source in series with its gate, drawn
+       with the kit's sigma of one finger (3.99 mV).
+     - ``tests/test_mismatch.py::test_gate_offset_is_the_kit_threshold_shift`` (the kit's threshold
+       term and the gate offset within 3 % of the current's change, and the other sense far off).
+   * - M2
+     - The 3σ row of the optimiser shifts M_B against its replica by 12 mV, of which M_B's 64 fingers
+       give 0.50 mV σ and the one-finger replica 3.99 mV, so M_B's own threshold was not known to matter.
+     - medium
+     - None in the core. M_B alone carries 0.6 % of the IIP3 variance on the schematic, so the bias
+       block's aux replica, not M_B, sets the spread (*Two-tone and cancel benches*, Mismatch).
+     - ``make mismatch-study`` on the schematic (2026-12-24), and ``tests/test_mismatch.py``.
+   * - H1
+     - With the aux current held at 0.32 mA, half of M_B's fingers moves the predicted aux-to-main IM3
+       ratio at tt from 1.05 to 0.75 (IIP3 from +10.26 to +7.60 dBm, ``make predict`` on a copy). The
+       clean design already misses the ``iip3_gain`` row (3.82 dB), so sign-off cannot count a catch,
+       and the copy's cancel bench costs two extracted transients on one core, 21 minutes on this
+       machine.
+     - medium
+     - The fault is a ``[[fault]]`` of ``signoff/lna.toml`` with ``fails = "spec:iip3_gain"``, planted
+       at a release only until the clean design meets the row.
+     - Open as ``towline:fault:aux_width_halved``. On a copy with the patch and its build (32 fingers
+       in the netlists), ``signoff sim signoff/lna.toml cancel --corner tt`` read a gain of 2.91 dB
+       (+5.76 dBm with the aux path, +2.85 dBm with SB open) against the clean block's 3.82 dB
+       (2026-12-24).
+   * - O8
+     - CI runs the optimiser twice (the reproduction test and ``make sized``) with about 200 s of
+       search on one process each, and on this machine the extracted two-tone runs take 10 to 16
+       minutes each, so CI had no time to spare for the new bench.
+     - medium
+     - The new candidates of each generation are evaluated by four forked workers that keep the
+       models set up. The result does not depend on their number.
+     - ``tests/test_optimise.py::test_forked_evaluations_keep_the_order_of_their_candidates`` and
+       ``test_the_optimiser_reproduces_the_design_file``. The search took 86 s in the fresh-clone CI
+       run of 2026-12-24.
+

@@ -26,8 +26,8 @@ and `build/gds/lna.gds`, extracts the coefficients of one finger of M_A and of M
 (`make agree`), runs the op, sp and noise benches on the schematic at tt against the linear model
 (`make confirm`), runs the two-tone bench on the schematic at tt against both predictors
 (`make check-twotone`), and runs the −50 dBm two-tone comparison (`make check-predictor LEVELS=-50`). On
-this machine with 8 cores the optimiser took 5.6 minutes of a fresh clone's `make` (130 s to build its
-finger tables and 202 s of search, 2026-12-23, beside a CI run), and 5 minutes with the tables cached.
+this machine the optimiser's search took 86 s in a fresh clone's `make` (2026-12-24, the CI run of
+that day), with four worker processes, and the whole run 2 min 10 s with the finger tables cached.
 
 | target | does |
 |---|---|
@@ -35,6 +35,7 @@ finger tables and 202 s of search, 2026-12-23, beside a CI run), and 5 minutes w
 | `make design` | the optimiser on `SPEC` into `DESIGN`; `make views` then renews the committed netlists |
 | `make confirm` | op, sp and noise of `DESIGN` on its schematic at tt, against the linear model (doc/linear.md) |
 | `make check-twotone` | the two-tone bench on the schematic of `DESIGN` at tt at −60 and −50 dBm, each product's IIP3 at its lowest decided level against both predictors, failing over 0.9 dB (doc/twotone.md), in `build/twotonecheck`; `python -m towline.twotonecheck --printed POST_LOG` recomputes a post's IIP3 from its printed levels |
+| `make mismatch-study` | IIP3 and aux current over 30 samples with M_B's threshold mismatch alone, on sign-off's tt run of the two-tone bench (`MISMATCH_FLAGS` takes `--base` and `--signoff`), in `build/mismatch_study` (doc/twotone.md) |
 | `make twotone-study` | the cost study of the two-tone deck on sign-off's extracted tt netlist, in `build/twotone_study` (doc/twotone.md) |
 | `make extract` | ngspice sweeps and fits of the unit fingers, cached under `build/extract` |
 | `make predict` | IIP3 (the lower of the two IM3 products) and the aux-to-main IM3 ratio by both models, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |
@@ -76,18 +77,23 @@ block, which is not built yet. At tt:
 | IIP3 with SB open | +2.48 dBm | +3.06 dBm | +2.84 dBm | |
 | cancellation gain | 7.78 dB | 5.81 dB | 3.82 dB | at least 10 dB |
 | supply current | 5.04 mA | 5.04 mA | 5.12 mA | at most 6 mA |
+| input P1dB at 900 MHz | | −3.54 dBm | −3.70 dBm | at least −5 dBm (stretch) |
 
 The predicted column is the design file's (`python -m towline.optimise`, the Volterra model and the
 linear model with the layout's gates and wiring). The schematic column is `make confirm` for S11, S21,
 NF and current (2026-12-23), `make check-twotone` for IIP3 at −60 dBm a tone, and a scratch run of the
-cancel deck for SB open and the gain (both 2026-12-24). The extracted column is
+cancel deck for SB open and the gain, and `signoff sim signoff/lna.toml p1db --schematic` for P1dB (all
+2026-12-24). The extracted column is
 `signoff run signoff/lna.toml -v`, of 2026-12-23 for S11, S21, NF and current and of 2026-12-24 for the
-two-tone and cancel benches, which run at −60 dBm a tone (doc/twotone.md).
+two-tone and cancel benches, which run at −60 dBm a tone (doc/twotone.md), and the fresh-clone CI run
+of 2026-12-24 for P1dB (doc/compression.md).
 
 Over the corners, sign-off reads S11 of −10.24 dB at worst (ff_cold), S21 of 12.09 dB (ss_hot), NF of
 1.82 to 4.06 dB, over the row at ss_hot only, and a current of 5.06 to 5.22 mA. IIP3 reads +4.17 to
 +8.81 dBm, under the row at ff_hot and ss_hot, and +6.05 to +7.40 dBm over the 30 mismatch samples at
-tt, which meets the `iip3_mismatch` row. Least μ is 0.927 to
+tt, which meets the `iip3_mismatch` row, while the aux current of those samples spreads from 0.288 to
+0.356 mA (σ 0.020 mA). The input P1dB reads −5.67 dBm (ff_cold) to −3.49 dBm (tt_hot), under the
+stretch row at ff_cold (doc/compression.md). Least μ is 0.927 to
 0.992 at 6 GHz, under the row at every corner, and it stays open, since the search could not reach 1
 (doc/optimiser.md). The optimiser's own binding rows are S11 at ff_cold (−9.26 dB predicted), the
 cancellation gain at tt (7.78 dB predicted) and stability. The open rows are in `signoff/pending`.
@@ -107,10 +113,10 @@ copy pin wiring that only the extracted block has.
 |---|---|
 | `specs/` | input specifications |
 | `design/lna900/design.toml` | the design point (sizes, bias, off-tile parts, predicted figures and margins), written by the optimiser |
-| `towline/` | the Python package: spec and design readers, the optimiser and its finger tables, the linear model of S11, S21 and NF, netlist writer, layout generators, guard-ring check, bench posts' checks, the noise bench's attenuator check, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum and its second readings, short transient of the board |
+| `towline/` | the Python package: spec and design readers, the optimiser and its finger tables, the linear model of S11, S21 and NF, netlist writer, layout generators, guard-ring check, bench posts' checks, the noise bench's attenuator check, pin wiring, coefficient extraction, Volterra predictor and its harmonic-balance check, weak-nonlinearity predictor, model agreement and term study, two-tone spectrum and its second readings, gain compression of the p1db bench, threshold offsets of M_B and the spread of a figure over samples, short transient of the board |
 | `towline/extract/` | coefficient extraction, one module per step: corners, ngspice runs and cache, sweeps, fits, checks, studies, command line |
 | `cells/` | schematic netlists, written by `towline netlist` |
-| `benches/` | ngspice decks (op, sp, noise and its attenuator check, two-tone and cancel), the board they share (`board.spice`), the bias stand-in (`standin.spice`), the noise bench's source and figure (`noisefigure.spice`), the two-tone benches' tones and window (`tones.spice`), their post scripts, the two-tone cost study and speed script, and the predictors' speed and sweep scripts |
+| `benches/` | ngspice decks (op, sp, noise and its attenuator check, two-tone and cancel, p1db), the board they share (`board.spice`), the bias stand-in (`standin.spice`), the noise bench's source and figure (`noisefigure.spice`), the two-tone benches' tones and window (`tones.spice`), their post scripts, the two-tone cost study and speed script, the study of M_B's mismatch alone, and the predictors' speed and sweep scripts |
 | `signoff/` | sign-off configuration, the copy of the locked specification, the pending list |
 | `doc/` | design notes and the design review table (`design_review.rst`) |
 | `tests/` | pytest tests, own inputs in `cases/`, files copied from elsewhere in `fixtures/`, fault patches in `faults/` |

@@ -55,14 +55,28 @@ read the same gain as in the stepped run within 0.0002 dB. So the gate-bias netw
 constants are microseconds, carry nothing from one level into the next.
 
 The small-signal gain is a second reading of S21. On the extracted block at tt the bench reads
-13.248 dB (`signoff sim signoff/lna.toml p1db --corner tt`, 2026-12-24), and the sp bench reads S21 of
-13.26 dB in sign-off. `tests/test_compression.py` runs a memoryless cubic through the whole reading,
+13.248 dB and the sp bench's S21 is 13.263 dB, 0.015 dB apart, in the same sign-off run (below), where a
+wrong load or a factor of 2 in amplitude would be 3 or 6 dB. `tests/test_compression.py` runs a memoryless cubic through the whole reading,
 raw file and post included, and finds its P1dB within 0.002 dB of the closed form and 9.64 dB under its
 IIP3.
 
 ## Results on the extracted block
 
-RESULTS
+Sign-off in the fresh-clone CI run of commit 711631f, 2026-12-24:
+
+| corner | small-signal gain | input P1dB | output P1dB |
+|---|---|---|---|
+| tt | 13.25 dB | −3.70 dBm | +8.55 dBm |
+| tt_cold | 13.78 dB | −3.63 dBm | +9.15 dBm |
+| tt_hot | 12.58 dB | −3.49 dBm | +8.09 dBm |
+| ss_cold | 13.17 dB | −3.97 dBm | +8.20 dBm |
+| ss_hot | 12.07 dB | −4.03 dBm | +7.04 dBm |
+| ff_cold | 14.62 dB | −5.67 dBm | +7.95 dBm |
+| ff_hot | 12.83 dB | −4.62 dBm | +7.22 dBm |
+
+No corner shows gain expansion on the extracted block. The stretch row (at least −5 dBm) is missed at
+ff_cold, where the gain is highest, 1.4 dB over tt, and the output P1dB (+7.95 dBm) lies 0.6 dB under
+tt's. The output P1dB spans +7.0 dBm (ss_hot) to +9.2 dBm (tt_cold).
 
 ## Against the two-tone IIP3
 

@@ -177,6 +177,51 @@ against the row's 10 dB. The optimiser predicted +10.26 dBm and 7.78 dB with the
 the schematic reads +8.87 dBm and 5.81 dB (below), so most of the loss comes with the extracted layout.
 Every reading of this run is decided.
 
+## Mismatch
+
+The `iip3_mismatch` row runs the two-tone deck on the 30 fixed-seed mismatch samples of sign-off at tt on
+the extracted block, in the short form above (−60 dBm). Sign-off draws each sample from the kit's `tt_mm`
+models, where every device carries its own draw. In nfet_01v8 that draw is the threshold alone. The deck
+prints the main and aux currents of its operating point (`main_ma`, `aux_ma`) beside the figures, so the
+spread of the currents comes from the same runs.
+
+Sign-off's 30 samples in the fresh-clone CI run of commit 711631f (2026-12-24):
+
+| figure | mean | σ | least | greatest |
+|---|---|---|---|---|
+| IIP3, lower product | +6.66 dBm | 0.34 dB | +6.05 dBm (sample 6) | +7.40 dBm (sample 10) |
+| aux current | 0.323 mA | 0.020 mA | 0.288 mA (sample 26) | 0.356 mA (sample 24) |
+| main current | 4.59 mA | 0.19 mA | 4.25 mA (sample 25) | 4.94 mA (sample 10) |
+
+The nominal tt run reads +6.66 dBm at 0.319 and 4.570 mA. The aux current spreads by 6.2 % (σ) because
+the stand-in sets VBA on a replica of one finger, and the IIP3 of a sample falls as its aux current rises
+(correlation −0.46, −0.008 dB a µA), so the aux current carries about a fifth of the IIP3 variance. The
+rest was not split by device. The row's limit is +5 dBm, 1.05 dB under the least
+sample.
+
+M_B's own threshold is a small part of this. `benches/mismatch_study.py` (`make mismatch-study`) runs
+the same deck with nominal models and an offset on each of M_B's 64 fingers alone, drawn with the kit's
+sigma of one finger, 3.99 mV, which is 0.50 mV for the whole device. The kit's threshold term cannot be
+set on an instance (ngspice keeps the model's own), so the offset is a DC source in series with each
+finger's gate, which `tests/test_mismatch.py` holds to the kit's own threshold shift within 3 % of the
+current's change. The aux replica of the stand-in is one finger of M_B, so it carries 3.99 mV against
+M_B's 0.50 mV, and it is the replica that moves the aux current of a sample.
+
+The study ran on the schematic at tt (`--base` of a `signoff sim ... --schematic --at wiring=0` run,
+2026-12-24), where a run costs a quarter of an extracted one, beside sign-off's own 30 samples on the
+same schematic:
+
+| mismatch | IIP3 mean | IIP3 σ | IIP3 range | aux current σ |
+|---|---|---|---|---|
+| M_B alone | +8.88 dBm | 0.020 dB | +8.83 to +8.90 dBm | 0.004 mA |
+| every device | +8.64 dBm | 0.252 dB | +8.14 to +8.96 dBm | 0.021 mA |
+
+M_B's own threshold carries 0.6 % of the IIP3 variance and 3.0 % of the aux current's. Four samples of
+the same study on the extracted tt netlist read +6.64 to +6.66 dBm and 0.318 to 0.322 mA. The spread of
+the cancellation therefore comes from the replica that sets VBA and from the main path, which the bias
+block decides: a replica of several fingers of M_B would shrink the aux current's spread by the root of
+their number.
+
 ## Second readings
 
 **Recomputed from the printed levels.** `python -m towline.twotonecheck --printed POST_LOG` computes each
