@@ -23,7 +23,7 @@ LEVELS ?=
 SPICE_JOBS ?= 4
 COMPARE := $(PYTHON) -m towline.compare -j $(SPICE_JOBS) $(if $(LEVELS),--levels=$(LEVELS))
 
-.PHONY: all sized design confirm check-twotone twotone-study mismatch-study venv netlists views layout check-layout wiring extract predict agree terms compare check-predictor check-noise trade test signoff lock clean
+.PHONY: all sized design confirm check-twotone twotone-study mismatch-study venv netlists views layout check-layout wiring parasitics check-parasitics stability parasitic-study extract predict agree terms compare check-predictor check-noise trade test signoff lock clean
 
 # The optimiser sizes the default specification, and its file must equal the committed design.
 # The -50 dBm comparison is the two-tone sweep of the sized point, and it also fills
@@ -94,18 +94,42 @@ wiring: $(VENV)/.installed
 	$(PYTHON) -m towline.wiring build/signoff/lna/netlists/lna.spice --pin SA --gate RFIN
 	$(PYTHON) -m towline.wiring build/signoff/lna/netlists/lna.spice --pin SB --gate xcore_gb
 
+# wiring and net capacitance of the design's layout, read off the last sign-off's extracted lna into
+# the committed file that the models take; check-parasitics fails where the committed file differs
+EXTRACTED := build/signoff/lna/netlists/lna.spice
+PARASITICS := $(dir $(DESIGN))parasitics.toml
+parasitics: $(VENV)/.installed
+	$(PYTHON) -m towline.parasitics $(EXTRACTED) --design $(DESIGN) --out $(PARASITICS)
+
+check-parasitics: $(VENV)/.installed
+	$(PYTHON) -m towline.parasitics $(EXTRACTED) --design $(DESIGN) --out build/parasitics/parasitics.toml
+	@cmp -s build/parasitics/parasitics.toml $(PARASITICS) || { echo "error: the extracted lna's parasitics differ from $(PARASITICS); make parasitics writes them"; \
+		diff $(PARASITICS) build/parasitics/parasitics.toml | head -20; exit 1; }
+
+# least mu of the block's network at every corner, to 20 GHz; STABILITY_FLAGS can add a trial
+# damping network (--snubber-ohm, --snubber-pf, --decoupling-ohm)
+STABILITY_FLAGS ?=
+stability: $(VENV)/.installed
+	$(PYTHON) -m towline.stability $(DESIGN) --parasitics $(PARASITICS) $(STABILITY_FLAGS)
+
+# the cancel bench at tt on the schematic with the layout's parasitics added in turn (doc/parasitics.md),
+# in build/parasitic_study; its last step reads the diffusion areas off sign-off's extracted lna
+parasitic-study: $(VENV)/.installed
+	signoff sim signoff/lna.toml cancel --corner tt --schematic --out build/signoff/lna.sim.cancel
+	$(PYTHON) benches/parasitic_study.py
+
 # fitted coefficients of the main and aux fingers at every corner, cached under build/extract
 extract: $(VENV)/.installed
 	$(PYTHON) -m towline.extract $(DESIGN)
 
 # Volterra IIP3 of the design at every corner, from the extracted coefficients
 predict: extract
-	$(PYTHON) -m towline.predict $(DESIGN)
+	$(PYTHON) -m towline.predict $(DESIGN) --parasitics $(PARASITICS)
 
 # the weak-nonlinearity model against the Volterra model at every corner, failing on
 # a sweep with misses that benches/wnl_misses.toml does not list
 agree: extract
-	$(PYTHON) -m towline.agree --check $(DESIGN)
+	$(PYTHON) -m towline.agree --check $(DESIGN) --parasitics $(PARASITICS)
 
 # the terms that carry the main path's IM3, at tt
 terms: extract

@@ -14,14 +14,13 @@ import concurrent.futures
 import dataclasses
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from towline import twotone  # noqa: E402
+from towline import benchrun, twotone  # noqa: E402
 from towline.extract import ngspice  # noqa: E402
 
 BASE = Path("build/signoff/lna.sim.twotone/spec/twotone/tt")
@@ -127,22 +126,15 @@ def write_run(setting, level, base=BASE, spiceinit=SPICEINIT, root=FOLDER):
     return folder
 
 
-SECONDS = "seconds"
+SECONDS = benchrun.SECONDS
 
 
 def run(folder):
     """Wall seconds of the run, or of its last good run when kept."""
-    if (folder / SECONDS).is_file():
-        return float((folder / SECONDS).read_text())
-    begin = time.perf_counter()
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    seconds = time.perf_counter() - begin
-    (folder / "run.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise StudyError(f"{folder}: ngspice exited with {done.returncode}")
-    ngspice.check_log(folder / "run.log")
-    (folder / SECONDS).write_text(f"{seconds:.1f}\n")
-    return seconds
+    try:
+        return benchrun.kept_run(folder)
+    except benchrun.BenchError as error:
+        raise StudyError(str(error)) from None
 
 
 def reading(folder):

@@ -817,3 +817,68 @@ Mismatch, compression and the halved-width fault
        ``test_the_optimiser_reproduces_the_design_file``. The search took 86 s in the fresh-clone CI
        run of 2026-12-24.
 
+
+Layout network
+--------------
+
+These rows follow the review of the sized point after extraction. The network, the parasitics file and
+the studies are described in the parasitics note (*The block's network and its layout parasitics*).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - G1
+     - The IM3 models added the SA pin wiring to R_LA, so C_EX, C_C and L_A all sat on M_A's source,
+       while the extracted block has the plates on the SA pin and the wiring between the pin and M_A's
+       sources.
+     - critical
+     - One network for the linear model and both IM3 models (``towline/block.py``), with M_A's and
+       M_B's sources behind their wiring, the gate resistances and routes and the C_EX route as the
+       layout has them. The Volterra model keeps its device terms and is solved on that network.
+       ``make agree`` and ``make predict`` run on it.
+     - ``tests/test_block.py::test_wiring_in_r_la_moves_the_gain`` (WNL gain at tt 4.25 dB with the
+       wiring at M_A's sources, 4.71 dB with it in R_LA). ``make agree`` with the misses recorded anew
+       in ``benches/wnl_misses.toml`` (2026-12-24).
+   * - E14
+     - Sign-off of the sized point reads a cancellation gain of 3.82 dB at tt against 7.78 dB
+       predicted, IIP3 of +4.17 dBm at ff_hot and +4.85 dBm at ss_hot, NF of 4.06 dB at ss_hot and a
+       least μ of 0.927 to 0.992. The predicted IIP3 at tt was +10.26 dBm against +6.66 dBm.
+     - critical
+     - In part. The models take the layout's wiring and net capacitance from the committed parasitics
+       file, which ``make parasitics`` reads off sign-off's extracted lna and ``make check-parasitics``
+       holds to the layout in CI. On that network the WNL model reads IIP3 within 0.65 dB of the
+       extracted block at every corner and 4.25 dB of gain at tt. The circuit change for μ, μ as a
+       searched row and the sizing passes on the network are not done.
+     - ``tests/test_parasitics.py`` (two capacitors on one pair against the hand sum, a missing net, a
+       garbled value, an unknown net, a netlist cut short, a bad committed file) and
+       ``tests/test_block.py``. ``make predict`` against the fresh-clone sign-off of 711631f. Open as
+       ``lna:spec:iip3``, ``lna:spec:iip3_gain``, ``lna:spec:nf``, ``lna:spec:stability`` and
+       ``towline:optimiser:layout_network``.
+   * - N1
+     - 34.5 fF from RFIN to the supplies costs 0.73 dB of the WNL model's gain at tt, the most of any
+       group, and the schematic loses about as much with the same capacitors. The input's detuning
+       turns the drive at SA against M_A's gate voltage, and the null is narrow in that phase.
+     - high
+     - None yet. The sizing on the network sees it.
+     - ``python -m towline.block`` and ``benches/parasitic_study.py`` (2026-12-24).
+   * - N2
+     - The extracted lna gives every finger its drain and source areas (ad, as, pd, ps), while the
+       schematic and the device tables of the models have none. On the schematic the areas cost
+       0.29 dB of gain at tt.
+     - medium
+     - None yet. The device tables would need the layout's areas per finger.
+     - ``benches/parasitic_study.py`` (2026-12-24). Open in ``towline:predictor:layout_network``.
+   * - N3
+     - The two 1 nH bond wires resonate with C_DEC near 1.5 GHz. The network reads μ of 0.957 there at
+       tt (the extracted block 1.011), and an RC across the load alone takes it to 0.738 at ss_cold.
+     - high
+     - None yet. Damping C_DEC with about 5 Ω and an RC of 600 Ω with 0.5 pF from OUT to VDD lift the
+       network's μ to at least 1.065 from 0.5 to 6 GHz and 1.011 to 20 GHz at every corner. Neither
+       is drawn.
+     - ``make stability`` with its trial flags (2026-12-24). Open as ``lna:spec:stability``.

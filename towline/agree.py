@@ -1,15 +1,14 @@
-"""The weak-nonlinearity model against the Volterra model over aux bias and L_B, at every corner."""
+"""The weak-nonlinearity model against the Volterra model over aux bias and L_B, at every corner, on the block's network."""
 
 import argparse
 import dataclasses
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import design as designs
-from . import extract, predict, spec, volterra, wnl
+from . import block, extract, parasitics, predict, spec, volterra, wnl
 
 SPAN_V = 0.05
 STEP_V = 1e-3
@@ -56,49 +55,46 @@ class Sweep:
         return float(np.max(self.difference))
 
 
-def centre(predictor):
+def centre(predictor, found):
     """Middle of the sweeps: the Volterra null at the design's main bias, else the design's aux bias."""
     bias = predictor.design_bias()
     try:
-        return bias, predictor.null(bias.vbm), True
+        return bias, block.null(predictor, found, bias.vbm, bias.vba), True
     except predict.PredictError as error:
         if "edge" not in str(error):
             raise
         return bias, bias.vba, False
 
 
-def sweeps(chosen, corner, cache=extract.CACHE):
-    """Aux bias over the null +- SPAN_V, and L_B over LB_SCALES at the middle's bias."""
-    predictor = predict.Predictor(chosen, corner, cache=cache)
-    bias, middle, found = centre(predictor)
+def sweeps(chosen, corner, found, cache=extract.CACHE):
+    """Aux bias over the null +- SPAN_V, and L_B over LB_SCALES at the middle's bias, with the layout's parasitics."""
+    predictor = predict.Predictor(chosen, corner, wiring=True, cache=cache)
+    bias, middle, null_found = centre(predictor, found)
     vbas = middle + STEP_V * np.arange(-round(SPAN_V / STEP_V), round(SPAN_V / STEP_V) + 1)
 
     _, _, values = predictor.aux_values(bias.vbm, vbas)
-    by_bias = _both(corner.name, "vba", vbas, predictor.circuits(values), wnl.lna(predictor, values))
+    by_bias = _both(corner.name, "vba", vbas, *(block.network(predictor, values, found, model=model)
+                                                for model in ("volterra", "wnl")))
 
     point = predictor.bias(bias.vbm, middle)
     lbs = chosen.board.l_b_nh * 1e-9 * np.array(LB_SCALES)
-    resistances = predictor.series_ohm(lbs)
+    # R_LB of a predictor with wiring holds the SB wiring too
+    resistances = predictor.series_ohm(lbs) + chosen.bias.aux_wiring_ohm
     values = predict.spread(predictor.values_at(point), len(lbs))
-    circuits = predictor.circuits(values, lb=lbs, rlb=resistances)
-    network = wnl.lna(predictor, values, lb=lbs, rlb=resistances)
-    by_lb = _both(corner.name, "lb", lbs, circuits, network)
-    return middle, found, by_bias, by_lb
+    by_lb = _both(corner.name, "lb", lbs, *(block.network(predictor, values, found, model=model, lb=lbs, rlb=resistances)
+                                            for model in ("volterra", "wnl")))
+    return middle, null_found, by_bias, by_lb
 
 
-def _both(corner, quantity, values, circuits, network):
+def _both(corner, quantity, values, volterra_network, wnl_network):
     found = {"volterra_total": [], "volterra_main": [], "volterra_iip3": [], "wnl_total": [], "wnl_main": [],
              "wnl_iip3": []}
     for tones in predict.PRODUCTS:
-        f1, f2 = tones.first, tones.second
-        main, aux = volterra.im3_parts(circuits, f1, f2)
-        model = wnl.x_currents(network, f1, f2)
-        found["volterra_total"].append(main + aux)
-        found["volterra_main"].append(main)
-        found["volterra_iip3"].append(volterra.iip3_dbm(circuits, f1, f2))
-        found["wnl_total"].append(model.total)
-        found["wnl_main"].append(model.main)
-        found["wnl_iip3"].append(model.iip3_dbm)
+        for name, network in (("volterra", volterra_network), ("wnl", wnl_network)):
+            model = wnl.x_currents(network, tones.first, tones.second)
+            found[f"{name}_total"].append(model.total)
+            found[f"{name}_main"].append(model.main)
+            found[f"{name}_iip3"].append(model.iip3_dbm)
     return Sweep(corner, quantity, np.asarray(values), **{key: np.array(value) for key, value in found.items()})
 
 
@@ -200,19 +196,21 @@ def main(argv=None):
     parser.add_argument("--limits", default=extract.LIMITS)
     parser.add_argument("--corner", action="append", help="one corner; every corner of the specification when absent")
     parser.add_argument("--check", action="store_true", help="fail on misses of a sweep that the list does not hold")
+    parser.add_argument("--parasitics", default=parasitics.OUT, help="the design's layout parasitics")
     parser.add_argument("--out", default=OUT)
     args = parser.parse_args(argv)
     try:
         chosen = designs.read(args.design)
+        layout = parasitics.load(args.parasitics)
         found_corners = extract.corners(args.limits)
         names = args.corner or list(found_corners)
         for name in names:
             if name not in found_corners:
                 raise AgreeError(f"no corner named {name!r}")
         misses = listed_misses()
-        runs = extract.across([found_corners[name] for name in names], lambda corner: sweeps(chosen, corner))
+        runs = extract.across([found_corners[name] for name in names], lambda corner: sweeps(chosen, corner, layout))
     except (designs.DesignError, extract.ExtractError, predict.PredictError, volterra.VolterraError, wnl.ModelError,
-            AgreeError) as error:
+            AgreeError, parasitics.ParasiticsError, block.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
@@ -220,7 +218,8 @@ def main(argv=None):
     for name, (middle, null_found, by_bias, by_lb) in zip(names, runs):
         middles[name] = (middle, null_found)
         found += [by_bias, by_lb]
-    lines = [f"weak-nonlinearity model against the Volterra model, {args.design}, schematic, tones at "
+    lines = [f"weak-nonlinearity model against the Volterra model, {args.design}, on the block's network with the "
+             f"parasitics of {args.parasitics}, tones at "
              f"{predict.F1 / 1e6:g} and {predict.F2 / 1e6:g} MHz, IM3 at 915 and 885 MHz",
              f"aux bias over the middle +- {SPAN_V * 1e3:g} mV at {STEP_V * 1e3:g} mV, L_B from "
              f"{LB_SCALES[0]:g} to {LB_SCALES[-1]:g} times the design's at the middle's bias",

@@ -1,17 +1,39 @@
 """A bench deck of the project on the schematic of one design at one corner, in its own run folder."""
 
 import subprocess
+import time
 from pathlib import Path
 
 from . import extract, kit, netlist, runlog
+from .extract import ngspice
 
 BOARD = Path("benches/board.spice")
 STANDIN = Path("benches/standin.spice")
 SHARED = (Path("benches/noisefigure.spice"), Path("benches/tones.spice"))
 
 
+# a run folder keeps its wall time here once ngspice has finished cleanly
+SECONDS = "seconds"
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def kept_run(folder):
+    """Wall seconds of ngspice on a folder's run.sp, or of its last clean run when one is kept."""
+    folder = Path(folder)
+    if (folder / SECONDS).is_file():
+        return float((folder / SECONDS).read_text())
+    begin = time.perf_counter()
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    seconds = time.perf_counter() - begin
+    (folder / "run.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exited with {done.returncode}")
+    ngspice.check_log(folder / "run.log")
+    (folder / SECONDS).write_text(f"{seconds:.1f}\n")
+    return seconds
 
 
 def deck_text(deck, root="."):

@@ -7,7 +7,7 @@ import math
 import klayout.db as db
 import numpy as np
 
-from . import kit, predict, wnl
+from . import block, kit, predict, wnl
 from .layout import layers, mos
 
 BOLTZMANN = 1.380649e-23
@@ -20,6 +20,8 @@ KELVIN = 273.15
 # each device's gate node in the middle of the finger, so the extracted netlist holds a quarter
 # (a half from one end).
 CHANNEL_DIVISOR = {"distributed": {2: 12.0, 1: 3.0}, "extracted": {2: 4.0, 1: 2.0}}
+# the gate model that the block's network takes, as sign-off's extraction holds the gates
+LAYOUT_CHANNEL = "extracted"
 
 
 class LinearError(ValueError):
@@ -136,24 +138,40 @@ def source_wiring(predictor):
     return {"main": bias.main_wiring_ohm, "aux": bias.aux_wiring_ohm}
 
 
-def network(predictor, values, layout=True, sb_open=False, channel="distributed", c_ex_ohm=0.0):
+def network(predictor, values, layout=True, sb_open=False, channel="distributed", c_ex_ohm=0.0, found=None, lb=None,
+            rlb=None, groups=None):
     """The LNA on the sp and noise benches, with the gate resistances and wiring of the layout if asked.
 
     The layout's wiring needs a predictor with wiring=True, whose DC solution holds the source wiring.
-    c_ex_ohm is the RFIN wiring from the pin to C_EX, in series with C_EX.
+    c_ex_ohm is the RFIN wiring from the pin to C_EX, in series with C_EX. found, parasitics of the
+    layout, sets that wiring and adds the extracted capacitance between the nets (of the named
+    groups only, with groups).
     """
     if not layout:
-        return wnl.lna(predictor, values, sb_open=sb_open)
+        net = wnl.lna(predictor, values, sb_open=sb_open, lb=lb, rlb=rlb)
+        return net if found is None else block.capacitances(net, found, groups)
     if not predictor.wiring:
         raise LinearError("the layout's figures need a predictor with wiring=True")
+    if found is not None:
+        c_ex_ohm = found.wiring["c_ex"]
     if not c_ex_ohm >= 0:
         raise LinearError(f"the C_EX wiring of {c_ex_ohm!r} ohm is not a resistance")
     sources = source_wiring(predictor)
     if sb_open:
         sources.pop("aux")
-    net = wnl.lna(predictor, values, sb_open=sb_open, gates=gate_resistances(predictor, channel), sources=sources)
-    return dataclasses.replace(net, elements=tuple(dataclasses.replace(element, r=c_ex_ohm) if element.name == "c_ex"
-                                                   else element for element in net.elements))
+    gates = gate_resistances(predictor, channel)
+    net = wnl.lna(predictor, values, sb_open=sb_open, lb=lb, rlb=rlb, gates=gates, sources=sources)
+    if found is None:
+        wired = {"c_ex": c_ex_ohm}
+    else:
+        wired = {"c_ex": c_ex_ohm, **{wnl.GATE_NODES[role]: gates[role] + found.route[role] for role in gates}}
+        # the source wiring that the predictor holds in R_LA and R_LB stays there for DC, while the
+        # network takes the layout's
+        wired.update({wnl.SOURCE_NODES[role]: found.wiring[name] for role, name in (("main", "sa_main"), ("aux", "sb_aux"))
+                      if role in sources})
+    net = dataclasses.replace(net, elements=tuple(dataclasses.replace(element, r=wired[element.name])
+                                                  if element.name in wired else element for element in net.elements))
+    return net if found is None else block.capacitances(net, found, groups)
 
 
 def _transfer(transfer, a, b):
@@ -186,7 +204,7 @@ def noise_powers(net, noise, frequency, kelvin, source_kelvin=SOURCE_K, quiet=("
     return powers, voltages
 
 
-def figures(predictor, values, layout=True, sb_open=False, channel="distributed", c_ex_ohm=0.0):
+def figures(predictor, values, layout=True, sb_open=False, channel="distributed", c_ex_ohm=0.0, found=None):
     """S11, S21 and NF at the band centre, and each contributor's share of the output noise.
 
     values are those of Predictor.values_at, with drain noise. The load's own noise is left out,
@@ -196,7 +214,7 @@ def figures(predictor, values, layout=True, sb_open=False, channel="distributed"
     series with C_EX.
     """
     noise = {role: _noise_of(values, role) for role in wnl.ROLES}
-    net = network(predictor, values, layout, sb_open, channel, c_ex_ohm)
+    net = network(predictor, values, layout, sb_open, channel, c_ex_ohm, found)
     spec = predictor.design.spec
     frequency = spec.band_centre_mhz * 1e6
     powers, voltages = noise_powers(net, noise, frequency, predictor.corner.temp + KELVIN)
@@ -216,12 +234,13 @@ def figures(predictor, values, layout=True, sb_open=False, channel="distributed"
                    shares={name: single(np.broadcast_to(power / total, total.shape)) for name, power in powers.items()})
 
 
-def s_parameters(predictor, values, frequencies, layout=True, sb_open=False, channel="distributed", c_ex_ohm=0.0):
+def s_parameters(predictor, values, frequencies, layout=True, sb_open=False, channel="distributed", c_ex_ohm=0.0,
+                 found=None):
     """S matrices at each frequency between the 50 ohm ports, (frequencies, batch, 2, 2)."""
     spec = predictor.design.spec
     if spec.source_ohm != spec.load_ohm:
         raise LinearError("the S matrix here takes one reference resistance for both ports")
-    net = network(predictor, values, layout, sb_open, channel, c_ex_ohm)
+    net = network(predictor, values, layout, sb_open, channel, c_ex_ohm, found)
     ports = (wnl.NODES.index("p1"), wnl.NODES.index("p2"))
     impedance = wnl.port_impedances(net, [float(frequency) for frequency in np.atleast_1d(frequencies)], ports)
     return 2 * impedance / spec.source_ohm - np.eye(2)

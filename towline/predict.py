@@ -387,52 +387,60 @@ def wnl_iip3(predictor, values, sb_open=False):
     return [float(wnl.x_currents(network, tones.first, tones.second).iip3_dbm[0]) for tones in PRODUCTS]
 
 
-def row(chosen, corner):
-    """Prediction at the design currents with the pin wiring, and the Volterra null of the aux bias."""
+def _ratio_text(network):
+    currents = wnl.x_currents(network, F1, F2)
+    ratio = currents.aux[0] / currents.main[0]
+    return f"{abs(ratio):8.3f} {math.degrees(np.angle(ratio)):7.1f}"
+
+
+def row(chosen, corner, found):
+    """Prediction at the design currents on the block's network with the layout's parasitics, and its null."""
+    # late import, since block imports this module
+    from . import block
+
     predictor = Predictor(chosen, corner, wiring=True)
     bias = predictor.design_bias()
     removed_bias = dataclasses.replace(bias, sb_open=True, aux_a=0.0)
     values, removed_values = predictor.values_at(bias), predictor.values_at(removed_bias)
-    circuit, removed = predictor.circuits(values), predictor.circuits(removed_values, sb_open=True)
-    main_part, aux_part = volterra.im3_parts(circuit, F1, F2)
-    ratio = aux_part / main_part
-    model = wnl.x_currents(wnl.lna(predictor, values), F1, F2)
-    model_ratio = model.aux[0] / model.main[0]
-    text = (f"{corner.name:8} {bias.main_a * 1e3:8.3f} {bias.aux_a * 1e3:8.3f} {bias.vbm:7.4f} {bias.vba:7.4f} "
-            f"{lower(volterra.both_iip3_dbm(circuit, F1, F2)):>10} {lower(volterra.both_iip3_dbm(removed, F1, F2)):>10} "
-            f"{abs(ratio):8.3f} {math.degrees(np.angle(ratio)):7.1f} "
-            f"{lower(wnl_iip3(predictor, values)):>10} {lower(wnl_iip3(predictor, removed_values, True)):>10} "
-            f"{abs(model_ratio):8.3f} {math.degrees(np.angle(model_ratio)):7.1f}")
+    text = f"{corner.name:8} {bias.main_a * 1e3:8.3f} {bias.aux_a * 1e3:8.3f} {bias.vbm:7.4f} {bias.vba:7.4f}"
+    for model in ("volterra", "wnl"):
+        network = block.network(predictor, values, found, model=model)
+        removed = block.network(predictor, removed_values, found, sb_open=True, model=model)
+        text += (f" {lower(block.iip3(network)[:, 0]):>10} {lower(block.iip3(removed)[:, 0]):>10} "
+                 f"{_ratio_text(network)}")
     # A sweep whose least IM3 sits at its edge has no null to report.
     try:
-        null = predictor.null(bias.vbm, bias.vba)
+        null = block.null(predictor, found, bias.vbm, bias.vba)
     except PredictError as error:
         if "edge" not in str(error):
             raise
         return text + f" {'edge':>8} {'':>10}"
-    at_null = predictor.circuit(predictor.bias(bias.vbm, null))
-    return text + f" {null:8.4f} {lower(volterra.both_iip3_dbm(at_null, F1, F2)):>10}"
+    at_null = block.network(predictor, predictor.values_at(predictor.bias(bias.vbm, null)), found, model="volterra")
+    return text + f" {null:8.4f} {lower(block.iip3(at_null)[:, 0]):>10}"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m towline.predict")
     parser.add_argument("design", nargs="?", default=extract.DESIGN)
     parser.add_argument("--limits", default=extract.LIMITS)
+    parser.add_argument("--parasitics", default="design/lna900/parasitics.toml", help="the design's layout parasitics")
     parser.add_argument("--out", default="build/predict/predict.txt")
     args = parser.parse_args(argv)
+    # late import, since both import this module
+    from . import block, parasitics
+
     try:
         chosen = designs.read(args.design)
         found = extract.corners(args.limits)
-        # derived once here rather than by every corner's thread
-        volterra.network("cascode")
-        volterra.mixing()
-        rows = extract.across(list(found.values()), lambda corner: row(chosen, corner))
-    except (designs.DesignError, extract.ExtractError, PredictError, volterra.VolterraError, wnl.ModelError) as error:
+        layout = parasitics.load(args.parasitics)
+        rows = extract.across(list(found.values()), lambda corner: row(chosen, corner, layout))
+    except (designs.DesignError, extract.ExtractError, PredictError, volterra.VolterraError, wnl.ModelError,
+            parasitics.ParasiticsError, block.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    lines = [f"Prediction of {args.design} at the design currents, with the pin wiring; "
-             f"tones at {F1 / 1e6:g} and {F2 / 1e6:g} MHz",
+    lines = [f"Prediction of {args.design} at the design currents on the block's network with the parasitics of "
+             f"{args.parasitics}; tones at {F1 / 1e6:g} and {F2 / 1e6:g} MHz",
              "Volterra columns, then the weak-nonlinearity model's (WNL), then the Volterra null of VBA;",
              "IIP3 is the lower of the two products, named by its frequency in MHz, and aux/main is at 915 MHz",
              f"{'corner':8} {'main mA':>8} {'aux mA':>8} {'vbm V':>7} {'vba V':>7} {'IIP3 dBm':>10} {'SB open':>10} "

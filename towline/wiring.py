@@ -17,6 +17,7 @@ class WiringError(ValueError):
 class Circuit:
     ports: list = field(default_factory=list)
     resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
     devices: list = field(default_factory=list)
 
 
@@ -77,7 +78,7 @@ def read(path):
             circuit.resistors.append((fields[1], fields[2], value(fields[0], fields[3], where)))
         elif keyword.startswith("c") and len(fields) == 4:
             # no part in the DC solve, but a garbled value still fails
-            value(fields[0], fields[3], where)
+            circuit.capacitors.append((fields[1], fields[2], value(fields[0], fields[3], where)))
         elif keyword.startswith("x"):
             circuit.devices.append(device(fields, where))
         else:

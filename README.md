@@ -38,14 +38,17 @@ that day), with four worker processes, and the whole run 2 min 10 s with the fin
 | `make mismatch-study` | IIP3 and aux current over 30 samples with M_B's threshold mismatch alone, on sign-off's tt run of the two-tone bench (`MISMATCH_FLAGS` takes `--base` and `--signoff`), in `build/mismatch_study` (doc/twotone.md) |
 | `make twotone-study` | the cost study of the two-tone deck on sign-off's extracted tt netlist, in `build/twotone_study` (doc/twotone.md) |
 | `make extract` | ngspice sweeps and fits of the unit fingers, cached under `build/extract` |
-| `make predict` | IIP3 (the lower of the two IM3 products) and the aux-to-main IM3 ratio by both models, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |
-| `make agree` | the weak-nonlinearity model against the Volterra model over aux bias and L_B at every corner, every point judged on the complex IM3 difference over the main path's IM3, failing on a sweep over 0.025 that `benches/wnl_misses.toml` does not list or that is over its recorded worst |
+| `make predict` | IIP3 (the lower of the two IM3 products) and the aux-to-main IM3 ratio by both models on the block's network with the layout's parasitics, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |
+| `make agree` | the weak-nonlinearity model against the Volterra model on the same network over aux bias and L_B at every corner, every point judged on the complex IM3 difference over the main path's IM3, failing on a sweep over 0.025 that `benches/wnl_misses.toml` does not list or that is over its recorded worst |
 | `make terms` | the terms that carry the main path's IM3 at tt, into `build/predict/terms.txt` |
 | `make compare` | both predictions of IM3 at 915 and 885 MHz of `DESIGN` (its own netlists) against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient |
 | `make check-predictor` | the same, failing on a miss that `benches/twotone_pre_misses.toml` does not list; `make` runs it with `LEVELS=-50` |
 | `make check-noise` | the noise bench's source and figure on a matched 10 dB pad at −40, 27 and 125 °C, failing when the pad is over 0.001 dB from 1 + (L − 1)·T/290 (doc/noise.md), in `build/noise` |
 | `make trade` | the plot of NF against the cancellation gain at tt over input Q and aux current, `doc/trade.svg` |
 | `make wiring` | the pin wiring that the bias replicas copy, read off the last sign-off's extracted lna |
+| `make parasitics` | the wiring and net capacitance of the design's layout, read off the last sign-off's extracted lna into `design/lna900/parasitics.toml`, which the models take (doc/parasitics.md); `make check-parasitics` fails where that file differs, and CI runs it after sign-off |
+| `make stability` | least μ of the block's network with the layout's parasitics at every corner, 0.1 to 20 GHz, with S21 and NF; `STABILITY_FLAGS` adds a trial damping network |
+| `make parasitic-study` | the cancel bench at tt on the schematic with the layout's parasitics added in turn, in `build/parasitic_study` (doc/parasitics.md); `python -m towline.block` gives the models' side |
 
 ## Sign-off
 
@@ -100,9 +103,13 @@ cancellation gain at tt (7.78 dB predicted) and stability. The open rows are in 
 
 The noise bench holds the 50 Ω source at 290 K at every corner with a noiseless source resistor and its
 4kTR added in the figure (doc/noise.md). The predictors are described in doc/predictor.md and doc/wnl.md,
-and the linear model of S11, S21 and NF in doc/linear.md. The two Volterra and weak-nonlinearity models
-differ by up to 0.042 to 0.073 of the main path's IM3 over the sweeps of `make agree` at the sized
-point, over the 0.025 that the 10 dB cancel row allows (doc/wnl.md).
+and the linear model of S11, S21 and NF in doc/linear.md. On the block's network with the layout's own
+parasitics (doc/parasitics.md) the weak-nonlinearity model reads IIP3 within 0.65 dB of the extracted
+block at every corner and a gain of 4.25 dB at tt, and the Volterra model 4.44 dB (`make predict`,
+`python -m towline.block`, 2026-12-24). The optimiser does not size on that network yet, so the
+predicted column above is still the closed-form model's. The two models differ by 0.038 to 0.072 of
+the main path's IM3 over the sweeps of `make agree`, over the 0.025 that the 10 dB cancel row allows
+(doc/wnl.md).
 
 Runs on the schematic (`signoff sim ... --schematic`) take `--at wiring=0`, because the bias replicas
 copy pin wiring that only the extracted block has.

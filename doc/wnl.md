@@ -115,7 +115,9 @@ model's IIP3 there.
 ## Agreement with the Volterra model
 
 `make agree` (`python -m towline.agree --check`) sets the two models side by side at every corner of the
-specification, on the schematic. The aux gate bias is swept over ±50 mV around the Volterra null in
+specification. It ran on the schematic until 2026-12-24 and now runs on the block's network with the
+layout's parasitics (doc/parasitics.md), where the Volterra model is solved by the same nodal solver
+with its own device terms, and the middle of the sweeps is that network's null. The aux gate bias is swept over ±50 mV around the Volterra null in
 1 mV steps (101 points), M_A and M_C held at the middle point and the aux V_DS and V_BS held, and L_B is
 swept from 0.5 to 2 times the design's 1.5 nH in 31 steps at the middle's bias, its resistance following
 ωL/Q. Both models read the same device values at every point, and both give the complex IM3 current
@@ -156,7 +158,7 @@ least the VBA or L_B of the least larger product):
 | ff_hot | VBA | 0.5036 | 0.0276 | 0.4876 V | −0.02 to +0.01 | 2.07 to 3.18 | 2.03 to 3.15 | 67 of 101 | 0.5014 V | 0.4989 V |
 | ff_hot | L_B | 0.5036 | 0.0302 | 0.750 nH | −0.02 to −0.01 | 2.75 to 3.44 | 2.76 to 3.38 | 20 of 31 | 2.312 nH | 2.266 nH |
 
-Every sweep is over the limit somewhere, with a worst d of 0.028 to 0.059, and all 14 are listed. On the sized point the worst d is 0.042 to 0.073 (`make agree`, 2026-12-23), and the recorded worst figures of `benches/wnl_misses.toml` are now those. The
+Every sweep is over the limit somewhere, with a worst d of 0.028 to 0.059, and all 14 are listed. On the sized point the worst d was 0.042 to 0.073 on the schematic (`make agree`, 2026-12-23) and is 0.038 to 0.072 on the block's network (`make agree`, 2026-12-24), and the recorded worst figures of `benches/wnl_misses.toml` are now the network's. The
 models differ only by what the Volterra model leaves out by the 0.5 dB rule of its term groups (doc/predictor.md,
 "The circuit"): the charges' nonlinearity, the package and M_C's v_bs terms. With those cut from the WNL
 model as well, the two agree within 1e-6 of the main path's IM3 at the design point at tt
