@@ -48,6 +48,12 @@ def test_wiring_in_r_la_moves_the_gain(point, model):
     assert abs(moved - held) > 0.3
 
 
+@pytest.mark.xfail(strict=True, reason="the case as first written: the WNL gain at tt moves by 0.45 dB, under the "
+                                       "0.5 dB that it asked for (2026-12-24)")
+def test_wiring_in_r_la_moves_the_wnl_gain_by_half_a_decibel(point):
+    assert abs(gain(point, "wnl", into_r_la) - gain(point, "wnl")) > 0.5
+
+
 def test_every_capacitor_is_on_the_network(point):
     predictor, values, _, found = point
     net = block.network(predictor, values, found)

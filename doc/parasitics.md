@@ -151,8 +151,19 @@ where the layout has it, but it swaps which product is the lower. The 34.5 fF on
 null is narrow in that phase. The SA group costs 0.33 dB. On the network, the null of the aux bias at
 tt is only +7.42 dBm (`make predict`), 0.02 dB over the design point, because the aux IM3 sits
 15 to 17° from antiphase (aux over main 0.73 at 165°). No aux current reaches the 10 dB row on this
-layout. The fix is a sizing on the network, which may take C_C from M_A's source strap rather than the
-SA pin.
+layout. The fix is a sizing on the network. A scratch scan on the WNL network at tt (not committed,
+2026-12-24), with the aux bias swept at each point and every other part as sized, shows where it
+points. Less L_B and more C_C both deepen the null:
+
+| C_C units | L_B 0.5 nH | L_B 1.0 nH | L_B 2.55 nH (sized) |
+|---|---|---|---|
+| 13 (sized) | | 6.06 dB | 4.34 dB |
+| 16 | 7.56 dB | 6.44 dB | 4.55 dB |
+| 24 | 8.51 dB | 7.16 dB | |
+
+Taking C_C from M_A's source strap rather than the SA pin adds 0.5 dB at the sized point in the same
+scan (4.76 against 4.25 dB). So the search on the network has to move L_B to the bottom of its range
+and beyond this C_C, or find the phase elsewhere (M_B's fingers, C_EX, L_A).
 
 ## Stability
 
