@@ -164,15 +164,17 @@ def common_resistance(circuit, start, terminals):
     return float(np.mean([voltage[index[node]] for node in terminals]))
 
 
-def extracted_wiring(path):
+def extracted_wiring(path, circuit=None):
     """Wiring of an extracted lna that the layout model may be given: RFIN to C_EX, and each gate net to its gates.
 
+    circuit is the netlist of path as wiring.read gives it, where the caller has read it already.
     The gates of M_B are taken from the C_C plate that comes first in the netlist.
     """
-    try:
-        circuit = wiring.read(path)
-    except wiring.WiringError as error:
-        raise CheckError(str(error)) from None
+    if circuit is None:
+        try:
+            circuit = wiring.read(path)
+        except wiring.WiringError as error:
+            raise CheckError(str(error)) from None
     fets = [nodes for _, nodes, model in circuit.devices if "fet" in model]
     mims = [nodes for _, nodes, model in circuit.devices if "cap_mim" in model]
     gates = lambda source: [nodes[1] for nodes in fets if source in {wiring.net(nodes[0]), wiring.net(nodes[2])}]

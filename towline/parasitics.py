@@ -82,7 +82,7 @@ def read(path, chosen, limits=extract.LIMITS):
         circuit = wiring.read(path)
         found = {"sa_main": wiring.resistance(circuit, "SA", "RFIN").mean,
                  "sb_aux": wiring.resistance(circuit, "SB", "xcore_gb").mean}
-        routes = linearcheck.extracted_wiring(path)
+        routes = linearcheck.extracted_wiring(path, circuit)
     except (wiring.WiringError, linearcheck.CheckError) as error:
         raise ParasiticsError(str(error)) from None
     found.update(c_ex=routes["c_ex"], gate_main=routes["gate_main"], gate_aux=routes["gate_aux"],
