@@ -229,6 +229,9 @@ SECONDS = benchrun.SECONDS
 # so the schematic step takes the replicas' pin wiring out as towline.benchrun does. Every later step
 # holds the pin wiring and keeps wiring=1, as the extracted run does.
 WIRED = ".param wiring=1"
+# Every step is the schematic with parasitics added, so each keeps the schematic's 2.5 ps step
+# (towline.benchrun), where sign-off's extracted deck takes 5 ps.
+STEP = re.compile(r"^\.param tstep=\S+ ")
 
 
 def deck_of(deck, step):
@@ -238,6 +241,10 @@ def deck_of(deck, step):
         raise StudyError(f"the base deck holds {lines.count(WIRED)} lines {WIRED!r}, not one")
     if ".include cells.spice" not in lines:
         raise StudyError("the base deck does not include cells.spice")
+    stepped = [at for at, line in enumerate(lines) if STEP.match(line)]
+    if len(stepped) != 1:
+        raise StudyError(f"the base deck holds {len(stepped)} lines '.param tstep=', not one")
+    lines[stepped[0]] = STEP.sub(".param tstep=2.5p ", lines[stepped[0]])
     if step == "schematic":
         lines[lines.index(WIRED)] = ".param wiring=0"
     return "\n".join(lines) + "\n"

@@ -12,11 +12,13 @@ Rload p2 0 {rload}
 
 * A coherent window of 200 ns, 179 and 181 periods of the tones. ngspice's first saved
 * point falls just after tstart, so the run saves from 0.1 ns early and ends 0.05 ns late.
-.param tstep=2.5p start=100n window=200n
+.param tstep=4p start=100n window=200n
 .csparam tone1_hz={f1} tone2_hz={f2} load_ohm={rload}
 .csparam step_s={tstep} start_s={start} window_s={window}
 .csparam tstop={start+window+0.05n} tsave={start-0.1n}
 
-* 2.5 ps steps, since longer ones missed the IM3 by over 1 dB on the extracted block
-* with trap and with Gear, and reltol 1e-5 gave a lower floor than 1e-6 (doc/twotone.md)
+* 4 ps steps on the extracted block at -60 dBm, where every reading at the corners and the
+* mismatch samples lay within 0.2 dB of 2.5 ps; at -50 dBm 5 ps missed by over 1 dB, and
+* reltol 1e-5 gave a lower floor than 1e-6 (doc/twotone.md). Schematic runs take 2.5 ps
+* (towline.benchrun).
 .options method=trap reltol=1e-5 abstol=1e-12 vntol=1e-9 klu

@@ -56,10 +56,11 @@ class Setting:
 
 
 REFERENCE = Setting("reference")
-BENCH = Setting("reltol 1e-5", reltol=1e-5)
+BENCH = Setting("step 4 ps, reltol 1e-5", step_ps=4, reltol=1e-5)
 SETTINGS = (
     REFERENCE,
     BENCH,
+    Setting("reltol 1e-5", reltol=1e-5),
     Setting("reltol 1e-4", reltol=1e-4),
     Setting("abstol 1e-14", abstol=1e-14),
     Setting("start 70 ns", start_ns=70),

@@ -124,7 +124,7 @@ def deck(shift, offsets):
 
 def currents_ua(folder, text):
     (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     found = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.strip().startswith("-1e6*i(vd")]
     assert done.returncode == 0 and found, done.stdout[-2000:]
     return found

@@ -174,6 +174,15 @@ def test_a_deck_without_the_stand_in_is_refused(tmp_path):
         benchrun.deck_text(deck)
 
 
+def test_the_schematic_runs_the_tones_at_its_own_step():
+    tones = Path("benches/tones.spice").read_text().splitlines()
+    assert [line for line in tones if line.startswith(".param tstep=")] == [".param tstep=4p start=100n window=200n"]
+    for deck in ("benches/twotone.sp", "benches/cancel.sp"):
+        lines = benchrun.deck_text(deck).splitlines()
+        assert lines[lines.index(benchrun.TONES) + 1] == ".param tstep=2.5p"
+    assert ".param tstep=2.5p" not in benchrun.deck_text("benches/sp.sp").splitlines()
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_a_tie_on_the_least_margin_goes_to_the_next_least(order):
     # stability binds at both points alike; the second point has the better iip3_gain

@@ -158,19 +158,28 @@ def test_a_run_without_its_operating_point_fails(tmp_path):
         parasitic_study.reading(tmp_path)
 
 
-DECK = "lna cancel\n.include cells.spice\n.param sbopen=0\n.param wiring=1\nImain vdd rtop 1m\n.end\n"
+DECK = ("lna cancel\n.include cells.spice\n.param sbopen=0\n.param wiring=1\nImain vdd rtop 1m\n"
+        ".param tstep=4p start=100n window=200n\n.end\n")
+STEPPED = DECK.replace("tstep=4p", "tstep=2.5p")
 
 
 def test_only_the_schematic_step_takes_the_replicas_wiring_out():
     assert ".param wiring=0" in parasitic_study.deck_of(DECK, "schematic").splitlines()
     for step in parasitic_study.STEPS[1:]:
-        assert parasitic_study.deck_of(DECK, step) == DECK
+        assert parasitic_study.deck_of(DECK, step) == STEPPED
+
+
+def test_every_step_runs_at_the_schematic_step():
+    for step in parasitic_study.STEPS:
+        assert ".param tstep=2.5p start=100n window=200n" in parasitic_study.deck_of(DECK, step).splitlines()
 
 
 @pytest.mark.parametrize("deck, message", [
     (DECK.replace(".param wiring=1\n", ""), "holds 0 lines"),
     (DECK.replace(".param wiring=1\n", ".param wiring=1\n.param wiring=1\n"), "holds 2 lines"),
     (DECK.replace(".include cells.spice\n", ""), "does not include cells.spice"),
+    (DECK.replace(".param tstep=4p start=100n window=200n\n", ""), "holds 0 lines '.param tstep='"),
+    (DECK.replace(".end\n", ".param tstep=4p start=50n window=200n\n.end\n"), "holds 2 lines '.param tstep='"),
 ])
 def test_a_base_deck_of_another_form_fails(deck, message):
     with pytest.raises(parasitic_study.StudyError, match=message):

@@ -68,7 +68,7 @@ def bench(folder, stub, edits=(), params=""):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
     run = subprocess.run(["ngspice", "-b", "sp.sp"], cwd=folder, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=300)
+                         stderr=subprocess.STDOUT, text=True)
     (folder / "run.log").write_text(run.stdout)
     errors = [line for line in run.stdout.splitlines() if line.lower().startswith("error")]
     assert run.returncode == 0 and not errors, run.stdout[-3000:]
@@ -78,7 +78,7 @@ def bench(folder, stub, edits=(), params=""):
 def post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(BENCHES / "sp_post.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def figures(output):

@@ -53,7 +53,7 @@ def op_currents(folder, standin):
     rest = rest.replace("\n.control\n", "\n.param wiring=0\n.control\n", 1)
     (folder / "op.sp").write_text("\n".join([title, ".include models.spice", ".include cells.spice", rest]))
     done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, timeout=300)
+                          text=True)
     (folder / "run.log").write_text(done.stdout)
     extract.check_log(folder / "run.log")
     assert done.returncode == 0, done.stdout[-3000:]

@@ -11,6 +11,11 @@ BOARD = Path("benches/board.spice")
 STANDIN = Path("benches/standin.spice")
 SHARED = (Path("benches/noisefigure.spice"), Path("benches/tones.spice"))
 
+# The extracted block's decks step at 5 ps (tones.spice). The schematic's readings near the null
+# are not settled even at 2.5 ps (review G2), so its runs keep 2.5 ps.
+TONES = ".include tones.spice"
+SCHEMATIC_STEP = ".param tstep=2.5p"
+
 
 # a run folder keeps its wall time here once ngspice has finished cleanly
 SECONDS = "seconds"
@@ -37,8 +42,8 @@ def kept_run(folder):
 
 
 def deck_text(deck, root="."):
-    """The deck with the models and cells included first, and the replicas' pin wiring taken out,
-    since the schematic has none."""
+    """The deck with the models and cells included first, the replicas' pin wiring taken out,
+    since the schematic has none, and a two-tone deck at the schematic's step."""
     lines = (Path(root) / deck).read_text().splitlines()
     for include in (".include design.spice", ".include standin.spice"):
         if include not in lines:
@@ -47,6 +52,9 @@ def deck_text(deck, root="."):
     lines[at:at] = [".include models.spice", ".include cells.spice"]
     at = lines.index(".include standin.spice") + 1
     lines[at:at] = [".param wiring=0"]
+    if TONES in lines:
+        at = lines.index(TONES) + 1
+        lines[at:at] = [SCHEMATIC_STEP]
     return "\n".join(lines) + "\n"
 
 

@@ -22,7 +22,7 @@ simulator's own points and no interpolation enters. Cut steps are put back on th
 
 | setting | value | reason |
 |---|---|---|
-| time step | 2.5 ps maximum, trapezoidal | longer steps missed the readings by 1 to 29 dB, with trap and with Gear |
+| time step | 4 ps maximum on the extracted block, 2.5 ps on the schematic, trapezoidal | within 0.16 dB of 2.5 ps at every corner at −60 dBm (Step on the extracted block) |
 | reltol, abstol, vntol | 1e-5, 1e-12, 1e-9 | the cheapest setting that met the study's rule |
 | solver | KLU | 5.6 times faster than Sparse 1.3 on the extracted netlist |
 | settling | 100 ns, tones ramped over 50 ns | 50 or 70 ns moved a reading by 0.26 to 0.33 dB |
@@ -124,7 +124,43 @@ The cheapest setting that serves is reltol 1e-5, and the bench uses it. Our find
 * **Solver.** KLU took 217 s where Sparse 1.3 took 1218 s for the same deck at 10 ps.
 
 No setting shortens a 300 ns run at 2.5 ps on this netlist, so the budget is met by the number of
-levels (below).
+levels (below) and by the step that sign-off's level allows (next).
+
+## Step on the extracted block
+
+At 2.5 ps one extracted two-tone run took 14 minutes on average with eight side by side in the CI
+run of c204427, and four of the mismatch samples took over 20, so CI did not end within two hours. The
+extracted netlist of the sized point holds 1611 equations, 138 transistor fingers and 5530 resistors,
+and ngspice spends most of a step factoring its matrix (`rusage all` on a 5 ns run at tt: 14.0 s of
+factoring and 6.8 s of device loading in 23.9 s of transient), so the time goes with the number of steps.
+
+The deck was run again at 5 and 4 ps on sign-off's extracted netlists of the committed design, in a
+scratch copy of the project with only the step changed (`signoff sim signoff/lna.toml twotone`, every
+corner and sample 1, 2026-12-24), and each reading was held to the same run of the CI of c204427 at
+2.5 ps. No run cut a step in the window, and every reading was decided.
+
+| corner | 915 MHz, 2.5 ps | 885 MHz, 2.5 ps | 915 MHz, 5 ps | 885 MHz, 5 ps | 915 MHz, 4 ps | 885 MHz, 4 ps | floor at 4 ps |
+|---|---|---|---|---|---|---|---|
+| tt | +6.66 dBm | +7.34 dBm | +0.095 dB | −0.117 dB | +0.058 dB | −0.070 dB | −199.7 dBc |
+| tt_cold | +8.81 dBm | +10.92 dBm | −0.017 dB | −0.284 dB | −0.001 dB | −0.158 dB | −196.3 dBc |
+| tt_hot | +7.01 dBm | +7.55 dBm | | | +0.042 dB | −0.040 dB | −203.3 dBc |
+| ss_cold | +6.47 dBm | +7.35 dBm | +0.064 dB | −0.102 dB | +0.039 dB | −0.060 dB | −198.3 dBc |
+| ss_hot | +4.85 dBm | +5.16 dBm | +0.043 dB | −0.027 dB | +0.028 dB | −0.014 dB | −201.0 dBc |
+| ff_cold | +5.21 dBm | +5.14 dBm | +0.227 dB | −0.246 dB | +0.133 dB | −0.154 dB | −195.0 dBc |
+| ff_hot | +4.17 dBm | +4.33 dBm | +0.054 dB | −0.043 dB | +0.034 dB | −0.025 dB | −202.3 dBc |
+| tt, sample 1 | +6.75 dBm | +7.48 dBm | +0.093 dB | −0.119 dB | +0.058 dB | −0.070 dB | −200.0 dBc |
+
+The tt_hot run at 5 ps was stopped before it ended. The change grows as the square of the step, as
+trapezoidal integration's does: at tt_cold the 885 MHz reading moves 0.158 dB at 4 ps and 0.284 dB at
+5 ps, against 0.158 × (25 − 6.25)/(16 − 6.25) = 0.30 dB from the square law. The 915 MHz reading rises and
+the 885 MHz reading falls, by about the same amount, so the mean of the two products moves by under
+0.05 dB. 5 ps misses 0.2 dB at ff_cold and tt_cold, and 4 ps holds every reading within 0.16 dB, so
+sign-off's deck takes 4 ps, at 0.625 of the steps of 2.5 ps.
+
+At −50 dBm the step is not settled this way. On the same tt netlist at 5 ps the floor rose from −171 to
+−138 dBc and the 915 MHz reading moved 1.3 dB from 2.5 ps (scratch runs of 2026-12-24), as in the cost
+study. Sign-off's short form reads −60 dBm alone, so 4 ps is held to −60 dBm only, and the schematic's
+runs, which `make check-twotone` reads at −60 and −50 dBm, keep 2.5 ps (`towline.benchrun`).
 
 ## Budget
 
