@@ -728,8 +728,8 @@ from ``signoff run signoff/lna.toml -v``, both of 2026-12-24.
      - Every step over 2.5 ps missed the reference on the extracted block, by 2 to 5 dB at 5 ps and
        12 to 29 dB at 10 and 20 ps, with trap or Gear and with LTE's cuts held off.
      - high
-     - The bench keeps 2.5 ps, and sign-off's two-tone runs take one level (−60 dBm) to fit CI's
-       60 minutes.
+     - The bench kept 2.5 ps, and sign-off's two-tone runs take one level (−60 dBm) to fit CI's
+       60 minutes. On the sized point's netlist 4 ps holds at −60 dBm (T6).
      - The study's table, and ``tests/test_twotone_study.py`` (the study's bench setting is the
        committed deck's).
    * - T4
@@ -747,6 +747,20 @@ from ``signoff run signoff/lna.toml -v``, both of 2026-12-24.
      - None in this issue. The schematic reads within 0.72 dB of both models, so the loss comes with
        the layout, beyond the pin wiring that the search holds.
      - Open as ``lna:spec:iip3``.
+   * - T6
+     - On the sized point's extracted netlist (1611 equations, 5530 resistors) a two-tone run at
+       2.5 ps took 14 minutes on average with eight side by side, four mismatch samples timed out at
+       20 minutes, and the submitted CI did not end within two hours. T3's 5 ps miss was held to a
+       reference at reltol 1e-6 on another netlist.
+     - high
+     - Sign-off's decks step at 4 ps at −60 dBm, where every reading at the seven corners and sample 1
+       lies within 0.16 dB of the same runs at 2.5 ps and the change grows as the square of the step.
+       5 ps missed 0.2 dB at ff_cold and tt_cold, and at −50 dBm it moved a reading 1.3 dB, so the
+       schematic's runs, read at −60 and −50 dBm, keep 2.5 ps.
+     - The step table in the two-tone note (scratch runs of ``signoff sim signoff/lna.toml twotone``
+       at 4 and 5 ps against the CI of c204427, 2026-12-24),
+       ``tests/test_optimise.py::test_the_schematic_runs_the_tones_at_its_own_step`` and
+       ``tests/test_parasitic_study.py::test_every_step_runs_at_the_schematic_step``.
 
 Mismatch, compression and the halved-width fault
 ------------------------------------------------
