@@ -140,7 +140,8 @@ terms: extract
 compare: extract
 	$(COMPARE) $(DESIGN)
 
-# the same, failing on a miss that benches/twotone_pre_misses.toml does not list
+# the same, failing on a miss that compare_misses.toml in the design's folder does not list,
+# or on a listed one past its recorded figure
 check-predictor: extract
 	$(COMPARE) --check $(DESIGN)
 

@@ -381,7 +381,7 @@ ngspice were built. They are described in the extraction and predictor notes.
      - None in the Volterra model as it stood, which had no node X and no V_DS terms, so the point was
        a listed miss of that model until E12 gave it both. The weak-nonlinearity model carries node X, M_C and the V_DS and V_BS terms
        and is within 0.94 dB of the transient there (W1).
-     - ``benches/twotone_pre_misses.toml``, read by ``make check-predictor``, which runs both models.
+     - ``design/lna900/compare_misses.toml``, read by ``make check-predictor``, which runs both models.
    * - P7
      - The floor of free bins does not bound the error at the product bins. At −60 dBm the removed
        point reads a floor of −192 dBc, while its IM3 slope is 2.77 from −60 to −55 dBm and 3.05 from
@@ -882,3 +882,40 @@ the studies are described in the parasitics note (*The block's network and its l
        network's μ to at least 1.065 from 0.5 to 6 GHz and 1.011 to 20 GHz at every corner. Neither
        is drawn.
      - ``make stability`` with its trial flags (2026-12-24). Open as ``lna:spec:stability``.
+
+Readings and inputs
+-------------------
+
+This row follows a review of how the predictor comparison reads its list of misses, described in the
+predictor note (*Volterra predictor*, section First comparison with ngspice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - G3
+     - ``make check-predictor`` passed a listed product of a model at a point whatever its miss, and
+       read one list, the committed design's, for every design. On another design a listed product
+       within 3 dB failed the check, and a listed one could miss by any amount.
+     - high
+     - Each design keeps its own list beside its design file (``compare_misses.toml``), and a design
+       without one has none. Each entry records its state and figure, the largest difference in dB
+       for a product that misses and the transient's IIP3 bound in dBm for one that is not decided.
+       A decided level past the recorded difference fails, a bound under the recorded one fails, and a
+       decided level of an undecided entry is judged as an unlisted one. The committed design's four
+       entries are not decided at −50 dBm, with bounds of 13.66 and 10.53 dBm.
+     - ``tests/test_compare.py::test_listed_miss_just_either_side_of_its_recorded_worst`` (4.51 and
+       4.50 dB against 4.5), ``test_unlisted_reading_just_either_side_of_three_db``,
+       ``test_undecided_miss_just_either_side_of_its_recorded_bound``,
+       ``test_listed_miss_past_its_worst_at_either_level`` and
+       ``test_undecided_miss_takes_the_higher_bound_in_either_order`` (both orders),
+       ``test_undecided_miss_now_decided_is_judged_as_any_reading``,
+       ``test_design_without_a_list_has_no_listed_misses``,
+       ``test_check_of_another_design_reads_its_own_list``, ``test_broken_list_of_misses_fails`` (no
+       state, unknown state, a worst that is not a number) and
+       ``test_committed_list_passes_its_recorded_run``.

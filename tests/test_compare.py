@@ -1,14 +1,16 @@
 import dataclasses
+import math
 import os
 import stat
 import sys
 
 import pytest
 
-from towline import compare, predict, twotone
+from towline import compare, extract, predict, twotone
 
 CASES = "tests/cases/compare"
 UPPER, LOWER = "915 MHz", "885 MHz"
+NODE_X = compare.Listed("misses", 5.0, "node X")
 FIGURES = "main_a = 4e-3\naux_a = 1e-3\nvx = 0.78\nzt885 = 100\nzt895 = 100\nzt905 = 100\nzt915 = 100\n"
 
 
@@ -112,28 +114,29 @@ def test_undecided_product_is_not_agreement():
 
 def test_listed_miss_that_still_misses_passes():
     readings = point_readings("above", [-5.0, -4.7, 1.0]) + point_readings("below", [0.5, 1.0, 2.0])
-    assert compare.verdict(readings, {("volterra", "above", UPPER): "node X"}) == []
+    assert compare.verdict(readings, {("volterra", "above", UPPER): NODE_X}) == []
 
 
 def test_listed_miss_covers_its_product_only():
     readings = point_readings("above", [-5.0], product=UPPER) + point_readings("above", [-4.0], product=LOWER)
-    problems = compare.verdict(readings, {("volterra", "above", UPPER): "node X"})
+    problems = compare.verdict(readings, {("volterra", "above", UPPER): NODE_X})
     assert problems == ["the prediction fails: volterra at above, 885 MHz, -50 dBm misses by -4.00 dB"]
 
 
 def test_listed_miss_of_one_model_leaves_the_other_checked():
     readings = point_readings("above", [-5.0, -4.7, 1.0], wnl_differences=[0.0, 4.0, 0.0])
-    problems = compare.verdict(readings, {("volterra", "above", UPPER): "node X"})
+    problems = compare.verdict(readings, {("volterra", "above", UPPER): NODE_X})
     assert problems == ["the prediction fails: wnl at above, 915 MHz, -50 dBm misses by +4.00 dB"]
 
 
 def test_listed_miss_that_agrees_now_fails():
-    problems = compare.verdict(point_readings("above", [0.5, 1.0, 2.0]), {("volterra", "above", UPPER): "node X"})
+    problems = compare.verdict(point_readings("above", [0.5, 1.0, 2.0]), {("volterra", "above", UPPER): NODE_X})
     assert problems == ["listed miss above at 915 MHz of volterra is within 3 dB at every level now"]
 
 
 def test_listed_miss_of_an_unknown_point_fails():
-    problems = compare.verdict(point_readings("below", [0.5]), {("wnl", "sideways", UPPER): "no such point"})
+    listed = {("wnl", "sideways", UPPER): compare.Listed("misses", 4.0, "no such point")}
+    problems = compare.verdict(point_readings("below", [0.5]), listed)
     assert problems == ["listed miss sideways at 915 MHz of wnl is not a reading of the comparison"]
 
 
@@ -142,16 +145,149 @@ def test_undecided_reading_fails_the_check():
     assert problems and "not decided" in problems[0]
 
 
-@pytest.mark.parametrize("case", ["misses_garbled.toml", "misses_no_reason.toml", "misses_unknown_key.toml", "no_such_file.toml",
-                                  "misses_no_model.toml", "misses_unknown_model.toml", "misses_no_product.toml",
-                                  "misses_unknown_product.toml"])
-def test_broken_list_of_misses_fails(case):
-    with pytest.raises(compare.CompareError):
+@pytest.mark.parametrize("case, message", [
+    ("misses_garbled.toml", "not valid TOML"), ("misses_no_reason.toml", "needs"), ("misses_unknown_key.toml", "unknown key"),
+    ("no_such_file.toml", "no such list of misses"), ("misses_no_model.toml", "needs"),
+    ("misses_unknown_model.toml", "model 'spice'"), ("misses_no_product.toml", "needs"),
+    ("misses_unknown_product.toml", "product '925 MHz'"), ("misses_no_state.toml", "needs"),
+    ("misses_unknown_state.toml", "state 'undecided'"), ("misses_state_number.toml", "state is not a non-empty string"),
+    ("misses_no_worst.toml", "needs"), ("misses_worst_string.toml", "worst = '4.5' is not a number"),
+    ("misses_worst_nan.toml", "worst = nan is not a number"), ("misses_worst_within.toml", "records 3 dB, within 3 dB"),
+    ("misses_twice.toml", "listed twice")])
+def test_broken_list_of_misses_fails(case, message):
+    with pytest.raises(compare.CompareError, match=message):
         compare.listed_misses(f"{CASES}/{case}")
 
 
 def test_committed_list_reads():
-    assert all(model in compare.MODELS for model, _, _ in compare.listed_misses())
+    found = compare.design_misses(extract.DESIGN)
+    assert found and all(model in compare.MODELS for model, _, _ in found)
+    assert {listed.state for listed in found.values()} == {"not decided"}
+
+
+def sized_at_minus_50():
+    """The sized point's readings at -50 dBm as the list records them, IM3 and floor in dBc."""
+    products = (twotone.Product(915e6, -35.95, -35.95 - 134.0, -132.8), twotone.Product(885e6, -35.87, -35.87 - 123.7, -132.9))
+    found = twotone.Level(-50, products)
+    return [compare.Reading("sized", -50, product, found, tone, volterra, 4e-3, 1e-3, 4e-3, 1e-3, wnl_im3_dbm=other)
+            for product, tone, volterra, other in ((UPPER, -35.95, -156.65, -156.06), (LOWER, -35.87, -153.04, -153.10))]
+
+
+def test_committed_list_passes_its_recorded_run():
+    readings = sized_at_minus_50()
+    assert [round(reading.bound_dbm, 2) for reading in readings] == [13.68, 10.56]
+    assert compare.verdict(readings, compare.design_misses(extract.DESIGN)) == []
+
+
+# listed misses with their recorded figures
+
+@pytest.mark.parametrize("difference, fails", [(3.01, True), (2.99, False), (-3.01, True), (-2.99, False)])
+def test_unlisted_reading_just_either_side_of_three_db(difference, fails):
+    problems = compare.verdict(point_readings("below", [difference]), {})
+    assert problems == ([f"the prediction fails: volterra at below, 915 MHz, -50 dBm misses by {difference:+.2f} dB"]
+                        if fails else [])
+
+
+@pytest.mark.parametrize("difference, fails", [(4.51, True), (4.50, False), (-4.51, True), (-4.50, False)])
+def test_listed_miss_just_either_side_of_its_recorded_worst(difference, fails):
+    listed = {("volterra", "above", UPPER): compare.Listed("misses", 4.5, "node X")}
+    problems = compare.verdict(point_readings("above", [difference]), listed)
+    assert problems == ([f"the prediction fails: volterra at above, 915 MHz, -50 dBm misses by {difference:+.2f} dB, "
+                         f"past the recorded 4.5 dB"] if fails else [])
+
+
+@pytest.mark.parametrize("differences", [[4.0, 4.6], [4.6, 4.0]])
+def test_listed_miss_past_its_worst_at_either_level(differences):
+    readings = [dataclasses.replace(one, pin_dbm=pin) for one, pin in zip(point_readings("above", differences), (-60, -50))]
+    problems = compare.verdict(readings, {("volterra", "above", UPPER): compare.Listed("misses", 4.5, "node X")})
+    pin = (-60, -50)[differences.index(4.6)]
+    assert problems == [f"the prediction fails: volterra at above, 915 MHz, {pin} dBm misses by +4.60 dB, past the recorded 4.5 dB"]
+
+
+def test_listed_miss_fails_on_a_level_that_is_not_decided():
+    readings = point_readings("above", [4.0]) + [dataclasses.replace(reading(0.0, decided=False), point="above", pin_dbm=-60)]
+    listed = {("volterra", "above", UPPER): compare.Listed("misses", 4.5, "node X")}
+    assert compare.verdict(readings, listed, models=("volterra",)) == [
+        "the prediction fails: volterra at above, 915 MHz, -60 dBm is not decided"]
+
+
+def undecided(pin_dbm, im3_dbc=-130.0, floor_dbc=-130.0):
+    """A reading of the sized point whose 915 MHz line lies under the floor's 10 dB, both models 1 dB over the line."""
+    products = (twotone.Product(915e6, -30.0, -30.0 + im3_dbc, floor_dbc), twotone.Product(885e6, -30.0, -30.0 + im3_dbc, floor_dbc))
+    return compare.Reading("sized", pin_dbm, UPPER, twotone.Level(pin_dbm, products), -30.0, -29.0 + im3_dbc,
+                           4e-3, 1e-3, 4e-3, 1e-3, wnl_im3_dbm=-29.0 + im3_dbc)
+
+
+def test_bound_of_an_undecided_level():
+    # IM3 and floor equal, so their sum is 6.02 dB over either
+    assert undecided(-50).bound_dbm == pytest.approx(-50 + (130 - 20 * math.log10(2)) / 2)
+
+
+@pytest.mark.parametrize("step, fails", [(0.01, True), (0.0, False)])
+def test_undecided_miss_just_either_side_of_its_recorded_bound(step, fails):
+    found = undecided(-50)
+    listed = compare.Listed("not decided", found.bound_dbm + step, "floor")
+    problems = compare.verdict([found], {("volterra", "sized", UPPER): listed}, models=("volterra",))
+    assert problems == ([f"listed miss sized at 915 MHz of volterra gives IIP3 of at least {found.bound_dbm:.2f} dBm, "
+                         f"under the recorded {listed.worst:g} dBm"] if fails else [])
+
+
+@pytest.mark.parametrize("pins", [[-60, -50], [-50, -60]])
+def test_undecided_miss_takes_the_higher_bound_in_either_order(pins):
+    readings = [undecided(pin) for pin in pins]
+    low, high = sorted(reading.bound_dbm for reading in readings)
+    key = ("volterra", "sized", UPPER)
+    assert compare.verdict(readings, {key: compare.Listed("not decided", (low + high) / 2, "floor")}, models=("volterra",)) == []
+    problems = compare.verdict(readings, {key: compare.Listed("not decided", high + 0.01, "floor")}, models=("volterra",))
+    assert problems == [f"listed miss sized at 915 MHz of volterra gives IIP3 of at least {high:.2f} dBm, "
+                        f"under the recorded {high + 0.01:g} dBm"]
+
+
+@pytest.mark.parametrize("difference, fails", [(3.01, True), (2.99, False)])
+def test_undecided_miss_now_decided_is_judged_as_any_reading(difference, fails):
+    # the -60 dBm level stays undecided with a bound over the recorded one
+    readings = point_readings("sized", [difference]) + [undecided(-60)]
+    listed = compare.Listed("not decided", readings[1].bound_dbm - 1.0, "floor")
+    problems = compare.verdict(readings, {("volterra", "sized", UPPER): listed}, models=("volterra",))
+    assert problems == ([f"the prediction fails: volterra at sized, 915 MHz, -50 dBm misses by {difference:+.2f} dB"]
+                        if fails else [])
+
+
+def test_undecided_miss_decided_and_within_at_every_level_fails():
+    listed = {("volterra", "sized", UPPER): compare.Listed("not decided", 13.66, "floor")}
+    problems = compare.verdict(point_readings("sized", [0.5, 2.99]), listed, models=("volterra",))
+    assert problems == ["listed miss sized at 915 MHz of volterra is within 3 dB at every level now"]
+
+
+# the list of each design
+
+def test_design_without_a_list_has_no_listed_misses(tmp_path):
+    assert compare.design_misses(tmp_path / "design.toml") == {}
+    assert compare.design_misses("design/studies/cc8.toml") == {}
+
+
+def test_design_reads_the_list_in_its_own_folder(tmp_path):
+    (tmp_path / compare.MISSES).write_text('[[miss]]\nmodel = "wnl"\npoint = "below"\nproduct = "885 MHz"\n'
+                                           'state = "misses"\nworst = 3.5\nreason = "its own"\n')
+    assert compare.design_misses(tmp_path / "design.toml") == {("wnl", "below", LOWER): compare.Listed("misses", 3.5, "its own")}
+
+
+@pytest.mark.parametrize("own_list, code", [(False, 1), (True, 0)])
+def test_check_of_another_design_reads_its_own_list(monkeypatch, capsys, tmp_path, own_list, code):
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / "design.toml").write_text(open(extract.DESIGN).read())
+    if own_list:
+        (other / compare.MISSES).write_text(open(compare.Path(extract.DESIGN).parent / compare.MISSES).read())
+    readings = sized_at_minus_50()
+    monkeypatch.setattr(compare, "compare", lambda *arguments: ([compare.Point("sized", 0.83, 0.57, False)], 0.57, readings))
+    assert compare.main(["--check", "--levels=-50", "--folder", str(tmp_path), str(other / "design.toml")]) == code
+    printed = capsys.readouterr()
+    if own_list:
+        assert "listed miss sized at 915 MHz of wnl (not decided, recorded IIP3 of at least 13.66 dBm)" in printed.out
+    else:
+        assert "listed miss" not in printed.out
+        assert "check-predictor: the prediction fails: volterra at sized, 915 MHz, -50 dBm is not decided" in printed.err
 
 
 def test_least_of_a_sweep_reads_both_columns():

@@ -19,7 +19,8 @@ from . import agree, balance, extract, kit, netlist, predict, runlog, spec, twot
 DECK = Path("benches/twotone_pre.sp")
 BOARD = Path("benches/board.spice")
 FOLDER = Path("build/predict/compare")
-MISSES = Path("benches/twotone_pre_misses.toml")
+# list of misses, in the design file's folder
+MISSES = "compare_misses.toml"
 OFFSET_V = 0.05
 SWEEP_OFFSETS_V = (-0.04, -0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03, 0.04)
 # dense sweep: 101 aux biases at 1 mV, the same points as the models' sweep
@@ -89,6 +90,11 @@ class Reading:
     def missed(self, model):
         """An undecided product is a miss whatever the prediction, and so is a missing one."""
         return not self.measured.decided or not abs(self.difference(model)) <= MISS_DB
+
+    @property
+    def bound_dbm(self):
+        """Lower bound of IIP3 that an undecided level gives, IM3 and floor added as amplitudes."""
+        return twotone.fit([self.level], self.product).iip3_dbm
 
 
 def points(predictor):
@@ -357,21 +363,54 @@ def timing_line(timings):
 
 # verdict
 
-def listed_misses(path=MISSES):
-    """Products of points whose readings are known to miss, as {(model, point, product): reason}."""
+@dataclasses.dataclass(frozen=True)
+class Listed:
+    """One listed miss; worst is the largest |difference| in dB when it misses, the IIP3 bound in dBm when not decided."""
+    state: str
+    worst: float
+    reason: str
+
+    def recorded(self):
+        if self.state == "misses":
+            return f"misses, recorded worst {self.worst:g} dB"
+        return f"not decided, recorded IIP3 of at least {self.worst:g} dBm"
+
+
+STATES = ("misses", "not decided")
+
+
+def listed_misses(path):
+    """Products of points whose readings are known to miss, as {(model, point, product): Listed}."""
     found = {}
     names = {tones.name for tones in predict.PRODUCTS}
-    for entry in spec.misses(path, ("model", "point", "product", "reason"), CompareError):
+    for entry in spec.misses(path, ("model", "point", "product", "state", "reason"), CompareError, numbers=("worst",)):
         if entry["model"] not in MODELS:
             raise CompareError(f"{path}: model {entry['model']!r} is not volterra or wnl")
         if entry["product"] not in names:
             raise CompareError(f"{path}: product {entry['product']!r} is not one of {', '.join(sorted(names))}")
-        found[entry["model"], entry["point"], entry["product"]] = entry["reason"]
+        if entry["state"] not in STATES:
+            raise CompareError(f"{path}: state {entry['state']!r} is not misses or not decided")
+        key = entry["model"], entry["point"], entry["product"]
+        if entry["state"] == "misses" and not entry["worst"] > MISS_DB:
+            raise CompareError(f"{path}: {key[1]} at {key[2]} of {key[0]} records {entry['worst']:g} dB, within {MISS_DB:g} dB")
+        if key in found:
+            raise CompareError(f"{path}: {key[1]} at {key[2]} of {key[0]} is listed twice")
+        found[key] = Listed(entry["state"], float(entry["worst"]), entry["reason"])
     return found
 
 
+def design_misses(design):
+    """The listed misses of a design, from the list in its folder; a design without one has none."""
+    path = Path(design).parent / MISSES
+    return listed_misses(path) if path.exists() else {}
+
+
 def verdict(readings, misses, models=MODELS):
-    """Problems of a comparison: an unlisted miss, or a listed product whose readings all agree now."""
+    """Problems of a comparison: an unlisted miss, a listed one past its recorded figure, or one that agrees now.
+
+    A listed product that is not decided still fails on a decided level over 3 dB, and one that
+    misses fails on a level that is not decided, as neither figure covers it.
+    """
     problems = []
     keys = {(reading.point, reading.product) for reading in readings}
     for model, name, product in sorted(set(misses) - {(model, *key) for model in models for key in keys}):
@@ -380,14 +419,33 @@ def verdict(readings, misses, models=MODELS):
         for name, product in sorted(keys):
             mine = [reading for reading in readings if (reading.point, reading.product) == (name, product)]
             missed = [reading for reading in mine if reading.missed(model)]
-            if (model, name, product) in misses:
-                if not missed:
-                    problems.append(f"listed miss {name} at {product} of {model} is within {MISS_DB:g} dB at every level now")
+            listed = misses.get((model, name, product))
+            if listed is None:
+                problems += [failed(model, reading) for reading in missed]
                 continue
-            for reading in missed:
-                state = "is not decided" if not reading.measured.decided else f"misses by {reading.difference(model):+.2f} dB"
-                problems.append(f"the prediction fails: {model} at {name}, {product}, {reading.pin_dbm:g} dBm {state}")
+            if not missed:
+                problems.append(f"listed miss {name} at {product} of {model} is within {MISS_DB:g} dB at every level now")
+                continue
+            if listed.state == "misses":
+                for reading in missed:
+                    if not reading.measured.decided:
+                        problems.append(failed(model, reading))
+                    elif not abs(reading.difference(model)) <= listed.worst:
+                        problems.append(f"{failed(model, reading)}, past the recorded {listed.worst:g} dB")
+                continue
+            problems += [failed(model, reading) for reading in missed if reading.measured.decided]
+            undecided = [reading for reading in mine if not reading.measured.decided]
+            if undecided:
+                bound = max(reading.bound_dbm for reading in undecided)
+                if not bound >= listed.worst:
+                    problems.append(f"listed miss {name} at {product} of {model} gives IIP3 of at least {bound:.2f} dBm, "
+                                    f"under the recorded {listed.worst:g} dBm")
     return problems
+
+
+def failed(model, reading):
+    state = "is not decided" if not reading.measured.decided else f"misses by {reading.difference(model):+.2f} dB"
+    return f"the prediction fails: {model} at {reading.point}, {reading.product}, {reading.pin_dbm:g} dBm {state}"
 
 
 def parse_levels(text):
@@ -405,7 +463,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m towline.compare")
     parser.add_argument("design", nargs="?", default=extract.DESIGN)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--check", action="store_true", help="fail on a miss that is not in the list of misses")
+    parser.add_argument("--check", action="store_true", help="fail on a miss that the design's list of misses does not hold")
     parser.add_argument("--levels", type=parse_levels, help="levels in dBm a tone of the named points, such as -50 or -60,-55,-50")
     parser.add_argument("--sweep", action="store_true", help="aux bias from 40 mV under to 40 mV over the Volterra null, at -50 dBm")
     parser.add_argument("--dense", action="store_true", help="101 aux biases at 1 mV from 50 mV under to 50 mV over the Volterra null, at -50 dBm")
@@ -420,7 +478,7 @@ def main(argv=None):
     try:
         chosen = designs.read(args.design)
         corner = extract.corner(args.corner)
-        misses = listed_misses()
+        misses = design_misses(args.design)
         offsets = DENSE_OFFSETS_V if args.dense else SWEEP_OFFSETS_V if args.sweep else None
         timings = []
         chosen_points, middle, readings = compare(chosen, corner, args.folder, args.j, offsets, timings, args.levels)
@@ -434,18 +492,24 @@ def main(argv=None):
         print(text)
         (args.folder / ("dense.txt" if args.dense else "sweep.txt")).write_text(text + "\n")
         return 0
-    for (model, name, product), reason in misses.items():
-        text += f"\nlisted miss {name} at {product} of {model}: {reason}"
+    for (model, name, product), listed in misses.items():
+        text += f"\nlisted miss {name} at {product} of {model} ({listed.recorded()}): {listed.reason}"
     text += "\n" + timing_line(timings)
     print(text)
     (args.folder / "report.txt").write_text(text + "\n")
     if args.check:
-        problems = verdict(readings, misses)
+        # the bound of an undecided level is computed here, so a crash in it exits 2 as well
+        try:
+            problems = verdict(readings, misses)
+        except Exception as error:
+            print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
+            return 2
         for problem in problems:
             print(f"check-predictor: {problem}", file=sys.stderr)
         if problems:
             return 1
-        print("check-predictor: every reading of both models outside the listed misses is decided and within 3 dB")
+        print("check-predictor: every reading of both models outside the listed misses is decided and within 3 dB, "
+              "and no listed miss is past its recorded figure")
     return 0
 
 

@@ -2,4 +2,6 @@
 [[miss]]
 point = "above"
 product = "915 MHz"
+state = "misses"
+worst = 4.5
 reason = "no model named"

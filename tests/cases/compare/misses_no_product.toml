@@ -2,4 +2,6 @@
 [[miss]]
 model = "volterra"
 point = "above"
+state = "misses"
+worst = 4.5
 reason = "no product named"

@@ -3,3 +3,5 @@
 model = "volterra"
 point = "above"
 product = "915 MHz"
+state = "misses"
+worst = 4.5

@@ -3,6 +3,8 @@
 model = "volterra"
 point = "above"
 product = "915 MHz"
+state = "misses"
+worst = 4.5
 reason = "node X"
 
 [extra]

@@ -1,0 +1,7 @@
+# Test input: a list of misses that the reader must refuse.
+[[miss]]
+model = "volterra"
+point = "above"
+product = "915 MHz"
+state = "misses"
+reason = "no recorded figure"

@@ -1,0 +1,16 @@
+# Test input: a list of misses that the reader must refuse.
+[[miss]]
+model = "volterra"
+point = "above"
+product = "915 MHz"
+state = "misses"
+worst = 4.5
+reason = "node X"
+
+[[miss]]
+model = "volterra"
+point = "above"
+product = "915 MHz"
+state = "misses"
+worst = 4.5
+reason = "the same product again"

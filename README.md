@@ -42,7 +42,7 @@ that day), with four worker processes, and the whole run 2 min 10 s with the fin
 | `make agree` | the weak-nonlinearity model against the Volterra model on the same network over aux bias and L_B at every corner, every point judged on the complex IM3 difference over the main path's IM3, failing on a sweep over 0.025 that `benches/wnl_misses.toml` does not list or that is over its recorded worst |
 | `make terms` | the terms that carry the main path's IM3 at tt, into `build/predict/terms.txt` |
 | `make compare` | both predictions of IM3 at 915 and 885 MHz of `DESIGN` (its own netlists) against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient |
-| `make check-predictor` | the same, failing on a miss that `benches/twotone_pre_misses.toml` does not list; `make` runs it with `LEVELS=-50` |
+| `make check-predictor` | the same, failing on a miss that `compare_misses.toml` in the design's folder (`design/lna900/compare_misses.toml`) does not list or that is past its recorded figure; `make` runs it with `LEVELS=-50` |
 | `make check-noise` | the noise bench's source and figure on a matched 10 dB pad at −40, 27 and 125 °C, failing when the pad is over 0.001 dB from 1 + (L − 1)·T/290 (doc/noise.md), in `build/noise` |
 | `make trade` | the plot of NF against the cancellation gain at tt over input Q and aux current, `doc/trade.svg` |
 | `make wiring` | the pin wiring that the bias replicas copy, read off the last sign-off's extracted lna |

@@ -148,6 +148,13 @@ so that the g3 fault finds the clean transients in its copies of the project.
 | from an empty `build/predict/compare` (4 transients, 378.5 s of ngspice) | 3 min 20 s |
 | again, every transient reused | 4.0 s |
 
+The check reads the design's own list of misses, `compare_misses.toml` beside the design file, and a
+design without one has none. Each listed product of one model at one point holds its state and a recorded
+figure. A product that misses records its largest difference in dB, and a decided level past that figure
+fails, as does a level that is not decided. A product that is not decided records the transient's lower
+bound of IIP3 in dBm, and a run whose bound falls under it fails, while a decided level over 3 dB fails as
+an unlisted one does. A listed product within 3 dB at every level fails too, so that it leaves the list.
+
 The deck settles for 100 ns and takes a coherent 200 ns window at 2.5 ps, with trapezoidal integration,
 reltol 1e-6, abstol 1e-12 and vntol 1e-9. ngspice's points sit 0.7 ps off the window grid, and the offset
 moves at each step that it cuts, so the samples are put on the grid by a cubic spline. Each tone is raised over the
@@ -209,7 +216,7 @@ over the decided levels, and the lower one is at 915 MHz at every point. The fun
 0.01 dB and the currents within 0.4 %. Both models sit 0.3 to 0.4 dB under the transients' IIP3 at every
 point, so what is left is common to the two and not a term that one of them lacks. The upper point,
 which the earlier model with node X at AC ground missed by 5.1 to 5.9 dB, is now within 1.18 dB, and
-`benches/twotone_pre_misses.toml` holds no miss.
+the design's list of misses (`design/lna900/compare_misses.toml`) held no miss.
 
 The same comparison at the study point of the review, the landed design with C_C of 8 units and M_B at
 0.93 mA (`design/studies/cc8.toml`), shows the null (`python -m towline.compare --folder
