@@ -28,8 +28,9 @@ COMPARE := $(PYTHON) -m towline.compare -j $(SPICE_JOBS) $(if $(LEVELS),--levels
 # The optimiser sizes the default specification, and its file must equal the committed design.
 # The -50 dBm comparison is the two-tone sweep of the sized point, and it also fills
 # build/predict/compare, whose transients the fault g3_sign_flipped reuses on its copies.
-all: sized netlists layout predict agree confirm check-twotone
-	$(MAKE) check-predictor LEVELS=-50
+# The two schematic checks run side by side.
+all: sized netlists layout predict agree confirm
+	$(MAKE) -j2 -O check-twotone check-predictor LEVELS=-50
 
 venv: $(VENV)/.installed
 

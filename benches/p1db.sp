@@ -28,7 +28,7 @@ Rload p2 0 {rload}
 .csparam tstop={lead+count*dwell+0.05n}
 
 * The fundamental moved 0.003 dB from 10 to 5 ps steps, so reltol 1e-4 and 10 ps serve here,
-* where the two-tone deck needs 2.5 ps and 1e-5 for its IM3.
+* where the two-tone deck needs 4 ps and 1e-5 for its IM3.
 .options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-9 klu
 
 .control

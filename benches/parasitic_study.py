@@ -229,8 +229,9 @@ SECONDS = benchrun.SECONDS
 # so the schematic step takes the replicas' pin wiring out as towline.benchrun does. Every later step
 # holds the pin wiring and keeps wiring=1, as the extracted run does.
 WIRED = ".param wiring=1"
-# Every step is the schematic with parasitics added, so each keeps the schematic's 2.5 ps step
-# (towline.benchrun), where sign-off's extracted deck takes 5 ps.
+# Every step runs at 2.5 ps, the schematic's step when the study's figures were made. The step
+# study later found the schematic's readings still moving 0.51 dB on halving 2.5 ps at -60 dBm
+# (benches/step_study.py), so the figures carry that much; sign-off's extracted deck takes 4 ps.
 STEP = re.compile(r"^\.param tstep=\S+ ")
 
 

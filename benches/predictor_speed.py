@@ -32,7 +32,7 @@ def main():
     transient = time.perf_counter() - begin
 
     print(f"one IIP3 evaluation   {evaluation * 1e3:.4f} ms (mean of {EVALUATIONS})")
-    print(f"one two-tone transient {transient:.1f} s (300 ns at 2.5 ps, one thread)")
+    print(f"one two-tone transient {transient:.1f} s (300 ns at {compare.STEP_S * 1e12:g} ps, one thread)")
     print(f"ratio                 {transient / evaluation:.3g}")
     return 0
 

@@ -17,8 +17,7 @@ Rload p2 0 {rload}
 .csparam step_s={tstep} start_s={start} window_s={window}
 .csparam tstop={start+window+0.05n} tsave={start-0.1n}
 
-* 4 ps steps on the extracted block at -60 dBm, where every reading at the corners and the
-* mismatch samples lay within 0.2 dB of 2.5 ps; at -50 dBm 5 ps missed by over 1 dB, and
-* reltol 1e-5 gave a lower floor than 1e-6 (doc/twotone.md). Schematic runs take 2.5 ps
-* (towline.benchrun).
+* 4 ps steps on the extracted block at -60 dBm, where halving the step moved every reading at tt
+* by under 0.2 dB; at -50 dBm 4 ps missed 2 ps by over 2 dB, and reltol 1e-5 gave a lower floor
+* than 1e-6 (doc/twotone.md). Schematic runs take 0.625 ps (towline.benchrun).
 .options method=trap reltol=1e-5 abstol=1e-12 vntol=1e-9 klu

@@ -3,8 +3,9 @@ lna two-tone before layout: the schematic with ideal bias voltages, tones at f1 
 .include cells.spice
 .include design.spice
 .include board.spice
-* vbm_v, vba_v, sbopen, pin, f1 and f2 of this run
+* vbm_v, vba_v, sbopen, pin, f1, f2 and tstep of this run
 .include point.spice
+.csparam tstep_s={tstep}
 
 Vbm vbm 0 {vbm_v}
 Vba vba 0 {vba_v}
@@ -40,9 +41,9 @@ meas ac zt895 find vm(p2) at=895e6
 meas ac zt905 find vm(p2) at=905e6
 meas ac zt915 find vm(p2) at=915e6
 
-* 100 ns to settle, then a coherent 200 ns window; ngspice's first saved point falls
-* just after tstart, so the run starts 0.1 ns early and ends 0.05 ns late
-tran 2.5p 300.05n 99.9n 2.5p
+* 100 ns to settle, then a coherent 200 ns window at the schematic's step; ngspice's first
+* saved point falls just after tstart, so the run starts 0.1 ns early and ends 0.05 ns late
+tran $&tstep_s 300.05n 99.9n $&tstep_s
 set filetype=binary
 write tran.raw v(p2)
 .endc

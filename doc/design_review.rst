@@ -755,12 +755,14 @@ from ``signoff run signoff/lna.toml -v``, both of 2026-12-24.
      - high
      - Sign-off's decks step at 4 ps at −60 dBm, where every reading at the seven corners and sample 1
        lies within 0.16 dB of the same runs at 2.5 ps and the change grows as the square of the step.
-       5 ps missed 0.2 dB at ff_cold and tt_cold, and at −50 dBm it moved a reading 1.3 dB, so the
-       schematic's runs, read at −60 and −50 dBm, keep 2.5 ps.
+       5 ps missed 0.2 dB at ff_cold and tt_cold, and at −50 dBm it moved a reading 1.3 dB. Halving
+       4 ps at tt moved the −60 dBm readings 0.16 and 0.19 dB (G2). One run still costs 431 s alone,
+       most of it factoring the fingers' meshes, so CI stays over its 60 minutes
+       (``towline:ci:budget``).
      - The step table in the two-tone note (scratch runs of ``signoff sim signoff/lna.toml twotone``
        at 4 and 5 ps against the CI of c204427, 2026-12-24),
        ``tests/test_optimise.py::test_the_schematic_runs_the_tones_at_its_own_step`` and
-       ``tests/test_parasitic_study.py::test_every_step_runs_at_the_schematic_step``.
+       ``tests/test_parasitic_study.py::test_every_step_runs_at_the_study_step``.
 
 Mismatch, compression and the halved-width fault
 ------------------------------------------------
@@ -900,8 +902,10 @@ the studies are described in the parasitics note (*The block's network and its l
 Readings and inputs
 -------------------
 
-This row follows a review of how the predictor comparison reads its list of misses, described in the
-predictor note (*Volterra predictor*, section First comparison with ngspice).
+These rows follow a review of how the two-tone readings converge, how the predictor comparison reads
+its list of misses, and where the tool takes its frequencies, described in the two-tone note (*Two-tone
+and cancel benches*, section Step convergence) and the predictor note (*Volterra predictor*, section
+First comparison with ngspice).
 
 .. list-table::
    :header-rows: 1
@@ -921,8 +925,9 @@ predictor note (*Volterra predictor*, section First comparison with ngspice).
        without one has none. Each entry records its state and figure, the largest difference in dB
        for a product that misses and the transient's IIP3 bound in dBm for one that is not decided.
        A decided level past the recorded difference fails, a bound under the recorded one fails, and a
-       decided level of an undecided entry is judged as an unlisted one. The committed design's four
-       entries are not decided at −50 dBm, with bounds of 13.66 and 10.53 dBm.
+       decided level of an undecided entry is judged as an unlisted one. At the schematic's 0.625 ps
+       (G2) the committed design's list holds the sized point's 915 MHz product at −50 dBm, which
+       misses by 5.14 dB (Volterra) and 5.72 dB (WNL) of IM3, recorded as 5.15 and 5.73 dB.
      - ``tests/test_compare.py::test_listed_miss_just_either_side_of_its_recorded_worst`` (4.51 and
        4.50 dB against 4.5), ``test_unlisted_reading_just_either_side_of_three_db``,
        ``test_undecided_miss_just_either_side_of_its_recorded_bound``,
@@ -933,3 +938,31 @@ predictor note (*Volterra predictor*, section First comparison with ngspice).
        ``test_check_of_another_design_reads_its_own_list``, ``test_broken_list_of_misses_fails`` (no
        state, unknown state, a worst that is not a number) and
        ``test_committed_list_passes_its_recorded_run``.
+   * - G2
+     - On the schematic at tt the bench's deck at 2.5 and 1.25 ps read the 915 MHz product 4.43 dB
+       apart at −50 dBm and 0.51 dB apart at −60 dBm, both decided. The cost study held every setting
+       to a reference at 2.5 ps, so it never measured the step's own error, and ``make
+       check-twotone`` and the g3 fault's check read the schematic at −50 dBm at 2.5 ps.
+     - high
+     - ``benches/step_study.py`` halves the step on the schematic and on sign-off's extracted tt
+       netlist at −60 and −50 dBm. Each deck takes the largest step whose halving moves every decided
+       reading by under 0.2 dB. That is 4 ps on the extracted block at −60 dBm (0.16 and 0.19 dB) and
+       0.625 ps on the schematic at both levels (at most 0.14 and 0.18 dB). The extracted block's
+       −50 dBm shows no such step (2.45 and 3.28 dB from 4 to 2 ps) and is used in no fit. The
+       comparison's deck takes the schematic's step. There the sized point's −50 dBm readings are
+       decided, and its 915 MHz product misses both models by over 5 dB of IM3 (G3's list).
+     - The step table of the two-tone note (run of 2026-12-24), ``tests/test_step_study.py`` (a
+       halving of 0.199 and 0.201 dB, the larger product's move in both orders, the largest settled
+       step in both orders, a reading not decided, a ladder that does not halve, a missing run),
+       ``tests/test_optimise.py::test_the_schematic_runs_the_tones_at_its_own_step``, ``make
+       check-twotone`` (within 0.34 dB of both models) and ``make check-predictor LEVELS=-50``
+       (2026-12-24).
+   * - E15
+     - With a band centre of 868 MHz the optimiser judges IIP3, the cancellation gain and mismatch with
+       tones at 895 and 905 MHz, ``make confirm`` compares S11 and S21 read at 900 MHz with the model
+       at 868 MHz, the sp bench and the two-tone and comparison decks are fixed at 900 MHz, and the
+       design file takes its idd margin against 6 mA where that input's budget is 5.5 mA.
+     - high
+     - None yet. A coherent 200 ns window needs both tones on a 5 MHz grid, so a band centre off that
+       grid also needs a longer window or another reading.
+     - Open as ``towline:input:band_centre``.

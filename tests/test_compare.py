@@ -162,12 +162,12 @@ def test_broken_list_of_misses_fails(case, message):
 def test_committed_list_reads():
     found = compare.design_misses(extract.DESIGN)
     assert found and all(model in compare.MODELS for model, _, _ in found)
-    assert {listed.state for listed in found.values()} == {"not decided"}
+    assert {listed.state for listed in found.values()} == {"misses"}
 
 
 def sized_at_minus_50():
-    """The sized point's readings at -50 dBm as the list records them, IM3 and floor in dBc."""
-    products = (twotone.Product(915e6, -35.95, -35.95 - 134.0, -132.8), twotone.Product(885e6, -35.87, -35.87 - 123.7, -132.9))
+    """The sized point's readings at -50 dBm at 0.625 ps as the list records them, IM3 in dBm and floor in dBc."""
+    products = (twotone.Product(915e6, -35.95, -161.78, -140.8), twotone.Product(885e6, -35.87, -155.50, -140.9))
     found = twotone.Level(-50, products)
     return [compare.Reading("sized", -50, product, found, tone, volterra, 4e-3, 1e-3, 4e-3, 1e-3, wnl_im3_dbm=other)
             for product, tone, volterra, other in ((UPPER, -35.95, -156.65, -156.06), (LOWER, -35.87, -153.04, -153.10))]
@@ -175,7 +175,8 @@ def sized_at_minus_50():
 
 def test_committed_list_passes_its_recorded_run():
     readings = sized_at_minus_50()
-    assert [round(reading.bound_dbm, 2) for reading in readings] == [13.68, 10.56]
+    assert all(reading.measured.decided for reading in readings)
+    assert [round(reading.difference("volterra"), 2) for reading in readings] == [5.13, 2.46]
     assert compare.verdict(readings, compare.design_misses(extract.DESIGN)) == []
 
 
@@ -284,10 +285,10 @@ def test_check_of_another_design_reads_its_own_list(monkeypatch, capsys, tmp_pat
     assert compare.main(["--check", "--levels=-50", "--folder", str(tmp_path), str(other / "design.toml")]) == code
     printed = capsys.readouterr()
     if own_list:
-        assert "listed miss sized at 915 MHz of wnl (not decided, recorded IIP3 of at least 13.66 dBm)" in printed.out
+        assert "listed miss sized at 915 MHz of wnl (misses, recorded worst 5.73 dB)" in printed.out
     else:
         assert "listed miss" not in printed.out
-        assert "check-predictor: the prediction fails: volterra at sized, 915 MHz, -50 dBm is not decided" in printed.err
+        assert "check-predictor: the prediction fails: volterra at sized, 915 MHz, -50 dBm misses by +5.13 dB" in printed.err
 
 
 def test_least_of_a_sweep_reads_both_columns():

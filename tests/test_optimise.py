@@ -179,8 +179,8 @@ def test_the_schematic_runs_the_tones_at_its_own_step():
     assert [line for line in tones if line.startswith(".param tstep=")] == [".param tstep=4p start=100n window=200n"]
     for deck in ("benches/twotone.sp", "benches/cancel.sp"):
         lines = benchrun.deck_text(deck).splitlines()
-        assert lines[lines.index(benchrun.TONES) + 1] == ".param tstep=2.5p"
-    assert ".param tstep=2.5p" not in benchrun.deck_text("benches/sp.sp").splitlines()
+        assert lines[lines.index(benchrun.TONES) + 1] == ".param tstep=0.625p"
+    assert ".param tstep=0.625p" not in benchrun.deck_text("benches/sp.sp").splitlines()
 
 
 @pytest.mark.parametrize("order", [1, -1])

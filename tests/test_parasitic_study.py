@@ -169,7 +169,7 @@ def test_only_the_schematic_step_takes_the_replicas_wiring_out():
         assert parasitic_study.deck_of(DECK, step) == STEPPED
 
 
-def test_every_step_runs_at_the_schematic_step():
+def test_every_step_runs_at_the_study_step():
     for step in parasitic_study.STEPS:
         assert ".param tstep=2.5p start=100n window=200n" in parasitic_study.deck_of(DECK, step).splitlines()
 

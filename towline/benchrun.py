@@ -11,10 +11,14 @@ BOARD = Path("benches/board.spice")
 STANDIN = Path("benches/standin.spice")
 SHARED = (Path("benches/noisefigure.spice"), Path("benches/tones.spice"))
 
-# The extracted block's decks step at 5 ps (tones.spice). The schematic's readings near the null
-# are not settled even at 2.5 ps (review G2), so its runs keep 2.5 ps.
+# The extracted block's decks step at 4 ps (tones.spice). The schematic's readings near the null
+# move more with the step (review G2, benches/step_study.py), so its runs take their own.
 TONES = ".include tones.spice"
-SCHEMATIC_STEP = ".param tstep=2.5p"
+SCHEMATIC_STEP_PS = 0.625
+
+
+def step_line(step_ps):
+    return f".param tstep={step_ps:g}p"
 
 
 # a run folder keeps its wall time here once ngspice has finished cleanly
@@ -41,7 +45,7 @@ def kept_run(folder):
     return seconds
 
 
-def deck_text(deck, root="."):
+def deck_text(deck, root=".", step_ps=SCHEMATIC_STEP_PS):
     """The deck with the models and cells included first, the replicas' pin wiring taken out,
     since the schematic has none, and a two-tone deck at the schematic's step."""
     lines = (Path(root) / deck).read_text().splitlines()
@@ -54,11 +58,11 @@ def deck_text(deck, root="."):
     lines[at:at] = [".param wiring=0"]
     if TONES in lines:
         at = lines.index(TONES) + 1
-        lines[at:at] = [SCHEMATIC_STEP]
+        lines[at:at] = [step_line(step_ps)]
     return "\n".join(lines) + "\n"
 
 
-def run(chosen, corner, deck, folder, names, root="."):
+def run(chosen, corner, deck, folder, names, root=".", step_ps=SCHEMATIC_STEP_PS):
     """Figures that the deck printed as 'name = number', from one ngspice run on the design's schematic."""
     root, folder = Path(root), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -66,7 +70,7 @@ def run(chosen, corner, deck, folder, names, root="."):
         models = corner.models(kit.root(), "towline.benchrun")
     except kit.KitError as problem:
         raise BenchError(str(problem)) from None
-    (folder / "run.sp").write_text(deck_text(deck, root))
+    (folder / "run.sp").write_text(deck_text(deck, root, step_ps))
     (folder / "models.spice").write_text(models)
     (folder / "cells.spice").write_text(netlist.lna_core(chosen) + netlist.lna(chosen))
     (folder / "design.spice").write_text(netlist.board(chosen))

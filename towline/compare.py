@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design as designs
-from . import agree, balance, extract, kit, netlist, predict, runlog, spec, twotone, volterra, wnl
+from . import agree, balance, benchrun, extract, kit, netlist, predict, runlog, spec, twotone, volterra, wnl
 
 DECK = Path("benches/twotone_pre.sp")
 BOARD = Path("benches/board.spice")
@@ -29,10 +29,10 @@ MISS_DB = 3.0
 PROCESSES = 4
 MODELS = ("volterra", "wnl")
 
-# window of the deck: settle, then 200 ns at 2.5 ps
+# window of the deck: settle, then 200 ns at the schematic's step
 START_S = 100e-9
 WINDOW_S = 200e-9
-STEP_S = 2.5e-12
+STEP_S = benchrun.SCHEMATIC_STEP_PS * 1e-12
 
 # run folder: what a transient reads, what it writes, and the stamp of its last good run
 INPUTS = ("run.sp", "models.spice", "cells.spice", "design.spice", "board.spice", "point.spice", ".spiceinit")
@@ -119,7 +119,7 @@ def write_run(folder, corner, point, pin_dbm, chosen):
     shutil.copy(BOARD, folder / BOARD.name)
     (folder / "point.spice").write_text(f"* {point.name} at {pin_dbm:g} dBm, written by towline.compare\n"
                                         f".param vbm_v={point.vbm:.9g} vba_v={point.vba:.9g} sbopen={int(point.sb_open)} pin={pin_dbm:g}\n"
-                                        f".param f1={predict.F1:.12g} f2={predict.F2:.12g}\n")
+                                        f".param f1={predict.F1:.12g} f2={predict.F2:.12g} tstep={STEP_S:.6g}\n")
     shutil.copy(DECK, folder / "run.sp")
     (folder / ".spiceinit").write_text(extract.SPICEINIT)
 

@@ -155,7 +155,8 @@ fails, as does a level that is not decided. A product that is not decided record
 bound of IIP3 in dBm, and a run whose bound falls under it fails, while a decided level over 3 dB fails as
 an unlisted one does. A listed product within 3 dB at every level fails too, so that it leaves the list.
 
-The deck settles for 100 ns and takes a coherent 200 ns window at 2.5 ps, with trapezoidal integration,
+The deck settles for 100 ns and takes a coherent 200 ns window at the schematic's step, 0.625 ps since the
+step study of the two-tone note (2.5 ps in the runs of 2026-12-23 below), with trapezoidal integration,
 reltol 1e-6, abstol 1e-12 and vntol 1e-9. ngspice's points sit 0.7 ps off the window grid, and the offset
 moves at each step that it cuts, so the samples are put on the grid by a cubic spline. Each tone is raised over the
 first 50 ns, because a tone switched on at once kicks the slow gate-bias network (R_GA with C_BLOCK, about

@@ -22,7 +22,7 @@ simulator's own points and no interpolation enters. Cut steps are put back on th
 
 | setting | value | reason |
 |---|---|---|
-| time step | 4 ps maximum on the extracted block, 2.5 ps on the schematic, trapezoidal | within 0.16 dB of 2.5 ps at every corner at −60 dBm (Step on the extracted block) |
+| time step | 4 ps maximum on the extracted block, 0.625 ps on the schematic, trapezoidal | the largest step whose halving moves every reading by under 0.2 dB (Step convergence) |
 | reltol, abstol, vntol | 1e-5, 1e-12, 1e-9 | the cheapest setting that met the study's rule |
 | solver | KLU | 5.6 times faster than Sparse 1.3 on the extracted netlist |
 | settling | 100 ns, tones ramped over 50 ns | 50 or 70 ns moved a reading by 0.26 to 0.33 dB |
@@ -126,18 +126,63 @@ The cheapest setting that serves is reltol 1e-5, and the bench uses it. Our find
 No setting shortens a 300 ns run at 2.5 ps on this netlist, so the budget is met by the number of
 levels (below) and by the step that sign-off's level allows (next).
 
-## Step on the extracted block
+## Step convergence
 
-At 2.5 ps one extracted two-tone run took 14 minutes on average with eight side by side in the CI
-run of c204427, and four of the mismatch samples took over 20, so CI did not end within two hours. The
-extracted netlist of the sized point holds 1611 equations, 138 transistor fingers and 5530 resistors,
-and ngspice spends most of a step factoring its matrix (`rusage all` on a 5 ns run at tt: 14.0 s of
-factoring and 6.8 s of device loading in 23.9 s of transient), so the time goes with the number of steps.
+A reading is only as good as the step that made it. Each deck takes the largest step whose halving
+moves every decided reading by under 0.2 dB on the netlist that it runs on, and a level that shows no
+such step is not used in a fit (review G2). `benches/step_study.py` runs the bench's deck at −60 and
+−50 dBm on the design's schematic at tt and on sign-off's extracted tt netlist, at a ladder of steps
+that halve, and prints how far each halving moves each product's IM3 through the bench's Hann window.
 
-The deck was run again at 5 and 4 ps on sign-off's extracted netlists of the committed design, in a
-scratch copy of the project with only the step changed (`signoff sim signoff/lna.toml twotone`, every
-corner and sample 1, 2026-12-24), and each reading was held to the same run of the CI of c204427 at
-2.5 ps. No run cut a step in the window, and every reading was decided.
+Run of 2026-12-24 (`python benches/step_study.py`, the extracted base from
+`signoff sim signoff/lna.toml twotone --corner tt --samples 0` of the committed layout, eight runs side
+by side):
+
+| netlist | level dBm | step ps | 915 MHz dBc | 885 MHz dBc | 915 MHz move on halving dB | 885 MHz move on halving dB |
+|---|---|---|---|---|---|---|
+| extracted | −60 | 4 | −133.43 | −134.54 | 0.16 | 0.19 |
+| extracted | −60 | 2 | −133.27 | −134.73 | | |
+| extracted | −50 | 4 | −115.72 | −118.00 | 2.45 | 3.28 |
+| extracted | −50 | 2 | −113.27 | −114.73 | | |
+| schematic | −60 | 2.5 | −139.26 | −137.74 | 0.51 | 0.20 |
+| schematic | −60 | 1.25 | −139.76 | −137.55 | 0.26 | 0.10 |
+| schematic | −60 | 0.625 | −140.03 | −137.45 | 0.14 | 0.05 |
+| schematic | −60 | 0.3125 | −140.16 | −137.39 | | |
+| schematic | −50 | 2.5 | −128.61 | −120.76 | 4.43 | 2.03 |
+| schematic | −50 | 1.25 | −124.18 | −118.73 | 0.36 | 0.14 |
+| schematic | −50 | 0.625 | −123.82 | −118.87 | 0.18 | 0.07 |
+| schematic | −50 | 0.3125 | −123.64 | −118.94 | | |
+
+Every reading of the table is decided. What the table sets:
+
+| deck | netlist | levels read | step |
+|---|---|---|---|
+| two-tone and cancel benches in sign-off | extracted, every corner and sample | −60 dBm | 4 ps |
+| `make check-twotone` | schematic, tt | −60 and −50 dBm | 0.625 ps |
+| `make check-predictor` and `make compare` | schematic, tt | −60, −55 and −50 dBm | 0.625 ps |
+
+* **Extracted.** 4 ps holds at −60 dBm, with the 885 MHz product at 0.19 dB. At −50 dBm the 4 ps
+  readings lie 2.5 and 3.3 dB from 2 ps, and no run finer than 2 ps was made, so the extracted block's
+  −50 dBm is used in no fit. Sign-off reads −60 dBm alone.
+* **Schematic.** Each halving moves the 915 MHz reading about half as much as the one before, so the
+  error here falls as the step and not as its square, and the 0.625 ps reading still lies about 0.14 dB
+  from where the ladder goes at −60 dBm. The schematic sits nearer the null than the extracted block
+  (−140 against −133 dBc at −60 dBm), so a small error in either path's IM3 moves the sum further.
+  2.5 ps, the schematic's step before this study, put the 915 MHz product 4.4 dB off at −50 dBm.
+* **Predictor comparison.** `towline.compare` runs its own deck (`benches/twotone_pre.sp`, ideal bias
+  voltages, reltol 1e-6, a rectangular window), which this study did not halve on its own. It takes the
+  schematic's 0.625 ps from `towline.benchrun`. At that step the sized point's −50 dBm readings are
+  decided where at 2.5 ps they were not, and the 915 MHz product misses both models by over 5 dB of IM3
+  (listed in the design's `compare_misses.toml`).
+
+At 0.625 ps a schematic run costs four times one at 2.5 ps, 424 to 431 s with ten side by side in
+this study. `make check-twotone` runs its two levels side by side.
+
+The extracted 4 ps was first set against 2.5 ps at every corner. The deck was run at 5 and 4 ps on
+sign-off's extracted netlists of the committed design, in a scratch copy of the project with only the
+step changed (`signoff sim signoff/lna.toml twotone`, every corner and sample 1, 2026-12-24), and each
+reading was held to the same run of the CI of c204427 at 2.5 ps. No run cut a step in the window, and
+every reading was decided.
 
 | corner | 915 MHz, 2.5 ps | 885 MHz, 2.5 ps | 915 MHz, 5 ps | 885 MHz, 5 ps | 915 MHz, 4 ps | 885 MHz, 4 ps | floor at 4 ps |
 |---|---|---|---|---|---|---|---|
@@ -150,17 +195,20 @@ corner and sample 1, 2026-12-24), and each reading was held to the same run of t
 | ff_hot | +4.17 dBm | +4.33 dBm | +0.054 dB | −0.043 dB | +0.034 dB | −0.025 dB | −202.3 dBc |
 | tt, sample 1 | +6.75 dBm | +7.48 dBm | +0.093 dB | −0.119 dB | +0.058 dB | −0.070 dB | −200.0 dBc |
 
-The tt_hot run at 5 ps was stopped before it ended. The change grows as the square of the step, as
-trapezoidal integration's does: at tt_cold the 885 MHz reading moves 0.158 dB at 4 ps and 0.284 dB at
-5 ps, against 0.158 × (25 − 6.25)/(16 − 6.25) = 0.30 dB from the square law. The 915 MHz reading rises and
-the 885 MHz reading falls, by about the same amount, so the mean of the two products moves by under
-0.05 dB. 5 ps misses 0.2 dB at ff_cold and tt_cold, and 4 ps holds every reading within 0.16 dB, so
-sign-off's deck takes 4 ps, at 0.625 of the steps of 2.5 ps.
+The tt_hot run at 5 ps was stopped before it ended. On the extracted block the change grows as the
+square of the step, as trapezoidal integration's does: at tt_cold the 885 MHz reading moves 0.158 dB at
+4 ps and 0.284 dB at 5 ps, against 0.158 × (25 − 6.25)/(16 − 6.25) = 0.30 dB from the square law.
 
-At −50 dBm the step is not settled this way. On the same tt netlist at 5 ps the floor rose from −171 to
-−138 dBc and the 915 MHz reading moved 1.3 dB from 2.5 ps (scratch runs of 2026-12-24), as in the cost
-study. Sign-off's short form reads −60 dBm alone, so 4 ps is held to −60 dBm only, and the schematic's
-runs, which `make check-twotone` reads at −60 and −50 dBm, keep 2.5 ps (`towline.benchrun`).
+### Cost of an extracted run
+
+The extracted netlist of the sized point holds 1611 equations, 138 transistor fingers and 5530
+resistors. One 4 ps run at tt alone took 431 s (`rusage all`, 2026-12-24): 75,021 steps of two Newton
+iterations, 211 s of factoring, 151 s of device loading and 18 s of solving. Sign-off's netlist is
+already reduced (`_fewer` in sign-off removes inner nodes), and dropping every resistor over 100 kΩ
+from a scratch copy left the factoring time within 6 %, so the fill comes from the fingers' own nodes
+and the meshes between them. `.options bypass=1` took 55 % more iterations on a 20 ns run, and Sparse 1.3
+took four times KLU's time there. Fewer, wider fingers would cut both the devices and the meshes, and
+that is a change of the layout (`towline:ci:budget` in `signoff/pending`).
 
 ## Budget
 
