@@ -1,3 +1,4 @@
+import concurrent.futures
 import threading
 import time
 from pathlib import Path
@@ -297,6 +298,24 @@ def test_pick_prefers_the_wider_window_then_the_lower_order(reverse):
 
 
 # ngspice runs
+
+def test_two_writers_of_one_entry_each_run_in_their_own_folder(monkeypatch, tmp_path):
+    both = threading.Barrier(2, timeout=30)
+    folders = []
+
+    def simulate(folder):
+        folders.append(Path(folder))
+        (Path(folder) / "out.raw").write_text("made")
+        both.wait()
+
+    monkeypatch.setattr(ngspice, "simulate", simulate)
+    monkeypatch.setattr(ngspice, "read_raw", lambda path: {"v": np.array([float(len(Path(path).read_text()))])})
+    corner = extract.corner("tt")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(lambda _: ngspice.run("case", corner, "one", {}, "deck", ["out.raw"], tmp_path), range(2)))
+    assert len(set(folders)) == 2
+    assert all(run["out.raw"]["v"][0] == 4.0 for run in found)
+    assert [path.name for path in tmp_path.glob("*.npz")] == [f"case-{ngspice.cache_key('case', corner, 'one', {}, 'deck')}.npz"]
 
 def test_known_polynomial_through_ngspice(shared):
     case = extract.read_polynomial(CASES / "polynomial.toml")

@@ -199,7 +199,8 @@ def test_a_tie_on_the_least_margin_goes_to_the_next_least(order):
 
 def test_the_optimiser_reproduces_the_design_file(tmp_path):
     out = tmp_path / "design.toml"
-    assert optimise.main(["specs/lna900.toml", "--out", str(out)]) == 0
+    # its own op folder, since CI runs make's search beside the tests
+    assert optimise.main(["specs/lna900.toml", "--out", str(out), "--folder", str(tmp_path / "op")]) == 0
     assert out.read_text() == Path("design/lna900/design.toml").read_text()
 
 

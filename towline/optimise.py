@@ -685,12 +685,13 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", default=SPEC)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--out", default=OUT)
+    parser.add_argument("--folder", default=str(biases.FOLDER), help="run folder of the stand-in's op runs")
     args = parser.parse_args(argv)
     out = Path(args.out)
     command = f"python -m towline.optimise {args.spec}"
     try:
         chosen_spec = spec.read(args.spec)
-        search, evaluation, found = run(chosen_spec, args.limits)
+        search, evaluation, found = run(chosen_spec, args.limits, folder=args.folder)
         chosen = design_of(chosen_spec, evaluation.candidate, str(out))
         confirmed = confirm(search, chosen, found)
     except (OptimiseError, spec.SpecError, designs.DesignError, extract.ExtractError, predict.PredictError,

@@ -9,7 +9,7 @@ from scipy import interpolate
 from .conditions import (AC_HZ, BULK_WINDOW_V, CACHE, DRAIN_WINDOW_V, LOCAL_POINTS, ORDER, WINDOW_V, ExtractError, Span)
 from .fits import local_fit_3d
 from . import sweeps
-from .ngspice import build_deck, cache_key, run
+from .ngspice import build_deck, cache_key, run, writer
 from .sweeps import TERMINALS, admittance_analysis, admittance_from_tables, terminal_grid
 
 # fits every 5 mV, capacitances and noise every 25 mV
@@ -148,7 +148,7 @@ def table(corner, device, role, vds, vbs, frequency, cache=CACHE):
     logs = interpolate.CubicSpline(knots, np.log(drain_noise))(gates)
     found = Table(vgs=np.array(gates), taylor=taylor, capacitance=capacitance, noise=np.exp(logs), vds=vds, vbs=vbs)
 
-    partial = stored.with_suffix(".part.npz")
+    partial = stored.with_suffix(f".{writer()}.part.npz")
     np.savez(partial, vgs=found.vgs, keys=np.array(list(taylor)), taylor=np.array(list(taylor.values())),
              capacitance=found.capacitance, noise=found.noise,
              about=np.array(f"fitted by towline.extract.tables from the runs of {corner.name}"))
