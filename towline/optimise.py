@@ -685,7 +685,7 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", default=SPEC)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--out", default=OUT)
-    parser.add_argument("--folder", default=str(biases.FOLDER), help="run folder of the stand-in's op runs")
+    parser.add_argument("--folder", type=Path, default=biases.FOLDER, help="run folder of the stand-in's op runs")
     args = parser.parse_args(argv)
     out = Path(args.out)
     command = f"python -m towline.optimise {args.spec}"
