@@ -7,8 +7,8 @@ lna board transient: two tones into the board and the bias stand-in, 2 ns at 2.5
 * wiring of this run, after the stand-in's own
 .include run.spice
 
-* Two tones of -30 dBm each at 895 and 905 MHz, raised over the first 0.5 ns
-.param pin=-30 f1=895e6 f2=905e6
+* Two tones of -30 dBm each, 5 MHz under and over the band centre, raised over the first 0.5 ns
+.param pin=-30 f1={ftone1} f2={ftone2}
 .param amp={sqrt(8*rsource*1e-3*pwr(10,pin/10))}
 Btone1 tone1 0 V={amp}*(0.5-0.5*cos(pi*min(time,0.5n)/0.5n))*sin(2*pi*{f1}*time)
 Btone2 tone2 tone1 V={amp}*(0.5-0.5*cos(pi*min(time,0.5n)/0.5n))*sin(2*pi*{f2}*time)

@@ -25,7 +25,7 @@ def main():
 
     levels, figures = [], []
     for offset in offsets:
-        logged, level = compare.read(compare.FOLDER / f"{offset * 1e3:+.0f}mV_{-PIN_DBM:g}", PIN_DBM, load)
+        logged, level = compare.read(compare.FOLDER / f"{offset * 1e3:+.0f}mV_{-PIN_DBM:g}", PIN_DBM, chosen.spec)
         levels.append(level)
         figures.append(logged)
     circuits = predictor.sweep(bias.vbm, vbas)
@@ -33,7 +33,7 @@ def main():
     at_load = lambda volts: np.array([twotone.dbm(value, load) for value in volts])
 
     lines = []
-    for tones in predict.PRODUCTS:
+    for tones in predictor.products:
         simulated = np.array([level.product(tones.name).im3_dbm for level in levels])
         decided = np.array([level.product(tones.name).decided for level in levels])
         impedances = np.array([logged[tones.figure(tones.product)] for logged in figures])

@@ -1,4 +1,4 @@
-lna noise: noise figure at 900 MHz from a 50 ohm source at 290 K
+lna noise: noise figure at the band centre from a 50 ohm source at 290 K
 .include design.spice
 .include board.spice
 .include standin.spice

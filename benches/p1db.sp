@@ -1,4 +1,4 @@
-lna p1db: one tone at 900 MHz from the 50 ohm port, stepped in level, into the 50 ohm load
+lna p1db: one tone at the band centre from the 50 ohm port, stepped in level, into the 50 ohm load
 .include design.spice
 .include board.spice
 .include standin.spice

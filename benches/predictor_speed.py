@@ -19,10 +19,10 @@ def main():
     bias = predictor.design_bias()
     circuit = predictor.circuit(bias)
 
-    volterra.iip3_dbm(circuit, predict.F1, predict.F2)
+    volterra.iip3_dbm(circuit, *predictor.tones)
     begin = time.perf_counter()
     for _ in range(EVALUATIONS):
-        volterra.iip3_dbm(circuit, predict.F1, predict.F2)
+        volterra.iip3_dbm(circuit, *predictor.tones)
     evaluation = (time.perf_counter() - begin) / EVALUATIONS
 
     point = compare.Point("design", bias.vbm, bias.vba, False)

@@ -19,14 +19,15 @@ Vdrive2 drive2 0 dc 0 ac 0
 .csparam rbase={rload}
 .csparam rsource={rsource}
 .csparam rload={rload}
+.csparam fcentre_hz={fcentre} spstart_hz={spstart} sppoints={sppoints} spstop_hz={spstart+(sppoints-1)*10e6}
 
 .control
-* 10 MHz steps, so that 900 MHz is a grid point
-sp lin 591 100e6 6e9
+* 10 MHz steps from about 0.1 GHz to at least 6 GHz, through the band centre (design.spice)
+sp lin $&sppoints $&spstart_hz $&spstop_hz
 let s11db = db(s_1_1)
 let s21db = db(s_2_1)
-meas sp s11_db find s11db at=900e6
-meas sp s21_db find s21db at=900e6
+meas sp s11_db find s11db at=$&fcentre_hz
+meas sp s21_db find s21db at=$&fcentre_hz
 wrs2p lna.s2p
 
 * ports open, own terminations in
@@ -39,7 +40,7 @@ alter rterm2 = rload
 * A 2 V drive behind the termination puts 1 V incident on the port.
 * forward drive
 alter vdrive1 acmag=2
-ac lin 591 100e6 6e9
+ac lin $&sppoints $&spstart_hz $&spstop_hz
 let s11 = v(p1) - 1
 let s21 = v(p2) * sqrt(rsource / rload)
 set forward = $curplot
@@ -47,7 +48,7 @@ set forward = $curplot
 * reverse drive
 alter vdrive1 acmag=0
 alter vdrive2 acmag=2
-ac lin 591 100e6 6e9
+ac lin $&sppoints $&spstart_hz $&spstop_hz
 let s22 = v(p2) - 1
 let s12 = v(p1) * sqrt(rload / rsource)
 let s11 = {$forward}.s11
@@ -57,6 +58,6 @@ let s21 = {$forward}.s21
 set wr_singlescale
 set wr_vecnames
 wrdata lna_ac.txt s11 s21 s12 s22
-print rsource rload
+print rsource rload fcentre_hz
 .endc
 .end

@@ -8,7 +8,6 @@ from towline import runlog, twoport
 
 TOUCHSTONE = "lna.s2p"
 AC_DATA = "lna_ac.txt"
-CENTRE_HZ = 900e6
 LOW_HZ = 0.1e9
 HIGH_HZ = 6e9
 ABOVE_HZ = 0.5e9
@@ -22,9 +21,9 @@ def main():
     folder = Path(folder)
 
     try:
-        # both data sets on the resistances the deck used
-        resistances = runlog.logged(folder / "run.log", ("rsource", "rload"))
-        source_ohm, load_ohm = resistances["rsource"], resistances["rload"]
+        # both data sets on the resistances the deck used, and its band centre
+        resistances = runlog.logged(folder / "run.log", ("rsource", "rload", "fcentre_hz"))
+        source_ohm, load_ohm, centre_hz = resistances["rsource"], resistances["rload"], resistances["fcentre_hz"]
         network = twoport.renormalised(twoport.read(folder / TOUCHSTONE), source_ohm, load_ohm)
         ac = twoport.read_ac(folder / AC_DATA, source_ohm, load_ohm)
         twoport.same_grid(network, ac)
@@ -36,7 +35,7 @@ def main():
         where_above, mu_min_above = twoport.least(frequencies, values, above_hz=ABOVE_HZ)
 
         # agreement of sp and .ac
-        for frequency in (CENTRE_HZ, where, where_above):
+        for frequency in (centre_hz, where, where_above):
             twoport.compare(twoport.decibels_at(network, frequency), twoport.decibels_at(ac, frequency), frequency)
     except (runlog.LogError, twoport.TwoPortError) as error:
         print(f"Error: {error}", file=sys.stderr)

@@ -57,9 +57,9 @@ def main():
     network, _ = wnl.aux_sweep(predictor, bias.vbm, vbas)
     wnl_build = time.perf_counter() - begin
 
-    volterra_s = timed(lambda: (volterra.im3_parts(circuits, predict.F1, predict.F2),
-                                volterra.iip3_dbm(circuits, predict.F1, predict.F2)))
-    wnl_s = timed(lambda: wnl.x_currents(network, predict.F1, predict.F2))
+    volterra_s = timed(lambda: (volterra.im3_parts(circuits, *predictor.tones),
+                                volterra.iip3_dbm(circuits, *predictor.tones)))
+    wnl_s = timed(lambda: wnl.x_currents(network, *predictor.tones))
 
     print(f"{vbas.size}-point sweep of aux bias at tt, mean of {REPEATS}, coefficients already fitted")
     print(f"{'model':10} {'sweep ms':>9} {'fits s':>7} {'ratio to ngspice':>17}")

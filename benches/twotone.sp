@@ -1,4 +1,4 @@
-lna two-tone: tones at 895 and 905 MHz from the 50 ohm port, IM3 at 885 and 915 MHz
+lna two-tone: tones 5 MHz under and over the band centre from the 50 ohm port, IM3 15 MHz either side
 .include design.spice
 .include board.spice
 .include standin.spice

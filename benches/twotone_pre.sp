@@ -3,9 +3,9 @@ lna two-tone before layout: the schematic with ideal bias voltages, tones at f1 
 .include cells.spice
 .include design.spice
 .include board.spice
-* vbm_v, vba_v, sbopen, pin, f1, f2 and tstep of this run
+* vbm_v, vba_v, sbopen, pin, f1, f2, tstep and window of this run
 .include point.spice
-.csparam tstep_s={tstep}
+.csparam tstep_s={tstep} tstop_s={100n+window+0.05n}
 
 Vbm vbm 0 {vbm_v}
 Vba vba 0 {vba_v}
@@ -35,15 +35,16 @@ let aux_a = i(lb)
 let vx = v(xdut.xcore.x)
 print main_a aux_a vx
 
-ac lin 5 885e6 925e6
+* both products and both tones; towline.compare writes these lines for the design's tones
+ac lin 4 885e6 915e6
 meas ac zt885 find vm(p2) at=885e6
 meas ac zt895 find vm(p2) at=895e6
 meas ac zt905 find vm(p2) at=905e6
 meas ac zt915 find vm(p2) at=915e6
 
-* 100 ns to settle, then a coherent 200 ns window at the schematic's step; ngspice's first
+* 100 ns to settle, then the coherent window at the schematic's step; ngspice's first
 * saved point falls just after tstart, so the run starts 0.1 ns early and ends 0.05 ns late
-tran $&tstep_s 300.05n 99.9n $&tstep_s
+tran $&tstep_s $&tstop_s 99.9n $&tstep_s
 set filetype=binary
 write tran.raw v(p2)
 .endc

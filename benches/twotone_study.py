@@ -27,7 +27,6 @@ BASE = Path("build/signoff/lna.sim.twotone/spec/twotone/tt")
 SPICEINIT = Path("build/signoff/lna.sim.twotone/spice/.spiceinit")
 FOLDER = Path("build/twotone_study")
 LEVELS = (-60, -50)
-WINDOW_S = 200e-9
 JOBS = 8
 
 # readings within this of the reference, floor this far under the IM3 of this IIP3
@@ -93,7 +92,7 @@ def rewritten(text, setting, level):
         (r"(?m)^foreach level .*$", f"foreach level {level:g}"),
         (r"(?m)^(\.param pin=\S+ f1=\S+ f2=\S+) ramp=\S+$", rf"\g<1> ramp={setting.ramp_ns:g}n"),
         (r"(?m)^\.param tstep=\S+ start=\S+ window=\S+$",
-         f".param tstep={setting.step_ps:g}p start={setting.start_ns:g}n window={WINDOW_S * 1e9:g}n"),
+         f".param tstep={setting.step_ps:g}p start={setting.start_ns:g}n window={{twindow}}"),
     )
     for pattern, replacement in swaps:
         text, count = re.subn(pattern, replacement, text)

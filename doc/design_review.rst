@@ -963,6 +963,20 @@ First comparison with ngspice).
        at 868 MHz, the sp bench and the two-tone and comparison decks are fixed at 900 MHz, and the
        design file takes its idd margin against 6 mA where that input's budget is 5.5 mA.
      - high
-     - None yet. A coherent 200 ns window needs both tones on a 5 MHz grid, so a band centre off that
-       grid also needs a longer window or another reading.
-     - Open as ``towline:input:band_centre``.
+     - The input's band centre sets the tones (centre ± 5 MHz), the products (± 15 MHz), the two-tone
+       window (the shortest coherent one of at least 200 ns, 1 µs at 868 MHz), S11, S21 and NF and the
+       sp grid, through ``spec.Spec``, the predictor and ``benches/design.spice`` (``ftone1``,
+       ``ftone2``, ``twindow``, ``spstart``, ``sppoints``), in the optimiser, both models, ``make
+       confirm``, the comparison's deck and the checks. A centre off a 0.5 MHz grid is refused, which
+       bounds the window at 2 µs. The optimiser's idd row takes the lower of the limit and the input's
+       budget. For the default the optimiser writes the committed design file and the comparison's deck
+       and the sp grid are the committed ones. The cost and step studies
+       (``benches/twotone_study.py``, ``benches/step_study.py``) stay studies of the default at 900 MHz.
+     - ``tests/test_band_centre.py`` (868 MHz and 5.5 mA sized at tt with one generation a stage, each
+       place checked), ``tests/test_spec.py::test_tones_and_window_follow_the_band_centre`` and
+       ``test_band_centre_grid_edges`` (868.5 and 868.25 MHz),
+       ``tests/test_optimise.py::test_the_idd_row_takes_the_lower_of_the_budget_and_the_limit``,
+       ``tests/test_netlist.py::test_sp_grid_holds_the_band_centre``,
+       ``tests/test_sp_bench.py::test_another_band_centre_is_a_point_of_both_grids`` (ngspice at
+       868 MHz), ``tests/test_compare.py::test_the_deck_measures_another_band_centre`` and
+       ``test_the_default_deck_is_the_committed_one``.

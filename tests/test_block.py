@@ -24,7 +24,7 @@ def gain(point, model="wnl", move=None):
             block.network(predictor, removed, found, sb_open=True, model=model)]
     if move:
         nets = [move(net) for net in nets]
-    return float(block.lower_iip3(nets[0])[0] - block.lower_iip3(nets[1])[0])
+    return float(block.lower_iip3(nets[0], predictor.products)[0] - block.lower_iip3(nets[1], predictor.products)[0])
 
 
 def into_r_la(net):
@@ -92,12 +92,12 @@ def test_steps_end_on_the_whole_network(point):
     found_steps = block.steps(predictor.design, predictor.corner, found)
     assert tuple(found_steps) == block.STEPS
     assert block.CAPACITOR_GROUPS == parasitics.GROUPS[1:]
-    whole = block.iip3(block.network(predictor, values, found, model="volterra"))[:, 0]
+    whole = block.iip3(block.network(predictor, values, found, model="volterra"), predictor.products)[:, 0]
     assert found_steps["+rest"]["volterra"][0] == pytest.approx(whole, abs=1e-9)
     schematic = predict.Predictor(predictor.design, predictor.corner)
     bare = schematic.values_at(schematic.design_bias())
-    first = block.iip3(block.network(schematic, bare, None, layout=False))[:, 0]
+    first = block.iip3(block.network(schematic, bare, None, layout=False), schematic.products)[:, 0]
     assert found_steps["schematic"]["wnl"][0] == pytest.approx(first, abs=1e-9)
-    lines = block.table(found_steps)
+    lines = block.table(found_steps, predictor.products)
     assert len(lines) == 2 + len(block.STEPS)
     assert lines[-1].split()[0] == "+rest"

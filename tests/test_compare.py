@@ -6,10 +6,12 @@ import sys
 
 import pytest
 
-from towline import compare, extract, predict, twotone
+from towline import compare, extract, predict, spec, twotone
 
 CASES = "tests/cases/compare"
 UPPER, LOWER = "915 MHz", "885 MHz"
+DEFAULT = spec.read("specs/lna900.toml")
+BOTH = predict.products(DEFAULT)
 NODE_X = compare.Listed("misses", 5.0, "node X")
 FIGURES = "main_a = 4e-3\naux_a = 1e-3\nvx = 0.78\nzt885 = 100\nzt895 = 100\nzt905 = 100\nzt915 = 100\n"
 
@@ -51,18 +53,40 @@ def test_missing_wnl_figure_is_a_miss():
 def test_missing_transimpedance_fails(tmp_path, name):
     (tmp_path / "run.log").write_text("".join(line + "\n" for line in FIGURES.splitlines() if not line.startswith(name)))
     with pytest.raises(Exception, match=name):
-        compare.read(tmp_path, -50.0, 50.0)
+        compare.read(tmp_path, -50.0, DEFAULT)
 
 
 def test_missing_raw_fails(tmp_path):
     (tmp_path / "run.log").write_text(FIGURES)
     with pytest.raises(twotone.TwoToneError, match="wrote no output"):
-        compare.read(tmp_path, -50.0, 50.0)
+        compare.read(tmp_path, -50.0, DEFAULT)
 
 
 def test_products_follow_the_tones():
-    assert [(tones.name, tones.figure(tones.second), tones.figure(tones.product)) for tones in predict.PRODUCTS] == [
+    assert [(tones.name, tones.figure(tones.second), tones.figure(tones.product)) for tones in BOTH] == [
         (UPPER, "zt905", "zt915"), (LOWER, "zt895", "zt885")]
+
+
+def test_the_default_deck_is_the_committed_one():
+    assert compare.deck_text(BOTH) == compare.DECK.read_text()
+
+
+def test_the_deck_measures_another_band_centre():
+    both = predict.products(dataclasses.replace(DEFAULT, band_centre_mhz=868.5))
+    text = compare.deck_text(both)
+    assert "ac lin 4 853.5e6 883.5e6\n" in text
+    for name, at in (("zt853p5", "853.5e6"), ("zt863p5", "863.5e6"), ("zt873p5", "873.5e6"), ("zt883p5", "883.5e6")):
+        assert f"meas ac {name} find vm(p2) at={at}\n" in text
+    assert "zt915" not in text and "zt885" not in text
+    assert compare.logged(both)[3:] == ["zt853p5", "zt863p5", "zt873p5", "zt883p5"]
+
+
+def test_a_deck_without_its_ac_run_fails(monkeypatch, tmp_path):
+    deck = tmp_path / "twotone_pre.sp"
+    deck.write_text("\n".join(line for line in compare.DECK.read_text().splitlines() if not line.startswith("ac lin")))
+    monkeypatch.setattr(compare, "DECK", deck)
+    with pytest.raises(compare.CompareError, match="no single .ac run"):
+        compare.deck_text(BOTH)
 
 
 def test_points_follow_the_design_and_not_a_null():
@@ -156,11 +180,11 @@ def test_undecided_reading_fails_the_check():
     ("misses_twice.toml", "listed twice")])
 def test_broken_list_of_misses_fails(case, message):
     with pytest.raises(compare.CompareError, match=message):
-        compare.listed_misses(f"{CASES}/{case}")
+        compare.listed_misses(f"{CASES}/{case}", BOTH)
 
 
 def test_committed_list_reads():
-    found = compare.design_misses(extract.DESIGN)
+    found = compare.design_misses(extract.DESIGN, BOTH)
     assert found and all(model in compare.MODELS for model, _, _ in found)
     assert {listed.state for listed in found.values()} == {"misses"}
 
@@ -177,7 +201,7 @@ def test_committed_list_passes_its_recorded_run():
     readings = sized_at_minus_50()
     assert all(reading.measured.decided for reading in readings)
     assert [round(reading.difference("volterra"), 2) for reading in readings] == [5.13, 2.46]
-    assert compare.verdict(readings, compare.design_misses(extract.DESIGN)) == []
+    assert compare.verdict(readings, compare.design_misses(extract.DESIGN, BOTH)) == []
 
 
 # listed misses with their recorded figures
@@ -263,14 +287,14 @@ def test_undecided_miss_decided_and_within_at_every_level_fails():
 # the list of each design
 
 def test_design_without_a_list_has_no_listed_misses(tmp_path):
-    assert compare.design_misses(tmp_path / "design.toml") == {}
-    assert compare.design_misses("design/studies/cc8.toml") == {}
+    assert compare.design_misses(tmp_path / "design.toml", BOTH) == {}
+    assert compare.design_misses("design/studies/cc8.toml", BOTH) == {}
 
 
 def test_design_reads_the_list_in_its_own_folder(tmp_path):
     (tmp_path / compare.MISSES).write_text('[[miss]]\nmodel = "wnl"\npoint = "below"\nproduct = "885 MHz"\n'
                                            'state = "misses"\nworst = 3.5\nreason = "its own"\n')
-    assert compare.design_misses(tmp_path / "design.toml") == {("wnl", "below", LOWER): compare.Listed("misses", 3.5, "its own")}
+    assert compare.design_misses(tmp_path / "design.toml", BOTH) == {("wnl", "below", LOWER): compare.Listed("misses", 3.5, "its own")}
 
 
 @pytest.mark.parametrize("own_list, code", [(False, 1), (True, 0)])

@@ -125,6 +125,15 @@ def test_threshold_sigma_against_a_hand_calculation():
 
 # infeasible input
 
+@pytest.mark.parametrize("budget, limit", [(5.5, 5.5), (6.5, 6.0), (5.99, 5.99), (6.01, 6.0)])
+def test_the_idd_row_takes_the_lower_of_the_budget_and_the_limit(budget, limit):
+    chosen = dataclasses.replace(spec.read("specs/lna900.toml"), current_budget_ma=budget)
+    rows = optimise.within_budget(TABLE, chosen)
+    assert TABLE["idd"].limit == 6.0
+    assert rows["idd"].limit == limit
+    assert {name: row for name, row in rows.items() if name != "idd"} == {name: row for name, row in TABLE.items() if name != "idd"}
+
+
 def test_a_one_milliamp_budget_is_infeasible_and_writes_nothing(tmp_path, capsys):
     out = tmp_path / "design.toml"
     assert optimise.main([str(CASES / "budget_1ma.toml"), "--out", str(out)]) == 1
@@ -176,7 +185,7 @@ def test_a_deck_without_the_stand_in_is_refused(tmp_path):
 
 def test_the_schematic_runs_the_tones_at_its_own_step():
     tones = Path("benches/tones.spice").read_text().splitlines()
-    assert [line for line in tones if line.startswith(".param tstep=")] == [".param tstep=4p start=100n window=200n"]
+    assert [line for line in tones if line.startswith(".param tstep=")] == [".param tstep=4p start=100n window={twindow}"]
     for deck in ("benches/twotone.sp", "benches/cancel.sp"):
         lines = benchrun.deck_text(deck).splitlines()
         assert lines[lines.index(benchrun.TONES) + 1] == ".param tstep=0.625p"

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from towline import compare, design, extract, predict, volterra
+from towline import compare, design, extract, predict, spec, volterra
 
 # hand values are of the first point
 DESIGN = "tests/cases/design_first_point.toml"
@@ -105,7 +105,7 @@ def test_sweep_holds_close_to_the_exact_circuit(predictor):
     vbas = [bias.vba - 0.05, bias.vba, bias.vba + 0.05]
     for vba, swept in zip(vbas, predictor.sweep(bias.vbm, vbas)):
         exact = predictor.circuit(predictor.bias(bias.vbm, vba))
-        ratio = volterra.h3(swept, predict.F1, predict.F2) / volterra.h3(exact, predict.F1, predict.F2)
+        ratio = volterra.h3(swept, *predictor.tones) / volterra.h3(exact, *predictor.tones)
         assert abs(20 * math.log10(abs(ratio))) < 0.5
         assert abs(math.degrees(np.angle(ratio))) < 3
 
@@ -115,4 +115,5 @@ def test_null_sizes_take_the_larger_product_in_both_orders(monkeypatch, order):
     upper, lower = (np.array([1.0, 3.0]), np.array([2.0, 1.0]))[::order]
     monkeypatch.setattr(volterra, "h3", lambda circuits, f1, f2: upper if f1 < f2 else lower)
     monkeypatch.setattr(volterra, "h1", lambda circuits, f: np.ones(2))
-    assert predict.larger_product(None).tolist() == [2.0, 3.0]
+    both = predict.products(spec.read("specs/lna900.toml"))
+    assert predict.larger_product(None, both).tolist() == [2.0, 3.0]

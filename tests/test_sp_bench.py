@@ -48,7 +48,7 @@ PI_S = np.array([[0, 0.5], [0.5, 0]])
 BARE_BOARD = ".param cblock=1m lg=1e-15 rlg=1e-6 ld=10m cout=1m"
 
 
-def bench(folder, stub, edits=(), params=""):
+def bench(folder, stub, edits=(), params="", design_edits=()):
     """Run benches/sp.sp in folder on a stand-in lna, with text edits of the deck, and return the log."""
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set, so the sky130 models of board.spice cannot load"
@@ -65,6 +65,11 @@ def bench(folder, stub, edits=(), params=""):
     (folder / "sp.sp").write_text("\n".join([title, models, stub, rest]))
     for name in ("design.spice", "board.spice", "standin.spice"):
         shutil.copy(BENCHES / name, folder / name)
+    design = (folder / "design.spice").read_text()
+    for old, new in design_edits:
+        assert old in design, f"{old!r} is not in benches/design.spice"
+        design = design.replace(old, new)
+    (folder / "design.spice").write_text(design)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
     run = subprocess.run(["ngspice", "-b", "sp.sp"], cwd=folder, stdout=subprocess.PIPE,
@@ -98,6 +103,20 @@ def test_bench_passes_its_post(tmp_path):
     assert set(printed) == {"mu_min", "mu_min_ghz", "mu_min_above_500mhz", "mu_min_above_500mhz_ghz"}
     assert printed["mu_min"] <= printed["mu_min_above_500mhz"]
     assert printed["mu_min_above_500mhz_ghz"] > 0.5
+
+
+def test_another_band_centre_is_a_point_of_both_grids(tmp_path):
+    bench(tmp_path, LPAD, params=BARE_BOARD, design_edits=[(".param fcentre=900e6", ".param fcentre=868e6"),
+                                              (".param spstart=100e6 sppoints=591", ".param spstart=98e6 sppoints=592")])
+    assert runlog.logged(tmp_path / "run.log", ("fcentre_hz",))["fcentre_hz"] == 868e6
+    network = twoport.read(tmp_path / "lna.s2p")
+    frequencies = np.asarray(network.f)
+    assert len(frequencies) == 592 and frequencies[0] == pytest.approx(98e6) and frequencies[-1] == pytest.approx(6008e6)
+    assert min(abs(frequencies - 868e6)) < 1.0
+    # the bare board's L-pad, read at the band centre
+    assert runlog.logged(tmp_path / "run.log", ("s11_db",))["s11_db"] == pytest.approx(20 * np.log10(2 / 17), abs=1e-3)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
 
 
 def test_wrong_port_impedance_fails(tmp_path):

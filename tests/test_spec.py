@@ -23,6 +23,7 @@ def test_default_reads():
     ("spec_garbled.toml", "not valid TOML"),
     ("spec_source_100.toml", "key 'source_ohm' = 100 ohm must equal key 'load_ohm' = 50 ohm"),
     ("spec_absent.toml", "no such specification file"),
+    ("spec_centre_off_grid.toml", "'band_centre_mhz' = 868.25 MHz is not a whole multiple of 0.5 MHz"),
 ])
 def test_bad_input_names_the_key(case, words):
     with pytest.raises(spec.SpecError, match=words.replace("(", r"\(")) as error:
@@ -57,3 +58,27 @@ def test_equal_source_and_load_pass(ohm):
     table["source_ohm"] = table["load_ohm"] = ohm
     read = spec.parse(table)
     assert read.source_ohm == read.load_ohm == ohm
+
+
+@pytest.mark.parametrize("centre, tones, window", [(900.0, (895e6, 905e6), 200e-9), (868.0, (863e6, 873e6), 1e-6),
+                                                   (868.5, (863.5e6, 873.5e6), 2e-6), (2400.0, (2395e6, 2405e6), 200e-9)])
+def test_tones_and_window_follow_the_band_centre(centre, tones, window):
+    table = dict(spec.read("specs/lna900.toml").__dict__, band_centre_mhz=centre)
+    table.pop("path")
+    read = spec.parse(table)
+    assert read.tones_hz == tones
+    assert read.window_s == pytest.approx(window, rel=1e-12)
+    # whole periods of both tones in the window
+    for tone in tones:
+        assert tone * read.window_s == pytest.approx(round(tone * read.window_s), abs=1e-6)
+
+
+@pytest.mark.parametrize("centre, good", [(868.5, True), (868.25, False), (868.0, True), (868.1, False)])
+def test_band_centre_grid_edges(centre, good):
+    table = dict(spec.read("specs/lna900.toml").__dict__, band_centre_mhz=centre)
+    table.pop("path")
+    if good:
+        assert spec.parse(table).band_centre_mhz == centre
+    else:
+        with pytest.raises(spec.SpecError, match="not a whole multiple of 0.5 MHz"):
+            spec.parse(table)

@@ -157,7 +157,7 @@ def test_the_design_point_against_the_predictors():
     predictor = predict.Predictor(chosen, search.corners[0], wiring=True)
     bias = predictor.design_bias()
     values = predictor.values_at(bias)
-    lower = lambda circuit: float(min(volterra.both_iip3_dbm(circuit, predict.F1, predict.F2)))
+    lower = lambda circuit: float(min(volterra.both_iip3_dbm(circuit, *predictor.tones)))
     removed = dataclasses.replace(bias, sb_open=True, aux_a=0.0)
     gain = lower(predictor.circuits(values)) - lower(predictor.circuits(predictor.values_at(removed), sb_open=True))
     assert own.nf_db == pytest.approx(linear.figures(predictor, values, layout=True, **optimise.LAYOUT).nf_db, abs=0.2)

@@ -173,6 +173,8 @@ def failed(code, output):
     (None, "sp_run/lna_ac.txt", "no such log"),
     ("sp_run/run.log", None, "no such .ac data file"),
     ("sp_run/run.log", "sp_ac_garbled.txt", "not a number"),
+    ("sp_log_missing_centre.log", "sp_run/lna_ac.txt", "fcentre_hz was not printed"),
+    ("sp_log_centre_off_grid.log", "sp_run/lna_ac.txt", "8.68e+08 Hz is not a point"),
 ])
 def test_post_fails_on_a_bad_run(tmp_path, monkeypatch, capsys, log, ac, words):
     code, output = post(run_folder(tmp_path, log, ac), monkeypatch, capsys)

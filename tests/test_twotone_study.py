@@ -31,7 +31,7 @@ def test_bench_setting_is_the_committed_deck():
     bench = twotone_study.BENCH
     assert options(re.search(r"(?m)^\.options .*$", text)[0]) == options(bench.options())
     assert f"ramp={bench.ramp_ns:g}n" in text
-    assert f".param tstep={bench.step_ps:g}p start={bench.start_ns:g}n window=200n" in text
+    assert f".param tstep={bench.step_ps:g}p start={bench.start_ns:g}n window={{twindow}}" in text
 
 
 def test_rewritten_deck_takes_each_setting():
@@ -39,8 +39,8 @@ def test_rewritten_deck_takes_each_setting():
     text = twotone_study.rewritten(base(), setting, -50)
     line = re.search(r"(?m)^\.options .*$", text)[0]
     assert options(line) == ({"method": "gear", "reltol": 1e-5, "abstol": 1e-12, "vntol": 1e-9, "trtol": 100.0}, ["klu"])
-    assert ".param pin=-60 f1=895e6 f2=905e6 ramp=25n" in text
-    assert ".param tstep=5p start=50n window=200n" in text
+    assert ".param pin=-60 f1={ftone1} f2={ftone2} ramp=25n" in text
+    assert ".param tstep=5p start=50n window={twindow}" in text
     assert re.search(r"(?m)^foreach level -50$", text)
 
 

@@ -28,7 +28,7 @@ class Sweep:
     """Both models over one swept quantity at one corner.
 
     The IM3 currents at X per EMF cubed and the IIP3 are shaped (product, point), with the products
-    at 915 and 885 MHz in that order.
+    in the order of predict.products, the upper first.
     """
     corner: str
     quantity: str
@@ -73,23 +73,23 @@ def sweeps(chosen, corner, found, cache=extract.CACHE):
     vbas = middle + STEP_V * np.arange(-round(SPAN_V / STEP_V), round(SPAN_V / STEP_V) + 1)
 
     _, _, values = predictor.aux_values(bias.vbm, vbas)
-    by_bias = _both(corner.name, "vba", vbas, *(block.network(predictor, values, found, model=model)
-                                                for model in ("volterra", "wnl")))
+    by_bias = _both(corner.name, "vba", vbas, predictor.products,
+                    *(block.network(predictor, values, found, model=model) for model in ("volterra", "wnl")))
 
     point = predictor.bias(bias.vbm, middle)
     lbs = chosen.board.l_b_nh * 1e-9 * np.array(LB_SCALES)
     # R_LB of a predictor with wiring holds the SB wiring too
     resistances = predictor.series_ohm(lbs) + chosen.bias.aux_wiring_ohm
     values = predict.spread(predictor.values_at(point), len(lbs))
-    by_lb = _both(corner.name, "lb", lbs, *(block.network(predictor, values, found, model=model, lb=lbs, rlb=resistances)
-                                            for model in ("volterra", "wnl")))
+    by_lb = _both(corner.name, "lb", lbs, predictor.products,
+                  *(block.network(predictor, values, found, model=model, lb=lbs, rlb=resistances) for model in ("volterra", "wnl")))
     return middle, null_found, by_bias, by_lb
 
 
-def _both(corner, quantity, values, volterra_network, wnl_network):
+def _both(corner, quantity, values, both, volterra_network, wnl_network):
     found = {"volterra_total": [], "volterra_main": [], "volterra_iip3": [], "wnl_total": [], "wnl_main": [],
              "wnl_iip3": []}
-    for tones in predict.PRODUCTS:
+    for tones in both:
         for name, network in (("volterra", volterra_network), ("wnl", wnl_network)):
             model = wnl.x_currents(network, tones.first, tones.second)
             found[f"{name}_total"].append(model.total)
@@ -174,7 +174,7 @@ def larger(total, main):
     return np.max(np.abs(total) / np.abs(main[:, middle:middle + 1]), axis=0)
 
 
-def miss_lines(found):
+def miss_lines(found, both):
     lines = [f"{'corner':8} {'sweep':5} {'value':>10} {'diff/main':>9} {'IIP3 V':>7} {'IIP3 WNL':>8} {'V/main':>7} "
              f"{'WNL/main':>8}"]
     for sweep in found:
@@ -186,7 +186,7 @@ def miss_lines(found):
                          f"{sweep.wnl_iip3[product, index]:8.2f} "
                          f"{abs(sweep.volterra_total[product, index] / sweep.volterra_main[product, index]):7.3f} "
                          f"{abs(sweep.wnl_total[product, index] / sweep.wnl_main[product, index]):8.3f} "
-                         f"at {predict.PRODUCTS[product].name}")
+                         f"at {both[product].name}")
     return lines
 
 
@@ -220,7 +220,8 @@ def main(argv=None):
         found += [by_bias, by_lb]
     lines = [f"weak-nonlinearity model against the Volterra model, {args.design}, on the block's network with the "
              f"parasitics of {args.parasitics}, tones at "
-             f"{predict.F1 / 1e6:g} and {predict.F2 / 1e6:g} MHz, IM3 at 915 and 885 MHz",
+             f"{' and '.join(f'{tone / 1e6:g}' for tone in chosen.spec.tones_hz)} MHz, IM3 at "
+             f"{' and '.join(tones.name for tones in predict.products(chosen.spec))}",
              f"aux bias over the middle +- {SPAN_V * 1e3:g} mV at {STEP_V * 1e3:g} mV, L_B from "
              f"{LB_SCALES[0]:g} to {LB_SCALES[-1]:g} times the design's at the middle's bias",
              "middle: the Volterra null (* where it has none and the design's aux bias stands in)",
@@ -228,7 +229,7 @@ def main(argv=None):
              "IIP3: the lower product's; over: points over the limit; least: the swept value (V or nH) of the least",
              "larger product in each model, or edge",
              ""] + summary_lines(found, middles)
-    lines += ["", f"points whose difference is over {LIMIT:g} of the main path's IM3"] + miss_lines(found)
+    lines += ["", f"points whose difference is over {LIMIT:g} of the main path's IM3"] + miss_lines(found, predict.products(chosen.spec))
     for (corner, quantity), (reason, worst) in misses.items():
         lines.append(f"listed miss {corner} {quantity} (recorded worst {worst:g}): {reason}")
     text = "\n".join(lines)

@@ -71,19 +71,19 @@ def network(predictor, values, found, sb_open=False, model="wnl", lb=None, rlb=N
                           found=found, lb=lb, rlb=rlb, groups=groups)
 
 
-def iip3(net):
-    """IIP3 in dBm at the two products, in the order of predict.PRODUCTS, (2, batch)."""
-    return np.array([wnl.solve(net, tones.first, tones.second).iip3_dbm() for tones in predict.PRODUCTS])
+def iip3(net, both):
+    """IIP3 in dBm at the two products, in the order of both (predict.products), (2, batch)."""
+    return np.array([wnl.solve(net, tones.first, tones.second).iip3_dbm() for tones in both])
 
 
-def lower_iip3(net):
-    return np.min(iip3(net), axis=0)
+def lower_iip3(net, both):
+    return np.min(iip3(net, both), axis=0)
 
 
-def larger_product(net):
+def larger_product(net, both):
     """The larger of the two IM3 products over the fundamental nearer to it, per point of the batch."""
     found = []
-    for tones in predict.PRODUCTS:
+    for tones in both:
         result = wnl.solve(net, tones.first, tones.second)
         found.append(np.abs(result.h3 / result.h1))
     return np.max(found, axis=0)
@@ -92,7 +92,8 @@ def larger_product(net):
 def null(predictor, found, vbm, centre, model="volterra"):
     """Aux gate voltage of the least IM3 on the block's network, as Predictor.null finds it on the schematic."""
     span, coarse_step, fine_step = predict.NULL_SPAN_V, predict.NULL_COARSE_V, predict.NULL_STEP_V
-    sizes = lambda vbas: larger_product(network(predictor, predictor.aux_values(vbm, vbas)[2], found, model=model))
+    sizes = lambda vbas: larger_product(network(predictor, predictor.aux_values(vbm, vbas)[2], found, model=model),
+                                        predictor.products)
     try:
         coarse = np.arange(centre - span, centre + span + coarse_step / 2, coarse_step)
         least = predict.least(coarse, sizes(coarse))
@@ -126,15 +127,15 @@ def steps(chosen, corner, found):
         for model in MODELS:
             nets = [network(predictor, values, taken, model=model, groups=groups, layout=layout),
                     network(predictor, removed, taken, sb_open=True, model=model, groups=groups, layout=layout)]
-            found_steps[step][model] = tuple(iip3(net)[:, 0] for net in nets)
+            found_steps[step][model] = tuple(iip3(net, predictor.products)[:, 0] for net in nets)
     return found_steps
 
 
-def table(found_steps):
+def table(found_steps, both):
     """The steps as text lines, both products of each model with the aux path and with SB open."""
     lines = [f"{'step':10} " + " ".join(f"{model + ' ' + part:>19}" for model in MODELS for part in ("aux", "SB open"))
              + " " + " ".join(f"{model + ' gain':>13}" for model in MODELS),
-             f"{'':10} " + " ".join(f"{'915 / 885 MHz':>19}" for _ in range(4))]
+             f"{'':10} " + " ".join(f"{' / '.join(f'{tones.product / 1e6:g}' for tones in both) + ' MHz':>19}" for _ in range(4))]
     for step, by_model in found_steps.items():
         cells = [f"{pair[0]:9.2f} {pair[1]:9.2f}" for model in MODELS for pair in by_model[model]]
         gains = [f"{by_model[model][0].min() - by_model[model][1].min():13.2f}" for model in MODELS]
@@ -154,13 +155,14 @@ def main(argv=None):
     parser.add_argument("--out", default="build/predict/steps.txt")
     args = parser.parse_args(argv)
     try:
-        found_steps = steps(designs.read(args.design), extract.corner(args.corner), parasitics.load(args.parasitics))
+        chosen = designs.read(args.design)
+        found_steps = steps(chosen, extract.corner(args.corner), parasitics.load(args.parasitics))
     except (designs.DesignError, extract.ExtractError, parasitics.ParasiticsError, predict.PredictError, wnl.ModelError,
             BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     lines = [f"IIP3 in dBm of {args.design} at {args.corner} and the design currents, as the parasitics of "
-             f"{args.parasitics} go in; gain is the lower product's with the aux path over SB open's"] + table(found_steps)
+             f"{args.parasitics} go in; gain is the lower product's with the aux path over SB open's"] + table(found_steps, predict.products(chosen.spec))
     text = "\n".join(lines)
     print(text)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

@@ -5,6 +5,7 @@ import concurrent.futures
 import dataclasses
 import hashlib
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -29,9 +30,8 @@ MISS_DB = 3.0
 PROCESSES = 4
 MODELS = ("volterra", "wnl")
 
-# window of the deck: settle, then 200 ns at the schematic's step
+# window of the deck: settle, then the specification's coherent window at the schematic's step
 START_S = 100e-9
-WINDOW_S = 200e-9
 STEP_S = benchrun.SCHEMATIC_STEP_PS * 1e-12
 
 # run folder: what a transient reads, what it writes, and the stamp of its last good run
@@ -52,8 +52,19 @@ class Point:
     sb_open: bool
 
 
-LOGGED = ["main_a", "aux_a", "vx"] + sorted({tones.figure(frequency) for tones in predict.PRODUCTS
-                                            for frequency in (tones.second, tones.product)})
+def logged(both):
+    """Figures that the deck prints: the DC currents, V_X and the transimpedance at each tone and product."""
+    return ["main_a", "aux_a", "vx"] + sorted({tones.figure(frequency) for tones in both
+                                              for frequency in (tones.second, tones.product)})
+
+
+def ac_lines(both):
+    """The deck's .ac run over both products and both tones, which lie on one grid, and a measure at each."""
+    frequencies = sorted({frequency for tones in both for frequency in (tones.second, tones.product)})
+    mega = lambda frequency: f"{frequency / 1e6:.9g}e6"
+    lines = [f"ac lin {len(frequencies)} {mega(frequencies[0])} {mega(frequencies[-1])}"]
+    lines += [f"meas ac {both[0].figure(frequency)} find vm(p2) at={mega(frequency)}" for frequency in frequencies]
+    return lines
 
 
 @dataclasses.dataclass(frozen=True)
@@ -117,11 +128,22 @@ def write_run(folder, corner, point, pin_dbm, chosen):
     (folder / "cells.spice").write_text(netlist.lna_core(chosen) + netlist.lna(chosen))
     (folder / "design.spice").write_text(netlist.board(chosen))
     shutil.copy(BOARD, folder / BOARD.name)
+    first, second = chosen.spec.tones_hz
     (folder / "point.spice").write_text(f"* {point.name} at {pin_dbm:g} dBm, written by towline.compare\n"
                                         f".param vbm_v={point.vbm:.9g} vba_v={point.vba:.9g} sbopen={int(point.sb_open)} pin={pin_dbm:g}\n"
-                                        f".param f1={predict.F1:.12g} f2={predict.F2:.12g} tstep={STEP_S:.6g}\n")
-    shutil.copy(DECK, folder / "run.sp")
+                                        f".param f1={first:.12g} f2={second:.12g} tstep={STEP_S:.6g} "
+                                        f"window={chosen.spec.window_s:.9g}\n")
+    (folder / "run.sp").write_text(deck_text(predict.products(chosen.spec)))
     (folder / ".spiceinit").write_text(extract.SPICEINIT)
+
+
+def deck_text(both):
+    """The deck with its .ac run at the design's tones and products."""
+    text = DECK.read_text()
+    found = re.findall(r"(?m)^ac lin .*\n(?:meas ac .*\n)+", text)
+    if len(found) != 1:
+        raise CompareError(f"{DECK} holds no single .ac run with its measures")
+    return text.replace(found[0], "\n".join(ac_lines(both)) + "\n")
 
 
 # transient cache
@@ -181,13 +203,14 @@ def run(folder, reuse=True):
 
 # readings
 
-def read(folder, pin_dbm, load_ohm):
-    figures = runlog.logged(folder / "run.log", LOGGED)
+def read(folder, pin_dbm, chosen_spec):
+    figures = runlog.logged(folder / "run.log", logged(predict.products(chosen_spec)))
     raw = twotone.read_raw(folder / "tran.raw")
     if "time" not in raw or "v(p2)" not in raw:
         raise CompareError(f"{folder}: tran.raw holds no time or v(p2)")
     # the first saved point falls just after tstart, so the window opens one step late
-    level = twotone.level(pin_dbm, raw["time"], raw["v(p2)"], predict.F1, predict.F2, START_S + STEP_S, WINDOW_S, STEP_S, load_ohm)
+    level = twotone.level(pin_dbm, raw["time"], raw["v(p2)"], *chosen_spec.tones_hz, START_S + STEP_S, chosen_spec.window_s,
+                          STEP_S, chosen_spec.load_ohm)
     return figures, level
 
 
@@ -215,7 +238,7 @@ def solved_wnl(predictor, bias):
     """The WNL model's network at a DC point, solved for each product, with its |Z| from X to the load there."""
     network = wnl.lna(predictor, predictor.values_at(bias), sb_open=bias.sb_open)
     solved = {}
-    for tones in predict.PRODUCTS:
+    for tones in predictor.products:
         referred = wnl.transimpedance(network, wnl.NODES.index("x"), tones.product)
         solved[tones.name] = wnl.solve(network, tones.first, tones.second), float(abs(referred[0]))
     return solved
@@ -264,12 +287,12 @@ def compare(chosen, corner, folder=FOLDER, processes=PROCESSES, offsets=None, ti
     # the WNL model at the named points only, since every new aux bias costs its own extraction
     readings, solved = [], {}
     for point, pin in jobs:
-        figures, level = read(folders[point.name, pin], pin, chosen.spec.load_ohm)
+        figures, level = read(folders[point.name, pin], pin, chosen.spec)
         bias = predictor.bias(point.vbm, point.vba, point.sb_open)
         circuit = predictor.circuit(bias)
         if offsets is None and point.name not in solved:
             solved[point.name] = solved_wnl(predictor, bias)
-        for tones in predict.PRODUCTS:
+        for tones in predictor.products:
             model = predicted_wnl(predictor, solved[point.name][tones.name], tones, pin) if offsets is None else ()
             readings.append(Reading(point.name, pin, tones.name, level, *predicted(predictor, circuit, tones, pin, figures),
                                     figures["main_a"], figures["aux_a"], bias.main_a, bias.aux_a, *intercepts(circuit, tones),
@@ -285,14 +308,15 @@ def fit_label(found):
     return "slope 3" if found.slope_assumed else f"{found.decided} levels"
 
 
-def report(chosen_points, middle, readings, sweep=False):
+def report(chosen_points, middle, readings, both, sweep=False):
     wnl_shown = any(math.isfinite(reading.wnl_im3_dbm) for reading in readings)
     if sweep:
         heading = f"middle at vba = {middle:.4f} V, the Volterra null or without one the design's aux bias"
     else:
         heading = f"points around the design's aux bias, vba = {middle:.4f} V"
     lines = [f"{heading}; vbm = {chosen_points[0].vbm:.4f} V",
-             "each IM3 product is read against its nearer tone, 915 MHz against 905 MHz and 885 MHz against 895 MHz",
+             "each IM3 product is read against its nearer tone, "
+             + " and ".join(f"{tones.name} against {tones.second / 1e6:g} MHz" for tones in both),
              "",
              f"{'point':8} {'vba V':>7} {'pin':>5} {'product':>8} {'tone sim':>9} {'Volterra':>9} {'WNL':>7} {'IM3 sim':>8} "
              f"{'Volterra':>8} {'diff':>6} {'WNL':>8} {'diff':>6} {'floor dBc':>9} {'decided':>7} {'verdict':>7} {'WNL':>7}"]
@@ -328,7 +352,7 @@ def report(chosen_points, middle, readings, sweep=False):
     if wnl_shown:
         lines += ["", "|Z| from X to the load at each product, the deck's .ac against the WNL model's network"]
         for point in chosen_points:
-            for tones in predict.PRODUCTS:
+            for tones in both:
                 first = [reading for reading in readings if reading.point == point.name and reading.product == tones.name][0]
                 lines.append(f"{point.name:8} {tones.name:>8} {first.zt:9.2f} {first.wnl_zt:9.2f} ohm "
                              f"({20 * math.log10(first.wnl_zt / first.zt):+.2f} dB)")
@@ -343,15 +367,15 @@ def least_lines(chosen_points, readings):
     """Aux bias of the least IM3 of each product in the transients and in the Volterra prediction, over a sweep."""
     vbas = [point.vba for point in chosen_points]
     lines = []
-    for tones in predict.PRODUCTS:
-        mine = [reading for reading in readings if reading.product == tones.name]
+    for product in dict.fromkeys(reading.product for reading in readings):
+        mine = [reading for reading in readings if reading.product == product]
         for name, sizes in (("simulated", [reading.measured.im3_dbm for reading in mine]),
                             ("predicted", [reading.volterra_im3_dbm for reading in mine])):
             try:
                 found = f"{predict.least(vbas, 10 ** (np.array(sizes) / 20)):.4f} V"
             except predict.PredictError as error:
                 found = str(error)
-            lines.append(f"least IM3 at {tones.name}, {name}: {found}")
+            lines.append(f"least IM3 at {product}, {name}: {found}")
     return "\n".join(lines)
 
 
@@ -379,10 +403,10 @@ class Listed:
 STATES = ("misses", "not decided")
 
 
-def listed_misses(path):
+def listed_misses(path, both):
     """Products of points whose readings are known to miss, as {(model, point, product): Listed}."""
     found = {}
-    names = {tones.name for tones in predict.PRODUCTS}
+    names = {tones.name for tones in both}
     for entry in spec.misses(path, ("model", "point", "product", "state", "reason"), CompareError, numbers=("worst",)):
         if entry["model"] not in MODELS:
             raise CompareError(f"{path}: model {entry['model']!r} is not volterra or wnl")
@@ -399,10 +423,10 @@ def listed_misses(path):
     return found
 
 
-def design_misses(design):
+def design_misses(design, both):
     """The listed misses of a design, from the list in its folder; a design without one has none."""
     path = Path(design).parent / MISSES
-    return listed_misses(path) if path.exists() else {}
+    return listed_misses(path, both) if path.exists() else {}
 
 
 def verdict(readings, misses, models=MODELS):
@@ -478,11 +502,12 @@ def main(argv=None):
     try:
         chosen = designs.read(args.design)
         corner = extract.corner(args.corner)
-        misses = design_misses(args.design)
+        both = predict.products(chosen.spec)
+        misses = design_misses(args.design, both)
         offsets = DENSE_OFFSETS_V if args.dense else SWEEP_OFFSETS_V if args.sweep else None
         timings = []
         chosen_points, middle, readings = compare(chosen, corner, args.folder, args.j, offsets, timings, args.levels)
-        text = report(chosen_points, middle, readings, sweep=offsets is not None)
+        text = report(chosen_points, middle, readings, both, sweep=offsets is not None)
     except Exception as error:
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
         return 2

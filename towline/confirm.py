@@ -56,7 +56,8 @@ def main(argv=None):
         return 2
 
     written = chosen.predicted.get("predicted", {})
-    print(f"{args.design} at {corner.name}: the linear model at the simulated currents against ngspice on the schematic")
+    print(f"{args.design} at {corner.name} and {chosen.spec.band_centre_mhz:g} MHz: the linear model at the simulated "
+          "currents against ngspice on the schematic")
     print(f"{'figure':8} {'schematic':>10} {'model':>8} {'difference':>10} {'model, layout':>14} {'design file':>12}")
     for name, key in (("S11", "s11_db"), ("S21", "s21_db"), ("NF", "nf_db")):
         row = key.split("_")[0]

@@ -1,5 +1,6 @@
 """Schematic netlists of the cells and the bench parameters, from the design file."""
 
+import math
 from pathlib import Path
 
 from .design import BIAS_BLOCK_ALLOWANCE_MA
@@ -48,6 +49,19 @@ def lna(design):
     return _head(design, "lna") + f".subckt lna {ports}\nXcore {ports} lna_core\n.ends lna\n"
 
 
+# the sp bench's grid: SP_STEP_HZ steps from about 0.1 GHz to at least 6 GHz, through the band centre
+SP_STEP_HZ = 10e6
+SP_LOW_HZ = 100e6
+SP_HIGH_HZ = 6e9
+
+
+def sp_grid(spec):
+    """First frequency and count of the sp bench's grid, one of whose points is the band centre."""
+    centre = spec.centre_hz
+    start = centre - SP_STEP_HZ * math.ceil((centre - SP_LOW_HZ) / SP_STEP_HZ - 1e-9)
+    return start, math.ceil((SP_HIGH_HZ - start) / SP_STEP_HZ - 1e-9) + 1
+
+
 def board(design):
     """Off-tile parts and bias for the benches. An inductor is L with a series R of wL/Q."""
     spec, part = design.spec, design.board
@@ -62,6 +76,10 @@ def board(design):
     lines += [inductor("lg", part.l_g_nh), inductor("la", part.l_a_nh), inductor("lb", part.l_b_nh), inductor("ld", part.l_d_nh)]
     lines.append(f".param cout={part.c_out_pf:g}p cblock={part.c_block_pf:g}p rsource={spec.source_ohm:g} rload={spec.load_ohm:g}")
     lines.append(f".param fcentre={spec.band_centre_mhz:g}e6")
+    first, second = spec.tones_hz
+    lines.append(f".param ftone1={first / 1e6:g}e6 ftone2={second / 1e6:g}e6 twindow={spec.window_s * 1e9:g}n")
+    start, points = sp_grid(spec)
+    lines.append(f".param spstart={start / 1e6:g}e6 sppoints={points}")
 
     # Replica stand-ins for lna_bias: one finger of each device at its share of the current.
     # Each replica's source resistor is its device's finger count times the inductor R and

@@ -145,6 +145,12 @@ def rows(path=LIMITS):
     return found
 
 
+def within_budget(table, chosen_spec):
+    """The rows with the idd limit at the input's current budget where that is the lower."""
+    idd = table["idd"]
+    return dict(table, idd=dataclasses.replace(idd, limit=min(idd.limit, chosen_spec.current_budget_ma)))
+
+
 # mismatch of M_B
 
 @functools.lru_cache(maxsize=None)
@@ -372,7 +378,7 @@ class Search:
 
     def __init__(self, chosen_spec, limits=LIMITS, cache=extract.CACHE):
         self.spec = chosen_spec
-        self.rows = rows(limits)
+        self.rows = within_budget(rows(limits), chosen_spec)
         self.corners = list(extract.corners(limits).values())
         self.devices = Devices(self.corners, chosen_spec.band_centre_mhz * 1e6, cache)
         self.cache = cache
@@ -486,7 +492,7 @@ class Search:
                 circuits += predictor.circuits(shifted)
                 places.append(("iip3_mismatch", f"{corner.name}_{SHIFTS[sign]}", count))
 
-        lower = np.minimum(*volterra.both_iip3_dbm(circuits, predict.F1, predict.F2))
+        lower = np.minimum(*volterra.both_iip3_dbm(circuits, *self.spec.tones_hz))
         at, removed = 0, None
         for name, where, size in places:
             part = np.asarray(lower[at:at + size], float)
@@ -608,7 +614,7 @@ def confirm(search, chosen, found):
         figures["idd"][corner.name] = currents.idd_ma
         crossing = search.devices.table(corner, "main", chosen.main.finger_width_um).crossing()
         figures[DENSITY][corner.name] = bias.main_a / chosen.main.fingers / crossing
-        lower = lambda circuit: float(min(volterra.both_iip3_dbm(circuit, predict.F1, predict.F2)))
+        lower = lambda circuit: float(min(volterra.both_iip3_dbm(circuit, *chosen.spec.tones_hz)))
         figures["iip3"][corner.name] = lower(predictor.circuits(values))
         if corner.name != TYPICAL:
             continue

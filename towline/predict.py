@@ -12,8 +12,6 @@ from scipy import interpolate, optimize
 from . import design as designs
 from . import extract, lumped, volterra, wnl
 
-F1 = 895e6
-F2 = 905e6
 LEVELS_DBM = (-60.0, -55.0, -50.0)
 
 # null search: aux gate bias around the design's, and the points of the aux capacitances
@@ -40,11 +38,13 @@ class Tones:
 
     def figure(self, frequency):
         """Name of the two-tone deck's transimpedance from X to the load at frequency."""
-        return f"zt{frequency / 1e6:g}"
+        return "zt" + f"{frequency / 1e6:g}".replace(".", "p")
 
 
-# IM3 at 915 and 885 MHz
-PRODUCTS = (Tones(F1, F2), Tones(F2, F1))
+def products(chosen_spec):
+    """Both IM3 products of the specification's tones, the upper first."""
+    first, second = chosen_spec.tones_hz
+    return (Tones(first, second), Tones(second, first))
 
 # Term groups that the Volterra model keeps beside each device's gm, gds, gmb and capacitances:
 # those that move their path's IM3 by more than 0.5 dB in the term study at tt (doc/wnl.md).
@@ -97,7 +97,9 @@ class Predictor:
 
         # The cascode's drain sits below the supply by its design current in L_D's resistance.
         self.drain_v = corner.vdd - (bias.main_ma + bias.aux_ma) * 1e-3 * series(board.l_d_nh)
-        self.frequency = chosen.spec.band_centre_mhz * 1e6
+        self.frequency = chosen.spec.centre_hz
+        self.tones = chosen.spec.tones_hz
+        self.products = products(chosen.spec)
         self._grids = {}
 
     def series_ohm(self, henry):
@@ -281,17 +283,17 @@ class Predictor:
         centre = self.design_bias().vba if centre is None else centre
         try:
             coarse = np.arange(centre - NULL_SPAN_V, centre + NULL_SPAN_V + NULL_COARSE_V / 2, NULL_COARSE_V)
-            found = least(coarse, larger_product(self.sweep(vbm, coarse)))
+            found = least(coarse, larger_product(self.sweep(vbm, coarse), self.products))
             fine = np.arange(found - 2 * NULL_COARSE_V, found + 2 * NULL_COARSE_V + NULL_STEP_V / 2, NULL_STEP_V)
-            return least(fine, larger_product(self.sweep(vbm, fine)))
+            return least(fine, larger_product(self.sweep(vbm, fine), self.products))
         except PredictError as error:
             raise PredictError(f"{self.corner.name}: {error}") from None
 
 
-def larger_product(circuits):
+def larger_product(circuits, both):
     """The larger of the two IM3 products over the fundamental nearer to it, per circuit."""
     return np.max([np.abs(volterra.h3(circuits, tones.first, tones.second) / volterra.h1(circuits, tones.second))
-                   for tones in PRODUCTS], axis=0)
+                   for tones in both], axis=0)
 
 
 # device values
@@ -376,19 +378,19 @@ def _root(function, low, high, what):
         raise PredictError(f"{what}: no solution between {low:.4g} and {high:.4g} V") from None
 
 
-def lower(intercepts):
-    """The lower of the products' IIP3, in the order of PRODUCTS, as text with its frequency in MHz."""
-    value, tones = min(zip(intercepts, PRODUCTS), key=lambda pair: pair[0])
+def lower(intercepts, both):
+    """The lower of the products' IIP3, in the order of both, as text with its frequency in MHz."""
+    value, tones = min(zip(intercepts, both), key=lambda pair: pair[0])
     return f"{value:6.2f}@{tones.product / 1e6:g}"
 
 
 def wnl_iip3(predictor, values, sb_open=False):
     network = wnl.lna(predictor, values, sb_open=sb_open)
-    return [float(wnl.x_currents(network, tones.first, tones.second).iip3_dbm[0]) for tones in PRODUCTS]
+    return [float(wnl.x_currents(network, tones.first, tones.second).iip3_dbm[0]) for tones in predictor.products]
 
 
-def _ratio_text(network):
-    currents = wnl.x_currents(network, F1, F2)
+def _ratio_text(network, tones):
+    currents = wnl.x_currents(network, *tones)
     ratio = currents.aux[0] / currents.main[0]
     return f"{abs(ratio):8.3f} {math.degrees(np.angle(ratio)):7.1f}"
 
@@ -406,8 +408,9 @@ def row(chosen, corner, found):
     for model in ("volterra", "wnl"):
         network = block.network(predictor, values, found, model=model)
         removed = block.network(predictor, removed_values, found, sb_open=True, model=model)
-        text += (f" {lower(block.iip3(network)[:, 0]):>10} {lower(block.iip3(removed)[:, 0]):>10} "
-                 f"{_ratio_text(network)}")
+        both = predictor.products
+        text += (f" {lower(block.iip3(network, both)[:, 0], both):>10} {lower(block.iip3(removed, both)[:, 0], both):>10} "
+                 f"{_ratio_text(network, predictor.tones)}")
     # A sweep whose least IM3 sits at its edge has no null to report.
     try:
         null = block.null(predictor, found, bias.vbm, bias.vba)
@@ -416,7 +419,7 @@ def row(chosen, corner, found):
             raise
         return text + f" {'edge':>8} {'':>10}"
     at_null = block.network(predictor, predictor.values_at(predictor.bias(bias.vbm, null)), found, model="volterra")
-    return text + f" {null:8.4f} {lower(block.iip3(at_null)[:, 0]):>10}"
+    return text + f" {null:8.4f} {lower(block.iip3(at_null, predictor.products)[:, 0], predictor.products):>10}"
 
 
 def main(argv=None):
@@ -440,9 +443,10 @@ def main(argv=None):
         return 2
 
     lines = [f"Prediction of {args.design} at the design currents on the block's network with the parasitics of "
-             f"{args.parasitics}; tones at {F1 / 1e6:g} and {F2 / 1e6:g} MHz",
+             f"{args.parasitics}; tones at {' and '.join(f'{tone / 1e6:g}' for tone in chosen.spec.tones_hz)} MHz",
              "Volterra columns, then the weak-nonlinearity model's (WNL), then the Volterra null of VBA;",
-             "IIP3 is the lower of the two products, named by its frequency in MHz, and aux/main is at 915 MHz",
+             "IIP3 is the lower of the two products, named by its frequency in MHz, and aux/main is at "
+             f"{products(chosen.spec)[0].name}",
              f"{'corner':8} {'main mA':>8} {'aux mA':>8} {'vbm V':>7} {'vba V':>7} {'IIP3 dBm':>10} {'SB open':>10} "
              f"{'aux/main':>8} {'phase':>7} {'WNL IIP3':>10} {'SB open':>10} {'aux/main':>8} {'phase':>7} "
              f"{'null V':>8} {'at null':>10}"] + rows

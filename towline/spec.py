@@ -33,6 +33,14 @@ FIELDS = (
 )
 
 
+# Two-tone tests put the tones this far either side of the band centre, so the IM3 products lie three
+# times as far. A coherent window holds whole periods of both tones and is at least LEAST_WINDOW_S
+# long. A band centre on a 0.5 MHz grid keeps it within 2 us.
+TONE_OFFSET_MHZ = 5.0
+LEAST_WINDOW_S = 200e-9
+CENTRE_GRID_MHZ = 0.5
+
+
 @dataclasses.dataclass(frozen=True)
 class Spec:
     kit: str
@@ -49,6 +57,21 @@ class Spec:
     @property
     def omega(self):
         return 2 * math.pi * self.band_centre_mhz * 1e6
+
+    @property
+    def centre_hz(self):
+        return self.band_centre_mhz * 1e6
+
+    @property
+    def tones_hz(self):
+        """The two-tone tests' lower and upper tone."""
+        return ((self.band_centre_mhz - TONE_OFFSET_MHZ) * 1e6, (self.band_centre_mhz + TONE_OFFSET_MHZ) * 1e6)
+
+    @property
+    def window_s(self):
+        """The shortest coherent window of the two tones that is at least LEAST_WINDOW_S long."""
+        grid = math.gcd(*(round(tone) for tone in self.tones_hz))
+        return math.ceil(LEAST_WINDOW_S * grid - 1e-6) / grid
 
 
 def parse(table, where="specification"):
@@ -75,6 +98,11 @@ def parse(table, where="specification"):
             unit = f" {field.unit}" if field.unit else ""
             raise SpecError(f"{where}: key {field.name!r} = {value:g}{unit} is outside {field.low:g} to {field.high:g}{unit}")
         values[field.name] = float(value)
+
+    centre = values["band_centre_mhz"]
+    if abs(centre / CENTRE_GRID_MHZ - round(centre / CENTRE_GRID_MHZ)) > 1e-9:
+        raise SpecError(f"{where}: key 'band_centre_mhz' = {centre:g} MHz is not a whole multiple of "
+                        f"{CENTRE_GRID_MHZ:g} MHz, which keeps the two-tone window within 2 us")
 
     # The sp bench's Touchstone file names one reference resistance for both ports.
     if values["source_ohm"] != values["load_ohm"]:

@@ -55,7 +55,7 @@ def without_package(network):
 PATH_OF = {"main": "main", "cascode": "main", "aux": "aux"}
 
 
-def device_cut_lines(network, full, devices):
+def device_cut_lines(network, full, devices, tones):
     """Each group of each device cut alone, as the change of its own path's IM3."""
     lines = [f"{'device':8} " + " ".join(f"{name:>8}" for name in GROUPS)]
     for device in devices:
@@ -63,7 +63,7 @@ def device_cut_lines(network, full, devices):
         cells = []
         for name in GROUPS:
             changed = wnl.x_currents(without(network, (device,), lambda key, name=name: lumped.term_group(key) != name),
-                                     predict.F1, predict.F2)
+                                     *tones)
             cells.append(f"{_db(getattr(changed, PATH_OF[device])[0], reference):+8.2f}")
         lines.append(f"{device:8} " + " ".join(cells))
     return lines
@@ -88,14 +88,15 @@ def share_lines(result, devices):
 
 def study(chosen, corner, cache=extract.CACHE):
     predictor = predict.Predictor(chosen, corner, cache=cache)
+    tones = predictor.tones
     design_point = predictor.design_bias()
     removed = dataclasses.replace(design_point, sb_open=True, aux_a=0.0)
     lines = [f"terms of the IM3 at 2 f2 - f1, {corner.name}, schematic, main {design_point.main_a * 1e3:.3f} mA"]
 
     for title, bias in (("aux path removed (SB open)", removed), ("sized point", design_point)):
         network = wnl.lna(predictor, predictor.values_at(bias), sb_open=bias.sb_open)
-        result = wnl.solve(network, predict.F1, predict.F2)
-        full = wnl.x_currents(network, predict.F1, predict.F2)
+        result = wnl.solve(network, *tones)
+        full = wnl.x_currents(network, *tones)
         lines += ["", f"{title}: IIP3 {full.iip3_dbm[0]:.2f} dBm", "share of the main path's IM3 (M_A and M_C)"]
         lines += share_lines(result, ("main", "cascode"))
         if not bias.sb_open:
@@ -108,19 +109,19 @@ def study(chosen, corner, cache=extract.CACHE):
                 for name in GROUPS]
         cuts.append(("all of M_C", without(network, ("cascode",), lambda key: False)))
         for label, changed in cuts:
-            found = wnl.x_currents(changed, predict.F1, predict.F2)
+            found = wnl.x_currents(changed, *tones)
             lines.append(f"{label:28} {_db(found.main[0], full.main[0]):+9.2f} {found.iip3_dbm[0]:9.2f}")
-        held = wnl.x_currents(grounded_x(network), predict.F1, predict.F2)
+        held = wnl.x_currents(grounded_x(network), *tones)
         lines.append(f"{'node X held at AC ground':28} {_db(held.main[0], full.main[0]):+9.2f} {held.iip3_dbm[0]:9.2f}")
-        ideal = wnl.x_currents(without_package(network), predict.F1, predict.F2)
+        ideal = wnl.x_currents(without_package(network), *tones)
         lines.append(f"{'package shorted':28} {_db(ideal.main[0], full.main[0]):+9.2f} {ideal.iip3_dbm[0]:9.2f}")
 
         circuit = predictor.circuit(bias)
-        main, aux = volterra.im3_parts(circuit, predict.F1, predict.F2)
+        main, aux = volterra.im3_parts(circuit, *tones)
         lines.append(f"{'the Volterra model':28} {_db(main, full.main[0]):+9.2f} "
-                     f"{volterra.iip3_dbm(circuit, predict.F1, predict.F2):9.2f}")
+                     f"{volterra.iip3_dbm(circuit, *tones):9.2f}")
         lines += ["", "one group of one device cut, change of its own path's IM3 in dB (main path for M_A and M_C)"]
-        lines += device_cut_lines(network, full, ("main", "cascode") if bias.sb_open else ("main", "aux", "cascode"))
+        lines += device_cut_lines(network, full, ("main", "cascode") if bias.sb_open else ("main", "aux", "cascode"), tones)
     return lines
 
 

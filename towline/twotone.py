@@ -80,8 +80,15 @@ def product_frequencies(f1, f2, order=FLOOR_ORDER):
 LOBE_BINS = {"rectangular": 0, "hann": 1}
 
 
-def floor_bins(frequencies, f1, f2, low=700e6, high=1100e6, order=FLOOR_ORDER, window="rectangular"):
-    """Bins between low and high that neither a product of order seven or below nor its main lobe reaches."""
+# the floor's band reaches this far past either tone, 700 to 1100 MHz at a centre of 900 MHz
+FLOOR_REACH_HZ = 195e6
+
+
+def floor_bins(frequencies, f1, f2, low=None, high=None, order=FLOOR_ORDER, window="rectangular"):
+    """Bins between low and high, by default FLOOR_REACH_HZ past the tones, that neither a product of
+    order seven or below nor its main lobe reaches."""
+    low = min(f1, f2) - FLOOR_REACH_HZ if low is None else low
+    high = max(f1, f2) + FLOOR_REACH_HZ if high is None else high
     resolution = frequencies[1] - frequencies[0]
     products = product_frequencies(f1, f2, order)
     reach = (LOBE_BINS[window] + 0.5) * resolution
@@ -334,7 +341,7 @@ def figures(levels, prefix="iip3"):
     """Each product's IIP3, or its floor bound, and the free slope where two levels are decided."""
     values = {}
     for one in fits(levels):
-        mhz = one.product.split()[0]
+        mhz = one.product.split()[0].replace(".", "p")
         if one.floor_limited:
             values[f"{prefix}_{mhz}_dbm_at_least"] = one.iip3_dbm
             continue

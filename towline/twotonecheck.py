@@ -20,9 +20,10 @@ LEVELS = (-60, -50)
 TOLERANCE_DB = 0.9
 RECOMPUTED_DB = 0.01
 
-LEVEL_LINE = re.compile(r"^level (\S+) dBm, (\d+) MHz: tone (\S+) dBm, IM3 (\S+) dBm, (\S+) dBc, "
+LEVEL_LINE = re.compile(r"^level (\S+) dBm, (\d+(?:\.\d+)?) MHz: tone (\S+) dBm, IM3 (\S+) dBm, (\S+) dBc, "
                         r"floor (\S+) dBc, (decided|not decided)$")
-FIGURE_LINE = re.compile(r"^iip3_(\d+)_dbm = (\S+)$")
+# a product of 853.5 MHz prints as iip3_853p5_dbm
+FIGURE_LINE = re.compile(r"^iip3_(\d+(?:p\d+)?)_dbm = (\S+)$")
 
 
 class CheckError(RuntimeError):
@@ -47,22 +48,22 @@ def recomputed(text):
                 raise CheckError(f"unparsed line {line!r}")
             pin, product, tone, im3 = (number(match[index], "a level figure") for index in (1, 2, 3, 4))
             if match[7] == "decided":
-                levels.setdefault(int(product), []).append(pin + (tone - im3) / 2)
+                levels.setdefault(product, []).append(pin + (tone - im3) / 2)
         elif match := FIGURE_LINE.match(line):
-            printed[int(match[1])] = number(match[2], f"iip3_{match[1]}_dbm")
+            printed[float(match[1].replace("p", "."))] = number(match[2], f"iip3_{match[1]}_dbm")
     if not printed:
         raise CheckError("the post printed no product's IIP3")
     found = {}
     for product, value in printed.items():
         if product not in levels:
-            raise CheckError(f"iip3_{product}_dbm is printed with no decided level of {product} MHz")
+            raise CheckError(f"the IIP3 of {product:g} MHz is printed with no decided level of it")
         found[product] = (value, sum(levels[product]) / len(levels[product]))
     return found
 
 
 @dataclasses.dataclass(frozen=True)
 class Reading:
-    product: int
+    product: float
     measured: float
     volterra: float
     wnl: float
@@ -76,20 +77,26 @@ def predicted(chosen, corner):
     """{product MHz: (Volterra, WNL)} at the design currents on the schematic."""
     predictor = predict.Predictor(chosen, corner, wiring=False)
     values = predictor.values_at(predictor.design_bias())
-    models = zip(volterra.both_iip3_dbm(predictor.circuits(values), predict.F1, predict.F2),
+    models = zip(volterra.both_iip3_dbm(predictor.circuits(values), *predictor.tones),
                  predict.wnl_iip3(predictor, values))
-    return {round(tones.product / 1e6): (float(first), float(second)) for tones, (first, second) in zip(predict.PRODUCTS, models)}
+    return {mhz(tones.product): (float(first), float(second)) for tones, (first, second) in zip(predictor.products, models)}
+
+
+def mhz(frequency):
+    return round(frequency / 1e6, 6)
 
 
 def lowest_decided(levels):
     """Each product's IIP3 at its lowest decided level, where the third order that the models hold
     rules. Near the null the fifth order bends the IM3 line by -50 dBm."""
     found = {}
-    for name in ("915 MHz", "885 MHz"):
-        decided = sorted((one for one in levels if one.product(name).decided), key=lambda one: one.pin_dbm)
+    if not levels:
+        raise CheckError("the bench gave no level")
+    for product in levels[0].products:
+        decided = sorted((one for one in levels if one.product(product.name).decided), key=lambda one: one.pin_dbm)
         if not decided:
-            raise CheckError(f"{name} is not decided at any level")
-        found[int(name.split()[0])] = twotone.fit(decided[:1], name)
+            raise CheckError(f"{product.name} is not decided at any level")
+        found[mhz(product.frequency)] = twotone.fit(decided[:1], product.name)
     return found
 
 
@@ -137,7 +144,7 @@ def main(argv=None):
         for product, (printed, worked) in sorted(found.items()):
             ok = abs(printed - worked) <= RECOMPUTED_DB
             missed += not ok
-            print(f"{product} MHz: printed {printed:.4f} dBm, recomputed {worked:.4f} dBm, "
+            print(f"{product:g} MHz: printed {printed:.4f} dBm, recomputed {worked:.4f} dBm, "
                   f"{'within' if ok else 'over'} {RECOMPUTED_DB:g} dB")
         return 1 if missed else 0
 
@@ -155,7 +162,7 @@ def main(argv=None):
     print(f"{'product':8} {'schematic dBm':>14} {'Volterra':>9} {'diff':>6} {'WNL':>7} {'diff':>6}")
     missed = 0
     for one in readings:
-        print(f"{one.product:4d} MHz {one.measured:14.2f} {one.volterra:9.2f} {one.volterra - one.measured:+6.2f} "
+        print(f"{one.product:4g} MHz {one.measured:14.2f} {one.volterra:9.2f} {one.volterra - one.measured:+6.2f} "
               f"{one.wnl:7.2f} {one.wnl - one.measured:+6.2f}")
         missed += bool(one.missed())
     for fit in fitted:

@@ -41,7 +41,7 @@ that day), with four worker processes, and the whole run 2 min 10 s with the fin
 | `make predict` | IIP3 (the lower of the two IM3 products) and the aux-to-main IM3 ratio by both models on the block's network with the layout's parasitics, and the Volterra null of VBA, at every corner, into `build/predict/predict.txt` |
 | `make agree` | the weak-nonlinearity model against the Volterra model on the same network over aux bias and L_B at every corner, every point judged on the complex IM3 difference over the main path's IM3, failing on a sweep over 0.025 that `benches/wnl_misses.toml` does not list or that is over its recorded worst |
 | `make terms` | the terms that carry the main path's IM3 at tt, into `build/predict/terms.txt` |
-| `make compare` | both predictions of IM3 at 915 and 885 MHz of `DESIGN` (its own netlists) against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient |
+| `make compare` | both predictions of IM3 at both products (915 and 885 MHz for the default) of `DESIGN` (its own netlists) against two-tone transients of the schematic at tt, with the aux path removed and at the design's VBA and 50 mV either side; `LEVELS=-50` runs one level, and a run folder whose inputs are unchanged keeps its transient |
 | `make check-predictor` | the same, failing on a miss that `compare_misses.toml` in the design's folder (`design/lna900/compare_misses.toml`) does not list or that is past its recorded figure; `make` runs it with `LEVELS=-50` |
 | `make check-noise` | the noise bench's source and figure on a matched 10 dB pad at −40, 27 and 125 °C, failing when the pad is over 0.001 dB from 1 + (L − 1)·T/290 (doc/noise.md), in `build/noise` |
 | `make trade` | the plot of NF against the cancellation gain at tt over input Q and aux current, `doc/trade.svg` |
@@ -49,6 +49,23 @@ that day), with four worker processes, and the whole run 2 min 10 s with the fin
 | `make parasitics` | the wiring and net capacitance of the design's layout, read off the last sign-off's extracted lna into `design/lna900/parasitics.toml`, which the models take (doc/parasitics.md); `make check-parasitics` fails where that file differs, and CI runs it after sign-off |
 | `make stability` | least μ of the block's network with the layout's parasitics at every corner, 0.1 to 20 GHz, with S21 and NF; `STABILITY_FLAGS` adds a trial damping network |
 | `make parasitic-study` | the cancel bench at tt on the schematic with the layout's parasitics added in turn, in `build/parasitic_study` (doc/parasitics.md); `python -m towline.block` gives the models' side |
+
+## Inputs
+
+An input specification such as `specs/lna900.toml` gives the band centre, the port resistances, the
+supply, the current budget, the inductor Q and the largest inductance and capacitance. The band centre
+sets every frequency of the tool:
+
+| place | frequency |
+|---|---|
+| optimiser, both predictors, `make compare`, `make check-twotone` | tones 5 MHz under and over the centre, IM3 products 15 MHz either side |
+| linear model, `make confirm`, sp, noise and p1db benches | S11, S21, NF and the P1dB tone at the centre |
+| `benches/design.spice` | `fcentre`, the tones `ftone1` and `ftone2`, the two-tone window `twindow` and the sp grid |
+| two-tone and comparison decks | the shortest coherent window of at least 200 ns, 200 ns at 900 MHz and 1 µs at 868 MHz |
+
+The centre must lie on a 0.5 MHz grid, which keeps that window within 2 µs. The optimiser holds the idd
+row at the lower of the specification's 6 mA and the input's budget. `make sized SPEC=FILE` sizes another
+input, and sign-off runs the default at 900 MHz.
 
 ## Sign-off
 

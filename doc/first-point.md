@@ -104,8 +104,8 @@ over the seven corners (scratch `.ac` runs, 2026-12-23, not kept).
 | main | 101 to 114 dB | 19 to 77 MHz | 73° (ss_hot) to 89° | −31 to −36 dB |
 | aux | 85 to 87 dB | 2.8 to 3.6 MHz | 89.6° to 89.8° | −51 to −53 dB |
 
-`benches/board_transient.sp` runs the board for 2 ns at 2.5 ps with two tones of −30 dBm at 895 and
-905 MHz, raised over the first 0.5 ns, at tt. `python -m towline.transient` runs it and fails where ngspice
+`benches/board_transient.sp` runs the board for 2 ns at 2.5 ps with two tones of −30 dBm 5 MHz either side
+of the band centre (895 and 905 MHz), raised over the first 0.5 ns, at tt. `python -m towline.transient` runs it and fails where ngspice
 reports an error or an abort, or where the run stops short of 2 ns or saves fewer than 800 points.
 
 | stand-in | schematic | extracted `lna` |

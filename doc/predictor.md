@@ -134,9 +134,11 @@ design's aux bias, not either model.
 | sized | the design's | the design's | connected |
 | above | the design's | the design's + 50 mV | connected |
 
-Each point runs at −60, −55 and −50 dBm per tone, with tones at 895 and 905 MHz, and both IM3 products are
-read, 915 MHz (2f2 − f1) in dBc of the 905 MHz tone and 885 MHz (2f1 − f2) in dBc of the 895 MHz tone. The
-Volterra model gives the 885 MHz product with the tones swapped. Because the points do not move with a
+Each point runs at −60, −55 and −50 dBm per tone, with the input's tones 5 MHz either side of the band
+centre (895 and 905 MHz for the default), and both IM3 products are read, 915 MHz (2f2 − f1) in dBc of the
+905 MHz tone and 885 MHz (2f1 − f2) in dBc of the 895 MHz tone. The Volterra model gives the lower product
+with the tones swapped. `towline.compare` writes the tones and the window into each run's point file and
+the deck's `.ac` measures at both tones and both products into its `run.sp`. Because the points do not move with a
 model, a change of the Volterra or WNL code leaves every transient as it was. A run folder keeps its
 transient when its deck, models include, cells, board files, point file and `.spiceinit` hash to the value
 that its last good run wrote, and runs again when an input changed, an output is missing or the last run
@@ -155,7 +157,7 @@ fails, as does a level that is not decided. A product that is not decided record
 bound of IIP3 in dBm, and a run whose bound falls under it fails, while a decided level over 3 dB fails as
 an unlisted one does. A listed product within 3 dB at every level fails too, so that it leaves the list.
 
-The deck settles for 100 ns and takes a coherent 200 ns window at the schematic's step, 0.625 ps since the
+The deck settles for 100 ns and takes the input's coherent window (200 ns at 900 MHz) at the schematic's step, 0.625 ps since the
 step study of the two-tone note (2.5 ps in the runs of 2026-12-23 below), with trapezoidal integration,
 reltol 1e-6, abstol 1e-12 and vntol 1e-9. ngspice's points sit 0.7 ps off the window grid, and the offset
 moves at each step that it cuts, so the samples are put on the grid by a cubic spline. Each tone is raised over the

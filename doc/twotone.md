@@ -1,8 +1,9 @@
 # Two-tone and cancel benches
 
-The two-tone bench (`benches/twotone.sp`) drives `lna` on the sign-off board with two tones at 895 and
-905 MHz from the 50 Ω port and reads both third-order products at the 50 Ω load, 885 MHz (2f1 − f2) and
-915 MHz (2f2 − f1). Sign-off runs it on the extracted block at every corner and on the 30 mismatch
+The two-tone bench (`benches/twotone.sp`) drives `lna` on the sign-off board with two tones 5 MHz under
+and over the band centre from the 50 Ω port and reads both third-order products at the 50 Ω load, 15 MHz
+under (2f1 − f2) and over (2f2 − f1) the centre. For the default input these are tones at 895 and 905 MHz
+and products at 885 and 915 MHz. Sign-off runs it on the extracted block at every corner and on the 30 mismatch
 samples, and its post (`benches/twotone_post.py`) prints `iip3_dbm`, the figure of the `iip3`,
 `iip3_mismatch` and `iip3_target` rows. The cancel bench (`benches/cancel.sp`) runs the same tones at tt
 with SB connected and with SB open, and its post prints `iip3_gain_db` for the `iip3_gain` row. Both
@@ -14,8 +15,11 @@ settings, so the two benches cannot drift apart.
 Each tone is `pin` dBm available from the source, and both are raised over the first 50 ns with a raised
 cosine. A tone switched on at once kicks the gate-bias network (R_GA with C_BLOCK, about 2 µs), and that
 slow settling is what sets the floor of a plain window (below). The deck saves the load voltage from
-100 ns, and the post takes a window of 200 ns, which holds 179 periods of 895 MHz and 181 of 905 MHz, so
-both tones and every product fall on the 5 MHz bins. ngspice's first saved point falls just after its
+100 ns, and the post takes the design's coherent window (`twindow` in `benches/design.spice`, from the
+input): the shortest window of at least 200 ns that holds whole periods of both tones. At 900 MHz it is
+200 ns, 179 periods of 895 MHz and 181 of 905 MHz, so both tones and every product fall on the 5 MHz
+bins. A centre of 868 MHz puts the tones on a 1 MHz grid and takes 1 µs, five times the run, and the
+input's centre must lie on a 0.5 MHz grid, which bounds the window at 2 µs. ngspice's first saved point falls just after its
 `tstart`, so the run saves from 0.1 ns early and the window starts at the first saved point at or after
 100 ns. When ngspice never cuts a step in the window, as at the bench's settings, the samples are the
 simulator's own points and no interpolation enters. Cut steps are put back on the grid by a cubic spline.
@@ -26,7 +30,7 @@ simulator's own points and no interpolation enters. Cut steps are put back on th
 | reltol, abstol, vntol | 1e-5, 1e-12, 1e-9 | the cheapest setting that met the study's rule |
 | solver | KLU | 5.6 times faster than Sparse 1.3 on the extracted netlist |
 | settling | 100 ns, tones ramped over 50 ns | 50 or 70 ns moved a reading by 0.26 to 0.33 dB |
-| window | 200 ns, Hann, from 100 ns | coherent for both tones |
+| window | 200 ns at 900 MHz, Hann, from 100 ns | coherent for both tones |
 | levels | −60 dBm in sign-off, −60 and −50 dBm in `make check-twotone` | sign-off's time (Budget) |
 
 ## Reading a level
