@@ -757,12 +757,22 @@ from ``signoff run signoff/lna.toml -v``, both of 2026-12-24.
        lies within 0.16 dB of the same runs at 2.5 ps and the change grows as the square of the step.
        5 ps missed 0.2 dB at ff_cold and tt_cold, and at −50 dBm it moved a reading 1.3 dB. Halving
        4 ps at tt moved the −60 dBm readings 0.16 and 0.19 dB (G2). One run still costs 431 s alone,
-       most of it factoring the fingers' meshes, so CI stays over its 60 minutes
-       (``towline:ci:budget``).
+       most of it factoring the fingers' meshes. CI now runs the tests and make's checks beside
+       sign-off, and the fresh-clone CI of 98a0f59 ended in 33 min 4 s on this machine.
      - The step table in the two-tone note (scratch runs of ``signoff sim signoff/lna.toml twotone``
        at 4 and 5 ps against the CI of c204427, 2026-12-24),
        ``tests/test_optimise.py::test_the_schematic_runs_the_tones_at_its_own_step`` and
        ``tests/test_parasitic_study.py::test_every_step_runs_at_the_study_step``.
+   * - T7
+     - With the tests and ``make`` side by side in CI, two writers of one extraction cache entry ran
+       ngspice in one folder and wrote one partial file, so one could delete the other's run, and the
+       optimiser's test wrote its op runs into ``make sized``'s folder.
+     - high
+     - Each writer runs in a folder and renames a partial file of its own (process and thread in the
+       name), and the optimiser takes ``--folder`` for its op runs, which its test points at its own.
+     - ``tests/test_extract.py::test_two_writers_of_one_entry_each_run_in_their_own_folder`` (fails
+       on the shared folder), ``tests/test_optimise.py::test_the_optimiser_reproduces_the_design_file``
+       and the fresh-clone CI of b750f14 (2026-12-25).
 
 Mismatch, compression and the halved-width fault
 ------------------------------------------------

@@ -24,10 +24,12 @@ and `build/gds/lna.gds`, extracts the coefficients of one finger of M_A and of M
 (`make extract`, doc/extraction.md), prints both predictions of the design at every corner
 (`make predict`, doc/predictor.md and doc/wnl.md), sets the two models against each other
 (`make agree`), runs the op, sp and noise benches on the schematic at tt against the linear model
-(`make confirm`), runs the two-tone bench on the schematic at tt against both predictors
-(`make check-twotone`), and runs the −50 dBm two-tone comparison (`make check-predictor LEVELS=-50`). On
-this machine the optimiser's search took 86 s in a fresh clone's `make` (2026-12-24, the CI run of
-that day), with four worker processes, and the whole run 2 min 10 s with the finger tables cached.
+(`make confirm`), and then runs side by side the two-tone bench on the schematic at tt against both
+predictors (`make check-twotone`) and the −50 dBm two-tone comparison (`make check-predictor
+LEVELS=-50`), both at the schematic's 0.625 ps. On this machine the optimiser's search took 86 s in a
+fresh clone's `make` (2026-12-24, the CI run of that day), with four worker processes. In the
+fresh-clone CI of 98a0f59 (2026-12-25), where `make` runs beside the tests and sign-off, it took 18 min,
+and the whole CI 33 min on eight cores (doc/twotone.md, Budget).
 
 | target | does |
 |---|---|
@@ -93,26 +95,26 @@ block, which is not built yet. At tt:
 | S11 at 900 MHz | −14.53 dB | −14.85 dB | −15.53 dB | below −10 dB |
 | S21 at 900 MHz into 50 Ω | 13.34 dB | 14.10 dB | 13.26 dB | at least 8 dB |
 | NF at 900 MHz | 2.49 dB | 1.50 dB | 2.75 dB | at most 4 dB |
-| IIP3, lower product | +10.26 dBm | +8.87 dBm | +6.66 dBm | at least +5 dBm |
+| IIP3, lower product | +10.26 dBm | +8.72 dBm | +6.71 dBm | at least +5 dBm |
 | IIP3 with SB open | +2.48 dBm | +3.06 dBm | +2.84 dBm | |
-| cancellation gain | 7.78 dB | 5.81 dB | 3.82 dB | at least 10 dB |
+| cancellation gain | 7.78 dB | 5.81 dB | 3.88 dB | at least 10 dB |
 | supply current | 5.04 mA | 5.04 mA | 5.12 mA | at most 6 mA |
 | input P1dB at 900 MHz | | −3.54 dBm | −3.70 dBm | at least −5 dBm (stretch) |
 
 The predicted column is the design file's (`python -m towline.optimise`, the Volterra model and the
 linear model with the layout's gates and wiring). The schematic column is `make confirm` for S11, S21,
-NF and current (2026-12-23), `make check-twotone` for IIP3 at −60 dBm a tone, and a scratch run of the
-cancel deck for SB open and the gain, and `signoff sim signoff/lna.toml p1db --schematic` for P1dB (all
-2026-12-24). The extracted column is
-`signoff run signoff/lna.toml -v`, of 2026-12-23 for S11, S21, NF and current and of 2026-12-24 for the
-two-tone and cancel benches, which run at −60 dBm a tone (doc/twotone.md), and the fresh-clone CI run
-of 2026-12-24 for P1dB (doc/compression.md).
+NF and current (2026-12-23), `make check-twotone` at 0.625 ps for IIP3 at −60 dBm a tone (fresh-clone CI
+of b750f14, 2026-12-25), a scratch run of the cancel deck for SB open and the gain, and `signoff sim
+signoff/lna.toml p1db --schematic` for P1dB (both 2026-12-24). The extracted column is `signoff run
+signoff/lna.toml -v` of 2026-12-23 for S11, S21, NF and current, the fresh-clone CI of b750f14
+(2026-12-25) for the two-tone and cancel benches, which run at −60 dBm a tone and 4 ps (doc/twotone.md),
+and the fresh-clone CI run of 2026-12-24 for P1dB (doc/compression.md).
 
 Over the corners, sign-off reads S11 of −10.24 dB at worst (ff_cold), S21 of 12.09 dB (ss_hot), NF of
-1.82 to 4.06 dB, over the row at ss_hot only, and a current of 5.06 to 5.22 mA. IIP3 reads +4.17 to
-+8.81 dBm, under the row at ff_hot and ss_hot, and +6.05 to +7.40 dBm over the 30 mismatch samples at
-tt, which meets the `iip3_mismatch` row, while the aux current of those samples spreads from 0.288 to
-0.356 mA (σ 0.020 mA). The input P1dB reads −5.67 dBm (ff_cold) to −3.49 dBm (tt_hot), under the
+1.82 to 4.06 dB, over the row at ss_hot only, and a current of 5.06 to 5.22 mA. IIP3 reads +4.21 to
++8.81 dBm, under the row at ff_hot, ss_hot and ff_cold, and +6.09 to +7.48 dBm over the 30 mismatch
+samples at tt (fresh-clone CI of b750f14), which meets the `iip3_mismatch` row, while the aux current
+of those samples spreads from 0.288 to 0.356 mA (σ 0.020 mA). The input P1dB reads −5.67 dBm (ff_cold) to −3.49 dBm (tt_hot), under the
 stretch row at ff_cold (doc/compression.md). Least μ is 0.927 to
 0.992 at 6 GHz, under the row at every corner, and it stays open, since the search could not reach 1
 (doc/optimiser.md). The optimiser's own binding rows are S11 at ff_cold (−9.26 dB predicted), the

@@ -212,58 +212,68 @@ already reduced (`_fewer` in sign-off removes inner nodes), and dropping every r
 from a scratch copy left the factoring time within 6 %, so the fill comes from the fingers' own nodes
 and the meshes between them. `.options bypass=1` took 55 % more iterations on a 20 ns run, and Sparse 1.3
 took four times KLU's time there. Fewer, wider fingers would cut both the devices and the meshes, and
-that is a change of the layout (`towline:ci:budget` in `signoff/pending`).
+that is a change of the layout, not made here.
 
 ## Budget
 
 Sign-off runs the two-tone deck once at each of the seven corners and once for each of the 30 mismatch
-samples of the `iip3_mismatch` row, and the cancel deck once at tt, eight runs side by side. Each run of
-the two-tone deck holds one transient and the cancel run two, so sign-off makes 39 extracted transients of
-about 5 minutes each. Two levels would double that and put CI over its 60 minutes, so sign-off's short
-form takes −60 dBm alone, where the sized point's IM3 stands 59 to 80 dB over the floor in every run.
-Each product is then fitted with the slope held at 3 from one level, and the free slope is read on the
-schematic by `make check-twotone`, at −60 and −50 dBm.
+samples of the `iip3_mismatch` row, and the cancel deck once at tt, as many runs side by side as the
+machine has cores. Each run of the two-tone deck holds one transient and the cancel run two, so sign-off
+makes 39 extracted transients at 4 ps. One took 431 s alone in the cost study (Cost of an extracted run),
+and 178 to 263 CPU seconds each in the CI below. Two levels
+would double that, so sign-off's short form takes −60 dBm alone, where the sized point's IM3 stands 59 to
+80 dB over the floor in every run. Each product is then fitted with the slope held at 3 from one level,
+and the free slope is read on the schematic by `make check-twotone`, at −60 and −50 dBm.
 
-`benches/twotone_speed.py` runs the deck once on sign-off's extracted tt netlist and once on the schematic,
-side by side, and counts sign-off's transients. Its run of 2026-12-24 took 279 s extracted and 65 s on the
-schematic, 4.3 times, and put the 39 transients at 181 CPU minutes, at least 23 minutes with eight side by
-side. In sign-off each run took about 5.3 minutes with eight side by side, and the 39 runs fill five
-rounds of eight, which is why its spec check took longer.
+Sign-off needs only the netlists and the layouts, so `.ci/run` builds those and then runs `make test` and
+`make` beside it, each into a log that it prints when the job ends. In `make` the two schematic checks at
+0.625 ps run side by side, `make check-twotone` with its two levels and `make check-predictor LEVELS=-50`
+with its four transients. The extraction cache takes two writers of one entry, each in its own run folder.
 
-| run of 2026-12-24 | wall time |
+| fresh-clone CI of 98a0f59 with an empty HOME, 2026-12-25, 8 cores | wall time |
 |---|---|
-| `signoff run signoff/lna.toml -v`, whole | 36 min 22 s |
-| its spec check (op, sp, noise, two-tone and cancel benches) | 32 min 20 s |
-| `make check-twotone`, two levels on the schematic | 2 min 19 s |
-| `.ci/run` on a fresh clone of commit dcc5de1 with an empty HOME, whole | 49 min 27 s |
-| its `make test` | 7 min 52 s |
-| its sign-off spec check | 27 min 43 s |
-| its sign-off faults check | 2 min 56 s |
+| whole | 33 min 4 s |
+| `make venv netlists layout` | 36 s |
+| `make test`, beside sign-off | 8 min 24 s of pytest |
+| `make`, beside sign-off | 18 min 3 s |
+| its four `check-predictor` transients | 2110 s of ngspice, 528 s each |
+| sign-off's spec check | 30 min 52 s |
+| sign-off's faults check | 1 min 35 s |
 
-CI thus keeps about 10 minutes in hand under its 60 on this machine.
+In that run sign-off's ngspice runs took 179 CPU minutes in all, read off each process every 2 s. The
+37 extracted two-tone transients took 134 CPU minutes (178 to 263 s each, 180 to 429 s of wall time) and
+the cancel bench's two 7.3, so the 39 transients of the two-tone and cancel benches took 141 CPU
+minutes. The p1db runs took 18, the sp runs 14, the noise runs 3 and the op runs 2.5. A machine of two
+cores would need at least 90 minutes for those runs alone, so CI would not hold its 60 minutes there.
+The first fresh-clone CI of this change (b750f14) took 50 min 46 s, with other runs of 2026-12-25 on the
+same cores.
 
 ## Results on the extracted block
 
-`signoff run signoff/lna.toml -v`, 2026-12-24, −60 dBm a tone:
+Fresh-clone CI of b750f14, 2026-12-25, −60 dBm a tone at 4 ps (the CI of 98a0f59 read every figure
+within 0.003 dB of it):
 
 | corner | IIP3 at 915 MHz | IIP3 at 885 MHz | lower IIP3 | floor |
 |---|---|---|---|---|
-| tt | +6.66 dBm | +7.34 dBm | +6.66 dBm | −201.1 dBc |
-| tt_cold | +8.81 dBm | +10.92 dBm | +8.81 dBm | −200.6 dBc |
-| tt_hot | +7.01 dBm | +7.55 dBm | +7.01 dBm | −206.2 dBc |
-| ss_cold | +6.47 dBm | +7.35 dBm | +6.47 dBm | −203.3 dBc |
-| ss_hot | +4.85 dBm | +5.17 dBm | +4.85 dBm | −206.2 dBc |
-| ff_cold | +5.20 dBm | +5.13 dBm | +5.13 dBm | −197.6 dBc |
-| ff_hot | +4.17 dBm | +4.33 dBm | +4.17 dBm | −201.1 dBc |
+| tt | +6.71 dBm | +7.27 dBm | +6.71 dBm | −200.0 dBc |
+| tt_cold | +8.81 dBm | +10.77 dBm | +8.81 dBm | −197.4 dBc |
+| tt_hot | +7.05 dBm | +7.51 dBm | +7.05 dBm | −201.8 dBc |
+| ss_cold | +6.51 dBm | +7.30 dBm | +6.51 dBm | −197.8 dBc |
+| ss_hot | +4.88 dBm | +5.15 dBm | +4.88 dBm | −203.0 dBc |
+| ff_cold | +5.34 dBm | +4.99 dBm | +4.99 dBm | −192.6 dBc |
+| ff_hot | +4.21 dBm | +4.30 dBm | +4.21 dBm | −202.9 dBc |
 
-The `iip3` row (at least +5 dBm) misses at ss_hot and ff_hot and stays in `signoff/pending`. The 30
-mismatch samples at tt read +6.05 to +7.40 dBm (mean +6.66 dBm, standard deviation 0.34 dB), so the
-`iip3_mismatch` row is met. The stretch target of +15 dBm at tt is missed.
+The floor is the higher of the two products'. The `iip3` row (at least +5 dBm) misses at ss_hot, ff_hot
+and, by 0.01 dB, at ff_cold, and stays in `signoff/pending`. At 2.5 ps (`signoff run signoff/lna.toml
+-v`, 2026-12-24) ff_cold read +5.13 dBm, and the step table above puts 0.154 dB of that move on the
+step. The 30 mismatch samples at tt read +6.09 to +7.48 dBm (mean +6.72 dBm, standard deviation
+0.35 dB), so the `iip3_mismatch` row is met. The stretch target of +15 dBm at tt is missed.
 
-The cancel bench reads +6.66 dBm with the aux path and +2.84 dBm with SB open at tt, a gain of 3.82 dB
+The cancel bench reads +6.71 dBm with the aux path and +2.84 dBm with SB open at tt, a gain of 3.88 dB
 against the row's 10 dB. The optimiser predicted +10.26 dBm and 7.78 dB with the layout's pin wiring, and
-the schematic reads +8.87 dBm and 5.81 dB (below), so most of the loss comes with the extracted layout.
-Every reading of this run is decided.
+the schematic reads +8.72 dBm at 0.625 ps (`make check-twotone` in the same CI) and a gain of 5.81 dB
+(below, at 2.5 ps), so most of the loss comes with the extracted layout. Every reading of this run is
+decided.
 
 ## Mismatch
 
