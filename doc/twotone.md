@@ -246,7 +246,9 @@ the cancel bench's two 7.3, so the 39 transients of the two-tone and cancel benc
 minutes. The p1db runs took 18, the sp runs 14, the noise runs 3 and the op runs 2.5. A machine of two
 cores would need at least 90 minutes for those runs alone, so CI would not hold its 60 minutes there.
 The first fresh-clone CI of this change (b750f14) took 50 min 46 s, with other runs of 2026-12-25 on the
-same cores.
+same cores. The fresh-clone CI of b0b48f3, the same code with only docs and comments changed, took
+44 min 17 s alone on the machine, and its sign-off runs took 226 CPU minutes against 179, so the
+machine's own pace moved by a quarter between the two runs.
 
 ## Results on the extracted block
 
