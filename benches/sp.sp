@@ -19,7 +19,7 @@ Vdrive2 drive2 0 dc 0 ac 0
 .csparam rbase={rload}
 .csparam rsource={rsource}
 .csparam rload={rload}
-.csparam fcentre_hz={fcentre} spstart_hz={spstart} sppoints={sppoints} spstop_hz={spstart+(sppoints-1)*10e6}
+.csparam fcentre_hz={fcentre} spstart_hz={spstart} spstop_hz={spstop} sppoints={sppoints}
 
 .control
 * 10 MHz steps from about 0.1 GHz to at least 6 GHz, through the band centre (design.spice)

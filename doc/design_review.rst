@@ -976,7 +976,7 @@ First comparison with ngspice).
      - The input's band centre sets the tones (centre ± 5 MHz), the products (± 15 MHz), the two-tone
        window (the shortest coherent one of at least 200 ns, 1 µs at 868 MHz), S11, S21 and NF and the
        sp grid, through ``spec.Spec``, the predictor and ``benches/design.spice`` (``ftone1``,
-       ``ftone2``, ``twindow``, ``spstart``, ``sppoints``), in the optimiser, both models, ``make
+       ``ftone2``, ``twindow``, ``spstart``, ``spstop``, ``sppoints``), in the optimiser, both models, ``make
        confirm``, the comparison's deck and the checks. A centre off a 0.5 MHz grid is refused, which
        bounds the window at 2 µs. The optimiser's idd row takes the lower of the limit and the input's
        budget. For the default the optimiser writes the committed design file and the comparison's deck
@@ -989,4 +989,6 @@ First comparison with ngspice).
        ``tests/test_netlist.py::test_sp_grid_holds_the_band_centre``,
        ``tests/test_sp_bench.py::test_another_band_centre_is_a_point_of_both_grids`` (ngspice at
        868 MHz), ``tests/test_compare.py::test_the_deck_measures_another_band_centre`` and
-       ``test_the_default_deck_is_the_committed_one``.
+       ``test_the_default_deck_is_the_committed_one``, and
+       ``tests/test_twotonecheck.py::test_a_bench_at_other_products_than_the_models_fails`` (a
+       bench whose tones are not the design's fails the check by name).

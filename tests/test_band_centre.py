@@ -67,7 +67,7 @@ def test_the_benches_and_the_comparison_take_the_band_centre(sized, tmp_path):
     folder, _, _ = sized
     chosen = design.read(folder / "design.toml")
     text = netlist.board(chosen)
-    for line in (".param fcentre=868e6", ".param ftone1=863e6 ftone2=873e6 twindow=1000n", ".param spstart=98e6 sppoints=592"):
+    for line in (".param fcentre=868e6", ".param ftone1=863e6 ftone2=873e6 twindow=1000n", ".param spstart=98e6 spstop=6008e6 sppoints=592"):
         assert line + "\n" in text
     predictor = predict.Predictor(chosen, extract.corner("tt"))
     bias = predictor.design_bias()

@@ -150,12 +150,13 @@ def test_missing_or_garbled_design(path, words):
         design.read(path)
 
 
-@pytest.mark.parametrize("centre, start, points", [(900.0, 100e6, 591), (868.0, 98e6, 592), (868.5, 98.5e6, 592),
-                                                   (100.0, 100e6, 591), (6000.0, 100e6, 591)])
-def test_sp_grid_holds_the_band_centre(centre, start, points):
+@pytest.mark.parametrize("centre, start, stop, points", [(900.0, 100e6, 6e9, 591), (868.0, 98e6, 6008e6, 592),
+                                                         (868.5, 98.5e6, 6008.5e6, 592), (100.0, 100e6, 6e9, 591),
+                                                         (6000.0, 100e6, 6e9, 591)])
+def test_sp_grid_holds_the_band_centre(centre, start, stop, points):
     chosen = dataclasses.replace(spec.read("specs/lna900.toml"), band_centre_mhz=centre)
     found = netlist.sp_grid(chosen)
-    assert found == (pytest.approx(start), points)
+    assert found == (pytest.approx(start), pytest.approx(stop), points)
     grid = start + netlist.SP_STEP_HZ * np.arange(points)
     assert min(abs(grid - centre * 1e6)) < 1.0
     assert grid[0] <= 100e6 + netlist.SP_STEP_HZ and grid[-1] >= 6e9
@@ -167,6 +168,6 @@ def test_bench_parameters_of_another_band_centre():
     text = netlist.board(other)
     assert ".param fcentre=868e6\n" in text
     assert ".param ftone1=863e6 ftone2=873e6 twindow=1000n\n" in text
-    assert ".param spstart=98e6 sppoints=592\n" in text
+    assert ".param spstart=98e6 spstop=6008e6 sppoints=592\n" in text
     # omega L / Q at the new centre
     assert f"rlg={2 * 3.141592653589793 * 868e6 * chosen.board.l_g_nh * 1e-9 / 30:.6g}" in text

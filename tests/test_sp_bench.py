@@ -107,7 +107,8 @@ def test_bench_passes_its_post(tmp_path):
 
 def test_another_band_centre_is_a_point_of_both_grids(tmp_path):
     bench(tmp_path, LPAD, params=BARE_BOARD, design_edits=[(".param fcentre=900e6", ".param fcentre=868e6"),
-                                              (".param spstart=100e6 sppoints=591", ".param spstart=98e6 sppoints=592")])
+                                              (".param spstart=100e6 spstop=6000e6 sppoints=591",
+                                               ".param spstart=98e6 spstop=6008e6 sppoints=592")])
     assert runlog.logged(tmp_path / "run.log", ("fcentre_hz",))["fcentre_hz"] == 868e6
     network = twoport.read(tmp_path / "lna.s2p")
     frequencies = np.asarray(network.f)

@@ -72,3 +72,19 @@ def test_swapped_products_of_the_sized_point_are_caught():
     swapped = [twotonecheck.Reading(915, 8.87, *models[915]), twotonecheck.Reading(885, 9.63, *models[885])]
     assert not any(one.missed() for one in right)
     assert {name for one in swapped for name in one.missed()} == {"Volterra", "WNL"}
+
+
+def test_a_bench_at_other_products_than_the_models_fails():
+    fit = twotone.Intercept(10.0, 3.0, 1, slope_assumed=True, product="915 MHz")
+    with pytest.raises(twotonecheck.CheckError, match="the bench reads products at 885, 915 MHz and the models at 853, 883 MHz"):
+        twotonecheck.paired({915.0: fit, 885.0: fit}, {883.0: (1.0, 1.0), 853.0: (1.0, 1.0)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_bench_and_the_models_pair_by_product_in_either_order(order):
+    upper = twotone.Intercept(10.0, 3.0, 1, slope_assumed=True, product="915 MHz")
+    lower = twotone.Intercept(8.0, 3.0, 1, slope_assumed=True, product="885 MHz")
+    lowest = dict([(915.0, upper), (885.0, lower)][::order])
+    found = twotonecheck.paired(lowest, {885.0: (8.5, 8.6), 915.0: (10.5, 10.6)})
+    assert {one.product: (one.measured, one.volterra, one.wnl) for one in found} == {915.0: (10.0, 10.5, 10.6),
+                                                                                   885.0: (8.0, 8.5, 8.6)}

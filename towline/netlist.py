@@ -56,10 +56,11 @@ SP_HIGH_HZ = 6e9
 
 
 def sp_grid(spec):
-    """First frequency and count of the sp bench's grid, one of whose points is the band centre."""
+    """First and last frequency and count of the sp bench's grid, one of whose points is the band centre."""
     centre = spec.centre_hz
     start = centre - SP_STEP_HZ * math.ceil((centre - SP_LOW_HZ) / SP_STEP_HZ - 1e-9)
-    return start, math.ceil((SP_HIGH_HZ - start) / SP_STEP_HZ - 1e-9) + 1
+    points = math.ceil((SP_HIGH_HZ - start) / SP_STEP_HZ - 1e-9) + 1
+    return start, start + (points - 1) * SP_STEP_HZ, points
 
 
 def board(design):
@@ -78,8 +79,8 @@ def board(design):
     lines.append(f".param fcentre={spec.band_centre_mhz:g}e6")
     first, second = spec.tones_hz
     lines.append(f".param ftone1={first / 1e6:g}e6 ftone2={second / 1e6:g}e6 twindow={spec.window_s * 1e9:g}n")
-    start, points = sp_grid(spec)
-    lines.append(f".param spstart={start / 1e6:g}e6 sppoints={points}")
+    start, stop, points = sp_grid(spec)
+    lines.append(f".param spstart={start / 1e6:g}e6 spstop={stop / 1e6:g}e6 sppoints={points}")
 
     # Replica stand-ins for lna_bias: one finger of each device at its share of the current.
     # Each replica's source resistor is its device's finger count times the inductor R and

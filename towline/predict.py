@@ -10,7 +10,7 @@ import numpy as np
 from scipy import interpolate, optimize
 
 from . import design as designs
-from . import extract, lumped, volterra, wnl
+from . import extract, lumped, twotone, volterra, wnl
 
 LEVELS_DBM = (-60.0, -55.0, -50.0)
 
@@ -34,11 +34,11 @@ class Tones:
 
     @property
     def name(self):
-        return f"{self.product / 1e6:g} MHz"
+        return f"{twotone.mhz(self.product)} MHz"
 
     def figure(self, frequency):
         """Name of the two-tone deck's transimpedance from X to the load at frequency."""
-        return "zt" + f"{frequency / 1e6:g}".replace(".", "p")
+        return "zt" + twotone.tag(twotone.mhz(frequency))
 
 
 def products(chosen_spec):

@@ -99,6 +99,16 @@ def floor_bins(frequencies, f1, f2, low=None, high=None, order=FLOOR_ORDER, wind
     return np.array(chosen)
 
 
+def mhz(frequency):
+    """A frequency in MHz as the figures' names carry it; a figure's own name puts p for the point,
+    so 853.5 MHz gives iip3_853p5_dbm and zt853p5."""
+    return f"{frequency / 1e6:g}"
+
+
+def tag(mhz_text):
+    return mhz_text.replace(".", "p")
+
+
 def dbm(amplitude_v, load_ohm):
     power = abs(amplitude_v) ** 2 / (2 * load_ohm)
     return 10 * math.log10(power / 1e-3) if power > 0 else -math.inf
@@ -114,7 +124,7 @@ class Product:
 
     @property
     def name(self):
-        return f"{self.frequency / 1e6:g} MHz"
+        return f"{mhz(self.frequency)} MHz"
 
     @property
     def im3_dbc(self):
@@ -341,12 +351,12 @@ def figures(levels, prefix="iip3"):
     """Each product's IIP3, or its floor bound, and the free slope where two levels are decided."""
     values = {}
     for one in fits(levels):
-        mhz = one.product.split()[0].replace(".", "p")
+        name = tag(one.product.split()[0])
         if one.floor_limited:
-            values[f"{prefix}_{mhz}_dbm_at_least"] = one.iip3_dbm
+            values[f"{prefix}_{name}_dbm_at_least"] = one.iip3_dbm
             continue
-        values[f"{prefix}_{mhz}_dbm"] = one.iip3_dbm
-        values[f"{prefix}_{mhz}_levels"] = one.decided
+        values[f"{prefix}_{name}_dbm"] = one.iip3_dbm
+        values[f"{prefix}_{name}_levels"] = one.decided
         if not one.slope_assumed:
-            values[f"{prefix}_{mhz}_free_slope"] = one.slope
+            values[f"{prefix}_{name}_free_slope"] = one.slope
     return values

@@ -121,9 +121,15 @@ def schematic(chosen, corner, folder=FOLDER, root="."):
         lowest = lowest_decided(levels)
     except (benchrun.BenchError, twotone.TwoToneError, KeyError) as error:
         raise CheckError(f"{corner.name}: {error}") from None
-    models = predicted(chosen, corner)
-    readings = [Reading(product, fit.iip3_dbm, *models[product]) for product, fit in lowest.items()]
-    return levels, readings
+    return levels, paired(lowest, predicted(chosen, corner))
+
+
+def paired(lowest, models):
+    """A reading for each product, the bench's against the models'; both must hold the same products."""
+    if set(lowest) != set(models):
+        raise CheckError(f"the bench reads products at {', '.join(f'{one:g}' for one in sorted(lowest))} MHz and the "
+                         f"models at {', '.join(f'{one:g}' for one in sorted(models))} MHz")
+    return [Reading(product, fit.iip3_dbm, *models[product]) for product, fit in lowest.items()]
 
 
 def main(argv=None):
