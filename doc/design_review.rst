@@ -112,7 +112,8 @@ The first extraction of ``lna_core`` showed two more faults. They are described 
        magnitude of 1.012.
      - high
      - X and D are contacted only under their own straps, with a VDD shield strap between them, and
-       the M_B drain is drawn the same way. OUT to X is now 2.9 fF.
+       the M_B drain is drawn the same way. OUT to X was 2.9 fF in that drawing and is 5.4 fF in the
+       landed one (the parasitics file).
      - The stability row at every corner in sign-off, and ``tests/test_layout_mos.py`` (X and D
        stripes never side by side, the shield between them).
    * - L2
@@ -908,6 +909,12 @@ the studies are described in the parasitics note (*The block's network and its l
        network's μ to at least 1.065 from 0.5 to 6 GHz and 1.011 to 20 GHz at every corner. Neither
        is drawn.
      - ``make stability`` with its trial flags (2026-12-24). Open as ``lna:spec:stability``.
+   * - E16
+     - After the sized point landed, the layout note still gave the first point's size, blocks,
+       crossings and a stable block.
+     - low
+     - Renewed from the drawing, the design file and new runs.
+     - Crossings run of 96220e8 (layout note, Crossings).
 
 Readings and inputs
 -------------------
