@@ -90,10 +90,10 @@ brought μ back to 1.0001. In the right-hand column OUT keeps its short trunk, a
 ## Extracted figures
 
 Sign-off extracts with `parasitics = "rc"`. The extracted figures at tt and over the corners are in
-the README's Results. The stability row fails at every corner. Least μ from 0.1 to 6 GHz is 0.927
-(ss_hot) to 0.992, at 6 GHz in each corner (`signoff run signoff/lna.toml`, 2026-12-24, and the 1 nH
-run under Crossings). The stability row of `signoff/pending` names the damping network that lifts the
-block's network above 1, which is not drawn yet.
+the README's Results. The stability row fails at every corner, with the least μ at 6 GHz and lowest
+at ss_hot (the 1 nH row of the bond-wire table under Crossings). The stability row of
+`signoff/pending` names the damping network that lifts the block's network above 1, which is not
+drawn yet.
 
 The sp post prints the least μ over the whole sweep and the least above 0.5 GHz. Near 0.1 GHz the
 output sees only C_OUT in series with L_D to the supply, so the port is nearly lossless and μ sits
@@ -139,8 +139,8 @@ day), which the replicas follow.
 
 Two rows fail at the crossings. NF is over the 4 dB row at ff with high R and C at 125 °C, at both
 supply ends, and at 1.71 V it is worse than the 4.057 dB of ss_hot. Least μ is under 1 at every
-crossing but ff with high R and C at 125 °C, as at every corner, and lowest (0.898) at ss with low R
-and C at 125 °C and 1.89 V. S11, S21 and idd hold at every crossing. Both misses are named in the nf and
+crossing but ff with high R and C at 125 °C, and lowest (0.898) at ss with low R and C at 125 °C and
+1.89 V. S11, S21 and idd hold at every crossing. Both misses are named in the nf and
 stability rows of `signoff/pending`.
 
 The sp bench was also run with 2 nH bond wires at every corner (`signoff sim signoff/lna.toml sp --at
@@ -153,8 +153,8 @@ same day). S11 and S21 barely move, and μ falls at every corner, mostly near 3.
 | least μ, 2 nH | 0.917 | 0.909 | 0.927 | 0.925 | 0.922 | 0.882 | 0.936 |
 | at, 2 nH | 3.29 GHz | 3.31 GHz | 3.27 GHz | 3.09 GHz | 6 GHz | 3.52 GHz | 3.47 GHz |
 
-Longer bond wires cost stability, so each supply wants 1 nH or less, or two bond wires in parallel
-(design review L4).
+Longer bond wires cost stability, so each supply needs 1 nH or less, or two bond wires in parallel
+(design review L4). The block misses the row even at 1 nH.
 
 ## Guard-ring check
 
@@ -164,7 +164,8 @@ gate lies inside it, and that the ring reaches a VSS label and no other name thr
 stack. A via3 over capm counts as landing on the MIM's top plate, not on the met3 below, so C_DEC's VDD
 plates do not look shorted to the ring. The planted fault `guard_ring_deleted` draws the ring without
 its p+ tap and implant, keeping its li and met1 so that the cell still builds, and the check fails on
-all 138 gates (the patched copy at 96220e8, 2026-12-25). Two cases that it passes wrongly stay in `tests/test_layoutcheck.py` as strict expected failures.
+all 138 gates (the patched copy at 96220e8, 2026-12-25). Two cases that it passes wrongly stay in
+`tests/test_layoutcheck.py` as strict expected failures.
 
 | known miss | why |
 |---|---|
